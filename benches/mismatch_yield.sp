@@ -1,0 +1,55 @@
+* rld_core mismatch sample: loop gain at four loads, then the follower step, one draw
+.param cload=120p lbreak=1G cbreak=1
+
+* Supply and bias
+VDD vdd 0 {vdd}
+Xbias vdd 0 vbp vbn rld_bias
+
+* Amplifier with its loop broken at OUT for .ac and closed for the step
+* One instance serves both, so the loop gain and the step see the same mismatch draw.
+Vsrc src 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.505u {vdd/2-0.05} 2u {vdd/2-0.05} 2.005u {vdd/2+0.05} 5u {vdd/2+0.05} 5.005u {vdd/2-0.05})
+Rsrc src inp 10k
+Xdut vdd 0 inp inn out vbp vbn rld_core
+Lbreak out inn {lbreak}
+Cbreak inn drive {cbreak}
+Vac drive 0 dc 0 ac 1
+Cload out 0 {cload}
+Rload out 0 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* IFPC mirror ratio, every M14 unit over M3N
+op
+let i3n = @m.xdut.x1.xm3n.msky130_fd_pr__nfet_01v8[id]
+let i14 = 0
+let unit = 1
+repeat 33
+  let i14 = i14 + @m.xdut.x2.xm14_{$&unit}.msky130_fd_pr__nfet_01v8[id]
+  let unit = unit + 1
+end
+let mirror_ratio = i14/i3n
+echo "mirror_ratio = $&mirror_ratio"
+
+* Loop gain at each load
+foreach load 60p 90p 120p 150p
+  alterparam cload=$load
+  reset
+  save v(out) v(inn)
+  ac dec 20 1m 100meg
+  let loop = -v(out)/v(inn)
+  wrdata loop_{$load}.txt loop
+  destroy all
+end
+
+* Follower step at 120 pF: the break inductor shorts and the AC coupling opens
+alterparam cload=120p
+alterparam lbreak=1n
+alterparam cbreak=1f
+reset
+save v(src) v(out)
+tran 1n 8u 0 2n
+wrdata step.txt v(src) v(out)
+.endc
+.end

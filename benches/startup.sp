@@ -1,0 +1,28 @@
+* Right-leg driver start-up with the body model, 1 us and 1 ms supply ramps
+.include $ROOT/ip/rld_driver.sp
+.include $ROOT/benches/body_model.sp
+.param ramp=1u
+
+* Supply
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
+
+* Driver with the body and its electrodes
+Xdriver vdd 0 ela era rld vmid rld_driver
+Xbody 0 ela era rld body body_model
+
+.control
+save v(vdd) v(body)
+set wr_singlescale
+set wr_vecnames
+
+* Fast ramp
+tran 0.5u 1.101m 0 2u
+wrdata startup_fast.txt v(vdd) v(body)
+
+* Slow ramp
+alterparam ramp=1m
+reset
+tran 0.5u 2.1m 0 2u
+wrdata startup_slow.txt v(vdd) v(body)
+.endc
+.end

@@ -1,0 +1,69 @@
+* Recycling folded cascode first stage of the right-leg driver amplifier
+
+.subckt rld_rfc VDD VSS INP INN OUT1 NFF VBP VBN
+
+* Tail, 11 units from VBP
+xm0_1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bias unit, 11 uA near 0.1 V drop for input headroom
+xm0_2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_3 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_4 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_6 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_7 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_8 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_9 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_10 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm0_11 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Input devices, well on the common source
+xm1a XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ W/L 300, weak inversion; L 1 for output resistance
+xm1b NFF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+xm2a XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+xm2b N4 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+
+* K = 2 mirrors from the unit that M14 repeats
+xm3n NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2 unit, short for the NFF pole
+xm3_1 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3_2 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4n N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4_1 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4_2 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Folding cascodes
+xm5 OUT1 VCN XA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.75 uA, moderate inversion for the folding pole
+xm6 D VCN XB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Cascoded PMOS load
+xm7 PD D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion, so D stays above the folding nodes at ss
+xm8 PO D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm9 D VCP PD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion; L 1 for gain
+xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* NMOS cascode bias, 1 uA
+* Two stacked diodes put the folding nodes at the NFF level, so the four input
+* devices and both K mirrors see equal drain voltages.
+xmbp VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bias unit
+xmcn1 VCN VCN NCN VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ M5 current density
+xmcn2 NCN NCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ M3N current density
+
+* PMOS cascode bias, 1 uA
+xmbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+xmcp1 VCP VCP PCP VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=1 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16 $ M10 current density
+xmcp2 PCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the load drop near 0.16 V
+
+* Wire estimates
+cw_tail TAIL VSS 20f
+cw_xa XA VSS 10f
+cw_xb XB VSS 10f
+cw_nff NFF VSS 25f
+cw_n4 N4 VSS 10f
+cw_d D VSS 10f
+cw_pd PD VSS 5f
+cw_po PO VSS 5f
+cw_out1 OUT1 VSS 20f
+cw_vcn VCN VSS 10f
+cw_vcp VCP VSS 10f
+cw_ncn NCN VSS 2f
+cw_pcp PCP VSS 2f
+
+.ends rld_rfc

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Loop gain, unity-gain frequency and phase margin from a wrdata .ac table."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from wrdata import MeasureError, read_table, run
+
+
+def measure_loop(frequency, loop):
+    """Measure a complex loop gain sampled at increasing frequencies.
+
+    Returns a dict with gain_db, ugf_hz, pm_deg, crossings (frequency, margin) and notes.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency[0] <= 0:
+        raise MeasureError("first frequency is not positive")
+    if np.any(loop == 0):
+        raise MeasureError("loop gain is exactly zero at some frequency")
+
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop)))
+
+    # A negative or reactive loop gain at the first point means a sign slip in the
+    # bench, and would turn the margin into nonsense, so refuse it.
+    if abs(phase_deg[0]) > 45:
+        raise MeasureError(
+            f"phase at the first point is {phase_deg[0]:.1f} deg, not near 0 "
+            "(loop gain must be positive real at DC)")
+    if magnitude_db[0] <= 0:
+        raise MeasureError(
+            f"loop gain is {magnitude_db[0]:.2f} dB at the first point, below 0 dB")
+    if magnitude_db[-1] >= 0:
+        raise MeasureError(
+            f"loop gain is still {magnitude_db[-1]:.2f} dB at the last point, no crossover")
+
+    # every crossing of 0 dB, up or down
+    above = magnitude_db > 0
+    crossings = []
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+        log_f = np.log(frequency[i]) + fraction * (np.log(frequency[i + 1]) - np.log(frequency[i]))
+        phase = phase_deg[i] + fraction * (phase_deg[i + 1] - phase_deg[i])
+        crossings.append((float(np.exp(log_f)), float(180 + phase)))
+
+    notes = []
+    if len(crossings) > 1:
+        listing = ", ".join(f"{f / 1e6:.4g} MHz at {pm:.1f} deg" for f, pm in crossings)
+        notes.append(f"loop gain crosses 0 dB {len(crossings)} times ({listing}); "
+                     "reporting the lowest margin and the highest crossing")
+    return {
+        "gain_db": float(magnitude_db[0]),
+        "ugf_hz": max(f for f, _ in crossings),
+        "pm_deg": min(pm for _, pm in crossings),
+        "crossings": crossings,
+        "notes": notes,
+    }
+
+
+def measure_file(path):
+    table = read_table(path, 3)
+    try:
+        return measure_loop(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file")
+    args = parser.parse_args(argv)
+
+    def figures():
+        result = measure_file(args.file)
+        for note in result["notes"]:
+            print(note, file=sys.stderr)
+        return [("gain_db", result["gain_db"]),
+                ("ugf_mhz", result["ugf_hz"] / 1e6),
+                ("pm_deg", result["pm_deg"])]
+
+    return run(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import assert_fails
+import make_cases
+
+
+def brute_force(model, start=1e-3, stop=1e8):
+    """Every 0 dB crossing of a loop-gain model as (frequency, margin), found on a dense
+    grid and refined by bisection on the model itself."""
+    grid = np.logspace(math.log10(start), math.log10(stop), 200001)
+    loop = model(grid)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    above = np.abs(loop) > 1
+    crossings = []
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        low, high = grid[i], grid[i + 1]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if (abs(model(np.array([middle]))[0]) > 1) == above[i]:
+                low = middle
+            else:
+                high = middle
+        frequency = math.sqrt(low * high)
+        value = model(np.array([frequency]))[0]
+        # wrap the exact phase next to the dense grid's unwrapped one
+        exact = math.degrees(np.angle(value))
+        exact += 360 * round((phase[i] - exact) / 360)
+        crossings.append((frequency, 180 + exact))
+    return crossings
+
+
+def two_pole_closed_form(a0, p1, p2):
+    # |T| = 1 gives x^2/(p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - a0^2 = 0 in x = f^2
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1**2 + 1 / p2**2, 1 - a0**2
+    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(ugf / p1) + math.atan(ugf / p2))
+    return ugf, margin
+
+
+def test_two_pole(script):
+    ugf, margin = two_pole_closed_form(31623.0, 60.0, 3e6)
+    run = script("loop_gain.py", "loop_two_pole.txt")
+    assert run.code == 0
+    assert run.names() == ["gain_db", "ugf_mhz", "pm_deg"]
+    assert run.figures["gain_db"] == pytest.approx(20 * math.log10(31623.0), abs=0.01)
+    assert run.figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.005)
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_ifpc_nodal_model(script):
+    (ugf, margin), = brute_force(make_cases.ifpc)
+    run = script("loop_gain.py", "loop_ifpc.txt")
+    assert run.code == 0
+    assert run.figures["gain_db"] == pytest.approx(
+        20 * math.log10(abs(make_cases.ifpc(np.array([1e-3]))[0])), abs=0.01)
+    assert run.figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.005)
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_ifpc_model_zero():
+    # With the internal poles and the first stage's own load pushed out, the nodal
+    # model must vanish at s = -2 pi z1 with z1 = Gm1 gm13/((gmf - Gm1) Cc).
+    ideal = dict(make_cases.IFPC, c1=1e-18, first_stage_db=300.0,
+                 nff_pole_hz=1e15, cascode_pole_hz=1e15)
+    zero = make_cases.ifpc_zero_hz(ideal)
+    assert 4e6 < zero < 6e6
+    at_zero, beside = make_cases.ifpc(np.array([1j * zero, 2j * zero]), ideal)
+    assert abs(at_zero) < 1e-6 * abs(beside)
+
+
+def test_multiple_crossings(script):
+    crossings = brute_force(make_cases.resonant)
+    assert len(crossings) == 3
+    run = script("loop_gain.py", "loop_multiple.txt")
+    assert run.code == 0
+    assert run.figures["ugf_mhz"] == pytest.approx(max(f for f, _ in crossings) / 1e6, rel=0.005)
+    assert run.figures["pm_deg"] == pytest.approx(min(m for _, m in crossings), abs=1.0)
+    assert "3 times" in run.stderr
+
+
+@pytest.mark.parametrize("name", [
+    "loop_always_above.txt", "loop_below_start.txt", "loop_inverted.txt",
+    "loop_truncated.txt", "loop_garbled.txt", "loop_missing.txt"])
+def test_bad_input_fails(script, name):
+    assert_fails(script("loop_gain.py", name))
+
+
+def test_no_crossover_message(script):
+    assert "last point" in script("loop_gain.py", "loop_always_above.txt").stderr
+    assert "first point" in script("loop_gain.py", "loop_below_start.txt").stderr

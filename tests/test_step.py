@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from conftest import assert_fails
+import make_cases
+
+SEGMENT = 4e-6
+INPUT_LEAVES = 0.01 * make_cases.EDGE
+
+
+def settling_brute_force(tau):
+    """1% settling of one ringing edge, found on a 10 ps grid against its value 4 us on."""
+    t = np.arange(0, SEGMENT + 1e-12, 10e-12)
+    error = make_cases.ringing(t, tau) - make_cases.ringing(np.array([SEGMENT]), tau)[0]
+    last = t[np.flatnonzero(np.abs(error) > 0.01)[-1]]
+    return (last - INPUT_LEAVES) * 1e9
+
+
+SLOW = settling_brute_force(make_cases.SETTLE_TAU["slow"])
+FAST = settling_brute_force(make_cases.SETTLE_TAU["fast"])
+
+
+def test_brute_force_values_differ():
+    assert SLOW > 1.5 * FAST
+
+
+@pytest.mark.parametrize("name, rise, fall", [
+    ("step_settle_slow_rise.txt", SLOW, FAST),
+    ("step_settle_slow_fall.txt", FAST, SLOW),
+])
+def test_settling_worst_edge(script, name, rise, fall):
+    run = script("step.py", name, "--settle", "0.1")
+    assert run.code == 0
+    assert run.names() == ["settle_ns", "settle_rise_ns", "settle_fall_ns"]
+    assert run.figures["settle_rise_ns"] == pytest.approx(rise, abs=2.0)
+    assert run.figures["settle_fall_ns"] == pytest.approx(fall, abs=2.0)
+    assert run.figures["settle_ns"] == pytest.approx(max(rise, fall), abs=2.0)
+
+
+@pytest.mark.parametrize("name, rise, fall", [
+    ("step_combined.txt", 0.8, 0.5),
+    ("step_slew_slow_rise.txt", 0.5, 0.8),
+])
+def test_slew_slower_edge(script, name, rise, fall):
+    run = script("step.py", name, "--slew", "0.4")
+    assert run.code == 0
+    assert run.names() == ["slew_v_per_us", "slew_rise_v_per_us", "slew_fall_v_per_us"]
+    assert run.figures["slew_rise_v_per_us"] == pytest.approx(rise, rel=0.002)
+    assert run.figures["slew_fall_v_per_us"] == pytest.approx(fall, rel=0.002)
+    assert run.figures["slew_v_per_us"] == pytest.approx(min(rise, fall), rel=0.002)
+
+
+def test_settling_and_slew_together(script):
+    # the 0.3 V edge between the two groups belongs to neither kind
+    run = script("step.py", "step_combined.txt", "--settle", "0.1", "--slew", "0.4")
+    assert run.code == 0
+    assert run.names() == ["settle_ns", "settle_rise_ns", "settle_fall_ns",
+                           "slew_v_per_us", "slew_rise_v_per_us", "slew_fall_v_per_us"]
+    assert run.figures["settle_ns"] == pytest.approx(SLOW, abs=2.0)
+    assert run.figures["slew_v_per_us"] == pytest.approx(0.5, rel=0.002)
+
+
+@pytest.mark.parametrize("name, args, reason", [
+    ("step_flat.txt", ["--settle", "0.1"], "output moved"),
+    ("step_short.txt", ["--settle", "0.1"], "output moved"),
+    ("step_clipped.txt", ["--slew", "0.4"], "output moved"),
+    ("step_truncated.txt", ["--settle", "0.1"], "still moving"),
+    ("step_garbled.txt", ["--settle", "0.1"], "not a number"),
+    ("step_rising_only.txt", ["--settle", "0.1"], "no falling edge"),
+    ("step_settle_slow_rise.txt", ["--slew", "0.4"], "no rising edge"),
+    ("step_missing.txt", ["--settle", "0.1"], "not found"),
+])
+def test_bad_input_fails(script, name, args, reason):
+    run = script("step.py", name, *args)
+    assert_fails(run)
+    assert reason in run.stderr
