@@ -19,6 +19,8 @@ Rload out 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+* Twelve digits, so that the solver's closely spaced time points stay distinct in the record
+set numdgt=12
 
 * IFPC mirror ratio, every M14 unit over M3N
 op

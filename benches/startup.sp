@@ -14,6 +14,8 @@ Xbody 0 ela era rld body body_model
 save v(vdd) v(body)
 set wr_singlescale
 set wr_vecnames
+* Twelve digits, so that the solver's closely spaced time points stay distinct in the record
+set numdgt=12
 
 * Fast ramp
 tran 0.5u 1.101m 0 2u

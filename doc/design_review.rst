@@ -18,7 +18,7 @@ The plan of the right-leg driver was reviewed before any circuit was built, by r
    * - No input headroom at ss_1v60_m20c. With the pair at gm/Id of 12 the upper input limit is 0.75 to 0.84 V, below the 0.85 V top of the follower step.
      - serious
      - Input devices in weak inversion (gm/Id about 23, W/L of 300 or more, W L of at least 60 um2), well on the common source, tail at about 0.1 V.
-     - input_range at every corner, project row input_headroom (at least 50 mV above the step's top).
+     - input_range at every corner, project row input_headroom (at least 50 mV above the step's top). The same bench prints the input devices' gm/Id, source-gate voltage and the tail's drop with the input at the step's top.
    * - A start-up judged against the run's own final value passes a dead bias, because a flat RLD is its own final value.
      - serious
      - start_us runs from the ramp end until the body stays within 1% of VDD/2 to the end of a run that lasts 1.1 ms past the ramp. A run that never gets there reads past the 1 ms limit.

@@ -14,7 +14,7 @@ xmn2_3 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xmn2_4 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Degeneration resistor, about 68 kOhm for 1 uA per branch
-xr1 NR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xr1 NR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=68
 
 * Start-up
 * The pull-up gate sits on VBN, so it starves once the core runs and the

@@ -39,7 +39,7 @@ xm14_31 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xm14_32 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm14_33 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cc, 8 x 1.5 pF MIM, bottom plate on OUT
+* Cc, 8 x 1.5 pF MIM
 xcc_1 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 27.2 um square, 12 pF in all
 xcc_2 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcc_3 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

@@ -39,17 +39,17 @@ xm8 PO D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=4
 xm9 D VCP PD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion; L 1 for gain
 xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* NMOS cascode bias, 1 uA
+* NMOS cascode bias, 0.5 uA
 * Two stacked diodes put the folding nodes at the NFF level, so the four input
 * devices and both K mirrors see equal drain voltages.
-xmbp VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bias unit
-xmcn1 VCN VCN NCN VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ M5 current density
-xmcn2 NCN NCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ M3N current density
+xmbp VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half bias unit
+xmcn1 VCN VCN NCN VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ M5 current density
+xmcn2 NCN NCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near the M3N current density
 
-* PMOS cascode bias, 1 uA
-xmbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-xmcp1 VCP VCP PCP VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=1 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16 $ M10 current density
-xmcp2 PCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the load drop near 0.16 V
+* PMOS cascode bias, 0.5 uA
+xmbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half bias unit
+xmcp1 VCP VCP PCP VDD sky130_fd_pr__pfet_01v8_lvt w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ M10 current density
+xmcp2 PCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the load drop near 0.16 V
 
 * Wire estimates
 cw_tail TAIL VSS 20f

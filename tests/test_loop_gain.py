@@ -81,13 +81,15 @@ def test_multiple_crossings(script):
     assert "3 times" in run.stderr
 
 
-@pytest.mark.parametrize("name", [
-    "loop_always_above.txt", "loop_below_start.txt", "loop_inverted.txt",
-    "loop_truncated.txt", "loop_garbled.txt", "loop_missing.txt"])
-def test_bad_input_fails(script, name):
-    assert_fails(script("loop_gain.py", name))
-
-
-def test_no_crossover_message(script):
-    assert "last point" in script("loop_gain.py", "loop_always_above.txt").stderr
-    assert "first point" in script("loop_gain.py", "loop_below_start.txt").stderr
+@pytest.mark.parametrize("name, reason", [
+    ("loop_always_above.txt", "last point"),
+    ("loop_below_start.txt", "first point"),
+    ("loop_inverted.txt", "positive real"),
+    ("loop_truncated.txt", "no newline"),
+    ("loop_garbled.txt", "not a number"),
+    ("loop_missing.txt", "not found"),
+])
+def test_bad_input_fails(script, name, reason):
+    run = script("loop_gain.py", name)
+    assert_fails(run)
+    assert reason in run.stderr

@@ -1,8 +1,12 @@
+import os
+
 import numpy as np
 import pytest
 
 from conftest import assert_fails
 import make_cases
+import step
+import wrdata
 
 SEGMENT = 4e-6
 INPUT_LEAVES = 0.01 * make_cases.EDGE
@@ -74,3 +78,13 @@ def test_bad_input_fails(script, name, args, reason):
     run = script("step.py", name, *args)
     assert_fails(run)
     assert reason in run.stderr
+
+
+def test_edges_found_in_combined_run():
+    path = os.path.join(os.path.dirname(make_cases.__file__), "step_combined.txt")
+    table = wrdata.read_table(path, 3)
+    edges = step.find_edges(table[:, 0], table[:, 1])
+    sizes = [round(table[end, 1] - table[start, 1], 6) for start, end in edges]
+    assert sizes == [0.1, -0.1, -0.3, 0.4, -0.4]
+    starts = [table[start, 0] for start, _ in edges]
+    assert starts == pytest.approx([1e-6, 5e-6, 9e-6, 13e-6, 17e-6], abs=1e-12)

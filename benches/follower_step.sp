@@ -1,0 +1,29 @@
+* Follower steps of the right-leg driver amplifier, 100 mV for settling and 0.4 V for slew
+
+.param cload=120p
+.param low={vdd/2-0.05} high={vdd/2+0.05} deep={vdd/2-0.35}
+
+vdd vdd 0 {vdd}
+vsrc src 0 pwl(0 {low} 2u {low} 2.005u {high} 5u {high} 5.005u {low}
++ 8u {low} 8.005u {deep} 11u {deep} 11.005u {high} 15u {high} 15.005u {deep} 19u {deep})
+rin src inp 10k
+
+xbias vdd 0 vbp vbn rld_bias
+xamp vdd 0 inp out out vbp vbn rld_core
+
+cl out 0 {cload}
+rl out 0 1meg
+
+.control
+save v(src) v(out)
+* A 2 ns step limit keeps 1% settling resolved.
+tran 2n 19u 0 2n
+* The solver takes sub-femtosecond steps at the edges, which wrdata prints as
+* repeated times, so the record is resampled on the 2 ns grid.
+linearize v(src) v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(src) v(out)
+.endc
+
+.end

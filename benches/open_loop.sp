@@ -1,0 +1,34 @@
+* Open-loop gain of the right-leg driver amplifier, loop broken at the output
+
+.param cload=120p
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+rin mid inp 10k
+
+xbias vdd 0 vbp vbn rld_bias
+xamp vdd 0 inp inn out vbp vbn rld_core
+
+* Loop break: DC closes through the inductor, AC enters at INN
+lbreak out inn 1G
+cinject inn ac 1
+vac ac 0 dc 0 ac 1
+
+cl out 0 {cload}
+rl out 0 1meg
+
+.control
+save v(out) v(inn) i(vdd)
+op
+* The 1 MOhm load current is not the amplifier's own, so it is taken out.
+let idd_amp_ua = (-i(vdd) - v(out)/1e6)*1e6
+print idd_amp_ua
+
+ac dec 40 1m 100meg
+let loop = -v(out)/v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop
+.endc
+
+.end
