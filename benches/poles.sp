@@ -24,14 +24,13 @@ let gm1b = @m.xdut.x1.xm1b.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm3n = @m.xdut.x1.xm3n.msky130_fd_pr__nfet_01v8[gm]
 let gm13 = @m.xdut.x2.xm13.msky130_fd_pr__pfet_01v8_lvt[gm]
 
-* K and N count the mirror units in rld_rfc and rld_cs
+* M14's units are equal here (no mismatch), so their total gm scales from one unit by the
+* current, and M14's total current comes from KCL at OUT (M13, M14 and the 1 MOhm load).
+let i14 = abs(@m.xdut.x2.xm13.msky130_fd_pr__pfet_01v8_lvt[id]) - v(out)/1meg
+let gm14 = @m.xdut.x2.xm14_1.msky130_fd_pr__nfet_01v8[gm]*i14/@m.xdut.x2.xm14_1.msky130_fd_pr__nfet_01v8[id]
+
+* K and the count of Cc units follow rld_rfc and rld_cs
 let k = 2
-let gm14 = 0
-let unit = 1
-repeat 33
-  let gm14 = gm14 + @m.xdut.x2.xm14_{$&unit}.msky130_fd_pr__nfet_01v8[gm]
-  let unit = unit + 1
-end
 let cc = 0
 let unit = 1
 repeat 8
