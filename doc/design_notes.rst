@@ -3,7 +3,7 @@ Design notes
 
 These notes keep what the first cut of the right-leg driver taught us: how its figures compare with the budgets of the architecture, and each design failure met while building it, with its cause and fix. Every figure here is from the schematic, with estimated wire loads and no mismatch unless a seed count is given.
 
-The figures come from two runs on the same tree. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1 and the input pair's operating point are from ``signoff sim signoff/rld_driver.toml poles input_range --corner tt_1v80_27c,ss_1v60_m20c --samples 0``, because no row uses the poles bench.
+The figures come from two runs on the same tree. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1 and the input pair's operating point are from ``signoff sim signoff/rld_driver.toml poles input_range --corner tt_1v80_27c,ss_1v60_m20c --samples 0``, because no row uses the poles bench. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
 
 First cut against the budgets
 -----------------------------
@@ -45,7 +45,7 @@ First cut against the budgets
      - 114.5 uA
      - The amplifier and bias draw 112.6 uA of it (open_loop, idd_amp_ua).
 
-At the other corners the first cut misses four binding rows, which stand in signoff/pending with their figures. The largest miss is the unity-gain frequency at the slow corners (0.98 MHz at ss_1v60_m20c and 1.28 MHz at ss_1v60_85c, against 1.58 MHz that the nodal model gave for ss_1v60_85c). The budget allowed the constant-gm bias to lower every current by about 15% where the resistor is high. The core current actually falls from 113 uA at tt to 68 uA at ss_1v60_m20c, because the beta multiplier's current in weak inversion goes as T/R and the tail units see a different source-drain voltage from the bias units (0.60 uA against 0.68 uA a unit at ss_1v60_m20c). Making the PMOS units 2 um long narrowed the spread (ss_1v60_m20c current went from 0.60 to 0.68 of tt) but lowered tt to 1.41 MHz, so it was reverted. This is the trade-off of the design review's seventh finding, and its fallback, a bias trim against the resistor corner, needs the plan reviewed again.
+At the other corners the first cut misses four binding rows, which stand in signoff/pending with their figures. The largest miss is the unity-gain frequency at the slow corners (0.98 MHz at ss_1v60_m20c and 1.28 MHz at ss_1v60_85c, against 1.58 MHz that the nodal model gave for ss_1v60_85c). The budget allowed the constant-gm bias to lower every current by about 15% where the resistor is high. The core current actually falls from 113 uA at tt to 68 uA at ss_1v60_m20c, because the beta multiplier's current in weak inversion goes as T/R and the tail units see a different source-drain voltage from the bias units (0.60 uA against 0.68 uA a unit at ss_1v60_m20c, from a scratch run). In another scratch run, making the PMOS units 2 um long narrowed the spread (ss_1v60_m20c current went from 0.60 to 0.68 of tt) but lowered tt to 1.41 MHz, so it was reverted. This is the trade-off of the design review's seventh finding, and its fallback, a bias trim against the resistor corner, needs the plan reviewed again.
 
 At ff_1v95_85c the DC gain falls to 72.4 dB. M13 needs a source-gate voltage of only 0.25 V there, so OUT1 sits at 1.70 V and the output-side load cascode M10 runs in triode (VDS 62 mV against VDSAT 103 mV), read from the operating point of the open_loop run at that corner. The phase margin with 150 pF is 53.6 deg at the same corner, and has not been analysed yet.
 
