@@ -2,25 +2,21 @@
 .subckt rld_cmnet ELA ERA SUM RLD VSS
 
 * Averaging resistors
-* Each side is seven 0.9 MOhm units (w 0.35 um, l 900 um) in series, 6.3 MOhm, so R_eq = 3.15 MOhm.
-* With Cf below, R_eq Cf is 80 us and the integrator crosses over near 2 kHz at typical. Near
-* 6 MOhm and 26 pF the resistor and MIM areas are about equal, which is the least total area
-* for a fixed R Cf.
+* Each side is five 0.9 MOhm units (w 0.35 um, l 900 um) in series, 4.5 MOhm, so R_eq = 2.25 MOhm.
+* With Cf below, R_eq Cf is 57 us and the loop crosses over near 2.5 kHz at typical, which keeps
+* 50 Hz rejection above 30 dB with R and C high at ss and 85 C. The resistor and MIM areas stay
+* about equal, which is the least total area for a fixed R Cf.
 XavgA1 ELA RA1 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgA4 RA3 RA4 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgA5 RA4 RA5 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgA6 RA5 RA6 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgA7 RA6 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
+XavgA5 RA4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
 
 XavgB1 ERA RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=900
-XavgB7 RB6 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
+XavgB5 RB4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
 
 * Integrating capacitor Cf
 * Fourteen 30 x 30 um MIM units, 25.5 pF at typical. The bottom plate (c1) sits on RLD, the
