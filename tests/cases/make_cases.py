@@ -203,6 +203,34 @@ def startup_case(description, ramp, tau, level=None, supply=1.8):
     return table(description, ["time", "v(vdd)", "v(body)"], [time, rail, body])
 
 
+# bias start-up records: time, bias current and the op's current on every row
+
+BIAS_RUN = 200e-6
+BIAS_OPERATING = 2.2e-6
+BIAS_LEAKAGE = 20e-12
+BIAS_DELAY = 5e-6
+BIAS_TAU = 4e-6
+
+
+def bias_case(description, operating=BIAS_OPERATING, delay=BIAS_DELAY, final=None,
+              spike=False, start=None):
+    time = on_grid(np.concatenate([np.arange(0, 40e-6, 50e-9),
+                                   np.arange(40e-6, BIAS_RUN, 1e-6), [BIAS_RUN]]))
+    final = operating if final is None else final
+    if delay is None:
+        current = np.full_like(time, BIAS_LEAKAGE)
+    else:
+        current = BIAS_LEAKAGE + (final - BIAS_LEAKAGE) * first_order(time - delay, BIAS_TAU)
+    # uic start: a large negative current for the first ns
+    current[0] = -6e-3
+    if spike:
+        current[(time >= 1e-6) & (time < 1.3e-6)] = 1.5 * operating
+    if start is not None:
+        current[0] = start
+    return table(description, ["time", "bias", "reference"],
+                 [time, current, np.full_like(time, operating)])
+
+
 def garble(text, row, token="1.0e-6x"):
     lines = text.split("\n")
     header = next(i for i, line in enumerate(lines) if not line.startswith("#"))
@@ -281,6 +309,24 @@ def cases():
     files["startup_offset.txt"] = startup_case(
         "1 us supply ramp, body settles 50 mV above mid-rail", 1e-6, 40e-6, level=0.95)
     files["startup_garbled.txt"] = garble(files["startup_fast.txt"], 40, token="0.9O")
+
+    # bias start-up
+    files["bias_start_normal.txt"] = bias_case(
+        "bias current starts 5 us into the run with tau 4 us to the op's 2.2 uA")
+    files["bias_start_spike.txt"] = bias_case(
+        "as bias_start_normal, with a 0.3 us pulse to 1.5 times the op's current at 1 us",
+        spike=True)
+    files["bias_start_dead.txt"] = bias_case(
+        "bias current stays at 20 pA leakage, the op's current is 2.2 uA", delay=None)
+    files["bias_start_dead_op.txt"] = bias_case(
+        "op found the zero-current state (20 pA) and so did the run",
+        operating=BIAS_LEAKAGE, delay=None)
+    files["bias_start_other_state.txt"] = bias_case(
+        "op reads 0.5 uA, run starts at 5 us and ends at 2.2 uA", operating=0.5e-6,
+        final=BIAS_OPERATING)
+    files["bias_start_from_op.txt"] = bias_case(
+        "run starts at the op's current, not from zero current", start=BIAS_OPERATING)
+    files["bias_start_garbled.txt"] = garble(files["bias_start_normal.txt"], 60, token="2.2e-6u")
 
     # mismatch samples
     yield_step = lambda tau: step_case(

@@ -1,0 +1,35 @@
+* Bias start-up from its zero-current state with the supply already up
+.csparam supply={vdd}
+
+* Supply, current sensed at the bias
+VDD vdd 0 {vdd}
+Vidd vdd vdd_bias 0
+
+Xbias vdd_bias 0 vbp vbn rld_bias
+
+* Gate load of the core, about 230 um2 of PMOS on VBP, with room for the redesign
+Cload_vbp vbp vdd 3p
+Cload_vbn vbn 0 1p
+
+* Zero-current state
+.ic v(vbp)={vdd} v(vbn)=0
+
+* Gear integration, because the trapezoidal rule leaves the supply current ringing
+* between alternate time points for the whole run after the uic start.
+.option method=gear
+
+.control
+save vidd#branch
+op
+let operating = vidd#branch
+set operating = "$&operating"
+
+tran 20n 200u 0 20n uic
+let bias = vidd#branch
+let reference = 0*time + $operating
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata bias_start.txt bias reference
+.endc
+.end
