@@ -5,15 +5,32 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff sim clean
+# Project venv
+# The base interpreter is looked up before PATH is changed, so that a half-built venv
+# never builds itself.
+VENV := build/venv
+VENV_READY := $(VENV)/.installed
+BASE_PYTHON := $(shell command -v $(PYTHON))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test signoff sim crossings venv clean
 
 all: test signoff
 
-test:
-	$(PYTHON) -m pytest -q tests
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "missing tool: $(PYTHON)" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+test: $(VENV_READY)
+	$(VENV)/bin/python -m pytest -q tests
 
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
-signoff:
+signoff: $(VENV_READY)
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \
@@ -22,8 +39,14 @@ signoff:
 # One bench at one corner, e.g. make sim BENCH=open_loop CORNER=tt_1v80_27c
 BENCH ?= open_loop
 CORNER ?= tt_1v80_27c
-sim:
+sim: $(VENV_READY)
 	$(SIGNOFF) sim signoff/rld_driver.toml $(BENCH) --corner $(CORNER) --samples 0 -j 2 --out build/signoff/sim
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high
+CROSSING_BENCHES := open_loop follower_step bias_start cm_loop
+crossings: $(VENV_READY)
+	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
 
 clean:
 	rm -rf build
