@@ -53,7 +53,9 @@ make signoff    # signoff run, whole, on every configuration in signoff/
 make test       # the measurement scripts' tests (pytest)
 ```
 
-`.ci/run` installs what the project uses and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
+Both build the project's venv in build/venv from requirements.txt when it is missing or older than that file, and run the scripts with it. `.ci/run` installs the system packages and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
+
+`make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run.
 
 ## Layout of the repository
 
@@ -63,5 +65,5 @@ make test       # the measurement scripts' tests (pytest)
 | benches/ | ngspice testbenches, one a bench, and the body and electrode model |
 | measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | the sign-off configuration, the locked limits and the pending list, and in signoff/crossings/ the configuration of the crossings |
+| doc/ | design notes, the design review and the crossings |
