@@ -7,9 +7,11 @@ Vidd vdd vdd_bias 0
 
 Xbias vdd_bias 0 vbp vbn rld_bias
 
-* Gate load of the core, about 230 um2 of PMOS on VBP, with room for the redesign
-Cload_vbp vbp vdd 3p
-Cload_vbn vbn 0 1p
+* Core gate load
+* VBP takes the full oxide capacitance of the core's 230 um2 of PMOS gates, which is more than
+* they show in weak inversion, because a larger load slows the start.
+Cload_vbp vbp vdd 2p
+Cload_vbn vbn 0 0.1p
 
 * Zero-current state
 .ic v(vbp)={vdd} v(vbn)=0

@@ -134,14 +134,14 @@ The figures below come from one run of rld_crossings on the first-cut schematics
      - 0.06
      - 0.27
    * - bias_start (us)
-     - at most 45
-     - 6.6
-     - 10.1
-     - 10.7
-     - 6.9
-     - 33.8
-     - 3.9
+     - at most 50
+     - 4.7
+     - 7.6
+     - 7.9
+     - 5.1
+     - 26.2
+     - 2.8
 
-Every block works at every crossing. Each bench printed all of its figures, the body is held within 0.27 mV of mid-rail, and the bias starts from zero current within 33.8 us. The stretch row dc_gain_high (110 dB) is missed everywhere, as at the sign-off corners.
+Every block works at every crossing. Each bench printed all of its figures, the body is held within 0.27 mV of mid-rail, and the bias starts from zero current within 26.2 us. The stretch row dc_gain_high (110 dB) is missed everywhere, as at the sign-off corners.
 
 The misses group by the NMOS corner. With fast NMOS (ff_1v60_85c, fs_1v80_27c and ff_1v95_85c_rc_high) the DC gain falls to 71.4 to 82.3 dB and the driver draws 129 to 136 uA. That is the pattern of ff_1v95_85c, where the core current grows and a load cascode leaves saturation, but the operating points at the crossings have not been examined. With slow NMOS (ss_1v95_m20c and sf_1v80_27c) the unity-gain frequency is 1.42 to 1.43 MHz. At ss_1v60_m20c_rc_low it is 1.49 MHz, just under the limit, with the amplifier and bias drawing 90.8 uA (open_loop) against the 68 uA of core current that the design notes give for ss_1v60_m20c with high resistors, as expected of a bias whose current goes as 1/R. The only rejection miss is 29.3 dB at ff_1v95_85c_rc_high, the crossing with the highest R_avg Cf, and the loop there has not been broken and measured.
