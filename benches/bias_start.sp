@@ -14,7 +14,11 @@ Cload_vbp vbp vdd 2p
 Cload_vbn vbn 0 0.1p
 
 * Zero-current state
-.ic v(vbp)={vdd} v(vbn)=0
+* Every node of rld_bias is named, because uic starts any other node at 0 V. An internal
+* PMOS gate at 0 V would start the bias by itself, and a supply node at 0 V would kick
+* VBP above VDD through its load at the first step.
+.ic v(vdd)={vdd} v(vdd_bias)={vdd} v(vbp)={vdd} v(vbn)=0
+.ic v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0
 
 * Gear integration, because the trapezoidal rule leaves the supply current ringing
 * between alternate time points for the whole run after the uic start.

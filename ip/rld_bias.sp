@@ -26,8 +26,8 @@ xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * The pull-up gate sits on VBN, so it starves once the core runs and the
 * branch then draws only tens of nA.
 xms2 NS VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, high-Vt device
-xms3 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, holds NS low when running
-xms1 G NS VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick from the PMOS diode into the NMOS diode
+xms3 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds NS low once the bias runs
+xms1 G NS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, pulls the PMOS gates down; a follower into VBN stalls below the NMOS threshold at ss and cold
 
 * Wire estimates
 cw_vbp VBP VSS 10f
