@@ -49,9 +49,4 @@ xcc_6 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcc_7 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcc_8 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* Wire estimates
-cw_out OUT VSS 30f
-cw_nff NFF VSS 20f
-cw_out1 OUT1 VSS 20f
-
 .ends rld_cs

@@ -51,19 +51,4 @@ xmbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xmcp1 VCP VCP PCP VDD sky130_fd_pr__pfet_01v8_lvt w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ M10 current density
 xmcp2 PCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the load drop near 0.16 V
 
-* Wire estimates
-cw_tail TAIL VSS 20f
-cw_xa XA VSS 10f
-cw_xb XB VSS 10f
-cw_nff NFF VSS 25f
-cw_n4 N4 VSS 10f
-cw_d D VSS 10f
-cw_pd PD VSS 5f
-cw_po PO VSS 5f
-cw_out1 OUT1 VSS 20f
-cw_vcn VCN VSS 10f
-cw_vcp VCP VSS 10f
-cw_ncn NCN VSS 2f
-cw_pcp PCP VSS 2f
-
 .ends rld_rfc
