@@ -1,19 +1,24 @@
 # Right-leg drive: tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff sim clean
+.PHONY: all test gds signoff sim clean
 
 all: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Drawn cells, into build/gds/ (the Python must have the klayout module)
+gds:
+	$(KLAYOUT_PYTHON) layout/rld_core.py
+
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
-signoff:
+signoff: gds
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \

@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""Layout of rld_core, both stages of the right-leg driver amplifier, on sky130A."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# Device table, as in ip/rld_rfc.sp and ip/rld_cs.sp (W and L in um, W per instance)
+K = 2    # xm3_* and xm4_*
+N = 33   # xm14_*
+DEVICES = {
+    # name    kind    W      L    nf  instances
+    "xm0":   ("plvt", 20,    1,   1,  11),
+    "xm1a":  ("plvt", 300,   1,   30, 1),
+    "xm1b":  ("plvt", 300,   1,   30, 1),
+    "xm2a":  ("plvt", 300,   1,   30, 1),
+    "xm2b":  ("plvt", 300,   1,   30, 1),
+    "xm3n":  ("nfet", 2,     0.5, 1,  1),
+    "xm3":   ("nfet", 2,     0.5, 1,  K),
+    "xm4n":  ("nfet", 2,     0.5, 1,  1),
+    "xm4":   ("nfet", 2,     0.5, 1,  K),
+    "xm14":  ("nfet", 2,     0.5, 1,  N),
+    "xm5":   ("nfet", 5,     0.5, 1,  1),
+    "xm6":   ("nfet", 5,     0.5, 1,  1),
+    "xm7":   ("plvt", 48,    1,   4,  1),
+    "xm8":   ("plvt", 48,    1,   4,  1),
+    "xm9":   ("plvt", 48,    1,   4,  1),
+    "xm10":  ("plvt", 48,    1,   4,  1),
+    "xmbp":  ("plvt", 10,    1,   1,  1),
+    "xmcn1": ("nfet", 0.9,   0.5, 1,  1),
+    "xmcn2": ("nfet", 0.42,  0.5, 1,  1),
+    "xmbn":  ("nfet", 2,     2,   1,  1),
+    "xmcp1": ("plvt", 8.5,   1,   1,  1),
+    "xmcp2": ("plvt", 0.5,   1,   1,  1),
+    "xm13":  ("plvt", 840,   0.7, 84, 1),
+}
+CC_W, CC_L, CC_COUNT = 27.2, 27.2, 8   # xcc_*, cap_mim_m3_1
+
+# Connectivity: drain, gate, source, bulk
+NETS = {
+    "xm0": ("TAIL", "VBP", "VDD", "VDD"),
+    "xm1a": ("XA", "INP", "TAIL", "TAIL"),
+    "xm1b": ("NFF", "INP", "TAIL", "TAIL"),
+    "xm2a": ("XB", "INN", "TAIL", "TAIL"),
+    "xm2b": ("N4", "INN", "TAIL", "TAIL"),
+    "xm3n": ("NFF", "NFF", "VSS", "VSS"),
+    "xm3": ("XB", "NFF", "VSS", "VSS"),
+    "xm4n": ("N4", "N4", "VSS", "VSS"),
+    "xm4": ("XA", "N4", "VSS", "VSS"),
+    "xm14": ("OUT", "NFF", "VSS", "VSS"),
+    "xm5": ("OUT1", "VCN", "XA", "VSS"),
+    "xm6": ("D", "VCN", "XB", "VSS"),
+    "xm7": ("PD", "D", "VDD", "VDD"),
+    "xm8": ("PO", "D", "VDD", "VDD"),
+    "xm9": ("D", "VCP", "PD", "VDD"),
+    "xm10": ("OUT1", "VCP", "PO", "VDD"),
+    "xmbp": ("VCN", "VBP", "VDD", "VDD"),
+    "xmcn1": ("VCN", "VCN", "NCN", "VSS"),
+    "xmcn2": ("NCN", "NCN", "VSS", "VSS"),
+    "xmbn": ("VCP", "VBN", "VSS", "VSS"),
+    "xmcp1": ("VCP", "VCP", "PCP", "VDD"),
+    "xmcp2": ("PCP", "VCP", "VDD", "VDD"),
+    "xm13": ("OUT", "OUT1", "VDD", "VDD"),
+}
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN"]
+
+# Layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "capm": (89, 44),
+    "m1_label": (68, 5),
+}
+
+# Dimensions in nm, at or above the kit's rules
+GRID = 5
+SD = 340            # source/drain strip between fingers, one licon column
+ENDCAP = 150        # poly past diffusion on the far side
+GATE_GAP = 300      # diffusion to gate contact bar
+BAR = 330           # poly bar height under the licon
+ISLAND_GAP = 420
+CUT = 170           # licon and mcon
+LICON_PITCH = 340
+MCON_PITCH = 360
+STRIP_M1 = 290
+VIA1 = 150
+VIA2 = 200
+VIA3 = 200
+BUS = 500
+POWER_BUS = 800
+BUS_SPACE = 300
+TAP_HEIGHT = 410
+WELL_ENCLOSURE = 180
+IMPLANT_ENCLOSURE = 125
+LVTN_ENCLOSURE = 180
+ROW_GAP = 600
+TRACK = 800
+POWER_TRACK = 2000
+TRACK_SPACE = 400
+CAPM_GAP = 2000
+CAPM_M3_MARGIN = 1000
+CAPM_M3_SPACE = 1340  # capm to unrelated met3, Magic's capm.11
+CAPM_TOP_INSET = 195
+MIM_VIA_PITCH = 2000
+MIM_SPINE = 1000
+POWER = ("VDD", "VSS")
+
+
+def um(value):
+    return int(round(value * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    return int(math.floor(value / GRID)) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["m1_label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch):
+        """Fill a box, already inset by the enclosure, with a centred array of square cuts."""
+        columns = max(1, (x2 - x1 - size) // pitch + 1)
+        rows = max(1, (y2 - y1 - size) // pitch + 1)
+        x0 = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        y0 = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = x0 + i * pitch
+                y = y0 + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+
+# Unit devices
+
+class Unit:
+    """A one- or two-finger slice of a device; two fingers share the drain."""
+
+    def __init__(self, name, kind, width, length, fingers, drain, gate, source):
+        self.name = name
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.drain = drain
+        self.gate = gate
+        self.source = source
+
+    def strips(self, flipped=False):
+        if self.fingers == 2:
+            return [self.source, self.drain, self.source]
+        return [self.drain, self.source] if flipped else [self.source, self.drain]
+
+
+def finger_split(name, multiple=2):
+    """Fingers per instance and finger width for a device of the table."""
+    _, width, length, nf, _ = DEVICES[name]
+    fingers = nf if nf > 1 else (2 if width >= 1.0 else 1)
+    if fingers > 1:
+        fingers = multiple * math.ceil(fingers / multiple)
+    return fingers, um(width / fingers), um(length)
+
+
+def units_of(name, multiple=2):
+    kind = DEVICES[name][0]
+    drain, gate, source, _ = NETS[name]
+    fingers, width, length = finger_split(name, multiple)
+    per_instance = max(1, fingers // 2)
+    count = per_instance * DEVICES[name][4]
+    return [Unit(name, kind, width, length, min(fingers, 2), drain, gate, source)
+            for _ in range(count)]
+
+
+def dummy_like(unit, net):
+    return Unit("dummy", unit.kind, unit.width, unit.length, 2, net, net, net)
+
+
+# Unit devices
+
+class Frame:
+    """Where a row puts its diffusion, its gate bars and its buses."""
+
+    def __init__(self, diff_bottom, bar_bottom, bus_y):
+        self.diff_bottom = diff_bottom
+        self.bar_bottom = bar_bottom
+        self.bus_y = bus_y
+
+
+def mos_island(canvas, island, x, frame):
+    """Fingers of one diffusion island, their contacts and their met1; returns the right edge."""
+    width = island[0][0].width
+    strips = [island[0][1][0]]
+    fingers = []
+    for unit, unit_strips in island:
+        for k in range(unit.fingers):
+            fingers.append(unit)
+            strips.append(unit_strips[k + 1])
+
+    strip_x = []
+    finger_x = []
+    left = x
+    for k in range(len(strips)):
+        strip_x.append(x)
+        x += SD
+        if k < len(fingers):
+            finger_x.append(x)
+            x += fingers[k].length
+    bottom = frame.diff_bottom
+    canvas.box("diff", left, bottom, x, bottom + width)
+
+    for k, net in enumerate(strips):
+        draw_strip(canvas, strip_x[k], bottom, width, frame.bus_y[("sd", net)])
+    for k, unit in enumerate(fingers):
+        canvas.box("poly", finger_x[k], frame.bar_bottom, finger_x[k] + unit.length,
+                   bottom + width + ENDCAP)
+
+    # one gate contact per unit, under its drain or on its finger
+    k = 0
+    for unit, _ in island:
+        last = k + unit.fingers - 1
+        draw_gate_contact(canvas, finger_x[k], finger_x[last] + fingers[last].length,
+                          frame.bar_bottom, frame.bus_y[("gate", unit.gate)])
+        k += unit.fingers
+    return x
+
+
+def nfet_01v8(canvas, island, x, frame):
+    left = x
+    right = mos_island(canvas, island, x, frame)
+    top = frame.diff_bottom + island[0][0].width
+    # Implants reach halfway into the gap, so neighbouring islands share one.
+    canvas.box("nsdm", left - ISLAND_GAP // 2, frame.diff_bottom - IMPLANT_ENCLOSURE,
+               right + ISLAND_GAP // 2, top + IMPLANT_ENCLOSURE)
+    return right
+
+
+def pfet_01v8_lvt(canvas, island, x, frame):
+    left = x
+    right = mos_island(canvas, island, x, frame)
+    top = frame.diff_bottom + island[0][0].width
+    canvas.box("psdm", left - ISLAND_GAP // 2, frame.diff_bottom - IMPLANT_ENCLOSURE,
+               right + ISLAND_GAP // 2, top + IMPLANT_ENCLOSURE)
+    canvas.box("lvtn", left - ISLAND_GAP // 2, frame.diff_bottom - LVTN_ENCLOSURE,
+               right + ISLAND_GAP // 2, top + LVTN_ENCLOSURE)
+    return right
+
+
+def cap_mim_m3_1(canvas, x, y):
+    """One Cc unit: capm on the shared met3 plate, via3 down its middle to the met4 spine."""
+    side_x, side_y = um(CC_W), um(CC_L)
+    canvas.box("capm", x, y, x + side_x, y + side_y)
+    middle = x + side_x // 2
+    canvas.cuts("via3", middle - VIA3 // 2, y + CAPM_TOP_INSET + 200, middle + VIA3 // 2,
+                y + side_y - CAPM_TOP_INSET - 200, VIA3, MIM_VIA_PITCH)
+
+
+DEVICE_KINDS = {"nfet": nfet_01v8, "plvt": pfet_01v8_lvt}
+
+
+# Rows
+
+class Row:
+    """Units in a line with gate buses below and drain/source buses above."""
+
+    def __init__(self, name, units, tap_net, well):
+        self.name = name
+        self.units = units
+        self.tap_net = tap_net
+        self.well = well
+        self.kind = units[0].kind
+
+
+def islands_of(units):
+    """Group units into diffusion islands that share their end strips."""
+    islands = []
+    for unit in units:
+        last = islands[-1] if islands else None
+        joined = False
+        if last and last[-1][0].width == unit.width:
+            end = last[-1][1][-1]
+            for flipped in (False, True):
+                strips = unit.strips(flipped)
+                if strips[0] == end:
+                    last.append((unit, strips))
+                    joined = True
+                    break
+        if not joined:
+            islands.append([(unit, unit.strips())])
+    return islands
+
+
+def row_length(units):
+    length = 0
+    for island in islands_of(units):
+        fingers = [unit for unit, _ in island for _ in range(unit.fingers)]
+        length += (len(fingers) + 1) * SD + sum(unit.length for unit in fingers) + ISLAND_GAP
+    return length - ISLAND_GAP
+
+
+def bus_width(net):
+    return POWER_BUS if net in POWER else BUS
+
+
+def draw_row(canvas, row, y0, buses):
+    """Draw one row from y0 upward; record its buses and return its top and extents."""
+    gate_nets = []
+    sd_nets = []
+    for unit in row.units:
+        if unit.gate not in gate_nets:
+            gate_nets.append(unit.gate)
+        for net in (unit.source, unit.drain):
+            if net not in sd_nets:
+                sd_nets.append(net)
+
+    # gate buses, over a tap stripe of their own
+    y = y0 + IMPLANT_ENCLOSURE
+    lower_tap = (y, y + TAP_HEIGHT)
+    y += TAP_HEIGHT + 400
+    bus_y = {}
+    for net in gate_nets:
+        width = bus_width(net)
+        bus_y[("gate", net)] = (y + width // 2, width)
+        buses.append((net, y, y + width))
+        y += width + BUS_SPACE
+    bar_bottom = y + 200
+    diff_bottom = bar_bottom + BAR + GATE_GAP
+    tallest = max(unit.width for unit in row.units)
+
+    # drain and source buses
+    y = diff_bottom + tallest + ENDCAP + 450
+    for net in sd_nets:
+        width = bus_width(net)
+        bus_y[("sd", net)] = (y + width // 2, width)
+        buses.append((net, y, y + width))
+        y += width + BUS_SPACE
+    tap_bottom = y + 100
+    tap_top = tap_bottom + TAP_HEIGHT
+
+    # islands, each drawn by the function of its device kind
+    frame = Frame(diff_bottom, bar_bottom, bus_y)
+    x = 0
+    for island in islands_of(row.units):
+        x = DEVICE_KINDS[row.kind](canvas, island, x, frame) + ISLAND_GAP
+    x_end = x - ISLAND_GAP
+
+    # tap stripes, above and below, to keep every diffusion within latch-up reach
+    for bottom, top in (lower_tap, (tap_bottom, tap_top)):
+        draw_tap(canvas, 0, bottom, x_end, top)
+        buses.append((row.tap_net, bottom, top))
+
+    # tap implant and well
+    tap_implant = "nsdm" if row.kind == "plvt" else "psdm"
+    for bottom, top in (lower_tap, (tap_bottom, tap_top)):
+        canvas.box(tap_implant, -IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+                   x_end + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+    well = None
+    if row.well:
+        well = (-WELL_ENCLOSURE, lower_tap[0] - WELL_ENCLOSURE,
+                x_end + WELL_ENCLOSURE, tap_top + WELL_ENCLOSURE)
+    return tap_top + IMPLANT_ENCLOSURE, x_end, well
+
+
+def draw_tap(canvas, left, bottom, right, top):
+    canvas.box("tap", left, bottom, right, top)
+    canvas.cuts("licon", left + 120, bottom + 120, right - 120, top - 120, CUT, LICON_PITCH)
+    canvas.box("li", left, bottom + 40, right, top - 40)
+    canvas.cuts("mcon", left + 120, bottom + 120, right - 120, top - 120, CUT, MCON_PITCH)
+    canvas.box("m1", left, bottom, right, top)
+    canvas.cuts("via1", left + 120, bottom + 130, right - 120, top - 130, VIA1, 400)
+    canvas.box("m2", left, bottom, right, top)
+
+
+def draw_strip(canvas, x, diff_bottom, width, bus):
+    """Contacts on one source/drain strip and its met1 up to the bus of its net."""
+    centre = x + SD // 2
+    half = CUT // 2
+    canvas.cuts("licon", centre - half, diff_bottom + 80, centre + half,
+                diff_bottom + width - 80, CUT, LICON_PITCH)
+    canvas.box("li", centre - half, diff_bottom, centre + half, diff_bottom + width)
+    canvas.cuts("mcon", centre - half, diff_bottom + 100, centre + half,
+                diff_bottom + width - 100, CUT, MCON_PITCH)
+    bus_centre, _ = bus
+    top = bus_centre + VIA1 // 2 + 85
+    canvas.box("m1", centre - STRIP_M1 // 2, diff_bottom + 40, centre + STRIP_M1 // 2, top)
+    canvas.box("via1", centre - VIA1 // 2, bus_centre - VIA1 // 2,
+               centre + VIA1 // 2, bus_centre + VIA1 // 2)
+
+
+def draw_gate_contact(canvas, left, right, bar_bottom, bus):
+    """Poly bar under a unit's fingers, its contact, and met1 down to the gate bus."""
+    centre = (left + right) // 2
+    half = CUT // 2
+    pad_half = max((right - left) // 2, 165)
+    canvas.box("poly", centre - pad_half, bar_bottom, centre + pad_half, bar_bottom + BAR)
+    cut_y = bar_bottom + BAR // 2
+    canvas.box("licon", centre - half, cut_y - half, centre + half, cut_y + half)
+    canvas.box("npc", centre - half - 100, cut_y - half - 100, centre + half + 100,
+               cut_y + half + 100)
+    canvas.box("li", centre - half - 80, cut_y - half - 80, centre + half + 80, cut_y + half + 80)
+    canvas.box("mcon", centre - half, cut_y - half, centre + half, cut_y + half)
+    bus_centre, _ = bus
+    canvas.box("m1", centre - STRIP_M1 // 2, bus_centre - VIA1 // 2 - 85,
+               centre + STRIP_M1 // 2, cut_y + half + 60)
+    canvas.box("via1", centre - VIA1 // 2, bus_centre - VIA1 // 2,
+               centre + VIA1 // 2, bus_centre + VIA1 // 2)
+
+
+# Floorplan
+
+def quad_rows():
+    """Input cross-quad: two rows, the second the first reversed, so INP sits over INN."""
+    devices = ["xm1a", "xm2a", "xm1b", "xm2b"]
+    units = {name: units_of(name, multiple=4) for name in devices}
+    per_row = len(units["xm1a"]) // 2
+    pattern = devices * per_row
+    first = [units[name].pop() for name in pattern]
+    second = [units[name].pop() for name in reversed(pattern)]
+    rows = []
+    for index, line in enumerate((first, second)):
+        dummy = dummy_like(line[0], "TAIL")
+        rows.append(Row(f"quad{index}", [dummy] + line + [dummy], "TAIL", "TAIL"))
+    return rows
+
+
+def mirror_rows():
+    """NMOS mirror array: M3N and M4N at the centre of two rows, M3/M4 beside them, M14 around."""
+    total = 2 + 2 * K + N
+    slots = math.ceil(total / 2)
+    slots += 1 - slots % 2
+    centre = slots // 2
+    grid = {("A", centre): units_of("xm3n")[0], ("B", centre): units_of("xm4n")[0]}
+    order = []
+    for distance in range(1, centre + 1):
+        order += [("A", centre - distance), ("B", centre + distance),
+                  ("A", centre + distance), ("B", centre - distance)]
+    for name, row in (("xm3", "A"), ("xm4", "B")):
+        free = [slot for slot in order if slot[0] == row and slot not in grid]
+        for unit, slot in zip(units_of(name), free):
+            grid[slot] = unit
+    free = [slot for slot in order if slot not in grid]
+    for unit, slot in zip(units_of("xm14"), free):
+        grid[slot] = unit
+    template = grid[("A", centre)]
+    rows = []
+    for row in ("B", "A"):
+        line = [grid.get((row, i)) or dummy_like(template, "VSS") for i in range(slots)]
+        dummy = dummy_like(template, "VSS")
+        rows.append(Row(f"mirror{row}", [dummy] + line + [dummy], "VSS", None))
+    return rows
+
+
+def interdigitate(first, second):
+    """ABBA order of two devices with equal unit counts."""
+    a, b = units_of(first), units_of(second)
+    line = []
+    for i in range(len(a)):
+        line += [a[i], b[i]] if i % 2 == 0 else [b[i], a[i]]
+    return line
+
+
+def build(canvas):
+    nmos_misc = units_of("xm5") + units_of("xm6") + units_of("xmbn") + \
+        units_of("xmcn2") + units_of("xmcn1")
+    tail = units_of("xm0")
+    tail = [dummy_like(tail[0], "VDD")] + tail + [dummy_like(tail[0], "VDD")]
+    tail += units_of("xmbp") + units_of("xmcp2") + units_of("xmcp1")
+    load = interdigitate("xm7", "xm8")
+    load = [dummy_like(load[0], "VDD")] + load + [dummy_like(load[0], "VDD")]
+    load += units_of("xm9") + units_of("xm10")
+    output = units_of("xm13")
+    output = [dummy_like(output[0], "VDD")] + output + [dummy_like(output[0], "VDD")]
+
+    rows = [Row("bias_n", nmos_misc, "VSS", None)]
+    rows += mirror_rows()
+    rows.append(Row("output", output, "VDD", "VDD"))
+    if row_length(load + tail) <= row_length(output):
+        rows.append(Row("load", load + tail, "VDD", "VDD"))
+    else:
+        rows += [Row("load", load, "VDD", "VDD"), Row("tail", tail, "VDD", "VDD")]
+    rows += quad_rows()
+
+    # rows bottom to top
+    buses = []
+    wells = {}
+    y = 0
+    right = 0
+    previous_well = None
+    for row in rows:
+        if previous_well is not None and row.well != previous_well:
+            y += 1500
+        top, x_end, well = draw_row(canvas, row, y, buses)
+        if well:
+            wells.setdefault(row.well, []).append(well)
+        previous_well = row.well
+        right = max(right, x_end)
+        y = top + ROW_GAP
+    stack_top = y
+
+    for boxes in wells.values():
+        canvas.box("nwell", min(b[0] for b in boxes), min(b[1] for b in boxes),
+                   max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    # one met3 track per net, right of the rows
+    nets = []
+    for net, _, _ in buses:
+        if net not in nets:
+            nets.append(net)
+    nets.sort(key=lambda net: (net == "OUT", net == "OUT1", net))
+    nets = [net for net in nets if net not in ("OUT1", "OUT")] + ["OUT1", "OUT"]
+    track = {}
+    x = right + 1500
+    for net in nets:
+        width = POWER_TRACK if net in POWER else TRACK
+        track[net] = (x, x + width)
+        x += width + TRACK_SPACE
+    tracks_right = x - TRACK_SPACE
+
+    port_y = -3000
+    strap_y = CAPM_M3_MARGIN + um(CC_L) // 2
+    for net in nets:
+        x1, x2 = track[net]
+        spans = [(b, t) for n, b, t in buses if n == net]
+        bottom = min(b for b, _ in spans)
+        top = max(t for _, t in spans)
+        if net in PORTS:
+            bottom = port_y
+        if net == "OUT1":
+            bottom = min(bottom, strap_y - MIM_SPINE)
+            top = max(top, strap_y + MIM_SPINE)
+        canvas.box("m3", x1, bottom, x2, top)
+        for b, t in spans:
+            canvas.box("m2", 0, b, x2, t)
+            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, VIA2, 2 * VIA2)
+
+    # port pads, met1 under the bottom of each port track
+    for net in PORTS:
+        x1, x2 = track[net]
+        b, t = port_y, port_y + 1000
+        canvas.box("m2", x1, b, x2, t)
+        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, VIA2, 2 * VIA2)
+        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, VIA1, 2 * VIA1 + 20)
+        canvas.box("m1", x1, b, x2, t)
+        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+
+    draw_mim_array(canvas, track, tracks_right, stack_top)
+
+
+def draw_mim_array(canvas, track, x_start, stack_top):
+    """Cc as a MIM array: met3 bottom plates on OUT, met4 top plates on OUT1."""
+    side_x, side_y = um(CC_W), um(CC_L)
+    pitch_x = side_x + CAPM_GAP
+    pitch_y = side_y + CAPM_GAP
+    rows = max(1, min(CC_COUNT, (stack_top - 2 * CAPM_M3_MARGIN) // pitch_y))
+    columns = math.ceil(CC_COUNT / rows)
+    rows = math.ceil(CC_COUNT / columns)
+    x0 = x_start + CAPM_M3_SPACE
+    y0 = CAPM_M3_MARGIN
+
+    # bottom plate, joined to the OUT track
+    out_x1, _ = track["OUT"]
+    canvas.box("m3", out_x1, 0, x0 + columns * pitch_x - CAPM_GAP + CAPM_M3_MARGIN,
+               y0 + rows * pitch_y - CAPM_GAP + CAPM_M3_MARGIN)
+
+    # Each top plate is reached by one met4 spine down the middle of its column, not a full
+    # met4 plate, because Magic adds met4 over met3 as wiring capacitance on top of the MIM's
+    # own, though the capm plate between them shields it.
+    inset = CAPM_TOP_INSET
+    spine = MIM_SPINE
+    for index in range(CC_COUNT):
+        column, row = divmod(index, rows)
+        cap_mim_m3_1(canvas, x0 + column * pitch_x, y0 + row * pitch_y)
+    for column in range(columns):
+        in_column = min(rows, CC_COUNT - column * rows)
+        middle = x0 + column * pitch_x + side_x // 2
+        canvas.box("m4", middle - spine // 2, y0 + inset, middle + spine // 2,
+                   y0 + (in_column - 1) * pitch_y + side_y - inset)
+
+    # strap to the OUT1 track
+    strap = MIM_SPINE
+    y = y0 + side_y // 2
+    x1, x2 = track["OUT1"]
+    canvas.box("m4", x1, y - strap // 2, x0 + (columns - 1) * pitch_x + side_x // 2, y + strap // 2)
+    canvas.cuts("via3", x1 + 90, y - strap // 2 + 90, x2 - 90, y + strap // 2 - 90, VIA3, 2 * VIA3)
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    output = os.path.join(root, "build", "gds", "rld_core.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas = Canvas("rld_core")
+    build(canvas)
+    canvas.layout.write(output)
+    box = canvas.cell.bbox()
+    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
