@@ -23,7 +23,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic, with the estimated wire loads that it carried before the core was drawn. The driver's rows still simulate the schematic, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -44,6 +44,16 @@ The figures below come from one run of `make signoff` (`signoff run signoff/rld_
 
 At tt_1v80_27c every amplifier row is met: 94.8 dB, 1.56 MHz, 59.0 deg at 150 pF and 533 ns. doc/design_notes.rst compares these with the budgets and explains the misses at the other corners, and doc/design_review.rst keeps the findings of the review of the plan.
 
+## Drawn core
+
+rld_core is drawn (doc/layout.rst) and has its own configuration, signoff/rld_core.toml, at tt_1v80_27c, ss_1v60_m20c and ff_1v95_85c. Its last run (`signoff run signoff/rld_core.toml -j 2`) ended in SIGNOFF OPEN. DRC, LVS, extraction and the crossed-finger fault pass, and the core takes 21880 um2.
+
+| Row | Limit | Worst figure | Where | Status | Source |
+|---|---|---|---|---|---|
+| DC open-loop gain of the drawn core | at least 85 dB | 71.9 dB | ff_1v95_85c | pending | extracted layout |
+
+The same row gives 94.2 dB at tt_1v80_27c and 93.3 dB at ss_1v60_m20c.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
@@ -53,7 +63,7 @@ make signoff    # signoff run, whole, on every configuration in signoff/
 make test       # the measurement scripts' tests (pytest)
 ```
 
-`.ci/run` installs what the project uses and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
+`make signoff` first draws the core's GDS with `make gds`, which needs a Python with the klayout module (`$PYTHON_EXE`, or set `KLAYOUT_PYTHON`). `.ci/run` installs what the project uses and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
 
 ## Layout of the repository
 
@@ -63,5 +73,6 @@ make test       # the measurement scripts' tests (pytest)
 | benches/ | ngspice testbenches, one a bench, and the body and electrode model |
 | measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| layout/ | the klayout.db script that draws rld_core |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the design review and the notes on the core's layout |
