@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -13,7 +14,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff sim crossings venv clean
+.PHONY: all test gds signoff sim crossings venv clean
 
 all: test signoff
 
@@ -29,8 +30,12 @@ $(VENV_READY): requirements.txt
 test: $(VENV_READY)
 	$(VENV)/bin/python -m pytest -q tests
 
+# Drawn cells, into build/gds/ (the Python must have the klayout module)
+gds:
+	$(KLAYOUT_PYTHON) layout/rld_core.py
+
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
-signoff: $(VENV_READY)
+signoff: $(VENV_READY) gds
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \
@@ -39,13 +44,13 @@ signoff: $(VENV_READY)
 # One bench at one corner, e.g. make sim BENCH=open_loop CORNER=tt_1v80_27c
 BENCH ?= open_loop
 CORNER ?= tt_1v80_27c
-sim: $(VENV_READY)
+sim: $(VENV_READY) gds
 	$(SIGNOFF) sim signoff/rld_driver.toml $(BENCH) --corner $(CORNER) --samples 0 -j 2 --out build/signoff/sim
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high
 CROSSING_BENCHES := open_loop follower_step bias_start cm_loop
-crossings: $(VENV_READY)
+crossings: $(VENV_READY) gds
 	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
 
 clean:
