@@ -4,8 +4,9 @@
 .param low={vdd/2-0.05} high={vdd/2+0.05} deep={vdd/2-0.35}
 
 vdd vdd 0 {vdd}
-vsrc src 0 pwl(0 {low} 2u {low} 2.005u {high} 5u {high} 5.005u {low}
-+ 8u {low} 8.005u {deep} 11u {deep} 11.005u {high} 15u {high} 15.005u {deep} 19u {deep})
+* Each measured level is held 6 us, so the settling tail is long finished at the next edge.
+vsrc src 0 pwl(0 {low} 2u {low} 2.005u {high} 8u {high} 8.005u {low}
++ 14u {low} 14.005u {deep} 18u {deep} 18.005u {high} 24u {high} 24.005u {deep} 30u {deep})
 rin src inp 10k
 
 xbias vdd 0 vbp vbn rld_bias
@@ -17,7 +18,7 @@ rl out 0 1meg
 .control
 save v(src) v(out)
 * A 2 ns step limit keeps 1% settling resolved.
-tran 2n 19u 0 2n
+tran 2n 30u 0 2n
 * The solver takes sub-femtosecond steps at the edges, which wrdata prints as
 * repeated times, so the record is resampled on the 2 ns grid.
 linearize v(src) v(out)

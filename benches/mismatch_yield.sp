@@ -7,7 +7,9 @@ Xbias vdd 0 vbp vbn rld_bias
 
 * Amplifier with its loop broken at OUT for .ac and closed for the step
 * One instance serves both, so the loop gain and the step see the same mismatch draw.
-Vsrc src 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.505u {vdd/2-0.05} 2u {vdd/2-0.05} 2.005u {vdd/2+0.05} 5u {vdd/2+0.05} 5.005u {vdd/2-0.05})
+* Each measured level is held 6 us, as in follower_step.
+Vsrc src 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.505u {vdd/2-0.05} 2.5u {vdd/2-0.05} 2.505u {vdd/2+0.05}
++ 8.5u {vdd/2+0.05} 8.505u {vdd/2-0.05})
 Rsrc src inp 10k
 Xdut vdd 0 inp inn out vbp vbn rld_core
 Lbreak out inn {lbreak}
@@ -44,12 +46,16 @@ foreach load 60p 90p 120p 150p
 end
 
 * Follower step at 120 pF: the break inductor shorts and the AC coupling opens
+* With 1 nH and 1 fF the break stalled some runs in a time step too small at the stop time,
+* so both are made negligible.
 alterparam cload=120p
-alterparam lbreak=1n
-alterparam cbreak=1f
+alterparam lbreak=1f
+alterparam cbreak=1e-21
 reset
 save v(src) v(out)
-tran 1n 8u 0 2n
+tran 2n 14.5u 0 2n
+* The last time point can repeat, so the record is resampled on the 2 ns grid.
+linearize v(src) v(out)
 wrdata step.txt v(src) v(out)
 .endc
 .end

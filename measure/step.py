@@ -11,8 +11,8 @@ from wrdata import MeasureError, read_table, run
 KIND_WINDOW = 0.2
 MOVE_TOLERANCE = 0.01
 SETTLE_BAND = 0.01
-QUIET_BAND = 0.001
-QUIET_SPAN = 0.1
+QUIET_SHARE = 0.01
+QUIET_WINDOW = 1e-6
 
 
 def find_edges(time, source):
@@ -66,14 +66,23 @@ def measure_edge(time, source, output, start, end, segment_end):
         raise MeasureError(
             f"{label}: output moved {move * 1e3:.2f} mV for an input step of {step * 1e3:.2f} mV")
 
-    # last tenth of the segment must be quiet, or the run stopped before settling
-    tail_from = time[segment_end] - QUIET_SPAN * (time[segment_end] - time[start])
-    tail = output[(time >= tail_from) & (np.arange(len(time)) <= segment_end)]
-    drift = np.max(np.abs(tail - final))
-    if drift > QUIET_BAND * size:
+    # A tail still running at the next edge shifts the final value and hides part of itself,
+    # so the last microsecond must stay within 1% of the settling band. A 1 us tail that
+    # passes still leaves its settling time within about 6 ns.
+    quiet = QUIET_SHARE * SETTLE_BAND * size
+    window_from = max(time[segment_end] - QUIET_WINDOW, time[end])
+    window = output[(time >= window_from) & (np.arange(len(time)) <= segment_end)]
+    drift = np.max(np.abs(window - final))
+    span = time[segment_end] - window_from
+    if drift > quiet:
         raise MeasureError(
             f"{label}: output still moving at the end of its segment "
-            f"({drift * 1e3:.3f} mV from its final value)")
+            f"({drift * 1e6:.2f} uV over the last {span * 1e9:.0f} ns, "
+            f"at most {quiet * 1e6:.2f} uV allowed)")
+    if time[segment_end] - time[end] < QUIET_WINDOW:
+        raise MeasureError(
+            f"{label}: segment ends {(time[segment_end] - time[end]) * 1e9:.0f} ns after the edge, "
+            f"too short for the {QUIET_WINDOW * 1e9:.0f} ns quiet window")
 
     # input edge start, where it leaves its plateau by 1% of the step
     leave = source[start] + SETTLE_BAND * step

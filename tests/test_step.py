@@ -24,6 +24,18 @@ SLOW = settling_brute_force(make_cases.SETTLE_TAU["slow"])
 FAST = settling_brute_force(make_cases.SETTLE_TAU["fast"])
 
 
+def tail_brute_force():
+    """1% settling of the slow-tail edge against its value 10 us on, on a 10 ps grid."""
+    t = np.arange(0, 10e-6 + 1e-12, 10e-12)
+    response = make_cases.tail_edge(t, 1.0)
+    error = response - response[-1]
+    last = t[np.flatnonzero(np.abs(error) > 0.01)[-1]]
+    return (last - INPUT_LEAVES) * 1e9
+
+
+TAIL = tail_brute_force()
+
+
 def test_brute_force_values_differ():
     assert SLOW > 1.5 * FAST
 
@@ -39,6 +51,30 @@ def test_settling_worst_edge(script, name, rise, fall):
     assert run.figures["settle_rise_ns"] == pytest.approx(rise, abs=2.0)
     assert run.figures["settle_fall_ns"] == pytest.approx(fall, abs=2.0)
     assert run.figures["settle_ns"] == pytest.approx(max(rise, fall), abs=2.0)
+
+
+def test_slow_tail_with_long_segments(script):
+    assert 1090 < TAIL < 1110
+    run = script("step.py", "step_tail_long.txt", "--settle", "0.1")
+    assert run.code == 0
+    assert run.figures["settle_rise_ns"] == pytest.approx(TAIL, abs=2.0)
+    assert run.figures["settle_fall_ns"] == pytest.approx(TAIL, abs=2.0)
+
+
+def test_slow_tail_cut_by_next_edge(script):
+    # the same tail 3 us between edges would read about 960 ns against the output at the next edge
+    run = script("step.py", "step_tail_short.txt", "--settle", "0.1")
+    assert_fails(run)
+    assert "rising 0.1 V edge at 1 us: output still moving" in run.stderr
+
+
+def test_segment_shorter_than_quiet_window():
+    # an ideal follower is quiet at once, but 0.5 us after the edge proves nothing
+    time = np.arange(0, 3e-6, 1e-9)
+    source = 0.85 + 0.1 * np.clip((time - 1e-6) / 5e-9, 0, 1) \
+        - 0.1 * np.clip((time - 1.5e-6) / 5e-9, 0, 1)
+    with pytest.raises(wrdata.MeasureError, match="too short"):
+        step.measure_steps(time, source, source.copy(), settle_step=0.1)
 
 
 @pytest.mark.parametrize("name, rise, fall", [

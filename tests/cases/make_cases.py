@@ -176,6 +176,16 @@ def slew_edge(slew):
 
 
 SETTLE_TAU = {"fast": 60e-9, "slow": 120e-9}
+
+# a fast first-order step with a slow 3% tail
+TAIL = {"share": 0.03, "tau": 1e-6, "fast_tau": 60e-9}
+
+
+def tail_edge(t, step):
+    t = np.maximum(t, 0)
+    share = TAIL["share"]
+    return step * (1 - (1 - share) * np.exp(-t / TAIL["fast_tau"])
+                   - share * np.exp(-t / TAIL["tau"]))
 SLEW = {"fast": 0.8e6, "slow": 0.5e6}
 
 
@@ -269,6 +279,12 @@ def cases():
         "100 mV steps, fall tau 120 ns, cut 560 ns into the falling edge",
         0.85, settle_edges(SETTLE_TAU["fast"], SETTLE_TAU["slow"]), 9e-6, stop=5.56e-6)
     files["step_garbled.txt"] = garble(files["step_settle_slow_rise.txt"], 150)
+    files["step_tail_short.txt"] = step_case(
+        "100 mV steps with a 3% tail of 1 us, 3 us between edges",
+        0.85, [(1e-6, 0.1, tail_edge), (4e-6, -0.1, tail_edge)], 7e-6)
+    files["step_tail_long.txt"] = step_case(
+        "100 mV steps with a 3% tail of 1 us, 10 us between edges",
+        0.85, [(1e-6, 0.1, tail_edge), (11e-6, -0.1, tail_edge)], 21e-6)
     files["step_rising_only.txt"] = step_case(
         "two rising 100 mV steps and no falling one",
         0.85, [(1e-6, 0.1, settle_edge(SETTLE_TAU["fast"])),
