@@ -1,43 +1,47 @@
-* rld_core upper input limit as a follower, DC sweep upward from VDD/2
+* rld_core upper input limit, loop gain and core current on a ladder of input levels
 .param cload=120p
 .csparam supply={vdd}
 
 * Supply and bias
+* The bias has a supply of its own, so the 0 V source sees the core alone.
 VDD vdd 0 {vdd}
+Vcore vdd vdd_core 0
 Xbias vdd 0 vbp vbn rld_bias
 
-* Follower under test
+* Amplifier with its loop broken at OUT, as in open_loop
 Vsrc src 0 {vdd/2}
 Rsrc src inp 10k
-Xdut vdd 0 inp out out vbp vbn rld_core
+Xdut vdd_core 0 inp inn out vbp vbn rld_core
+Lbreak out inn 1G
+Cbreak inn drive 1
+Vac drive 0 dc 0 ac 1
 Cload out 0 {cload}
 Rload out 0 1meg
 
-.dc Vsrc {vdd/2} {vdd} 1m
-
+* Each level gets an operating point and a loop gain, 10 mV apart from VDD/2 to the rail.
+* The counters live in the const plot, so that every analysis's new plot still sees them.
 .control
-* Input pair at the step's top
-let top = supply/2 + 0.05
-alter vsrc dc=$&top
-op
-let pair_id = abs(@m.xdut.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[id])
-let pair_gm_over_id = @m.xdut.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]/pair_id
-let pair_vsg_v = v(xdut.x1.tail) - v(inp)
-let tail_vsd_mv = (supply - v(xdut.x1.tail))*1000
-echo "pair_gm_over_id = $&pair_gm_over_id"
-echo "pair_vsg_v = $&pair_vsg_v"
-echo "tail_vsd_mv = $&tail_vsd_mv"
+set wr_singlescale
+set wr_vecnames
+save v(out) v(inn) i(vcore)
+echo "level idd" > ladder.txt
 
-* Sweep upward from VDD/2
-save v(inp) v(out)
-run
+setplot const
+let rung = 0
+let rungs = floor(supply/2/10m)
+let level = supply/2
+while rung < rungs
+  alter vsrc dc=$&level
+  op
+  let idd = i(vcore) - v(out)/1meg
+  echo "$&level $&idd" >> ladder.txt
+  ac dec 20 0.1 100meg
+  let loop = -v(out)/v(inn)
+  wrdata loop_{$&rung}.txt loop
 
-* The limit is where the follower error has moved 1 mV from its value at VDD/2, so the offset drops out.
-let error = v(out) - v(inp)
-let drift = abs(error - error[0])
-meas dc upper find v(inp) when drift=1m rise=1
-let headroom = (upper - top)*1000
-echo "upper_v = $&upper"
-echo "headroom_mv = $&headroom"
+  setplot const
+  let rung = rung + 1
+  let level = level + 10m
+end
 .endc
 .end

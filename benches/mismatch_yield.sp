@@ -24,16 +24,6 @@ set wr_vecnames
 * Twelve digits, so that the solver's closely spaced time points stay distinct in the record
 set numdgt=12
 
-* IFPC mirror ratio, all of M14 over M3N
-* At DC, OUT carries only M13, M14 and the 1 MOhm load, so M14's total is taken by KCL and
-* needs no count of its units.
-op
-let i3n = @m.xdut.x1.xm3n.msky130_fd_pr__nfet_01v8[id]
-let i13 = abs(@m.xdut.x2.xm13.msky130_fd_pr__pfet_01v8_lvt[id])
-let i14 = i13 - v(out)/1meg
-let mirror_ratio = i14/i3n
-echo "mirror_ratio = $&mirror_ratio"
-
 * Loop gain at each load
 foreach load 60p 90p 120p 150p
   alterparam cload=$load

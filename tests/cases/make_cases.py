@@ -213,6 +213,116 @@ def startup_case(description, ramp, tau, level=None, supply=1.8):
     return table(description, ["time", "v(vdd)", "v(body)"], [time, rail, body])
 
 
+# input range ladders: a core current and a loop gain a rung, the first rung at VDD/2
+
+RANGE_GRID = ((0.1, 1e8, 5),)
+RANGE_MID = {"level": 0.8, "idd": 66e-6, "ugf_hz": 1.5e6}
+
+
+def falling(cross):
+    """Ratio to the VDD/2 value that is 1 up to a knee and falls through 0.9 at cross."""
+    return lambda level: min(1.0, 0.9 - 2.0 * (level - cross))
+
+
+def flat(level):
+    return 1.0
+
+
+def range_case(description, rungs, current, ugf, dead_from=None, skip=None):
+    """Files of one ladder: ladder.txt, then loop_N.txt with a gain-bandwidth of ugf(level) times
+    the VDD/2 value, and a loop gain of 0.5 at every rung from dead_from on."""
+    grid = log_grid(*RANGE_GRID)
+    levels = [round(RANGE_MID["level"] + 0.01 * rung, 3) for rung in range(rungs)]
+    rows = [MARK, f"# {description}", "level idd"]
+    rows += [f"{level:.6g} {RANGE_MID['idd'] * current(level):.6g}" for level in levels]
+    files = {"ladder.txt": "\n".join(rows) + "\n"}
+    for rung, level in enumerate(levels):
+        if rung == skip:
+            continue
+        if dead_from is not None and level >= dead_from:
+            loop = two_pole(grid, 0.5, 1e3, 1e10)
+            note = "gain 0.5"
+        else:
+            bandwidth = RANGE_MID["ugf_hz"] * ugf(level)
+            loop = two_pole(grid, 1e5, bandwidth / 1e5, 1e10)
+            note = f"gain-bandwidth {bandwidth / 1e6:.6g} MHz"
+        files[f"loop_{rung}.txt"] = loop_text(f"rung {rung} at {level:g} V, {note}", grid, loop)
+    return files
+
+
+# run logs with show tables, laid out as ngspice prints them under altshow
+
+def show_block(device, model, values):
+    lines = [f"{device}:", f"    {'model':<19}= {model}"]
+    return lines + [f"{name:>11}{value:>22}" for name, value in values]
+
+
+def mosfet(path, kind, vds, vdsat):
+    model = "nshort_model.29" if kind.startswith("nfet") else "plowvt_model.5"
+    return show_block(f"m.{path}.msky130_fd_pr__{kind}", f"{path}:{model}",
+                      [("vds", f"{vds:g}"), ("vdsat", f"{vdsat:g}")])
+
+
+def capacitor(path, value):
+    return show_block(f"c.{path}" if "." in path else path, "C", [("capacitance", f"{value:g}")])
+
+
+def run_log(description, tables, figures=(), ended=True):
+    lines = [MARK, f"# {description}", "", "Circuit: * right-leg driver bench", "",
+             "No. of Data Rows : 1"]
+    lines += [f"{name} = {value:.6g}" for name, value in figures]
+    for number, (label, blocks) in enumerate(tables):
+        lines.append(f"show table begin {label}")
+        for block in blocks:
+            lines += block
+        if ended or number < len(tables) - 1:
+            lines.append("show table end")
+    if ended:
+        lines.append("Note: Simulation executed from .control section")
+    return "\n".join(lines) + "\n"
+
+
+SATURATION_LEVELS = ("at an input of 0.9 V", "at an input of 0.85 V", "at an input of 0.95 V")
+
+
+def saturation_table(m5_vds, bad=None):
+    """One operating point: core devices, PMOS with negative signs, and devices of other
+    instances that sit in triode and must be ignored."""
+    blocks = [
+        mosfet("xdut.x1.xm1a", "pfet_01v8_lvt", -0.50, -0.040),
+        mosfet("xdut.x1.xm10", "pfet_01v8_lvt", -0.20, -0.090),
+        mosfet("xdut.x2.xm14_1", "nfet_01v8", 0.80, 0.060),
+        mosfet("xdut.x1.xm5", "nfet_01v8", m5_vds, 0.070),
+        mosfet("xbias.xms1", "nfet_01v8", 0.01, 0.100),
+        mosfet("xdut2.x1.xm5", "nfet_01v8", 0.02, 0.070),
+    ]
+    if bad is not None:
+        blocks[2][-1] = f"{'vdsat':>11}{bad:>22}"
+    return blocks
+
+
+def saturation_log(description, m5_vds, bad=None, ended=True):
+    tables = [(label, saturation_table(vds, bad if number == 1 else None))
+              for number, (label, vds) in enumerate(zip(SATURATION_LEVELS, m5_vds))]
+    return run_log(description, tables, ended=ended)
+
+
+# Cc as six unequal MIM units, 12 pF in all
+POLES_CC_UNITS = (1.9e-12, 2.1e-12, 2.0e-12, 2.0e-12, 1.95e-12, 2.05e-12)
+
+
+def poles_figures(p=IFPC):
+    return [("k", p["k"]), ("gm1_us", p["gm1"] * 1e6), ("gm13_us", p["gm13"] * 1e6),
+            ("gm_forward_us", p["n"] * p["gm1"] / 2 * 1e6), ("cload_pf", p["cl"] * 1e12)]
+
+
+def poles_table(units=POLES_CC_UNITS):
+    blocks = [capacitor("cload", 120e-12), capacitor("xdut.x2.cw_out", 30e-15),
+              capacitor("xdut.x1.cw_out1", 20e-15)]
+    blocks += [capacitor(f"xdut.x2.xcc_{unit}.c1", value) for unit, value in enumerate(units, 1)]
+    return [("capacitors", blocks)]
+
+
 def garble(text, row, token="1.0e-6x"):
     lines = text.split("\n")
     header = next(i for i, line in enumerate(lines) if not line.startswith("#"))
@@ -297,6 +407,56 @@ def cases():
     files["startup_offset.txt"] = startup_case(
         "1 us supply ramp, body settles 50 mV above mid-rail", 1e-6, 40e-6, level=0.95)
     files["startup_garbled.txt"] = garble(files["startup_fast.txt"], 40, token="0.9O")
+
+    # input range ladders
+    ladders = {
+        "range_current": range_case(
+            "core current falls 10% at 0.877 V, the unity-gain frequency at 0.893 V",
+            12, falling(0.877), falling(0.893)),
+        "range_ugf": range_case(
+            "unity-gain frequency falls 10% at 0.864 V, the core current at 0.886 V",
+            12, falling(0.886), falling(0.864)),
+        "range_no_gain": range_case(
+            "loop gain under 0 dB from 0.87 V, core current flat",
+            12, flat, flat, dead_from=0.87),
+        "range_never": range_case("neither figure falls", 6, flat, flat),
+        "range_missing": range_case(
+            "core current falls 10% at 0.877 V, rung 4 has no loop gain file",
+            12, falling(0.877), falling(0.893), skip=4),
+    }
+    for folder, ladder in ladders.items():
+        for name, text in ladder.items():
+            files[f"{folder}/{name}"] = text
+
+    # saturation tables
+    files["saturation_worst_first.txt"] = saturation_log(
+        "xm5 at 50, 80 and 90 mV of margin over the three points", (0.12, 0.15, 0.16))
+    files["saturation_worst_last.txt"] = saturation_log(
+        "xm5 at 90, 80 and 40 mV of margin over the three points", (0.16, 0.15, 0.11))
+    files["saturation_unparsed.txt"] = saturation_log(
+        "an unknown vdsat in the second table", (0.16, 0.15, 0.11), bad="?????????")
+    files["saturation_cut.txt"] = saturation_log(
+        "the last table has no end", (0.16, 0.15, 0.11), ended=False)
+    files["saturation_no_table.txt"] = run_log(
+        "operating point figures with no show table", [], figures=[("offset_mv", 0.5)])
+    files["saturation_bias_only.txt"] = run_log(
+        "one table of rld_bias devices only", [("at an input of 0.9 V", [
+            mosfet("xbias.xmp1", "pfet_01v8_lvt", -0.6, -0.05),
+            mosfet("xbias.xms1", "nfet_01v8", 0.01, 0.1)])])
+
+    # pole and zero figures
+    files["poles_ifpc.txt"] = run_log(
+        "IFPC design point, K = 2, N = 33, Cc of six unequal units",
+        poles_table(), figures=poles_figures())
+    files["poles_no_gm13.txt"] = run_log(
+        "gm13 not printed", poles_table(),
+        figures=[item for item in poles_figures() if item[0] != "gm13_us"])
+    files["poles_no_cc.txt"] = run_log(
+        "no Cc unit in the capacitor table", poles_table(units=()), figures=poles_figures())
+    files["poles_no_table.txt"] = run_log(
+        "figures with no capacitor table", [], figures=poles_figures())
+    files["poles_right_half_plane.txt"] = run_log(
+        "N = 4, so gmf is below Gm1", poles_table(), figures=poles_figures(dict(IFPC, n=4)))
 
     # mismatch samples
     yield_step = lambda tau: step_case(
