@@ -1,0 +1,34 @@
+import pytest
+
+from conftest import assert_fails
+
+ARGS = ["--instance", "xdut", "--points", "3"]
+
+
+@pytest.mark.parametrize("name, margin, where", [
+    ("saturation_worst_first.txt", 50.0, "0.9 V"),
+    ("saturation_worst_last.txt", 40.0, "0.95 V"),
+])
+def test_least_margin(script, name, margin, where):
+    # xm10 is a PMOS at 110 mV, which signed values would read as -110 mV, and the rld_bias
+    # and xdut2 devices in triode belong to other instances
+    run = script("saturation.py", name, *ARGS)
+    assert run.code == 0
+    assert run.names() == ["saturation_margin_mv"]
+    assert run.figures["saturation_margin_mv"] == pytest.approx(margin, abs=1e-6)
+    worst = run.stderr.strip().splitlines()[-1]
+    assert worst == f"worst device: m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8, at an input of {where}"
+
+
+@pytest.mark.parametrize("name, args, reason", [
+    ("saturation_unparsed.txt", ARGS, "unparsed row"),
+    ("saturation_cut.txt", ARGS, "has no end"),
+    ("saturation_no_table.txt", ARGS, "0 show tables"),
+    ("saturation_bias_only.txt", ["--instance", "xdut", "--points", "1"], "no MOSFET under xdut"),
+    ("saturation_worst_first.txt", ["--instance", "xdut", "--points", "2"], "3 show tables"),
+    ("saturation_missing.txt", ARGS, "not found"),
+])
+def test_bad_input_fails(script, name, args, reason):
+    run = script("saturation.py", name, *args)
+    assert_fails(run)
+    assert reason in run.stderr
