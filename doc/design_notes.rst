@@ -3,7 +3,7 @@ Design notes
 
 These notes keep what the first cut of the right-leg driver taught us: how its figures compare with the budgets of the architecture, and each design failure met while building it, with its cause and fix. Every figure here is from the schematic, with estimated wire loads and no mismatch unless a seed count is given.
 
-The figures come from two runs on the same tree. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1 and the input pair's operating point are from ``signoff sim signoff/rld_driver.toml poles input_range --corner tt_1v80_27c,ss_1v60_m20c --samples 0``, because no row uses the poles bench. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
+The figures come from two runs on the same tree. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1, the input pair's operating point and the IFPC mirror ratio are from the diagnostic benches (``make diagnostics``, which runs ``signoff sim signoff/diagnostics/rld_core_diagnostics.toml ... --schematic``), because they read devices by name and have no row. The input headroom and the saturation margins are from ``signoff sim signoff/rld_driver.toml input_range saturation --samples 0`` at each corner, run after those benches were reworked. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
 
 First cut against the budgets
 -----------------------------
@@ -51,7 +51,9 @@ At ff_1v95_85c the DC gain falls to 72.4 dB. M13 needs a source-gate voltage of 
 
 The untrimmed offset at ss_1v60_m20c has a sigma of 5.1 mV over 40 seeds, or 15.5 mV at 3 sigma, against a budget of 8 mV. A hand estimate puts about 3 mV of input-referred sigma in each 1 um2 diode of the NMOS mirrors (3.4 mV um of threshold mismatch over 1 um2, scaled by the gm ratio of 0.92). Of 40 seeds at that corner, 37 meet both phase margin and settling. The three that miss all settle too slowly (1004 to 1103 ns), at IFPC mirror ratios of 29 to 31. The ratio I(M14)/I(M3N) has a mean of 33.8 and a sigma of 10%, three times the 3.5% that a 2 um2 unit was expected to give, because M3N is a single 1 um2 unit.
 
-Input headroom holds at every corner. At ss_1v60_m20c, with the input at the step's top (0.85 V), the input devices run at gm/Id 21.5 with a source-gate voltage of 0.49 V, and the tail keeps 260 mV across it (input_range). The follower error reaches 1 mV only at 1.40 V there, 553 mV above the step's top.
+Input headroom holds at every corner. The input_range bench steps the input up from VDD/2 in 10 mV rungs and takes the upper limit where the core's supply current or the unity-gain frequency has fallen 10% from its value at VDD/2. At ss_1v60_m20c the two fall together and the unity-gain frequency crosses first, at 0.983 V, which leaves 133 mV above the step's top (0.85 V). The other corners keep 276 to 480 mV. An earlier version of the bench took the limit from the follower's DC error and read 553 mV there, because the error stays flat while the pair turns off. With the input at the step's top the input devices run at gm/Id 21.5 with a source-gate voltage of 0.49 V, and the tail keeps 260 mV across it (input_pair).
+
+Every MOSFET of rld_core should keep VDS - VDSAT of at least 50 mV at VDD/2 and at both ends of the 100 mV step, and none of the corners meets it yet. The saturation bench finds the least margin in xmcp2 everywhere (-24 mV at ss_1v60_m20c, -70 mV at tt, -122 mV at ff_1v95_85c). That device sits under the diode of the PMOS cascode bias and runs in triode to set the load drop, so the row asks for a change of that bias. Without it the least margin is 107 mV at tt (M7 and M8) and 67 mV at ss_1v60_m20c (xmbp), while at ff_1v95_85c the load cascodes M10 and M9 run in triode (-40 and -19 mV).
 
 The common-mode loop meets its rows at tt with 32.0 dB of 50 Hz rejection (limit 30 dB) and 0.09 mV of regulation error. A scratch .ac of the loop, broken at RLD with the body's 50 Hz source at zero, gave a crossover of 1.80 kHz with 65.5 deg at tt. That is more margin than the planned 58 deg, because the 47 nF of each electrode bypasses its 51 kOhm at kHz frequencies, which moves the body pole from 3.2 kHz to about 4 kHz. Start-up takes at most 395 us (ff_1v95_85c, 1 us ramp). After the 1 us ramp the body overshoots mid-rail by about 120 mV while the integrator winds up, and then settles.
 

@@ -14,11 +14,11 @@ The plan of the right-leg driver was reviewed before any circuit was built, by r
    * - The rule M = CL/Cc + 1 of "A High Current Efficiency Two-Stage Amplifier With Inner Feedforward Path Compensation Technique" (Section II.C) does not cancel the output pole in this circuit. At tt with 120 pF and the first point (K = 3, M = 13, Cc = 10 pF) the zero lands at 9.9 MHz, the loop crosses at 1.0 MHz with 33 deg, and a 100 mV step settles in 2.1 us.
      - serious
      - The zero is placed from the nodal result z1 = Gm1 gm13/((gmf - Gm1) Cc), with Gm1 = (1+K) gm1 and gmf = N gm1/2. New point: K = 2, Cc = 12 pF, Ib = 2.75 uA, N = 33, I14 = 90 uA, M13 near weak inversion, so the zero sits near twice the output pole.
-     - open_loop at 60, 90, 120 and 150 pF (row phase_margin); poles prints z1 and p1; tests/test_loop_gain.py checks the loop-gain script against a two-stage nodal response with K = 2.
+     - open_loop at 60, 90, 120 and 150 pF (row phase_margin); the poles diagnostic bench prints z1 and p1 on the schematic; tests/test_loop_gain.py checks the loop-gain script against a two-stage nodal response with K = 2.
    * - No input headroom at ss_1v60_m20c. With the pair at gm/Id of 12 the upper input limit is 0.75 to 0.84 V, below the 0.85 V top of the follower step.
      - serious
      - Input devices in weak inversion (gm/Id about 23, W/L of 300 or more, W L of at least 60 um2), well on the common source, tail at about 0.1 V.
-     - input_range at every corner, project row input_headroom (at least 50 mV above the step's top). The same bench prints the input devices' gm/Id, source-gate voltage and the tail's drop with the input at the step's top.
+     - input_range at every corner, project row input_headroom (at least 50 mV above the step's top). The input_pair diagnostic bench prints the input devices' gm/Id, source-gate voltage and the tail's drop with the input at the step's top, on the schematic.
    * - A start-up judged against the run's own final value passes a dead bias, because a flat RLD is its own final value.
      - serious
      - start_us runs from the ramp end until the body stays within 1% of VDD/2 to the end of a run that lasts 1.1 ms past the ramp. A run that never gets there reads past the 1 ms limit.
@@ -30,7 +30,7 @@ The plan of the right-leg driver was reviewed before any circuit was built, by r
    * - M3N and M14 from 2 x 0.15 um units give about 15% sigma in the IFPC mirror ratio, so three or more of 40 seeds miss 1 us settling in about one run in three. m= copies share one mismatch draw and hide the spread.
      - serious
      - M3N and M14 are repeated instances of one unit of at least 1 um2, and no matched device uses m=.
-     - mismatch_yield prints I(M14)/I(M3N) for each seed; rows offset and mismatch_yield at ss_1v60_m20c over 40 seeds.
+     - the mirror_ratio diagnostic bench prints I(M14)/I(M3N) for each of 40 seeds (make diagnostics); rows offset and mismatch_yield at ss_1v60_m20c over 40 seeds.
    * - Phase margin budgeted at the wrong load. Where the zero cancels p1 at 120 pF the crossover rises to about 4.5 MHz at 60 pF, and internal poles at 3 x GBW give 44 deg there.
      - moderate
      - Every internal pole, NFF included, at 20 MHz or more.

@@ -23,7 +23,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. The input headroom and saturation margin rows are the exception. Their benches changed after that run, and their figures come from `signoff sim signoff/rld_driver.toml input_range saturation --samples 0` at each of the five corners. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,8 @@ The figures below come from one run of `make signoff` (`signoff run signoff/rld_
 | 50 Hz common-mode rejection | at least 30 dB | 32.0 dB | tt_1v80_27c | met | schematic |
 | Body held at mid-rail after settling | at most 5 mV | 0.20 mV | ff_1v95_85c | met | schematic |
 | Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 395 us | ff_1v95_85c | met | schematic |
-| Input headroom above the step's top | at least 50 mV | 553 mV | ss_1v60_m20c | met | schematic |
+| Input headroom above the step's top | at least 50 mV | 133 mV | ss_1v60_m20c | met | schematic |
+| Saturation margin of every core MOSFET | at least 50 mV | -122 mV | ff_1v95_85c | pending | schematic |
 | Model settling against the transistors | within 20% | not built | | pending | |
 | DC gain, stretch | at least 110 dB | 72.4 dB | ff_1v95_85c | missed, gates nothing | schematic |
 | Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.78 V/us | ss_1v60_m20c | met | schematic |
@@ -49,8 +50,9 @@ At tt_1v80_27c every amplifier row is met: 94.8 dB, 1.56 MHz, 59.0 deg at 150 pF
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
 ```
-make signoff    # signoff run, whole, on every configuration in signoff/
-make test       # the measurement scripts' tests (pytest)
+make signoff      # signoff run, whole, on every configuration in signoff/
+make test         # the measurement scripts' tests (pytest)
+make diagnostics  # device reads on the schematic: input pair, IFPC mirror ratio, z1 and p1
 ```
 
 `.ci/run` installs what the project uses and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
@@ -63,5 +65,5 @@ make test       # the measurement scripts' tests (pytest)
 | benches/ | ngspice testbenches, one a bench, and the body and electrode model |
 | measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits and the pending list, with the diagnostic benches' own configuration in signoff/diagnostics/ |
 | doc/ | design notes and the design review |
