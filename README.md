@@ -23,7 +23,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. The input headroom and saturation margin rows are the exception. Their benches changed after that run, and their figures come from `signoff sim signoff/rld_driver.toml input_range saturation --samples 0` at each of the five corners. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. The input headroom and saturation margin rows are the exception. Their benches changed after that run, and their figures come from `signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0` runs of the two benches at each of the five corners. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures below come from one run of `make signoff` (`signoff run signoff/rld_
 | DC gain, stretch | at least 110 dB | 72.4 dB | ff_1v95_85c | missed, gates nothing | schematic |
 | Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.78 V/us | ss_1v60_m20c | met | schematic |
 
-At tt_1v80_27c every amplifier row is met: 94.8 dB, 1.56 MHz, 59.0 deg at 150 pF and 533 ns. doc/design_notes.rst compares these with the budgets and explains the misses at the other corners, and doc/design_review.rst keeps the findings of the review of the plan.
+At tt_1v80_27c every amplifier row but the saturation margin is met: 94.8 dB, 1.56 MHz, 59.0 deg at 150 pF and 533 ns. doc/design_notes.rst compares these with the budgets and explains the misses at the other corners, and doc/design_review.rst keeps the findings of the review of the plan.
 
 ## Running it
 
