@@ -3,7 +3,7 @@ Design notes
 
 These notes keep what the first cut of the right-leg driver taught us: how its figures compare with the budgets of the architecture, and each design failure met while building it, with its cause and fix. Every figure here is from the schematic, with estimated wire loads and no mismatch unless a seed count is given.
 
-The figures come from two runs on the same tree. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1, the input pair's operating point and the IFPC mirror ratio are from the diagnostic benches (``make diagnostics``, which runs ``signoff sim signoff/diagnostics/rld_core_diagnostics.toml ... --schematic``), because they read devices by name and have no row. The input headroom and the saturation margins are from ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0`` runs of input_range and saturation at each corner, made after those benches were reworked. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
+The figures come from the runs named here. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1, the input pair's operating point and the IFPC mirror ratio are from the diagnostic benches (``make diagnostics``, which runs ``signoff sim signoff/diagnostics/rld_core_diagnostics.toml ... --schematic``), because they read devices by name and have no row. The input headroom and the saturation margins are from ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0`` runs of input_range and saturation at each corner, made after those benches were reworked. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
 
 First cut against the budgets
 -----------------------------
