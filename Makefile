@@ -14,7 +14,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff sim crossings venv clean
+.PHONY: all test gds signoff diagnostics sim crossings venv clean
 
 all: test signoff
 
@@ -40,6 +40,23 @@ signoff: $(VENV_READY) gds
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \
 	done
+
+# Device reads on the schematic, every corner; the mirror ratio over 40 seeds at the
+# low-headroom corner. They have no row and stay out of CONFIGS.
+DIAGNOSTICS := signoff/diagnostics/rld_core_diagnostics.toml
+diagnostics:
+	@set -e; for bench in input_pair poles mirror_ratio; do \
+		$(SIGNOFF) sim $(DIAGNOSTICS) $$bench --schematic --samples 0 -j $(JOBS) --out build/diagnostics/$$bench; \
+	done
+	$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j $(JOBS) --out build/diagnostics/mirror_ratio_seeds
+
+# Device reads on the schematic, outside sign-off
+DIAGNOSTICS := signoff/diagnostics/rld_core_diagnostics.toml
+diagnostics: $(VENV_READY)
+	@set -e; for bench in input_pair poles mirror_ratio; do \
+		$(SIGNOFF) sim $(DIAGNOSTICS) $$bench --schematic --samples 0 -j $(JOBS) --out build/diagnostics/$$bench; \
+	done
+	$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j $(JOBS) --out build/diagnostics/mirror_ratio_seeds
 
 # One bench at one corner, e.g. make sim BENCH=open_loop CORNER=tt_1v80_27c
 BENCH ?= open_loop

@@ -176,6 +176,16 @@ def slew_edge(slew):
 
 
 SETTLE_TAU = {"fast": 60e-9, "slow": 120e-9}
+
+# a fast first-order step with a slow 3% tail
+TAIL = {"share": 0.03, "tau": 1e-6, "fast_tau": 60e-9}
+
+
+def tail_edge(t, step):
+    t = np.maximum(t, 0)
+    share = TAIL["share"]
+    return step * (1 - (1 - share) * np.exp(-t / TAIL["fast_tau"])
+                   - share * np.exp(-t / TAIL["tau"]))
 SLEW = {"fast": 0.8e6, "slow": 0.5e6}
 
 
@@ -229,6 +239,114 @@ def bias_case(description, operating=BIAS_OPERATING, delay=BIAS_DELAY, final=Non
         current[0] = start
     return table(description, ["time", "bias", "reference"],
                  [time, current, np.full_like(time, operating)])
+# input range ladders: a core current and a loop gain a rung, the first rung at VDD/2
+
+RANGE_GRID = ((0.1, 1e8, 5),)
+RANGE_MID = {"level": 0.8, "idd": 66e-6, "ugf_hz": 1.5e6}
+
+
+def falling(cross):
+    """Ratio to the VDD/2 value that is 1 up to a knee and falls through 0.9 at cross."""
+    return lambda level: min(1.0, 0.9 - 2.0 * (level - cross))
+
+
+def flat(level):
+    return 1.0
+
+
+def range_case(description, rungs, current, ugf, dead_from=None, skip=None):
+    """Files of one ladder: ladder.txt, then loop_N.txt with a gain-bandwidth of ugf(level) times
+    the VDD/2 value, and a loop gain of 0.5 at every rung from dead_from on."""
+    grid = log_grid(*RANGE_GRID)
+    levels = [round(RANGE_MID["level"] + 0.01 * rung, 3) for rung in range(rungs)]
+    rows = [MARK, f"# {description}", "level idd"]
+    rows += [f"{level:.6g} {RANGE_MID['idd'] * current(level):.6g}" for level in levels]
+    files = {"ladder.txt": "\n".join(rows) + "\n"}
+    for rung, level in enumerate(levels):
+        if rung == skip:
+            continue
+        if dead_from is not None and level >= dead_from:
+            loop = two_pole(grid, 0.5, 1e3, 1e10)
+            note = "gain 0.5"
+        else:
+            bandwidth = RANGE_MID["ugf_hz"] * ugf(level)
+            loop = two_pole(grid, 1e5, bandwidth / 1e5, 1e10)
+            note = f"gain-bandwidth {bandwidth / 1e6:.6g} MHz"
+        files[f"loop_{rung}.txt"] = loop_text(f"rung {rung} at {level:g} V, {note}", grid, loop)
+    return files
+
+
+# run logs with show tables, laid out as ngspice prints them under altshow
+
+def show_block(device, model, values):
+    lines = [f"{device}:", f"    {'model':<19}= {model}"]
+    return lines + [f"{name:>11}{value:>22}" for name, value in values]
+
+
+def mosfet(path, kind, vds, vdsat):
+    model = "nshort_model.29" if kind.startswith("nfet") else "plowvt_model.5"
+    return show_block(f"m.{path}.msky130_fd_pr__{kind}", f"{path}:{model}",
+                      [("vds", f"{vds:g}"), ("vdsat", f"{vdsat:g}")])
+
+
+def capacitor(path, value):
+    return show_block(f"c.{path}" if "." in path else path, "C", [("capacitance", f"{value:g}")])
+
+
+def run_log(description, tables, figures=(), ended=True):
+    lines = [MARK, f"# {description}", "", "Circuit: * right-leg driver bench", "",
+             "No. of Data Rows : 1"]
+    lines += [f"{name} = {value:.6g}" for name, value in figures]
+    for number, (label, blocks) in enumerate(tables):
+        lines.append(f"show table begin {label}")
+        for block in blocks:
+            lines += block
+        if ended or number < len(tables) - 1:
+            lines.append("show table end")
+    if ended:
+        lines.append("Note: Simulation executed from .control section")
+    return "\n".join(lines) + "\n"
+
+
+SATURATION_LEVELS = ("at an input of 0.9 V", "at an input of 0.85 V", "at an input of 0.95 V")
+
+
+def saturation_table(m5_vds, bad=None):
+    """One operating point: core devices, PMOS with negative signs, and devices of other
+    instances that sit in triode and must be ignored."""
+    blocks = [
+        mosfet("xdut.x1.xm1a", "pfet_01v8_lvt", -0.50, -0.040),
+        mosfet("xdut.x1.xm10", "pfet_01v8_lvt", -0.20, -0.090),
+        mosfet("xdut.x2.xm14_1", "nfet_01v8", 0.80, 0.060),
+        mosfet("xdut.x1.xm5", "nfet_01v8", m5_vds, 0.070),
+        mosfet("xbias.xms1", "nfet_01v8", 0.01, 0.100),
+        mosfet("xdut2.x1.xm5", "nfet_01v8", 0.02, 0.070),
+    ]
+    if bad is not None:
+        blocks[2][-1] = f"{'vdsat':>11}{bad:>22}"
+    return blocks
+
+
+def saturation_log(description, m5_vds, bad=None, ended=True):
+    tables = [(label, saturation_table(vds, bad if number == 1 else None))
+              for number, (label, vds) in enumerate(zip(SATURATION_LEVELS, m5_vds))]
+    return run_log(description, tables, ended=ended)
+
+
+# Cc as six unequal MIM units, 12 pF in all
+POLES_CC_UNITS = (1.9e-12, 2.1e-12, 2.0e-12, 2.0e-12, 1.95e-12, 2.05e-12)
+
+
+def poles_figures(p=IFPC):
+    return [("k", p["k"]), ("gm1_us", p["gm1"] * 1e6), ("gm13_us", p["gm13"] * 1e6),
+            ("gm_forward_us", p["n"] * p["gm1"] / 2 * 1e6), ("cload_pf", p["cl"] * 1e12)]
+
+
+def poles_table(units=POLES_CC_UNITS):
+    blocks = [capacitor("cload", 120e-12), capacitor("xdut.x2.cw_out", 30e-15),
+              capacitor("xdut.x1.cw_out1", 20e-15)]
+    blocks += [capacitor(f"xdut.x2.xcc_{unit}.c1", value) for unit, value in enumerate(units, 1)]
+    return [("capacitors", blocks)]
 
 
 def garble(text, row, token="1.0e-6x"):
@@ -297,6 +415,12 @@ def cases():
         "100 mV steps, fall tau 120 ns, cut 560 ns into the falling edge",
         0.85, settle_edges(SETTLE_TAU["fast"], SETTLE_TAU["slow"]), 9e-6, stop=5.56e-6)
     files["step_garbled.txt"] = garble(files["step_settle_slow_rise.txt"], 150)
+    files["step_tail_short.txt"] = step_case(
+        "100 mV steps with a 3% tail of 1 us, 3 us between edges",
+        0.85, [(1e-6, 0.1, tail_edge), (4e-6, -0.1, tail_edge)], 7e-6)
+    files["step_tail_long.txt"] = step_case(
+        "100 mV steps with a 3% tail of 1 us, 10 us between edges",
+        0.85, [(1e-6, 0.1, tail_edge), (11e-6, -0.1, tail_edge)], 21e-6)
     files["step_rising_only.txt"] = step_case(
         "two rising 100 mV steps and no falling one",
         0.85, [(1e-6, 0.1, settle_edge(SETTLE_TAU["fast"])),
@@ -327,6 +451,55 @@ def cases():
     files["bias_start_from_op.txt"] = bias_case(
         "run starts at the op's current, not from zero current", start=BIAS_OPERATING)
     files["bias_start_garbled.txt"] = garble(files["bias_start_normal.txt"], 60, token="2.2e-6u")
+    # input range ladders
+    ladders = {
+        "range_current": range_case(
+            "core current falls 10% at 0.877 V, the unity-gain frequency at 0.893 V",
+            12, falling(0.877), falling(0.893)),
+        "range_ugf": range_case(
+            "unity-gain frequency falls 10% at 0.864 V, the core current at 0.886 V",
+            12, falling(0.886), falling(0.864)),
+        "range_no_gain": range_case(
+            "loop gain under 0 dB from 0.87 V, core current flat",
+            12, flat, flat, dead_from=0.87),
+        "range_never": range_case("neither figure falls", 6, flat, flat),
+        "range_missing": range_case(
+            "core current falls 10% at 0.877 V, rung 4 has no loop gain file",
+            12, falling(0.877), falling(0.893), skip=4),
+    }
+    for folder, ladder in ladders.items():
+        for name, text in ladder.items():
+            files[f"{folder}/{name}"] = text
+
+    # saturation tables
+    files["saturation_worst_first.txt"] = saturation_log(
+        "xm5 at 50, 80 and 90 mV of margin over the three points", (0.12, 0.15, 0.16))
+    files["saturation_worst_last.txt"] = saturation_log(
+        "xm5 at 90, 80 and 40 mV of margin over the three points", (0.16, 0.15, 0.11))
+    files["saturation_unparsed.txt"] = saturation_log(
+        "an unknown vdsat in the second table", (0.16, 0.15, 0.11), bad="?????????")
+    files["saturation_cut.txt"] = saturation_log(
+        "the last table has no end", (0.16, 0.15, 0.11), ended=False)
+    files["saturation_no_table.txt"] = run_log(
+        "operating point figures with no show table", [], figures=[("offset_mv", 0.5)])
+    files["saturation_bias_only.txt"] = run_log(
+        "one table of rld_bias devices only", [("at an input of 0.9 V", [
+            mosfet("xbias.xmp1", "pfet_01v8_lvt", -0.6, -0.05),
+            mosfet("xbias.xms1", "nfet_01v8", 0.01, 0.1)])])
+
+    # pole and zero figures
+    files["poles_ifpc.txt"] = run_log(
+        "IFPC design point, K = 2, N = 33, Cc of six unequal units",
+        poles_table(), figures=poles_figures())
+    files["poles_no_gm13.txt"] = run_log(
+        "gm13 not printed", poles_table(),
+        figures=[item for item in poles_figures() if item[0] != "gm13_us"])
+    files["poles_no_cc.txt"] = run_log(
+        "no Cc unit in the capacitor table", poles_table(units=()), figures=poles_figures())
+    files["poles_no_table.txt"] = run_log(
+        "figures with no capacitor table", [], figures=poles_figures())
+    files["poles_right_half_plane.txt"] = run_log(
+        "N = 4, so gmf is below Gm1", poles_table(), figures=poles_figures(dict(IFPC, n=4)))
 
     # mismatch samples
     yield_step = lambda tau: step_case(
