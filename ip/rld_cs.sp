@@ -2,7 +2,7 @@
 
 .subckt rld_cs VDD VSS OUT1 NFF OUT
 
-xm13 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.7 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ moderate inversion, so its VSG leaves the load cascodes room at ff and hot
+xm13 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ moderate inversion, so its VSG leaves the load cascodes room at ff and hot
 
 * IFPC tail, N = 33 units of the M3N unit
 xm14_1 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same unit as M3N, gate on NFF

@@ -34,8 +34,8 @@ xm5 OUT1 VCN XA VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 
 xm6 D VCN XB VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Cascoded PMOS load
-xm7 PD D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion, so D stays above the folding nodes at ss
-xm8 PO D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm7 PD D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ W/L 12, so D leaves M9 room at ff and hot; 48 um2 for offset
+xm8 PO D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xm9 D VCP PD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ weak inversion; L 2 keeps its gain with 0.15 V across it at ff and hot
 xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
@@ -48,7 +48,6 @@ xmcn2 NCN NCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 p
 
 * PMOS cascode bias, 0.5 uA
 xmbn VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 0.5 uA
-xmcp1 VCP VCP PCP VDD sky130_fd_pr__pfet_01v8_lvt w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ M10 current density
-xmcp2 PCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the load drop near 0.1 V, so M10 keeps its share when M13 needs little VSG
+xmcp1 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ diode at 12 times the cascodes' current density, so the load keeps about 0.15 V
 
 .ends rld_rfc

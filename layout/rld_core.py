@@ -24,17 +24,16 @@ DEVICES = {
     "xm14":  ("nfet", 1,     1,   1,  N),
     "xm5":   ("nfet", 15,    0.5, 1,  1),
     "xm6":   ("nfet", 15,    0.5, 1,  1),
-    "xm7":   ("plvt", 48,    1,   4,  1),
-    "xm8":   ("plvt", 48,    1,   4,  1),
+    "xm7":   ("plvt", 24,    2,   4,  1),
+    "xm8":   ("plvt", 24,    2,   4,  1),
     "xm9":   ("plvt", 96,    2,   8,  1),
     "xm10":  ("plvt", 96,    2,   8,  1),
     "xmbp":  ("plvt", 10,    2,   1,  1),
     "xmcn1": ("nfet", 2.7,   0.5, 1,  1),
     "xmcn2": ("nfet", 0.42,  2.3, 1,  1),
     "xmbn":  ("nfet", 2,     2,   1,  1),
-    "xmcp1": ("plvt", 8.5,   1,   1,  1),
-    "xmcp2": ("plvt", 1.5,   1,   1,  1),
-    "xm13":  ("plvt", 300,   0.7, 30, 1),
+    "xmcp1": ("plvt", 2.9,   4,   1,  1),
+    "xm13":  ("plvt", 200,   0.7, 20, 1),
 }
 CC_W, CC_L, CC_COUNT = 27.2, 27.2, 8   # xcc_*, cap_mim_m3_1
 
@@ -60,8 +59,7 @@ NETS = {
     "xmcn1": ("VCN", "VCN", "NCN", "VSS"),
     "xmcn2": ("NCN", "NCN", "VSS", "VSS"),
     "xmbn": ("VCP", "VBN", "VSS", "VSS"),
-    "xmcp1": ("VCP", "VCP", "PCP", "VDD"),
-    "xmcp2": ("PCP", "VCP", "VDD", "VDD"),
+    "xmcp1": ("VCP", "VCP", "VDD", "VDD"),
     "xm13": ("OUT", "OUT1", "VDD", "VDD"),
 }
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN"]
@@ -478,7 +476,7 @@ def build(canvas):
         units_of("xmcn2") + units_of("xmcn1")
     tail = units_of("xm0")
     tail = [dummy_like(tail[0], "VDD")] + tail + [dummy_like(tail[0], "VDD")]
-    tail += units_of("xmbp") + units_of("xmcp2") + units_of("xmcp1")
+    tail += units_of("xmbp") + units_of("xmcp1")
     load = interdigitate("xm7", "xm8")
     load = [dummy_like(load[0], "VDD")] + load + [dummy_like(load[0], "VDD")]
     load += units_of("xm9") + units_of("xm10")
