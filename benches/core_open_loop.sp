@@ -9,10 +9,8 @@ rin mid inp 10k
 xbias vdd 0 vbp vbn rld_bias
 xamp vdd 0 inp inn out vbp vbn rld_core
 
-* Loop break: DC closes through the inductor, AC enters at INN
-lbreak out inn 1G
-cinject inn ac 1
-vac ac 0 dc 0 ac 1
+* Loop break at the output, a series source between OUT and INN
+vinject inn out dc 0 ac 1
 
 cl out 0 120p
 rl out 0 1meg

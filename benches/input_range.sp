@@ -12,9 +12,7 @@ Xbias vdd 0 vbp vbn rld_bias
 Vsrc src 0 {vdd/2}
 Rsrc src inp 10k
 Xdut vdd_core 0 inp inn out vbp vbn rld_core
-Lbreak out inn 1G
-Cbreak inn drive 1
-Vac drive 0 dc 0 ac 1
+Vinject inn out dc 0 ac 1
 Cload out 0 {cload}
 Rload out 0 1meg
 

@@ -1,20 +1,19 @@
 * rld_core mismatch sample: loop gain at four loads, then the follower step, one draw
-.param cload=120p lbreak=1G cbreak=1
+.param cload=120p
 
 * Supply and bias
 VDD vdd 0 {vdd}
 Xbias vdd 0 vbp vbn rld_bias
 
 * Amplifier with its loop broken at OUT for .ac and closed for the step
-* One instance serves both, so the loop gain and the step see the same mismatch draw.
+* One instance serves both, so the loop gain and the step see the same mismatch draw. The
+* series source carries the AC test signal and is a short in the transient.
 * Each measured level is held 6 us, as in follower_step.
 Vsrc src 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.505u {vdd/2-0.05} 2.5u {vdd/2-0.05} 2.505u {vdd/2+0.05}
 + 8.5u {vdd/2+0.05} 8.505u {vdd/2-0.05})
 Rsrc src inp 10k
 Xdut vdd 0 inp inn out vbp vbn rld_core
-Lbreak out inn {lbreak}
-Cbreak inn drive {cbreak}
-Vac drive 0 dc 0 ac 1
+Vinject inn out dc 0 ac 1
 Cload out 0 {cload}
 Rload out 0 1meg
 
@@ -35,12 +34,8 @@ foreach load 60p 90p 120p 150p
   destroy all
 end
 
-* Follower step at 120 pF: the break inductor shorts and the AC coupling opens
-* With 1 nH and 1 fF the break stalled some runs in a time step too small at the stop time,
-* so both are made negligible.
+* Follower step at 120 pF
 alterparam cload=120p
-alterparam lbreak=1f
-alterparam cbreak=1e-21
 reset
 save v(src) v(out)
 tran 2n 14.5u 0 2n

@@ -9,10 +9,10 @@ rin mid inp 10k
 xbias vdd 0 vbp vbn rld_bias
 xamp vdd 0 inp inn out vbp vbn rld_core
 
-* Loop break: DC closes through the inductor, AC enters at INN
-lbreak out inn 1G
-cinject inn ac 1
-vac ac 0 dc 0 ac 1
+* Loop break at the output: a series source injects the test signal between OUT and INN,
+* and DC closes through it. The inductor and 1 F break used before left the extracted core's
+* loop gain rippling by several dB near crossover, from an ill-conditioned matrix.
+vinject inn out dc 0 ac 1
 
 cl out 0 {cload}
 rl out 0 1meg

@@ -39,3 +39,53 @@ The plan of the right-leg driver was reviewed before any circuit was built, by r
      - serious
      - The first cut holds both margins and reports them; bias overhead within 5 uA and VMID within 1 uA. The fallback is a bias trim against the resistor corner, which needs another review.
      - unity_gain_freq at ss_1v60_85c and supply_current at tt_1v80_27c.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a designer would, with its benches run at each corner, a dead start-up kick tried in a copy, and its measurement scripts run on cases they had not seen. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Unity-gain frequency of 0.98 MHz at ss_1v60_m20c and 1.28 MHz at ss_1v60_85c. The NMOS reference of the bias sat in moderate inversion, so the current fell to 0.72 of tt there, and the tail units lost another 12% to their low source-drain voltage.
+     - serious
+     - The bias is now a beta multiplier with a PMOS reference pair at the input devices' current density, long-channel mirrors and tail units, and the core current at ss_1v60_m20c is 0.73 of tt instead of 0.60. The row is still missed, because both R and Cc are high at the slow corners and the phase margin at the fast corners caps the crossover. The three recorded attempts are in the design notes.
+     - unity_gain_freq at every corner, pending with its best figure.
+   * - At ff_1v95_85c both load cascodes ran in triode and the DC gain was 72.4 dB. xmbp had 113 mV across it at ss_1v60_m20c.
+     - serious
+     - M13 is narrower (its source-gate voltage leaves the cascodes room), the cascodes are 2 um long, M7 and M8 run at W/L 12, VCP comes from one diode with no device in triode, and M5 and M6 are wider so that VCN leaves xmbp room.
+     - dc_gain at every corner (met); the project row saturation_margin, which reads every MOSFET of the core at three input levels and is pending 1 mV short at ff_1v95_85c.
+   * - The start-up bench passed a dead kick, because these models start the bias by leakage during a supply ramp.
+     - serious
+     - A bias_start bench starts rld_bias from its zero-current state with the supply already up, against the current of a separate operating point. The kick now pulls the PMOS gates down, because a follower into VBN stalled below the NMOS threshold at ss_1v60_m20c.
+     - Project row bias_start (at most 20 us, every corner) and the planted fault startup_never_fires, which reads 200 us at three corners.
+   * - input_range read 553 mV of headroom where the tail current had already fallen to nanoamps.
+     - serious
+     - The upper limit is where the core current or the unity-gain frequency falls 10% from its value at VDD/2, both from ports.
+     - input_range at every corner with the project row input_headroom; tests of measure/input_range.py.
+   * - 50 Hz rejection of 29.85 dB at ss_1v60_85c, with the rejection row judged at tt alone.
+     - serious
+     - Each averaging resistor is five 0.9 MOhm units instead of seven, so the loop crosses over near 2.5 kHz at tt.
+     - The project row cm_rejection_corners (at least 30 dB at every corner).
+   * - A settling tail unfinished at the next edge read as settled (961 ns against a true 1101 ns).
+     - serious
+     - measure/step.py refuses a segment whose output still moves by more than 0.01% of the step in its last microsecond, and the step benches hold each level for 6 us.
+     - tests/test_step.py with the failing case and the same tail on long segments.
+   * - Row figures read through device names would void every run once the core is extracted.
+     - moderate
+     - Row figures come from ports and nets. Device reads moved to signoff/diagnostics/rld_core_diagnostics.toml (``make diagnostics``, schematic). The saturation bench reads ngspice's device tables, which need no names.
+     - Every row runs on the extracted core in signoff/rld_driver.toml.
+   * - The body error exceeded 5 mV in 2 of 4 seeds, because it follows the untrimmed offset.
+     - moderate
+     - cm_regulation is a nominal figure and excludes offset, which the README says. The offset row is now met (3 sigma bound of 10.8 mV on the schematic), which was the real fix.
+     - offset at ss_1v60_m20c over 40 seeds. The body error over 40 seeds belongs to the datasheet, which is not written yet.
+   * - Settling at ss_1v60_m20c was held by the doublet tail (820 ns). The poles bench assumed K = 2 and eight Cc units.
+     - moderate
+     - The resized core settles in 654 ns there on the schematic. The poles bench reads K by KCL and sums Cc from ngspice's capacitor table.
+     - settling at every corner; poles in the diagnostics configuration.
