@@ -22,7 +22,7 @@ foreach offset 0 -0.05 0.05
   alter vsrc dc=$&level
   op
   echo "show table begin at an input of $&level V"
-  show m : vds vdsat
+  show m : vds vgs vdsat
   echo "show table end"
 end
 .endc

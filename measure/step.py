@@ -59,7 +59,8 @@ def measure_edge(time, source, output, start, end, segment_end):
     if segment_end <= end:
         raise MeasureError(f"{label}: no samples after the edge")
 
-    before = output[start]
+    # one sample before the edge, for the same reason as the segment's end
+    before = output[max(start - 1, 0)]
     final = output[segment_end]
     move = final - before
     if abs(move - step) > MOVE_TOLERANCE * size:
@@ -127,7 +128,9 @@ def measure_steps(time, source, output, settle_step=None, slew_step=None):
     results = {name: {True: [], False: []} for name, _ in kinds}
     for k, (start, end) in enumerate(edges):
         size = abs(source[end] - source[start])
-        segment_end = edges[k + 1][0] if k + 1 < len(edges) else len(time) - 1
+        # The output can already feel the next edge at its first sample, through the
+        # coupling of the drawn core, so a segment ends one sample before it.
+        segment_end = edges[k + 1][0] - 1 if k + 1 < len(edges) else len(time) - 1
         for name, nominal in kinds:
             if abs(size - nominal) <= KIND_WINDOW * nominal:
                 edge = measure_edge(time, source, output, start, end, segment_end)

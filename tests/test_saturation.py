@@ -8,6 +8,7 @@ ARGS = ["--instance", "xdut", "--points", "3"]
 @pytest.mark.parametrize("name, margin, where", [
     ("saturation_worst_first.txt", 50.0, "0.9 V"),
     ("saturation_worst_last.txt", 40.0, "0.95 V"),
+    ("saturation_triode.txt", -69.5, "0.9 V"),
 ])
 def test_least_margin(script, name, margin, where):
     # xm10 is a PMOS at 110 mV, which signed values would read as -110 mV, and the rld_bias
@@ -18,6 +19,8 @@ def test_least_margin(script, name, margin, where):
     assert run.figures["saturation_margin_mv"] == pytest.approx(margin, abs=1e-6)
     worst = run.stderr.strip().splitlines()[-1]
     assert worst == f"worst device: m.xdut.x1.xm5.msky130_fd_pr__nfet_01v8, at an input of {where}"
+    # the drawn dummy x98, with every terminal on one rail, is left out and counted
+    assert run.stderr.count("1 shorted dummies left out") == 3
 
 
 @pytest.mark.parametrize("name, args, reason", [

@@ -171,6 +171,12 @@ def settle_edge(tau, scale=1.0):
     return lambda t, step: scale * step * ringing(t, tau)
 
 
+def feedthrough_edge(tau):
+    """A settling edge whose output jumps by 2% of the step at the edge's first sample, as the
+    drawn core's input coupling does."""
+    return lambda t, step: step * ringing(t, tau) + np.where((t > -1e-12) & (t < EDGE), 0.02 * step, 0)
+
+
 def slew_edge(slew):
     return lambda t, step: slewing(t, step, slew)
 
@@ -283,10 +289,12 @@ def show_block(device, model, values):
     return lines + [f"{name:>11}{value:>22}" for name, value in values]
 
 
-def mosfet(path, kind, vds, vdsat):
+def mosfet(path, kind, vds, vdsat, vgs=None):
     model = "nshort_model.29" if kind.startswith("nfet") else "plowvt_model.5"
+    if vgs is None:
+        vgs = 0.6 if kind.startswith("nfet") else -0.6
     return show_block(f"m.{path}.msky130_fd_pr__{kind}", f"{path}:{model}",
-                      [("vds", f"{vds:g}"), ("vdsat", f"{vdsat:g}")])
+                      [("vds", f"{vds:g}"), ("vgs", f"{vgs:g}"), ("vdsat", f"{vdsat:g}")])
 
 
 def capacitor(path, value):
@@ -312,13 +320,14 @@ SATURATION_LEVELS = ("at an input of 0.9 V", "at an input of 0.85 V", "at an inp
 
 
 def saturation_table(m5_vds, bad=None):
-    """One operating point: core devices, PMOS with negative signs, and devices of other
-    instances that sit in triode and must be ignored."""
+    """One operating point: core devices, PMOS with negative signs, a shorted dummy that must
+    be left out, and devices of other instances that sit in triode and must be ignored."""
     blocks = [
         mosfet("xdut.x1.xm1a", "pfet_01v8_lvt", -0.50, -0.040),
         mosfet("xdut.x1.xm10", "pfet_01v8_lvt", -0.20, -0.090),
         mosfet("xdut.x2.xm14_1", "nfet_01v8", 0.80, 0.060),
         mosfet("xdut.x1.xm5", "nfet_01v8", m5_vds, 0.070),
+        mosfet("xdut.x98", "pfet_01v8_lvt", 0.0, -0.045, vgs=0.0),
         mosfet("xbias.xms1", "nfet_01v8", 0.01, 0.100),
         mosfet("xdut2.x1.xm5", "nfet_01v8", 0.02, 0.070),
     ]
@@ -392,6 +401,10 @@ def cases():
     files["step_settle_slow_fall.txt"] = step_case(
         "100 mV steps, rise tau 60 ns, fall tau 120 ns, with ringing",
         0.85, settle_edges(SETTLE_TAU["fast"], SETTLE_TAU["slow"]), 9e-6)
+    files["step_feedthrough.txt"] = step_case(
+        "as step_settle_slow_rise, with the output jumping 2 mV at the falling edge's first sample",
+        0.85, [(1e-6, 0.1, settle_edge(SETTLE_TAU["slow"])),
+               (5e-6, -0.1, feedthrough_edge(SETTLE_TAU["fast"]))], 9e-6)
     files["step_combined.txt"] = step_case(
         "100 mV steps, an ignored 0.3 V step, then 0.4 V slew steps at 0.8 V/us up and 0.5 V/us down",
         0.85, settle_edges(SETTLE_TAU["slow"], SETTLE_TAU["fast"])
@@ -476,6 +489,9 @@ def cases():
         "xm5 at 50, 80 and 90 mV of margin over the three points", (0.12, 0.15, 0.16))
     files["saturation_worst_last.txt"] = saturation_log(
         "xm5 at 90, 80 and 40 mV of margin over the three points", (0.16, 0.15, 0.11))
+    files["saturation_triode.txt"] = saturation_log(
+        "xm5 at 0.5 mV across it with its gate on, so -69.5 mV of margin, at the first point",
+        (0.0005, 0.15, 0.16))
     files["saturation_unparsed.txt"] = saturation_log(
         "an unknown vdsat in the second table", (0.16, 0.15, 0.11), bad="?????????")
     files["saturation_cut.txt"] = saturation_log(
