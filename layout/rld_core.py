@@ -106,6 +106,9 @@ CAPM_TOP_INSET = 195
 MIM_VIA_PITCH = 2000
 MIM_SPINE = 1000
 POWER = ("VDD", "VSS")
+LOCAL = ("NFF", "XA", "XB", "N4")   # first-stage nets, on short straps over the array
+STRAP = 400
+BUS_END = 200       # met2 past the outermost via1 of a bus
 
 
 def um(value):
@@ -197,6 +200,11 @@ class Frame:
         self.diff_bottom = diff_bottom
         self.bar_bottom = bar_bottom
         self.bus_y = bus_y
+        self.reach = {}
+
+    def touch(self, key, x):
+        left, right = self.reach.get(key, (x, x))
+        self.reach[key] = (min(left, x), max(right, x))
 
 
 def mos_island(canvas, island, x, frame):
@@ -223,6 +231,7 @@ def mos_island(canvas, island, x, frame):
 
     for k, net in enumerate(strips):
         draw_strip(canvas, strip_x[k], bottom, width, frame.bus_y[("sd", net)])
+        frame.touch(("sd", net), strip_x[k] + SD // 2)
     for k, unit in enumerate(fingers):
         canvas.box("poly", finger_x[k], frame.bar_bottom, finger_x[k] + unit.length,
                    bottom + width + ENDCAP)
@@ -231,8 +240,10 @@ def mos_island(canvas, island, x, frame):
     k = 0
     for unit, _ in island:
         last = k + unit.fingers - 1
-        draw_gate_contact(canvas, finger_x[k], finger_x[last] + fingers[last].length,
-                          frame.bar_bottom, frame.bus_y[("gate", unit.gate)])
+        right = finger_x[last] + fingers[last].length
+        draw_gate_contact(canvas, finger_x[k], right, frame.bar_bottom,
+                          frame.bus_y[("gate", unit.gate)])
+        frame.touch(("gate", unit.gate), (finger_x[k] + right) // 2)
         k += unit.fingers
     return x
 
@@ -315,7 +326,7 @@ def bus_width(net):
 
 
 def draw_row(canvas, row, y0, buses):
-    """Draw one row from y0 upward; record its buses and return its top and extents."""
+    """Draw one row from y0 upward, centred on x = 0; record its buses, return its top and well."""
     gate_nets = []
     sd_nets = []
     for unit in row.units:
@@ -333,7 +344,6 @@ def draw_row(canvas, row, y0, buses):
     for net in gate_nets:
         width = bus_width(net)
         bus_y[("gate", net)] = (y + width // 2, width)
-        buses.append((net, y, y + width))
         y += width + BUS_SPACE
     bar_bottom = y + 200
     diff_bottom = bar_bottom + BAR + GATE_GAP
@@ -344,33 +354,39 @@ def draw_row(canvas, row, y0, buses):
     for net in sd_nets:
         width = bus_width(net)
         bus_y[("sd", net)] = (y + width // 2, width)
-        buses.append((net, y, y + width))
         y += width + BUS_SPACE
     tap_bottom = y + 100
     tap_top = tap_bottom + TAP_HEIGHT
 
     # islands, each drawn by the function of its device kind
     frame = Frame(diff_bottom, bar_bottom, bus_y)
-    x = 0
+    x_start = snap(-row_length(row.units) / 2)
+    x = x_start
     for island in islands_of(row.units):
         x = DEVICE_KINDS[row.kind](canvas, island, x, frame) + ISLAND_GAP
     x_end = x - ISLAND_GAP
 
+    # each bus spans only the contacts on it
+    for key, (centre, width) in bus_y.items():
+        left, right = frame.reach[key]
+        buses.append((key[1], centre - width // 2, centre + width // 2,
+                      left - BUS_END, right + BUS_END))
+
     # tap stripes, above and below, to keep every diffusion within latch-up reach
     for bottom, top in (lower_tap, (tap_bottom, tap_top)):
-        draw_tap(canvas, 0, bottom, x_end, top)
-        buses.append((row.tap_net, bottom, top))
+        draw_tap(canvas, x_start, bottom, x_end, top)
+        buses.append((row.tap_net, bottom, top, x_start, x_end))
 
     # tap implant and well
     tap_implant = "nsdm" if row.kind == "plvt" else "psdm"
     for bottom, top in (lower_tap, (tap_bottom, tap_top)):
-        canvas.box(tap_implant, -IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+        canvas.box(tap_implant, x_start - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
                    x_end + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
     well = None
     if row.well:
-        well = (-WELL_ENCLOSURE, lower_tap[0] - WELL_ENCLOSURE,
+        well = (x_start - WELL_ENCLOSURE, lower_tap[0] - WELL_ENCLOSURE,
                 x_end + WELL_ENCLOSURE, tap_top + WELL_ENCLOSURE)
-    return tap_top + IMPLANT_ENCLOSURE, x_end, well
+    return tap_top + IMPLANT_ENCLOSURE, well
 
 
 def draw_tap(canvas, left, bottom, right, top):
@@ -483,43 +499,50 @@ def build(canvas):
     output = units_of("xm13")
     output = [dummy_like(output[0], "VDD")] + output + [dummy_like(output[0], "VDD")]
 
-    rows = [Row("bias_n", nmos_misc, "VSS", None)]
-    rows += mirror_rows()
-    rows.append(Row("output", output, "VDD", "VDD"))
+    # The quad sits on the mirror rows, so the first-stage nets stay short, and the
+    # PMOS rows of the second stage go on top.
+    quad = quad_rows()
+    rows = [Row("bias_n", nmos_misc, "VSS", None)] + mirror_rows() + quad
     if row_length(load + tail) <= row_length(output):
         rows.append(Row("load", load + tail, "VDD", "VDD"))
     else:
-        rows += [Row("load", load, "VDD", "VDD"), Row("tail", tail, "VDD", "VDD")]
-    rows += quad_rows()
+        rows += [Row("tail", tail, "VDD", "VDD"), Row("load", load, "VDD", "VDD")]
+    rows.append(Row("output", output, "VDD", "VDD"))
 
-    # rows bottom to top
+    # rows bottom to top, one well for each run of rows on the same net
     buses = []
-    wells = {}
+    wells = []
     y = 0
-    right = 0
     previous_well = None
     for row in rows:
         if previous_well is not None and row.well != previous_well:
             y += 1500
-        top, x_end, well = draw_row(canvas, row, y, buses)
-        if well:
-            wells.setdefault(row.well, []).append(well)
+        top, well = draw_row(canvas, row, y, buses)
+        if well and row.well == previous_well:
+            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
+                         max(wells[-1][2], well[2]), well[3])
+        elif well:
+            wells.append(well)
         previous_well = row.well
-        right = max(right, x_end)
         y = top + ROW_GAP
     stack_top = y
+    right = max(b[4] for b in buses)
+    for well in wells:
+        canvas.box("nwell", *well)
 
-    for boxes in wells.values():
-        canvas.box("nwell", min(b[0] for b in boxes), min(b[1] for b in boxes),
-                   max(b[2] for b in boxes), max(b[3] for b in boxes))
+    # first-stage straps, spread over the quad's width
+    half = row_length(quad[0].units) // 2
+    strap = {}
+    for index, net in enumerate(LOCAL):
+        middle = snap(-half + (2 * index + 1) * half / len(LOCAL))
+        strap[net] = (middle - STRAP // 2, middle + STRAP // 2)
 
-    # one met3 track per net, right of the rows
+    # one met3 track per other net, right of the rows
     nets = []
-    for net, _, _ in buses:
-        if net not in nets:
+    for net, *_ in buses:
+        if net not in nets and net not in LOCAL:
             nets.append(net)
     nets.sort(key=lambda net: (net == "OUT", net == "OUT1", net))
-    nets = [net for net in nets if net not in ("OUT1", "OUT")] + ["OUT1", "OUT"]
     track = {}
     x = right + 1500
     for net in nets:
@@ -530,19 +553,19 @@ def build(canvas):
 
     port_y = -3000
     strap_y = CAPM_M3_MARGIN + um(CC_L) // 2
-    for net in nets:
-        x1, x2 = track[net]
-        spans = [(b, t) for n, b, t in buses if n == net]
-        bottom = min(b for b, _ in spans)
-        top = max(t for _, t in spans)
+    for net in nets + list(LOCAL):
+        x1, x2 = track[net] if net in track else strap[net]
+        spans = [bus[1:] for bus in buses if bus[0] == net]
+        bottom = min(span[0] for span in spans)
+        top = max(span[1] for span in spans)
         if net in PORTS:
             bottom = port_y
         if net == "OUT1":
             bottom = min(bottom, strap_y - MIM_SPINE)
             top = max(top, strap_y + MIM_SPINE)
         canvas.box("m3", x1, bottom, x2, top)
-        for b, t in spans:
-            canvas.box("m2", 0, b, x2, t)
+        for b, t, left, right in spans:
+            canvas.box("m2", min(left, x1), b, max(right, x2), t)
             canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, VIA2, 2 * VIA2)
 
     # port pads, met1 under the bottom of each port track
