@@ -89,6 +89,7 @@ VIA1 = 150
 VIA2 = 200
 VIA3 = 200
 BUS = 500
+LOCAL_BUS = 300
 POWER_BUS = 800
 BUS_SPACE = 300
 TAP_HEIGHT = 410
@@ -322,7 +323,9 @@ def row_length(units):
 
 
 def bus_width(net):
-    return POWER_BUS if net in POWER else BUS
+    if net in POWER:
+        return POWER_BUS
+    return LOCAL_BUS if net in LOCAL else BUS
 
 
 def draw_row(canvas, row, y0, buses):
@@ -556,8 +559,8 @@ def build(canvas):
     for net in nets + list(LOCAL):
         x1, x2 = track[net] if net in track else strap[net]
         spans = [bus[1:] for bus in buses if bus[0] == net]
-        bottom = min(span[0] for span in spans)
-        top = max(span[1] for span in spans)
+        bottom = min(span[0] for span in spans) - 100
+        top = max(span[1] for span in spans) + 100
         if net in PORTS:
             bottom = port_y
         if net == "OUT1":
