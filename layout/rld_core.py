@@ -110,6 +110,7 @@ POWER = ("VDD", "VSS")
 LOCAL = ("NFF", "XA", "XB", "N4")   # first-stage nets, on short straps over the array
 STRAP = 400
 BUS_END = 200       # met2 past the outermost via1 of a bus
+TRACK_END = 100     # met3 past the outermost via2 of a track
 
 
 def um(value):
@@ -559,8 +560,8 @@ def build(canvas):
     for net in nets + list(LOCAL):
         x1, x2 = track[net] if net in track else strap[net]
         spans = [bus[1:] for bus in buses if bus[0] == net]
-        bottom = min(span[0] for span in spans) - 100
-        top = max(span[1] for span in spans) + 100
+        bottom = min(span[0] for span in spans) - TRACK_END
+        top = max(span[1] for span in spans) + TRACK_END
         if net in PORTS:
             bottom = port_y
         if net == "OUT1":
