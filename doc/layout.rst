@@ -6,7 +6,7 @@ rld_core, both amplifier stages, is drawn by ``layout/rld_core.py`` with klayout
 Floorplan
 ---------
 
-Every transistor is built from units of two fingers that share a drain, or one finger where W is under 1 um. Units with the same source and finger width share diffusion, so a row of them is one island of alternating source and drain strips. Units are placed in rows, and the rows are stacked from the bottom up:
+Every transistor is built from units of two fingers that share a drain, or one finger where W is under 1 um. Units with the same source and finger width share diffusion, so a row of them is one island of alternating source and drain strips. Units are placed in rows, every row centred on one vertical axis, and the rows are stacked from the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,27 @@ Every transistor is built from units of two fingers that share a drain, or one f
    * - mirrorB, mirrorA
      - substrate
      - The NMOS mirror array of the first stage and the IFPC tail M14, all of the 2/0.5 um unit, with a dummy at each end.
-   * - output
-     - VDD
-     - M13 (42 units of 2 x 10/0.7 um) between two dummies.
-   * - load
-     - VDD
-     - M7 and M8 interdigitated ABBA between dummies, M9 and M10 side by side, then the tail M0 (11 units between dummies) and the cascode bias devices. If the load and tail devices ever outgrow the output row, they are split into two rows.
    * - quad0, quad1
      - TAIL
      - The input cross-quad, with a dummy at each end of each row.
+   * - tail
+     - VDD
+     - The tail M0 (11 units between dummies), xmbp and xmcp1.
+   * - load
+     - VDD
+     - M7 and M8 interdigitated ABBA between dummies, then M9 and M10 side by side. If the load and tail devices ever fit in the length of the output row, they share one row.
+   * - output
+     - VDD
+     - M13 (10 units of 2 x 10/0.7 um) between two dummies.
 
-Each row has a tap stripe above and one below, so that every p-diffusion lies within the 15 um of an n-tap that Magic's LU.3 rule allows. The taps of the two quad rows tie their own n-well to TAIL. The other PMOS rows share one n-well on VDD, and the substrate taps are on VSS. Every PMOS is pfet_01v8_lvt, with LVTN over each island.
+Each row has a tap stripe above and one below, so that every p-diffusion lies within the 15 um of an n-tap that Magic's LU.3 rule allows. The taps of the two quad rows tie their own n-well to TAIL. The PMOS rows above them share one n-well on VDD, and the substrate taps are on VSS.
+
+The order of the rows is chosen for the first stage. Its four high-impedance nets NFF, XA, XB and N4 join the quad, the mirror array and the cascodes M5 and M6 in bias_n, so these five rows are stacked together. The PMOS rows of the second stage go on top, with the tail row next to the quad. Every PMOS is pfet_01v8_lvt, with LVTN over each island.
 
 Matching
 --------
 
-The input devices are split into 16 units each (32 fingers of 9.375 um, 300 um in all). The first quad row repeats xm1a, xm2a, xm1b, xm2b, and the second row is the first reversed. Each unit then has its mirror image through the centre of the quad, so all four devices share one centroid, and every INP unit sits over an INN unit. The unit count of each device is rounded up to an even number for this.
+The input devices are split into 8 units each (16 fingers of 9.375 um, 150 um in all). The first quad row repeats xm1a, xm2a, xm1b, xm2b, and the second row is the first reversed. Each unit then has its mirror image through the centre of the quad, so all four devices share one centroid, and every INP unit sits over an INN unit. The unit count of each device is rounded up to an even number for this.
 
 The mirror array has an odd number of slots in each of its two rows. M3N takes the centre of the upper row and M4N the centre of the lower row, so the two diodes lie on the array's axis, one above the other. The K units of M3 sit next to M3N, and those of M4 next to M4N. The N units of M14 fill the remaining slots from the centre outward, alternating rows and sides, and any slot left over becomes a dummy. With K = 2 and N = 33 that is 21 slots a row and three dummies in the outermost slots.
 
@@ -45,7 +50,9 @@ Cc is an array of eight 27.2 um MIM units beside the second stage, on one met3 b
 Wiring
 ------
 
-Gate buses run on met2 below each row and drain and source buses on met2 above it, one bus a net. Each contact strip rises on met1 to the bus of its own net, and each gate bar's contact drops on met1 to its gate bus. Every bus runs right to a met3 track of its net, and the tracks join the rows. The seven ports (VDD VSS INP INN OUT VBP VBN) are labelled on met1 pads under the bottom ends of their tracks. Dummies have gate, drain and source on the rail of their row (TAIL in the quad, VDD or VSS elsewhere), and LVS drops them.
+Gate buses run on met2 below each row and drain and source buses on met2 above it, one bus a net. Each contact strip rises on met1 to the bus of its own net, and each gate bar's contact drops on met1 to its gate bus. A bus spans only the contacts on it, from the first to the last.
+
+NFF, XA, XB and N4 each have a met3 strap of 0.4 um over the array, and a bus of theirs is lengthened only where it must reach the strap. The four straps are spread evenly over the width of the quad, about 7.7 um apart, in the order NFF, XA, XB, N4 from the left, and each runs only from the lowest to the highest bus of its net. Their buses are 0.3 um wide instead of 0.5 um. Every other net has a met3 track right of the rows, and its buses run right to that track. The tracks of OUT1 and OUT are the last two, next to the capacitor array. The seven ports (VDD VSS INP INN OUT VBP VBN) are labelled on met1 pads under the bottom ends of their tracks. Dummies have gate, drain and source on the rail of their row (TAIL in the quad, VDD or VSS elsewhere), and LVS drops them.
 
 Results
 -------
@@ -63,17 +70,17 @@ From ``signoff run signoff/rld_core.toml -j 2`` on the extracted layout, with ca
      - no violation
      - Antenna and density rules are not run.
    * - LVS, netgen
-     - 75 devices and 7 ports match
+     - 74 devices and 7 ports match
      -
    * - Extraction
-     - 2382 fF of wiring
+     - 1591 fF of wiring
      -
    * - Area (rld_core.area_um2)
-     - 21880 um2
-     - 178.3 x 122.7 um
+     - 21854 um2
+     - 156.5 x 139.6 um
    * - DC open-loop gain, 120 pF
-     - 94.2 dB at tt, 93.3 dB at ss_1v60_m20c, 71.9 dB at ff_1v95_85c
-     - The ff figure is pending. The schematic gives 72.4 dB there.
+     - 97.6 dB at tt, 93.1 dB at ss_1v60_m20c, 89.7 dB at ff_1v95_85c
+     -
    * - Crossed input finger fault
      - caught by LVS
      -
@@ -89,30 +96,83 @@ The open-loop bench (benches/core_open_loop.sp) also prints the crossover and ph
      - Crossover, MHz
      - Phase margin, deg
    * - tt_1v80_27c, schematic
-     - 94.8
-     - 1.560
-     - 64.4
+     - 99.0
+     - 1.506
+     - 64.7
    * - tt_1v80_27c, extracted
-     - 94.2
-     - 1.524
-     - 60.2
+     - 97.6
+     - 1.495
+     - 62.9
    * - ss_1v60_m20c, schematic
-     - 94.5
-     - 0.981
-     - 69.2
+     - 95.6
+     - 1.189
+     - 68.5
    * - ss_1v60_m20c, extracted
-     - 93.3
-     - 0.946
-     - 65.5
+     - 93.1
+     - 1.169
+     - 66.9
    * - ff_1v95_85c, schematic
-     - 72.4
-     - 2.262
-     - 58.8
+     - 90.1
+     - 1.839
+     - 60.5
    * - ff_1v95_85c, extracted
-     - 71.9
-     - 2.223
-     - 54.1
+     - 89.7
+     - 1.835
+     - 58.5
 
-The schematic here has no wire estimates any more, since they were removed once the core was drawn.
+The schematic here has no wire estimates, since they were removed once the core was drawn.
 
-The layout costs about 4.5 deg of phase margin. To find where, we deleted groups of extracted capacitors from a copy of the tt netlist and ran the bench again with plain ngspice. Removing the wiring of NFF, XA, XB and N4 (136 to 172 fF each, against the 10 to 25 fF that the schematic had estimated) brings back 3.3 deg. NFF, the XA and XB pair, and N4 each bring back 1.2 to 1.8 deg on their own. Removing the 396 fF from TAIL to VSS, which is mostly the quad's n-well on the substrate, brings back 0.3 deg. Most of the node capacitance is in the long met2 buses of the 92 um rows. Spacing the buses twice as far apart gained only 0.6 deg for 14% more area, so it was not kept.
+The binding figure is the phase margin at ff_1v95_85c with 150 pF. The driver's open-loop rows simulate the extracted core, and ``signoff sim signoff/rld_driver.toml open_loop --corner CORNER --samples 0 -j 2`` gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Phase margin at 150 pF, deg
+     - Crossover at 120 pF, MHz
+   * - tt_1v80_27c, schematic
+     - 59.4
+     - 1.506
+   * - tt_1v80_27c, extracted
+     - 57.8
+     - 1.495
+   * - ff_1v95_85c, schematic
+     - 55.4
+     - 1.839
+   * - ff_1v95_85c, extracted
+     - 53.6
+     - 1.835
+
+Wiring capacitance
+------------------
+
+The wiring capacitance of the first-stage nets, summed from ``build/extracted/rld_core.spice`` as written by ``signoff extract signoff/rld_core.toml rld_core``, is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Net
+     - Total, fF
+     - Largest parts, fF
+   * - NFF
+     - 86
+     - VSS 42, TAIL 20, N4 6, INP 6, XB 5, OUT 4
+   * - XA
+     - 48
+     - TAIL 23, INP 7, XB 6, VSS 4, OUT1 2, OUT 1
+   * - XB
+     - 50
+     - TAIL 20, INN 7, XA 6, NFF 5, VSS 4, D 3, OUT1 1, OUT 1
+   * - N4
+     - 49
+     - TAIL 24, VSS 8, INN 6, NFF 6
+
+Before this floorplan, the quad rows sat at the top of the stack and every bus ran the full length of its row to a track right of the rows. The same nets then had 147, 120, 128 and 109 fF, and the phase margin at ff_1v95_85c with 150 pF was 51.8 deg.
+
+Most of what remains is inside the rows. The NFF gate buses must reach all 33 M14 units, so they run the full length of both mirror rows over the substrate. In the quad, each drain strip runs between two TAIL source strips and every bus of the quad rows lies over the TAIL n-well.
+
+To see what is left to gain, we deleted groups of extracted capacitors from a copy of the ff_1v95_85c deck with 150 pF and ran it again with plain ngspice. With every wiring capacitor removed, the phase margin is 55.6 deg, about the schematic's. Removing only the wiring of NFF, XA, XB and N4 gives 54.9 deg, against 53.6 deg with it. NFF alone is worth 0.7 deg, and TAIL, with all its wiring, 0.7 deg.
+
+Two further changes were tried and not kept. Gaps of 1 um beside the first-stage buses, instead of 0.3 um, gained 0.08 deg for 12.6 um of height. Drawing the 1/1 um mirror units as one finger instead of two halved the mirror rows and took NFF down to 69 fF, but gained only 0.11 deg, and single-finger units alternate in orientation along the row.
