@@ -38,7 +38,8 @@ end
 alterparam cload=120p
 reset
 save v(src) v(out)
-tran 2n 14.5u 0 2n
+* An end time on the 2 ns grid stalled some seeds at their last step, so the run ends a little past it.
+tran 2n 14.61u 0 2n
 * The last time point can repeat, so the record is resampled on the 2 ns grid.
 linearize v(src) v(out)
 wrdata step.txt v(src) v(out)

@@ -5,48 +5,48 @@
 xm13 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ moderate inversion, so its VSG leaves the load cascodes room at ff and hot
 
 * IFPC tail, N = 33 units of the M3N unit
-xm14_1 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same unit as M3N, gate on NFF
-xm14_2 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_3 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_4 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_5 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_6 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_7 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_8 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_9 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_10 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_11 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_12 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_13 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_14 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_15 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_16 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_17 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_18 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_19 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_20 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_21 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_22 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_23 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_24 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_25 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_26 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_27 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_28 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_29 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_30 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_31 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_32 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14_33 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm14_1 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96 $ same unit as M3N, gate on NFF
+xm14_2 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_3 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_4 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_5 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_6 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_7 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_8 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_9 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_10 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_11 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_12 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_13 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_14 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_15 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_16 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_17 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_18 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_19 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_20 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_21 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_22 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_23 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_24 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_25 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_26 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_27 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_28 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_29 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_30 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_31 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_32 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm14_33 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
 
-* Cc, 8 x 1.5 pF MIM
-xcc_1 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 12 pF in all, for 55 deg with 150 pF at the fast corners
-xcc_2 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_3 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_4 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_5 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_6 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_7 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcc_8 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* Cc, 8 x 2.04 pF MIM
+xcc_1 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 16.3 pF in all, for 55 deg with 150 pF on the drawn core at the fast corners
+xcc_2 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_3 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_4 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_5 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_6 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_7 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_8 OUT1 OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends rld_cs

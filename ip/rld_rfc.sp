@@ -16,18 +16,18 @@ xm0_10 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 
 xm0_11 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Input devices, well on the common source
-xm1a XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ W/L 300 for weak inversion, W L 75 um2 for offset; short L keeps the drain nodes light
-xm1b NFF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.6 ps=164.6
-xm2a XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.6 ps=164.6
-xm2b N4 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.6 ps=164.6
+xm1a XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.94 pd=311.6 ps=352.6 $ W/L 300 for weak inversion; L 1 for the VSG that keeps the step's bottom in range when hot
+xm1b NFF INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.94 pd=311.6 ps=352.6
+xm2a XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.94 pd=311.6 ps=352.6
+xm2b N4 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.94 pd=311.6 ps=352.6
 
 * K = 2 mirrors from the unit that M14 repeats
-xm3n NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um2 unit, short for the NFF pole
-xm3_1 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3_2 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4n N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4_1 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4_2 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96 $ 1 um2 unit, short for the NFF pole
+xm3_1 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm3_2 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
+xm4n N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
+xm4_1 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
+xm4_2 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
 
 * Folding cascodes
 xm5 OUT1 VCN XA VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2.75 uA in weak inversion, so VCN leaves xmbp room at 1.6 V and cold

@@ -13,15 +13,15 @@ N = 33   # xm14_*
 DEVICES = {
     # name    kind    W      L    nf  instances
     "xm0":   ("plvt", 20,    2,   1,  11),
-    "xm1a":  ("plvt", 150,   0.5, 15, 1),
-    "xm1b":  ("plvt", 150,   0.5, 15, 1),
-    "xm2a":  ("plvt", 150,   0.5, 15, 1),
-    "xm2b":  ("plvt", 150,   0.5, 15, 1),
-    "xm3n":  ("nfet", 1,     1,   1,  1),
-    "xm3":   ("nfet", 1,     1,   1,  K),
-    "xm4n":  ("nfet", 2,     2,   1,  1),
-    "xm4":   ("nfet", 2,     2,   1,  K),
-    "xm14":  ("nfet", 1,     1,   1,  N),
+    "xm1a":  ("plvt", 300,   1,   15, 1),
+    "xm1b":  ("plvt", 300,   1,   15, 1),
+    "xm2a":  ("plvt", 300,   1,   15, 1),
+    "xm2b":  ("plvt", 300,   1,   15, 1),
+    "xm3n":  ("nfet", 1.4,   1,   1,  1),
+    "xm3":   ("nfet", 1.4,   1,   1,  K),
+    "xm4n":  ("nfet", 2.8,   2,   1,  1),
+    "xm4":   ("nfet", 2.8,   2,   1,  K),
+    "xm14":  ("nfet", 1.4,   1,   1,  N),
     "xm5":   ("nfet", 15,    0.5, 1,  1),
     "xm6":   ("nfet", 15,    0.5, 1,  1),
     "xm7":   ("plvt", 24,    2,   4,  1),
@@ -35,7 +35,7 @@ DEVICES = {
     "xmcp1": ("plvt", 3.5,   4,   1,  1),
     "xm13":  ("plvt", 160,   0.7, 16, 1),
 }
-CC_W, CC_L, CC_COUNT = 27.2, 27.2, 8   # xcc_*, cap_mim_m3_1
+CC_W, CC_L, CC_COUNT = 32, 32, 8   # xcc_*, cap_mim_m3_1
 
 # Connectivity: drain, gate, source, bulk
 NETS = {

@@ -129,8 +129,9 @@ def measure_steps(time, source, output, settle_step=None, slew_step=None):
     for k, (start, end) in enumerate(edges):
         size = abs(source[end] - source[start])
         # The output can already feel the next edge at its first sample, through the
-        # coupling of the drawn core, so a segment ends one sample before it.
-        segment_end = edges[k + 1][0] - 1 if k + 1 < len(edges) else len(time) - 1
+        # coupling of the drawn core, and ngspice's last time point can carry a small step,
+        # so a segment ends one sample before the next edge or the end of the record.
+        segment_end = edges[k + 1][0] - 1 if k + 1 < len(edges) else len(time) - 2
         for name, nominal in kinds:
             if abs(size - nominal) <= KIND_WINDOW * nominal:
                 edge = measure_edge(time, source, output, start, end, segment_end)

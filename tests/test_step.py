@@ -44,6 +44,7 @@ def test_brute_force_values_differ():
     ("step_settle_slow_rise.txt", SLOW, FAST),
     ("step_settle_slow_fall.txt", FAST, SLOW),
     ("step_feedthrough.txt", SLOW, FAST),
+    ("step_end_step.txt", SLOW, FAST),
 ])
 def test_settling_worst_edge(script, name, rise, fall):
     run = script("step.py", name, "--settle", "0.1")

@@ -367,6 +367,15 @@ def garble(text, row, token="1.0e-6x"):
     return "\n".join(lines)
 
 
+def bump_last_output(text, volts):
+    """The same table with the last row's output moved, as ngspice's end point can do."""
+    lines = text.rstrip("\n").split("\n")
+    fields = lines[-1].split()
+    fields[2] = f"{float(fields[2]) + volts: .8e}"
+    lines[-1] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
 def cases():
     files = {}
     grid = log_grid(*STANDARD_GRID)
@@ -401,6 +410,9 @@ def cases():
     files["step_settle_slow_fall.txt"] = step_case(
         "100 mV steps, rise tau 60 ns, fall tau 120 ns, with ringing",
         0.85, settle_edges(SETTLE_TAU["fast"], SETTLE_TAU["slow"]), 9e-6)
+    files["step_end_step.txt"] = bump_last_output(
+        files["step_settle_slow_rise.txt"], -0.6e-3).replace(
+        "100 mV steps, rise tau 120 ns", "as step_settle_slow_rise, with the last output sample 0.6 mV low; rise tau 120 ns", 1)
     files["step_feedthrough.txt"] = step_case(
         "as step_settle_slow_rise, with the output jumping 2 mV at the falling edge's first sample",
         0.85, [(1e-6, 0.1, settle_edge(SETTLE_TAU["slow"])),
