@@ -56,7 +56,7 @@ The run is named rld_crossings and leaves its table in build/signoff/rld_crossin
 Results
 -------
 
-The figures below come from one run of rld_crossings on the first-cut schematics with estimated wire loads and no mismatch. Nothing is drawn or extracted yet. The run will be repeated on the final circuit. Phase margin is the lowest of 60, 90, 120 and 150 pF, which was 150 pF at every crossing. Missed figures are marked with "(missed)".
+The figures below come from one run of rld_crossings (``make crossings``) on this tree, with the drawn core extracted (Magic, capacitance only), rld_bias, rld_vref and rld_cmnet as schematics, and no mismatch. Missed figures are marked "(missed)". The command exits non-zero, because rows are missed.
 
 .. list-table::
    :header-rows: 1
@@ -71,77 +71,77 @@ The figures below come from one run of rld_crossings on the first-cut schematics
      - ff_1v95_85c_rc_high
    * - dc_gain (dB)
      - at least 85
-     - 71.7 (missed)
-     - 97.3
+     - 94.4
+     - 100.9
+     - 103.1
+     - 98.7
      - 97.6
-     - 82.3 (missed)
-     - 95.3
-     - 71.4 (missed)
-   * - unity_gain_freq (MHz)
+     - 94.8
+   * - unity_gain_freq, 120 pF (MHz)
      - at least 1.5
-     - 1.63
-     - 1.43 (missed)
-     - 1.42 (missed)
-     - 1.70
-     - 1.49 (missed)
-     - 1.53
-   * - phase_margin (deg)
+     - 1.15 (missed)
+     - 1.23 (missed)
+     - 1.14 (missed)
+     - 1.24 (missed)
+     - 1.36 (missed)
+     - 1.04 (missed)
+   * - phase_margin, lowest of 60 to 150 pF (deg)
      - at least 55
-     - 58.5
-     - 59.9
-     - 59.4
-     - 58.5
-     - 55.9
-     - 62.4
+     - 62.8
+     - 64.0
+     - 63.8
+     - 62.7
+     - 59.5
+     - 67.0
    * - settling (ns)
      - at most 1000
-     - 506
-     - 582
-     - 589
-     - 486
-     - 562
-     - 529
-   * - slew_rate, stretch (V/us)
-     - at least 0.5
-     - 0.99
-     - 1.19
-     - 1.22
-     - 1.44
-     - 1.30
-     - 1.35
+     - no value (see below)
+     - 654
+     - 712
+     - no value (see below)
+     - 600
+     - 785
+   * - slew_rate (V/us)
+     - at least 0.5, stretch
+     - no value (see below)
+     - 0.91
+     - 0.87
+     - no value (see below)
+     - 1.05
+     - 0.86
    * - supply_current (uA)
      - at most 120
-     - 133.3 (missed)
-     - 97.4
-     - 101.3
-     - 129.4 (missed)
-     - 92.7
-     - 135.5 (missed)
+     - 119.4
+     - 106.8
+     - 103.7
+     - 121.1 (missed)
+     - 109.1
+     - 116.5
    * - cm_rejection (dB)
      - at least 30
-     - 31.4
-     - 32.4
-     - 32.0
-     - 32.0
+     - 34.3
+     - 35.4
      - 34.9
-     - 29.3 (missed)
+     - 34.9
+     - 37.8
+     - 32.2
    * - cm_regulation (mV)
      - at most 5
-     - 0.19
-     - 0.09
-     - 0.08
-     - 0.12
-     - 0.06
-     - 0.27
+     - 0.52
+     - 0.56
+     - 0.34
+     - 0.73
+     - 0.60
+     - 0.47
    * - bias_start (us)
-     - at most 50
-     - 4.7
-     - 7.6
-     - 7.9
-     - 5.1
-     - 26.2
+     - at most 20
+     - 1.2
+     - 2.9
      - 2.8
+     - 1.4
+     - 2.7
+     - 1.2
 
-Every block works at every crossing. Each bench printed all of its figures, the body is held within 0.27 mV of mid-rail, and the bias starts from zero current within 26.2 us. The stretch row dc_gain_high (110 dB) is missed everywhere, as at the sign-off corners.
+Every block works at every crossing except in one case. At ff_1v60_85c and fs_1v80_27c follower_step gives no value, because the follower cannot follow the slew step down to its bottom (VDD/2 - 0.35 V). There the output stays 14.7 mV and 12.5 mV above the input, so the step's move misses its 1% check and the script refuses the record. At the bottom of the step the input devices run at a source-gate voltage of only 0.21 V and 0.23 V, with their drains at the NMOS diode level (NFF at 0.65 V and 0.74 V), so they are left with less source-drain voltage than VDSAT (scratch operating points of the schematic at those levels). The 100 mV settling steps about VDD/2 stay well in range there, but the settling row has no figure at these two crossings while its bench refuses the record, so the case is listed in signoff/pending. A scratch sweep of the follower at ss_1v60_85c puts the lower input limit (5 mV of error) at 0.44 V on the schematic.
 
-The misses group by the NMOS corner. With fast NMOS (ff_1v60_85c, fs_1v80_27c and ff_1v95_85c_rc_high) the DC gain falls to 71.4 to 82.3 dB and the driver draws 129 to 136 uA. That is the pattern of ff_1v95_85c, where the core current grows and a load cascode leaves saturation, but the operating points at the crossings have not been examined. With slow NMOS (ss_1v95_m20c and sf_1v80_27c) the unity-gain frequency is 1.42 to 1.43 MHz. At ss_1v60_m20c_rc_low it is 1.49 MHz, just under the limit, with the amplifier and bias drawing 90.8 uA (open_loop) against the 68 uA of core current that the design notes give for ss_1v60_m20c with high resistors, as expected of a bias whose current goes as 1/R. The only rejection miss is 29.3 dB at ff_1v95_85c_rc_high, the crossing with the highest R_avg Cf, and the loop there has not been broken and measured.
+The unity-gain frequency is missed at every crossing, as at the sign-off corners. The supply current at fs_1v80_27c is 121.1 uA, over the 120 uA that the specification states at the typical corner alone, so it is a figure beyond that row's own corner and not a miss of the row.

@@ -1,12 +1,149 @@
 Design notes
 ============
 
-These notes keep what the first cut of the right-leg driver taught us: how its figures compare with the budgets of the architecture, and each design failure met while building it, with its cause and fix. Every figure here is from the schematic, with estimated wire loads and no mismatch unless a seed count is given.
+These notes keep what the right-leg driver taught us while its corners were closed and its core was drawn: the design changes and the numbers that chose them, the offset budget, the rows that are still missed with their attempts, and each design failure met, with its cause and fix. The first cut's own figures are kept further down for comparison.
 
-The figures come from the runs named here. The rows are from ``signoff run signoff/rld_driver.toml`` (whole, all five corners, 40 seeds for the mismatch rows). z1, p1, the input pair's operating point and the IFPC mirror ratio are from the diagnostic benches (``make diagnostics``, which runs ``signoff sim signoff/diagnostics/rld_core_diagnostics.toml ... --schematic``), because they read devices by name and have no row. The input headroom and the saturation margins are from ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0`` runs of input_range and saturation at each corner, made after those benches were reworked. A few figures describe earlier versions of the schematic that were not kept (the tail and bias unit currents at ss_1v60_m20c, the trial with 2 um PMOS units, and the figures inside the design failures). They come from scratch ngspice runs of those versions, whose decks and logs were not kept.
+Unless a figure says otherwise, it comes from one whole ``signoff run signoff/rld_driver.toml`` of this tree (five corners, 40 seeds for offset and mismatch_yield), in which every bench simulates the extracted core (rld_core, Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table labels these rows "on the schematic" because the other cells stay schematic, but the core in every deck is the extracted one. Figures marked scratch come from single ngspice or ``signoff sim`` runs of intermediate versions whose decks were not kept.
+
+Design changes
+--------------
+
+Bias
+   The first cut's NMOS reference sat in moderate inversion, so the core current at ss_1v60_m20c fell to 0.60 of tt. rld_bias is now a beta multiplier whose reference pair is pfet_01v8_lvt at the input devices' current density (109 um/um of W/L for each uA, 0.5 uA a branch), with the 1:4 device ratio and its resistor on the PMOS side. L is 2 um for the pair, 4 um for the NMOS mirror and 2 um for the tail units, so that drain-induced lowering stays out of the ratios. A third branch makes VBP from half a tail unit. The start-up kick pulls the PMOS gates down. The core current against tt, from open_loop on the extracted core, is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tt_1v80_27c
+        - ss_1v60_m20c
+        - ss_1v60_85c
+        - ff_1v95_m20c
+        - ff_1v95_85c
+      * - Amplifier and bias current, uA
+        - 110.0
+        - 79.3
+        - 98.5
+        - 130.8
+        - 150.8
+      * - Share of tt
+        - 1
+        - 0.72
+        - 0.89
+        - 1.19
+        - 1.37
+
+   The bias still falls short of a constant gm at ss_1v60_m20c (0.85 of tt would be needed), because the moderate-inversion beta multiplier is only roughly constant-gm and the PMOS branches see different drain voltages. Two other references were tried in scratch runs and dropped: an NMOS pair in deep weak inversion, which is PTAT (0.69 of tt at ss_1v60_m20c, 1.41 at ff_1v95_85c), and a resistor across the NMOS diode to add a VGS/R share, whose current jumped between 19 and 142 uA over the corners.
+
+First stage
+   The input devices are 300/1 um (W/L 300, 300 um2), which puts their source-gate voltage high enough at 85 C for the slew step's bottom (VDD/2 - 0.35 V) to stay in range at 1.6 V. The mirror units on NFF (M3N, M3 and M14) are 1.4/1 um and those on N4 are 2.8/2 um, both at W/L 1.4. The N4 side is larger because its area costs no NFF pole. The folding cascodes M5 and M6 are 15/0.5 um, in weak inversion, so that VCN leaves xmbp room at 1.6 V and -20 C. The load M7 and M8 runs at W/L 12 (24/2 um) and its cascodes M9 and M10 at W/L 96 (192/2 um). VCP now comes from a single diode at 20 times the cascodes' current density. The first cut's lower device under that diode ran in triode by design, which no saturation row can pass.
+
+Second stage
+   M13 is 160/0.7 um, in moderate inversion, so that its source-gate voltage at ff_1v95_85c leaves both load devices on the OUT1 side 50 mV of margin. N stays 33, and Cc is eight 32 um MIM units, 16.3 pF. Cc was raised step by step from 9.8 pF until the drawn core kept 55 deg with 150 pF at the fast corners (see below).
+
+Common-mode network
+   Each averaging resistor is five 0.9 MOhm units instead of seven, so the loop crosses over near 2.5 kHz at tt and 50 Hz rejection keeps 32.8 dB at ss_1v60_85c, where R and C are both high (29.85 dB before).
+
+Offset and the IFPC mirror
+--------------------------
+
+The table gives each device group's share of the input-referred offset sigma at ss_1v60_m20c. The sensitivity is the output shift for a 1 mV gate shift of each device, from scratch ngspice runs of the schematic at that corner, and the device's sigma is the architecture's threshold mismatch (10.9 mV um for pfet_01v8_lvt, 3.4 mV um for nfet_01v8) over the square root of its area. This is a calculation from simulated sensitivities, not a hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Area, um2
+     - Threshold sigma, mV
+     - Sensitivity, mV/mV
+     - Offset sigma, mV
+   * - M3N
+     - 1.4
+     - 2.87
+     - 0.48
+     - 1.38
+   * - M3 (two units)
+     - 1.4 each
+     - 2.87
+     - 0.25
+     - 1.02
+   * - M4N
+     - 5.6
+     - 1.44
+     - 0.52
+     - 0.74
+   * - M4 (two units)
+     - 5.6 each
+     - 1.44
+     - 0.27
+     - 0.55
+   * - M7 and M8
+     - 48 each
+     - 1.57
+     - 0.26
+     - 0.57 together
+   * - M1b and M2b
+     - 300 each
+     - 0.63
+     - 0.66
+     - 0.59 together
+   * - M1a and M2a
+     - 300 each
+     - 0.63
+     - 0.34
+     - 0.31 together
+   * - All
+     -
+     -
+     -
+     - 2.13
+
+Over the 40 seeds the extracted core gives a mean of about 1.2 mV and a 3 sigma bound of 10.2 mV (limit 12 mV), a sigma about 1.4 times the threshold-only figure, because the kit's mismatch also moves the current factor. The NFF mirror units dominate. A mirror device in weak inversion at the input devices' current refers almost all of its threshold error to the input, and NFF caps their area, because the NFF pole is about the unit's transit frequency over the 36 gates on that node. In scratch runs on the schematic, taking every mirror unit from 2/0.5 um (1 um2, W/L 4) to 1/1 um cut the 3 sigma bound from 16.6 to 12.2 mV, and 2/2 um units on the N4 side took it to 10.8 mV, at no cost in the NFF pole. The units then grew to 1.4/1 and 2.8/2 um to lower NFF and N4 for the input range.
+
+All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield), with the slowest seed at 955 ns against the nominal 840 ns.
+
+Unity-gain frequency at the slow corners
+----------------------------------------
+
+This row is still missed. On the extracted core the crossover with 120 pF is 0.89 MHz at ss_1v60_m20c and 0.94 MHz at ss_1v60_85c, 1.19 MHz at tt and 1.53 to 1.56 MHz at the fast corners. Three attempts were recorded:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - Slowest crossover, 120 pF
+     - Phase margin, fast corner, 150 pF
+     - Source
+   * - First cut, NMOS-referenced bias, Cc 12 pF
+     - 0.98 MHz at ss_1v60_m20c
+     - 53.6 deg at ff_1v95_85c
+     - schematic, signoff run of the first cut
+   * - PMOS-referenced bias, inputs 150/0.5 um, M13 400/0.7 um, Cc 9.8 pF
+     - 1.38 MHz at ss_1v60_85c
+     - 52.7 deg at ff_1v95_85c
+     - schematic, scratch signoff sim runs
+   * - The same with Cc 11.2 pF and M13 300/0.7 um
+     - 1.26 MHz at ss_1v60_85c
+     - 55.8 deg at ff_1v95_85c
+     - schematic, scratch signoff sim runs
+
+The second and third attempts show the trade. The crossover at the slow corners and the phase margin at the fast corners move together with Cc, and the fast corners run 1.6 to 1.8 times the slow corners' crossover, because the current, R and Cc all move against the slow corners (0.72 to 0.89 of the tt current there, R 11 to 18% high, Cc 11.5% high). Near 110 uA at tt, the IFPC zero cannot sit on the output pole (exact cancellation would need about 300 uA in M14), so the margin at 150 pF falls as the crossover rises. Drawing the core cost about 3 deg more, and the final core needed 16.3 pF to keep 55 deg at ff_1v95_85c, which sets the 0.89 MHz. Meeting 1.5 MHz at ss_1v60_m20c would need the slow corners to run about 1.7 times their present share of the tt current while the fast corners keep theirs. No resistor-referenced bias does that, and the architecture keeps a bias trim against the resistor corner as the last resort, after another review of the plan. The row stays in signoff/pending with this figure.
+
+Saturation margins
+------------------
+
+Every MOSFET of the drawn core keeps VDS - VDSAT of at least 51 mV at VDD/2 and at both ends of the 100 mV step (saturation, extracted). The window is narrow on the OUT1 side. At ff_1v95_85c the load devices M8 and M10 share M13's source-gate voltage, and at 1.6 V and -20 C M8's own source-drain voltage sets the margin, so VCP was tuned on scratch runs between the two (xmcp1 from 2.45 to 4.5 um wide, 3.5 um kept). The bench leaves out the drawn dummies, whose terminals share one rail.
+
+The drawn core
+--------------
+
+Drawing cost about 3 deg of phase margin at the fast corners with 150 pF against the schematic, most of it in the wiring of NFF, XA, XB and N4 and in TAIL's n-well. The floorplan was changed to put the quad on the mirror rows with short straps for those nets (the layout notes have the figures). The schematic's finger counts now follow the layout, because the layout draws a 1 um unit as two 0.5 um fingers, whose narrow-width threshold shift moved the bias points by tens of millivolts (xmbp read 14 mV of margin on the extracted core against more than 50 mV on the schematic before that).
 
 First cut against the budgets
 -----------------------------
+
+These are the first cut's figures, from the signoff run of that tree on its schematic with estimated wire loads, kept for comparison with the changes above.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +188,6 @@ At ff_1v95_85c the DC gain falls to 72.4 dB. M13 needs a source-gate voltage of 
 
 The untrimmed offset at ss_1v60_m20c has a sigma of 5.1 mV over 40 seeds, or 15.5 mV at 3 sigma, against a budget of 8 mV. A hand estimate puts about 3 mV of input-referred sigma in each 1 um2 diode of the NMOS mirrors (3.4 mV um of threshold mismatch over 1 um2, scaled by the gm ratio of 0.92). Of 40 seeds at that corner, 37 meet both phase margin and settling. The three that miss all settle too slowly (1004 to 1103 ns), at IFPC mirror ratios of 29 to 31. The ratio I(M14)/I(M3N) has a mean of 33.8 and a sigma of 10%, three times the 3.5% that a 2 um2 unit was expected to give, because M3N is a single 1 um2 unit.
 
-Input headroom holds at every corner. The input_range bench steps the input up from VDD/2 in 10 mV rungs and takes the upper limit where the core's supply current or the unity-gain frequency has fallen 10% from its value at VDD/2. At ss_1v60_m20c the two fall together and the unity-gain frequency crosses first, at 0.983 V, which leaves 133 mV above the step's top (0.85 V). The other corners keep 276 to 480 mV. An earlier version of the bench took the limit from the follower's DC error and read 553 mV there, because the error stays flat while the pair turns off. With the input at the step's top the input devices run at gm/Id 21.5 with a source-gate voltage of 0.49 V, and the tail keeps 260 mV across it (input_pair).
-
-Every MOSFET of rld_core should keep VDS - VDSAT of at least 50 mV at VDD/2 and at both ends of the 100 mV step, and none of the corners meets it yet. The saturation bench finds the least margin in xmcp2 everywhere (-24 mV at ss_1v60_m20c, -70 mV at tt, -122 mV at ff_1v95_85c). That device sits under the diode of the PMOS cascode bias and runs in triode to set the load drop, so the row asks for a change of that bias. Without it the least margin is 107 mV at tt (M7 and M8) and 67 mV at ss_1v60_m20c (xmbp), while at ff_1v95_85c the load cascodes M10 and M9 run in triode (-40 and -19 mV).
-
 The common-mode loop meets its rows at tt with 32.0 dB of 50 Hz rejection (limit 30 dB) and 0.09 mV of regulation error. A scratch .ac of the loop, broken at RLD with the body's 50 Hz source at zero, gave a crossover of 1.80 kHz with 65.5 deg at tt. That is more margin than the planned 58 deg, because the 47 nF of each electrode bypasses its 51 kOhm at kHz frequencies, which moves the body pole from 3.2 kHz to about 4 kHz. Start-up takes at most 395 us (ff_1v95_85c, 1 us ramp). After the 1 us ramp the body overshoots mid-rail by about 120 mV while the integrator winds up, and then settles.
 
 Design failures
@@ -86,3 +219,33 @@ Pole-zero analysis that returns unstable poles
 
 Control-language names with a dot
    In ngspice's control language, ``loop_$load.txt`` reads the variable ``load.txt``, which is empty, and ``xm14_$&unit.m...`` fails the same way. The benches write ``{$load}`` and ``{$&unit}``.
+
+Start-up sink too weak for a deeper reference
+   With the bias's NMOS diode moved to 40/2 um, the 4/2 um start-up sink on VBN carried 0.1 uA, less than the start-up pull-up, so the start-up node stayed high and the kick fed the bias 39 nA for good (core current 133 uA at tt). In the present bias the sink is again the size of the NMOS unit it copies.
+
+Kick that stalls below the NMOS threshold
+   A kick from the PMOS diode into VBN works as a follower, so it stops near NS minus a threshold. At ss_1v60_m20c that left VBN at 0.5 V, below the NMOS threshold, and the bias took 74 us to start. The kick now pulls the PMOS gates down, and the bias starts in 3.5 us there.
+
+Zero-current state that was not zero
+   bias_start's uic start set only VBP and VBN. ngspice started every other node at 0 V, which put the PMOS reference's gate at 0 V and started the bias by itself, and the supply node rose from 0 V at the first step, which kicked VBP 1.2 V above VDD through its load. The bench now names every node of rld_bias and the supply.
+
+Folding nodes lowered for a standard-threshold M13
+   A pfet_01v8 M13 (gm/Id near 20) needs OUT1 near 0.56 V at ss_1v60_m20c, so XA and XB were lowered to 0.17 V. The input devices on INP then split 3.45 to 2.27 uA, because pfet_01v8_lvt at L 0.5 um has strong drain-induced lowering, and the core current fell 20%. Cascodes between M1b, M2b and their diodes fixed the split but gave an operating point with every branch off. M13 stayed pfet_01v8_lvt.
+
+Loop gain rippling on the extracted core
+   open_loop broke the loop with 1 GH from OUT to INN and fed AC through 1 F. On the extracted core the loop gain rippled by several dB near crossover and crossed 0 dB up to five times, and the figures moved at random when capacitors under 0.5 fF were dropped, so the matrix was ill-conditioned. Every loop bench now injects through a 0 V source in series between OUT and INN, which gives a smooth response.
+
+Step records disturbed at their ends
+   On the extracted core the output moves by about 0.15 mV at the first sample of the next input edge, through the core's input coupling, and a transient's last time point can carry a step of a few tenths of a millivolt. measure/step.py took its final values there and refused quiet segments as still moving. Segments now end one sample before the next edge or the end of the record, and the value before an edge is taken one sample early.
+
+End time on the time-step grid
+   mismatch_yield stopped with "timestep too small" at its end time in 8 of 40 seeds, with the end time at 14.5 us on the 2 ns grid. It now ends at 14.61 us.
+
+Dummies in the saturation margin
+   The extracted core carries its drawn dummies, whose gate, drain and source share one rail, and the saturation bench read each at minus its VDSAT. The measurement now leaves out a device with under 1 mV from drain to source and from gate to source, and counts them on its log.
+
+Narrow fingers in the layout
+   The layout draws a unit of 1 um or more as two fingers, so a 2.7 um diode became two 1.35 um fingers. Their narrow-width threshold shift raised VCN by about 50 mV on the extracted core and left xmbp with 14 mV of margin. The schematic's nf now follows the layout's finger count for every device.
+
+Slew step below the input range when hot
+   With the input devices at 150/0.5 um and the NFF mirror units at 1/1 um, the follower's error passed 5 mV below 0.51 V at ss_1v60_85c, above the slew step's bottom of 0.45 V, so follower_step failed its move check there. The input devices went to 300/1 um and the mirror units to W/L 1.4, which puts the limit at 0.44 V.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. Where the covering run belongs to a later part of the work, the table says which part.
+The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. A second table below keeps the findings of the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +22,14 @@ The plan of the right-leg driver was reviewed before any circuit was built, by r
    * - A start-up judged against the run's own final value passes a dead bias, because a flat RLD is its own final value.
      - serious
      - start_us runs from the ramp end until the body stays within 1% of VDD/2 to the end of a run that lasts 1.1 ms past the ramp. A run that never gets there reads past the 1 ms limit.
-     - startup at every corner; tests/test_startup.py with a flat trace and a trace that settles 50 mV from mid-rail, both of which must fail. The planted start-up fault comes with the faults part of the work.
+     - startup at every corner; tests/test_startup.py with a flat trace and a trace that settles 50 mV from mid-rail, both of which must fail. These models start the bias by leakage on a ramp, so the planted start-up fault is caught by bias_start instead (finding 10 below).
    * - A 1 V slew step leaves the input range at 1.6 V. A 100 mV step that stops 20 mV short still reads as settled. A loop gain under 0 dB at the first point reads about 180 deg.
      - serious
      - Slew from 0.4 V steps between VDD/2 - 0.35 V and VDD/2 + 0.05 V, 20% to 80%. The settling script fails when the output's move differs from the input's by more than 1% of the step. The loop-gain script fails when the gain is under 0 dB at the first point or over it at the last.
      - tests/test_step.py (flat output, a step that stops short, a clipped slew edge) and tests/test_loop_gain.py (a loop gain that never crosses 0 dB), each of which must fail.
    * - M3N and M14 from 2 x 0.15 um units give about 15% sigma in the IFPC mirror ratio, so three or more of 40 seeds miss 1 us settling in about one run in three. m= copies share one mismatch draw and hide the spread.
      - serious
-     - M3N and M14 are repeated instances of one unit of at least 1 um2, and no matched device uses m=.
+     - M3N and M14 are repeated instances of one unit of at least 1 um2 (1.4/1 um now), and no matched device uses m=.
      - the mirror_ratio diagnostic bench prints I(M14)/I(M3N) for each of 40 seeds (make diagnostics); rows offset and mismatch_yield at ss_1v60_m20c over 40 seeds.
    * - Phase margin budgeted at the wrong load. Where the zero cancels p1 at 120 pF the crossover rises to about 4.5 MHz at 60 pF, and internal poles at 3 x GBW give 44 deg there.
      - moderate
@@ -55,16 +55,16 @@ The first cut was then read as a designer would, with its benches run at each co
      - Covered by
    * - Unity-gain frequency of 0.98 MHz at ss_1v60_m20c and 1.28 MHz at ss_1v60_85c. The NMOS reference of the bias sat in moderate inversion, so the current fell to 0.72 of tt there, and the tail units lost another 12% to their low source-drain voltage.
      - serious
-     - The bias is now a beta multiplier with a PMOS reference pair at the input devices' current density, long-channel mirrors and tail units, and the core current at ss_1v60_m20c is 0.73 of tt instead of 0.60. The row is still missed, because both R and Cc are high at the slow corners and the phase margin at the fast corners caps the crossover. The three recorded attempts are in the design notes.
+     - The bias is now a beta multiplier with a PMOS reference pair at the input devices' current density, long-channel mirrors and tail units, and the core current at ss_1v60_m20c is 0.72 of tt instead of 0.60. The row is still missed, because both R and Cc are high at the slow corners and the phase margin at the fast corners caps the crossover. The three recorded attempts are in the design notes.
      - unity_gain_freq at every corner, pending with its best figure.
    * - At ff_1v95_85c both load cascodes ran in triode and the DC gain was 72.4 dB. xmbp had 113 mV across it at ss_1v60_m20c.
      - serious
      - M13 is narrower (its source-gate voltage leaves the cascodes room), the cascodes are 2 um long, M7 and M8 run at W/L 12, VCP comes from one diode with no device in triode, and M5 and M6 are wider so that VCN leaves xmbp room.
-     - dc_gain at every corner (met); the project row saturation_margin, which reads every MOSFET of the core at three input levels and is pending 1 mV short at ff_1v95_85c.
+     - dc_gain at every corner (met, 96.1 dB at worst on the extracted core); the project row saturation_margin, which reads every MOSFET of the core at three input levels (met, 51.4 mV at worst).
    * - The start-up bench passed a dead kick, because these models start the bias by leakage during a supply ramp.
      - serious
      - A bias_start bench starts rld_bias from its zero-current state with the supply already up, against the current of a separate operating point. The kick now pulls the PMOS gates down, because a follower into VBN stalled below the NMOS threshold at ss_1v60_m20c.
-     - Project row bias_start (at most 20 us, every corner) and the planted fault startup_never_fires, which reads 200 us at three corners.
+     - Project row bias_start (at most 20 us, every corner, 3.5 us at worst) and the planted fault startup_never_fires, which reads 200 us at three corners.
    * - input_range read 553 mV of headroom where the tail current had already fallen to nanoamps.
      - serious
      - The upper limit is where the core current or the unity-gain frequency falls 10% from its value at VDD/2, both from ports.
@@ -83,9 +83,9 @@ The first cut was then read as a designer would, with its benches run at each co
      - Every row runs on the extracted core in signoff/rld_driver.toml.
    * - The body error exceeded 5 mV in 2 of 4 seeds, because it follows the untrimmed offset.
      - moderate
-     - cm_regulation is a nominal figure and excludes offset, which the README says. The offset row is now met (3 sigma bound of 10.8 mV on the schematic), which was the real fix.
+     - cm_regulation is a nominal figure and excludes offset, which the README says. The offset row is now met (3 sigma bound of 10.2 mV on the extracted core), which was the real fix.
      - offset at ss_1v60_m20c over 40 seeds. The body error over 40 seeds belongs to the datasheet, which is not written yet.
    * - Settling at ss_1v60_m20c was held by the doublet tail (820 ns). The poles bench assumed K = 2 and eight Cc units.
      - moderate
-     - The resized core settles in 654 ns there on the schematic. The poles bench reads K by KCL and sums Cc from ngspice's capacitor table.
+     - The resized core settles in 840 ns there on the extracted core, and every one of 40 seeds within 955 ns. The poles bench reads K by KCL and sums Cc from ngspice's capacitor table.
      - settling at every corner; poles in the diagnostics configuration.

@@ -20,7 +20,7 @@ Every transistor is built from units of two fingers that share a drain, or one f
      - M5, M6 and the NMOS cascode bias devices xmbn, xmcn2 and xmcn1.
    * - mirrorB, mirrorA
      - substrate
-     - The NMOS mirror array of the first stage and the IFPC tail M14, all of the 2/0.5 um unit, with a dummy at each end.
+     - The NMOS mirror array of the first stage and the IFPC tail M14, M3N, M3 and M14 of the 1.4/1 um unit and M4N and M4 of the 2.8/2 um unit, with a dummy at each end.
    * - quad0, quad1
      - TAIL
      - The input cross-quad, with a dummy at each end of each row.
@@ -32,7 +32,7 @@ Every transistor is built from units of two fingers that share a drain, or one f
      - M7 and M8 interdigitated ABBA between dummies, then M9 and M10 side by side. If the load and tail devices ever fit in the length of the output row, they share one row.
    * - output
      - VDD
-     - M13 (10 units of 2 x 10/0.7 um) between two dummies.
+     - M13 (8 units of 2 x 10/0.7 um) between two dummies.
 
 Each row has a tap stripe above and one below, so that every p-diffusion lies within the 15 um of an n-tap that Magic's LU.3 rule allows. The taps of the two quad rows tie their own n-well to TAIL. The PMOS rows above them share one n-well on VDD, and the substrate taps are on VSS.
 
@@ -41,11 +41,11 @@ The order of the rows is chosen for the first stage. Its four high-impedance net
 Matching
 --------
 
-The input devices are split into 8 units each (16 fingers of 9.375 um, 150 um in all). The first quad row repeats xm1a, xm2a, xm1b, xm2b, and the second row is the first reversed. Each unit then has its mirror image through the centre of the quad, so all four devices share one centroid, and every INP unit sits over an INN unit. The unit count of each device is rounded up to an even number for this.
+The input devices are split into 8 units each (16 fingers of 18.75/1 um, 300 um in all). The first quad row repeats xm1a, xm2a, xm1b, xm2b, and the second row is the first reversed. Each unit then has its mirror image through the centre of the quad, so all four devices share one centroid, and every INP unit sits over an INN unit. The unit count of each device is rounded up to an even number for this.
 
 The mirror array has an odd number of slots in each of its two rows. M3N takes the centre of the upper row and M4N the centre of the lower row, so the two diodes lie on the array's axis, one above the other. The K units of M3 sit next to M3N, and those of M4 next to M4N. The N units of M14 fill the remaining slots from the centre outward, alternating rows and sides, and any slot left over becomes a dummy. With K = 2 and N = 33 that is 21 slots a row and three dummies in the outermost slots.
 
-Cc is an array of eight 27.2 um MIM units beside the second stage, on one met3 bottom plate (OUT). The top plates (OUT1) are reached through a column of via3 down the middle of each capm and joined by a met4 spine in each column. We use a spine instead of a full met4 plate because Magic counts met4 over met3 as wiring capacitance in addition to the MIM's own, although the capm plate shields it. A full plate added 584 fF from OUT1 to OUT and gave a crossover of 1.486 MHz at tt, against 1.524 MHz with the spines, which add 105 fF.
+Cc is an array of eight 32 um MIM units beside the second stage, on one met3 bottom plate (OUT). The top plates (OUT1) are reached through a column of via3 down the middle of each capm and joined by a met4 spine in each column. We use a spine instead of a full met4 plate because Magic counts met4 over met3 as wiring capacitance in addition to the MIM's own, although the capm plate shields it. A full plate added 584 fF from OUT1 to OUT and gave a crossover of 1.486 MHz at tt, against 1.524 MHz with the spines, which add 105 fF.
 
 Wiring
 ------
@@ -73,13 +73,13 @@ From ``signoff run signoff/rld_core.toml -j 2`` on the extracted layout, with ca
      - 74 devices and 7 ports match
      -
    * - Extraction
-     - 1591 fF of wiring
+     - 2271 fF of wiring
      -
    * - Area (rld_core.area_um2)
-     - 21854 um2
-     - 156.5 x 139.6 um
+     - 30980 um2
+     - 194.9 x 159.0 um
    * - DC open-loop gain, 120 pF
-     - 97.6 dB at tt, 93.1 dB at ss_1v60_m20c, 89.7 dB at ff_1v95_85c
+     - 102.1 dB at tt, 97.9 dB at ss_1v60_m20c, 96.1 dB at ff_1v95_85c
      -
    * - Crossed input finger fault
      - caught by LVS
@@ -96,29 +96,29 @@ The open-loop bench (benches/core_open_loop.sp) also prints the crossover and ph
      - Crossover, MHz
      - Phase margin, deg
    * - tt_1v80_27c, schematic
-     - 99.0
-     - 1.506
-     - 64.7
+     - 102.1
+     - 1.201
+     - 71.0
    * - tt_1v80_27c, extracted
-     - 97.6
-     - 1.495
-     - 62.9
+     - 102.1
+     - 1.191
+     - 68.4
    * - ss_1v60_m20c, schematic
-     - 95.6
-     - 1.189
-     - 68.5
+     - 98.0
+     - 0.901
+     - 75.7
    * - ss_1v60_m20c, extracted
-     - 93.1
-     - 1.169
-     - 66.9
+     - 97.9
+     - 0.890
+     - 73.4
    * - ff_1v95_85c, schematic
-     - 90.1
-     - 1.839
-     - 60.5
+     - 96.2
+     - 1.544
+     - 65.6
    * - ff_1v95_85c, extracted
-     - 89.7
-     - 1.835
-     - 58.5
+     - 96.1
+     - 1.533
+     - 62.7
 
 The schematic here has no wire estimates, since they were removed once the core was drawn.
 
@@ -132,22 +132,22 @@ The binding figure is the phase margin at ff_1v95_85c with 150 pF. The driver's 
      - Phase margin at 150 pF, deg
      - Crossover at 120 pF, MHz
    * - tt_1v80_27c, schematic
-     - 59.4
-     - 1.506
+     - 65.7
+     - 1.201
    * - tt_1v80_27c, extracted
-     - 57.8
-     - 1.495
+     - 63.3
+     - 1.191
    * - ff_1v95_85c, schematic
-     - 55.4
-     - 1.839
+     - 60.4
+     - 1.544
    * - ff_1v95_85c, extracted
-     - 53.6
-     - 1.835
+     - 57.8
+     - 1.533
 
 Wiring capacitance
 ------------------
 
-The wiring capacitance of the first-stage nets, summed from ``build/extracted/rld_core.spice`` as written by ``signoff extract signoff/rld_core.toml rld_core``, is:
+The floorplan was set while the core still had 150/0.5 um input devices and 12 pF of Cc, and the figures of this section come from that version. The wiring capacitance of the first-stage nets, summed from ``build/extracted/rld_core.spice`` as written by ``signoff extract signoff/rld_core.toml rld_core``, is:
 
 .. list-table::
    :header-rows: 1

@@ -22,10 +22,10 @@ xm2a XB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.
 xm2b N4 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=16 ad=43.5 as=48.94 pd=311.6 ps=352.6
 
 * K = 2 mirrors from the unit that M14 repeats
-xm3n NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96 $ 1 um2 unit, short for the NFF pole
+xm3n NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96 $ 1.4 um2 at W/L 1.4: its area sets the offset, and over the 36 gates on NFF the NFF pole
 xm3_1 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
 xm3_2 XB NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=2 ad=0.406 as=0.406 pd=3.96 ps=3.96
-xm4n N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
+xm4n N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76 $ same W/L, four times the area, since N4 carries only three gates
 xm4_1 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
 xm4_2 XA N4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76
 
@@ -40,8 +40,8 @@ xm9 D VCP PD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.84 as=31.32 p
 xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 
 * NMOS cascode bias, 0.5 uA
-* Two stacked diodes put the folding nodes at the NFF level, so the four input
-* devices and both K mirrors see equal drain voltages.
+* Two stacked diodes put the folding nodes near the NFF level, so the four input
+* devices and both K mirrors see nearly equal drain voltages.
 xmbp VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half bias unit
 xmcn1 VCN VCN NCN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ below M5's current density, so that VCN leaves xmbp room at 1.6 V and cold
 xmcn2 NCN NCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near the M3N current density

@@ -23,39 +23,49 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-The figures below come from one run of `make signoff` (`signoff run signoff/rld_driver.toml`, five corners, 40 seeds for the mismatch rows) on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 195 x 159 um (30980 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
+
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield). There is no model yet. The cm_regulation figure is nominal and leaves the untrimmed offset out, and the body's error over 40 seeds belongs to the datasheet, which is not written yet.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| DC open-loop gain | at least 85 dB | 72.4 dB | ff_1v95_85c | pending | schematic |
-| Unity-gain frequency, 120 pF | at least 1.5 MHz | 0.98 MHz | ss_1v60_m20c | pending | schematic |
-| Phase margin, 60 to 150 pF | at least 55 deg | 53.6 deg | ff_1v95_85c, 150 pF | pending | schematic |
-| 1% settling of a 100 mV follower step | at most 1000 ns | 820 ns | ss_1v60_m20c | met | schematic |
-| Untrimmed input offset, 3 sigma of 40 seeds | within 12 mV | 15.5 mV | ss_1v60_m20c | pending | schematic |
-| Seeds meeting phase margin and settling | at least 38 of 40 | 37 of 40 | ss_1v60_m20c | pending | schematic |
-| Supply current | at most 120 uA | 114.5 uA | tt_1v80_27c | met | schematic |
-| 50 Hz common-mode rejection | at least 30 dB | 32.0 dB | tt_1v80_27c | met | schematic |
-| Body held at mid-rail after settling | at most 5 mV | 0.20 mV | ff_1v95_85c | met | schematic |
-| Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 395 us | ff_1v95_85c | met | schematic |
-| Input headroom above the step's top | at least 50 mV | 553 mV | ss_1v60_m20c | met | schematic |
+| DC open-loop gain | at least 85 dB | 96.1 dB | ff_1v95_85c | met | extracted core |
+| Unity-gain frequency, 120 pF | at least 1.5 MHz | 0.89 MHz | ss_1v60_m20c | missed, pending | extracted core |
+| Phase margin, 60 to 150 pF | at least 55 deg | 57.8 deg | ff_1v95_85c, 150 pF | met | extracted core |
+| 1% settling of a 100 mV follower step | at most 1000 ns | 840 ns | ss_1v60_m20c | met | extracted core |
+| Untrimmed input offset, mean and 3 sigma of 40 seeds | within 12 mV | 10.2 mV | ss_1v60_m20c | met | extracted core |
+| Seeds meeting phase margin and settling | at least 38 of 40 | 40 of 40 | ss_1v60_m20c | met | extracted core |
+| Supply current | at most 120 uA | 112.0 uA | tt_1v80_27c | met | extracted core |
+| 50 Hz common-mode rejection | at least 30 dB | 34.9 dB | tt_1v80_27c | met | extracted core |
+| Body held at mid-rail after settling | at most 5 mV | 0.70 mV | ss_1v60_85c | met | extracted core |
+| Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 390 us | ss_1v60_m20c | met | extracted core |
 | Model settling against the transistors | within 20% | not built | | pending | |
-| DC gain, stretch | at least 110 dB | 72.4 dB | ff_1v95_85c | missed, gates nothing | schematic |
-| Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.78 V/us | ss_1v60_m20c | met | schematic |
+| DC gain, stretch | at least 110 dB | 96.1 dB | ff_1v95_85c | missed, gates nothing | extracted core |
+| Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.63 V/us | ss_1v60_m20c | met | extracted core |
 
-At tt_1v80_27c every amplifier row is met: 94.8 dB, 1.56 MHz, 59.0 deg at 150 pF and 533 ns. doc/design_notes.rst compares these with the budgets and explains the misses at the other corners, and doc/design_review.rst keeps the findings of the review of the plan.
+The project adds its own rows, every one at every corner:
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| input_headroom, upper input limit above the step's top | at least 50 mV | 163 mV | ss_1v60_m20c | extracted core |
+| bias_start, bias from its zero-current state to 90% | at most 20 us | 3.5 us | ss_1v60_m20c | schematic bias |
+| cm_rejection_corners, 50 Hz rejection | at least 30 dB | 32.8 dB | ss_1v60_85c | extracted core |
+| saturation_margin, least VDS - VDSAT in the core | at least 50 mV | 51.4 mV | ss_1v60_m20c | extracted core |
+
+The unity-gain frequency at the slow corners is the one binding row still missed. Its three recorded attempts and the analysis that shows why it trades against the phase margin at the fast corners are in the design notes (section "Unity-gain frequency at the slow corners"). Two faults are planted as patches on a copy and caught: a start-up kick that never fires (bias_start) and one crossed finger in the input cross-quad (lvs). doc/design_notes.rst has the design changes, the offset budget and the design failures, doc/design_review.rst the findings of both reviews, doc/layout.rst the floorplan and doc/crossings.rst the runs at the crossings of the specification's ranges.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
 ```
-make signoff    # signoff run, whole, on every configuration in signoff/
+make signoff    # draws the core, then signoff run, whole, on every configuration in signoff/
 make test       # the measurement scripts' tests (pytest)
 ```
 
 Both build the project's venv in build/venv from requirements.txt when it is missing or older than that file, and run the scripts with it. `.ci/run` installs the system packages and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
 
-`make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run.
+`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE`. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, and the IFPC mirror ratio over 40 seeds) on the schematic, outside sign-off. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run.
 
 ## Layout of the repository
 
@@ -65,5 +75,7 @@ Both build the project's venv in build/venv from requirements.txt when it is mis
 | benches/ | ngspice testbenches, one a bench, and the body and electrode model |
 | measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list, and in signoff/crossings/ the configuration of the crossings |
+| layout/ | the klayout.db script that draws rld_core |
+| signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/ and signoff/diagnostics/ the configurations of the crossings and the diagnostic benches |
+| tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 | doc/ | design notes, the design review and the crossings |
