@@ -5,6 +5,11 @@ These notes keep what the right-leg driver taught us while its corners were clos
 
 Unless a figure says otherwise, it comes from one whole ``signoff run signoff/rld_driver.toml`` of this tree (five corners, 40 seeds for offset and mismatch_yield), in which every bench simulates the extracted core (rld_core, Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table labels these rows "on the schematic" because the other cells stay schematic, but the core in every deck is the extracted one. Figures marked scratch come from single ngspice or ``signoff sim`` runs of intermediate versions whose decks were not kept.
 
+Margins reached
+---------------
+
+Against the worst corner on the extracted core, the met rows keep these margins: phase margin 57.8 deg against 55 (5%, ff_1v95_85c with 150 pF), settling 840 ns against 1000 (16%), offset 10.2 mV against 12 (15%), all 40 seeds against 38, supply current 112.0 uA against 120 (7%), DC gain 96.1 dB against 85 and rejection 32.8 dB against 30 at every corner. The 10% aimed for is reached by settling, offset and the seeds, and not by phase margin or supply current, because the two trade against the unity-gain frequency, which is still missed.
+
 Design changes
 --------------
 
