@@ -7,11 +7,68 @@ import sys
 from showlog import read_lines, show_tables
 from wrdata import MeasureError, run
 
+KIT_MOSFET = "sky130_fd_pr__"
 
-DUMMY_V = 1e-3
+
+def read_subcircuits(lines):
+    """{subcircuit: [(instance, nets, model)]} of every X line, continuation lines joined."""
+    joined = []
+    for line in lines:
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+
+    subcircuits = {}
+    current = None
+    for line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"netlist: unexpected line {line!r}")
+            current = words[1].lower()
+            subcircuits[current] = []
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasureError("netlist: .ends outside a subcircuit")
+            current = None
+        elif keyword.startswith("x") and current is not None:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise MeasureError(f"netlist: unparsed instance {line!r}")
+            subcircuits[current].append((keyword, [n.lower() for n in nodes[:-1]], nodes[-1].lower()))
+    if current is not None:
+        raise MeasureError(f"netlist: subcircuit {current} has no .ends")
+    return subcircuits
 
 
-def device_margins(table, instance):
+def core_mosfets(subcircuits, cell):
+    """{instance path below the cell: (drain, gate, source)} of every kit MOSFET, through the hierarchy."""
+    if cell.lower() not in subcircuits:
+        raise MeasureError(f"netlist: no subcircuit {cell}")
+    found = {}
+
+    def walk(name, prefix, depth):
+        if depth > 20:
+            raise MeasureError(f"netlist: {name} nests too deep")
+        for instance, nets, model in subcircuits[name]:
+            path = prefix + instance
+            if model.startswith(KIT_MOSFET) and "fet" in model:
+                if len(nets) != 4:
+                    raise MeasureError(f"netlist: {path} has {len(nets)} terminals")
+                found[path] = tuple(nets[:3])
+            elif model in subcircuits:
+                walk(model, path + ".", depth + 1)
+            elif not model.startswith(KIT_MOSFET):
+                raise MeasureError(f"netlist: {path} instantiates unknown {model}")
+
+    walk(cell.lower(), "", 0)
+    return found
+
+
+def device_margins(table, instance, mosfets):
     """(margin in volts, device) for every MOSFET under the instance, magnitudes throughout,
     and the count of dummies left out."""
     prefix = f"m.{instance.lower()}."
@@ -22,23 +79,29 @@ def device_margins(table, instance):
             continue
         if "vds" not in values or "vdsat" not in values or "vgs" not in values:
             raise MeasureError(f"{device}: no vds, vgs or vdsat in the table")
+        path = device[len(prefix):].rsplit(".", 1)[0]
+        if path not in mosfets:
+            raise MeasureError(f"{device}: not a MOSFET of the netlist")
 
-        # A drawn dummy has gate, drain and source on one rail, so it has no margin to keep.
-        if abs(values["vds"]) < DUMMY_V and abs(values["vgs"]) < DUMMY_V:
+        # A drawn dummy has gate, drain and source on one net, so it has no margin to keep.
+        # It is told by its wiring, never by its voltages, so a device stuck off still counts.
+        drain, gate, source = mosfets[path]
+        if drain == gate == source:
             dummies += 1
             continue
         margins.append((abs(values["vds"]) - abs(values["vdsat"]), device))
     return margins, dummies
 
 
-def measure_log(path, instance, points):
+def measure_log(path, instance, points, netlist, cell):
+    mosfets = core_mosfets(read_subcircuits(read_lines(netlist)), cell)
     try:
         tables = show_tables(read_lines(path))
         if len(tables) != points:
             raise MeasureError(f"{len(tables)} show tables, expected {points}")
         worst = []
         for label, table in tables:
-            margins, dummies = device_margins(table, instance)
+            margins, dummies = device_margins(table, instance, mosfets)
             if not margins:
                 raise MeasureError(f"table {label!r} lists no MOSFET under {instance}")
             margin, device = min(margins)
@@ -59,8 +122,10 @@ def main(argv=None):
     parser.add_argument("--instance", required=True, help="instance name of the cell, e.g. xdut")
     parser.add_argument("--points", type=int, required=True,
                         help="number of operating points, one table each")
+    parser.add_argument("--netlist", required=True, help="the cells' netlist, to tell drawn dummies")
+    parser.add_argument("--cell", required=True, help="subcircuit of the instance, e.g. rld_core")
     args = parser.parse_args(argv)
-    return run(lambda: measure_log(args.log, args.instance, args.points))
+    return run(lambda: measure_log(args.log, args.instance, args.points, args.netlist, args.cell))
 
 
 if __name__ == "__main__":

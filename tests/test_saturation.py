@@ -2,7 +2,8 @@ import pytest
 
 from conftest import assert_fails
 
-ARGS = ["--instance", "xdut", "--points", "3"]
+NETLIST = ["--netlist", "saturation_cells.sp", "--cell", "rld_core"]
+ARGS = ["--instance", "xdut", "--points", "3"] + NETLIST
 
 
 @pytest.mark.parametrize("name, margin, where", [
@@ -23,13 +24,30 @@ def test_least_margin(script, name, margin, where):
     assert run.stderr.count("1 shorted dummies left out") == 3
 
 
+def test_device_stuck_off_counts(script):
+    # no voltage across it and none on its gate, like a dummy, but wired as a signal device
+    run = script("saturation.py", "saturation_stuck_off.txt", *ARGS)
+    assert run.code == 0
+    assert run.figures["saturation_margin_mv"] == pytest.approx(-45.0, abs=1e-6)
+    assert "worst device: m.xdut.x2.xm14_1.msky130_fd_pr__nfet_01v8" in run.stderr
+
+
 @pytest.mark.parametrize("name, args, reason", [
     ("saturation_unparsed.txt", ARGS, "unparsed row"),
     ("saturation_cut.txt", ARGS, "has no end"),
     ("saturation_no_table.txt", ARGS, "0 show tables"),
-    ("saturation_bias_only.txt", ["--instance", "xdut", "--points", "1"], "no MOSFET under xdut"),
-    ("saturation_worst_first.txt", ["--instance", "xdut", "--points", "2"], "3 show tables"),
+    ("saturation_bias_only.txt", ["--instance", "xdut", "--points", "1"] + NETLIST,
+     "no MOSFET under xdut"),
+    ("saturation_worst_first.txt", ["--instance", "xdut", "--points", "2"] + NETLIST, "3 show tables"),
     ("saturation_missing.txt", ARGS, "not found"),
+    ("saturation_worst_first.txt", ARGS[:4] + ["--netlist", "saturation_none.sp", "--cell", "rld_core"],
+     "not found"),
+    ("saturation_worst_first.txt", ARGS[:4] + ["--netlist", "saturation_cells_open.sp", "--cell", "rld_core"],
+     "has no .ends"),
+    ("saturation_worst_first.txt", ARGS[:4] + ["--netlist", "saturation_cells_no_m5.sp", "--cell", "rld_core"],
+     "not a MOSFET of the netlist"),
+    ("saturation_worst_first.txt", ARGS[:4] + ["--netlist", "saturation_cells.sp", "--cell", "rld_amp"],
+     "no subcircuit rld_amp"),
 ])
 def test_bad_input_fails(script, name, args, reason):
     run = script("saturation.py", name, *args)

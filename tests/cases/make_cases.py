@@ -336,10 +336,38 @@ def saturation_table(m5_vds, bad=None):
     return blocks
 
 
-def saturation_log(description, m5_vds, bad=None, ended=True):
-    tables = [(label, saturation_table(vds, bad if number == 1 else None))
-              for number, (label, vds) in enumerate(zip(SATURATION_LEVELS, m5_vds))]
+def saturation_log(description, m5_vds, bad=None, ended=True, stuck=False):
+    tables = []
+    for number, (label, vds) in enumerate(zip(SATURATION_LEVELS, m5_vds)):
+        blocks = saturation_table(vds, bad if number == 1 else None)
+        if stuck and number == 0:
+            blocks[2] = mosfet("xdut.x2.xm14_1", "nfet_01v8", 0.0, 0.045, vgs=0.0)
+        tables.append((label, blocks))
     return run_log(description, tables, ended=ended)
+
+
+def saturation_netlist(description, ends=True, without=None):
+    """The cells of the saturation tables: rld_core over two subcircuits, with a dummy x98 whose
+    terminals all sit on VDD, and a first-stage device whose gate and drain share a net."""
+    devices = {
+        "rld_rfc": ["xm1a XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1",
+                    "xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2",
+                    "xm5 OUT1 VCN XA VSS sky130_fd_pr__nfet_01v8",
+                    "+ w=15 l=0.5 $ continued on the next line"],
+        "rld_cs": ["xm14_1 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1"],
+    }
+    lines = [MARK, f"* {description}"]
+    for name, body in devices.items():
+        lines += [f".subckt {name} VDD VSS INP INN OUT1 OUT NFF"]
+        lines += [line for line in body if without is None or not line.startswith(without)]
+        lines += [f".ends {name}", ""]
+    lines += [".subckt rld_core VDD VSS INP INN OUT VBP VBN",
+              "x1 VDD VSS INP INN OUT1 OUT NFF rld_rfc",
+              "x2 VDD VSS INP INN OUT1 OUT NFF rld_cs",
+              "X98 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2"]
+    if ends:
+        lines.append(".ends rld_core")
+    return "\n".join(lines) + "\n"
 
 
 # Cc as six unequal MIM units, 12 pF in all
@@ -510,6 +538,13 @@ def cases():
         "the last table has no end", (0.16, 0.15, 0.11), ended=False)
     files["saturation_no_table.txt"] = run_log(
         "operating point figures with no show table", [], figures=[("offset_mv", 0.5)])
+    files["saturation_stuck_off.txt"] = saturation_log(
+        "xm14_1 stuck off at the first point, 0 V across it and on its gate, vdsat 45 mV",
+        (0.16, 0.15, 0.11), stuck=True)
+    files["saturation_cells.sp"] = saturation_netlist("cells of the saturation tables")
+    files["saturation_cells_open.sp"] = saturation_netlist("rld_core has no .ends", ends=False)
+    files["saturation_cells_no_m5.sp"] = saturation_netlist(
+        "the table's xm5 is not in the netlist", without="xm5")
     files["saturation_bias_only.txt"] = run_log(
         "one table of rld_bias devices only", [("at an input of 0.9 V", [
             mosfet("xbias.xmp1", "pfet_01v8_lvt", -0.6, -0.05),
