@@ -14,7 +14,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff diagnostics sim crossings venv clean
+.PHONY: all test gds signoff diagnostics sim crossings datasheet venv clean
 
 all: test signoff
 
@@ -49,6 +49,7 @@ diagnostics: $(VENV_READY)
 		$(SIGNOFF) sim $(DIAGNOSTICS) $$bench --schematic --samples 0 -j $(JOBS) --out build/diagnostics/$$bench; \
 	done
 	$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j $(JOBS) --out build/diagnostics/mirror_ratio_seeds
+	$(SIGNOFF) sim $(DIAGNOSTICS) block_current --schematic --corner tt_1v80_27c --samples 0 -j $(JOBS) --out build/diagnostics/block_current
 
 # One bench at one corner, e.g. make sim BENCH=open_loop CORNER=tt_1v80_27c
 BENCH ?= open_loop
@@ -61,6 +62,15 @@ CROSSINGS := ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_lo
 CROSSING_BENCHES := open_loop follower_step bias_start cm_loop
 crossings: $(VENV_READY) gds
 	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
+
+# Datasheet table and curves from a whole run of rld_driver.toml and the drawn core, outside CI.
+# A row that the run has no figure for fails, unless it is named, e.g.
+# make datasheet DATASHEET_WITHOUT="--without model_agreement"
+RUN ?= build/signoff/rld_driver
+DATASHEET_WITHOUT ?=
+datasheet: $(VENV_READY)
+	$(VENV)/bin/python doc/datasheet_table.py $(RUN)/spec/values.csv signoff/rld_driver.toml doc/datasheet_table.rst $(DATASHEET_WITHOUT)
+	$(VENV)/bin/python doc/plots.py --run $(RUN) --gds build/gds/rld_core.gds --out doc/plots
 
 clean:
 	rm -rf build

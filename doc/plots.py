@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the records of a sign-off run of rld_driver and the drawn core."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+from loop_gain import measure_loop  # noqa: E402
+from startup import measure_startup  # noqa: E402
+from step import find_edges, measure_edge  # noqa: E402
+from wrdata import MeasureError, read_table  # noqa: E402
+
+LOOP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c", "ff_1v95_85c"]
+STEP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c"]
+STARTUP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c"]
+COLOURS = {"tt_1v80_27c": "black", "ss_1v60_m20c": "tab:blue", "ff_1v95_85c": "tab:red"}
+
+STEP_SIZE = 0.1
+STEP_WINDOW = 0.2
+STEP_SPAN = 1.5e-6
+SETTLE_BAND = 0.01
+
+# name, GDS layer, colour; drawn bottom to top
+LAYERS = [
+    ("nwell", (64, 20), "#d9d2a0"),
+    ("diff", (65, 20), "#3c9a3c"),
+    ("poly", (66, 20), "#c0392b"),
+    ("li1", (67, 20), "#8e6cc0"),
+    ("met1", (68, 20), "#2f6fb5"),
+    ("met2", (69, 20), "#d08a2c"),
+    ("met3", (70, 20), "#4aa8a8"),
+    ("capm", (89, 44), "#7a4a2a"),
+    ("met4", (71, 20), "#9a9a9a"),
+]
+TOP_CELL = "rld_core"
+
+
+def record(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: record not found")
+    return path
+
+
+# open-loop gain
+
+def loop_curve(path):
+    """Frequency, gain in dB, phase in degrees and the measured crossover of one loop record."""
+    table = read_table(record(path), 3)
+    frequency = table[:, 0]
+    loop = table[:, 1] + 1j * table[:, 2]
+    try:
+        result = measure_loop(frequency, loop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+    return {
+        "frequency": frequency,
+        "gain_db": 20 * np.log10(np.abs(loop)),
+        "phase_deg": np.degrees(np.unwrap(np.angle(loop))),
+        "ugf_hz": result["ugf_hz"],
+        "pm_deg": result["pm_deg"],
+    }
+
+
+def loop_folder(run, corner, load="120p"):
+    return os.path.join(run, "spec", "open_loop", f"{corner}_cload_{load}")
+
+
+# follower step
+
+def step_edges(path):
+    """The first rising and the first falling 100 mV edge of a step record, each as a dict of
+    time from the edge's start, input and output moves from the level before it, and the
+    output's final move at the end of its segment."""
+    table = read_table(record(path), 3)
+    time, source, output = table[:, 0], table[:, 1], table[:, 2]
+    edges = find_edges(time, source)
+    found = {}
+    for k, (start, end) in enumerate(edges):
+        step = source[end] - source[start]
+        if abs(abs(step) - STEP_SIZE) > STEP_WINDOW * STEP_SIZE:
+            continue
+        kind = "rising" if step > 0 else "falling"
+        if kind in found:
+            continue
+        segment_end = edges[k + 1][0] - 1 if k + 1 < len(edges) else len(time) - 2
+        # checks of the settling script
+        try:
+            measure_edge(time, source, output, start, end, segment_end)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}")
+        before = max(start - 1, 0)
+        stop = min(segment_end, int(np.searchsorted(time, time[start] + STEP_SPAN)))
+        window = slice(before, stop + 1)
+        found[kind] = {
+            "start_s": float(time[start]),
+            "time": time[window] - time[start],
+            "input": source[window] - source[before],
+            "output": output[window] - output[before],
+            "final": float(output[segment_end] - output[before]),
+        }
+    if not found:
+        raise MeasureError(f"{path}: no 100 mV edge in the record")
+    return found
+
+
+def model_step_records(run, corner):
+    """The model bench's step records at a corner, once that bench is part of the run.
+
+    The model bench writes step_model.txt beside step_spice.txt, the transistor step that it
+    fits against, so one without the other is a broken run.
+    """
+    folder = os.path.join(run, "spec", "model", corner)
+    model = os.path.join(folder, "step_model.txt")
+    spice = os.path.join(folder, "step_spice.txt")
+    if not os.path.exists(model):
+        if os.path.exists(spice):
+            raise MeasureError(f"{model}: record not found beside {spice}")
+        return []
+    return [("model (model bench)", record(model), "tab:orange", "--"),
+            ("transistors (model bench)", record(spice), "tab:green", ":")]
+
+
+# start-up
+
+def startup_curve(path):
+    table = read_table(record(path), 3, min_rows=100)
+    time, supply, body = table[:, 0], table[:, 1], table[:, 2]
+    start_s, settled = measure_startup(time, supply, body)
+    if not settled:
+        raise MeasureError(f"{path}: body never settled within 1% of mid-rail")
+    ramp_end = time[int(np.argmax(supply >= 0.999 * supply[-1]))]
+    return {"time": time, "supply": supply, "body": body,
+            "settled_s": float(ramp_end + start_s), "start_s": start_s}
+
+
+# layout
+
+def layout_shapes(path):
+    """Merged polygons of each drawn layer of the top cell, in um, and the cell's box."""
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise MeasureError("the klayout module is missing from this Python")
+
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: GDS not found")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise MeasureError(f"{path}: cannot read ({str(error).splitlines()[0]})")
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].name != TOP_CELL:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise MeasureError(f"{path}: top cell is {names}, expected {TOP_CELL}")
+    top = tops[0]
+
+    shapes = {}
+    for name, (number, datatype), _ in LAYERS:
+        index = layout.find_layer(number, datatype)
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            raise MeasureError(f"{path}: no {name} ({number}/{datatype}) in {TOP_CELL}")
+        polygons = []
+        for polygon in region.merged().each():
+            points = [(point.x * layout.dbu, point.y * layout.dbu)
+                      for point in polygon.to_simple_polygon().each_point()]
+            polygons.append(points)
+        shapes[name] = polygons
+    box = top.dbbox()
+    return shapes, (box.left, box.bottom, box.right, box.top)
+
+
+# figures
+
+def figure(width=6.0, height=3.5, rows=1, columns=1, **options):
+    return plt.subplots(rows, columns, figsize=(width, height), **options)
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100, metadata={"Description": "Generated by doc/plots.py"})
+    plt.close(fig)
+
+
+def draw_loop(curves, path):
+    fig, (gain, phase) = figure(height=4.5, rows=2, sharex=True)
+    for corner, curve in curves.items():
+        colour = COLOURS[corner]
+        label = f"{corner}: {curve['ugf_hz'] / 1e6:.3g} MHz, {curve['pm_deg']:.1f} deg"
+        gain.semilogx(curve["frequency"], curve["gain_db"], color=colour, lw=1, label=label)
+        phase.semilogx(curve["frequency"], curve["phase_deg"], color=colour, lw=1)
+        phase.plot([curve["ugf_hz"]], [curve["pm_deg"] - 180], "o", color=colour, ms=3)
+    gain.axhline(0, color="grey", lw=0.5)
+    phase.axhline(-180, color="grey", lw=0.5)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("Open-loop gain, 120 pF, extracted core", fontsize=10)
+    gain.legend(fontsize=7, loc="lower left")
+    for axis in (gain, phase):
+        axis.grid(True, which="major", lw=0.3)
+    save(fig, path)
+
+
+def draw_step(corner, edges, extra, path):
+    fig, axes = figure(height=5.0, rows=2, columns=2, sharex=True)
+    for column, kind in enumerate(("rising", "falling")):
+        move, error = axes[0][column], axes[1][column]
+        edge = edges[kind]
+        move.set_title(f"{kind} edge, {corner}", fontsize=9)
+        move.plot(edge["time"] * 1e9, edge["input"] * 1e3, color="grey", lw=0.8, ls="--",
+                  label="input (src)")
+        curves = [("transistors (follower_step)", edge, "black", "-")]
+        curves += [(label, other[kind], colour, style)
+                   for label, other, colour, style in extra if kind in other]
+        for label, curve, colour, style in curves:
+            move.plot(curve["time"] * 1e9, curve["output"] * 1e3, color=colour, lw=1, ls=style,
+                      label=label)
+            error.plot(curve["time"] * 1e9, (curve["output"] - curve["final"]) * 1e3,
+                       color=colour, lw=1, ls=style)
+        band = SETTLE_BAND * STEP_SIZE * 1e3
+        error.axhspan(-band, band, color="grey", alpha=0.25, lw=0)
+        error.set_ylim(-5 * band, 5 * band)
+        error.set_xlabel("time from the edge (ns)")
+        for axis in (move, error):
+            axis.grid(True, lw=0.3)
+    axes[0][0].set_ylabel("output move (mV)")
+    axes[1][0].set_ylabel("from final, 1% band (mV)")
+    axes[0][1].legend(fontsize=7, loc="center right")
+    save(fig, path)
+
+
+def draw_startup(curves, path):
+    fig, axis = figure()
+    for corner, curve in curves.items():
+        colour = COLOURS[corner]
+        axis.plot(curve["time"] * 1e6, curve["supply"], color=colour, lw=0.8, ls="--")
+        axis.plot(curve["time"] * 1e6, curve["body"], color=colour, lw=1.2,
+                  label=f"{corner}: body within 1% {curve['start_s'] * 1e6:.0f} us after the ramp")
+        axis.axvline(curve["settled_s"] * 1e6, color=colour, lw=0.5, ls=":")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V(VDD) dashed, V(body) solid (V)")
+    axis.set_title("Start-up, 1 ms supply ramp, extracted core", fontsize=10)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(True, lw=0.3)
+    save(fig, path)
+
+
+def draw_layout(shapes, box, path):
+    left, bottom, right, top = box
+    fig, axis = figure(height=4.4)
+    handles = []
+    for name, _, colour in LAYERS:
+        axis.add_collection(PolyCollection(shapes[name], facecolors=colour, edgecolors="none",
+                                           alpha=0.55))
+        handles.append(Patch(color=colour, alpha=0.55, label=name))
+    axis.set_xlim(left, right)
+    axis.set_ylim(bottom, top)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"rld_core, {right - left:.0f} x {top - bottom:.0f} um", fontsize=10)
+    axis.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    save(fig, path)
+
+
+def make_plots(run, gds, out):
+    """Read every record first, so that a missing one writes no plot at all."""
+    loops = {corner: loop_curve(os.path.join(loop_folder(run, corner), "loop.txt"))
+             for corner in LOOP_CORNERS}
+    steps = {}
+    for corner in STEP_CORNERS:
+        path = os.path.join(run, "spec", "follower_step", corner, "step.txt")
+        edges = step_edges(path)
+        for kind in ("rising", "falling"):
+            if kind not in edges:
+                raise MeasureError(f"{path}: no {kind} 100 mV edge")
+        extra = [(label, step_edges(path), colour, style)
+                 for label, path, colour, style in model_step_records(run, corner)]
+        steps[corner] = (edges, extra)
+    startups = {corner: startup_curve(os.path.join(run, "spec", "startup", corner,
+                                                   "startup_slow.txt"))
+                for corner in STARTUP_CORNERS}
+    shapes, box = layout_shapes(gds)
+
+    os.makedirs(out, exist_ok=True)
+    written = []
+    path = os.path.join(out, "open_loop_120p.png")
+    draw_loop(loops, path)
+    written.append(path)
+    for corner, (edges, extra) in steps.items():
+        path = os.path.join(out, f"step_{corner}.png")
+        draw_step(corner, edges, extra, path)
+        written.append(path)
+    path = os.path.join(out, "startup_slow.png")
+    draw_startup(startups, path)
+    written.append(path)
+    path = os.path.join(out, "rld_core_layout.png")
+    draw_layout(shapes, box, path)
+    written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/rld_driver",
+                        help="folder of a run of signoff/rld_driver.toml")
+    parser.add_argument("--gds", default="build/gds/rld_core.gds")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args(argv)
+    try:
+        written = make_plots(args.run, args.gds, args.out)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
