@@ -358,6 +358,87 @@ def poles_table(units=POLES_CC_UNITS):
     return [("capacitors", blocks)]
 
 
+# real-number model: loop gains with known poles and zero, and parameter files
+
+MODEL_LOOP = {"a0": 1e5, "p1_hz": 20.0, "p2_hz": 2e6, "z1_hz": 5e6}
+MODEL_LOOP_RHP = {"a0": 1e5, "p1_hz": 20.0, "p2_hz": 3e6, "z1_hz": -5e6}
+
+
+def pole_zero(frequency, a0, p1_hz, p2_hz, z1_hz):
+    f = 1j * np.asarray(frequency)
+    return a0 * (1 + f / z1_hz) / ((1 + f / p1_hz) * (1 + f / p2_hz))
+
+
+MODEL_AMP = {"gain_db": 40.0, "p1_hz": 1e6, "p2_hz": 1e9, "z1_hz": 1e15,
+             "slew_rise_v_per_s": 1e12, "slew_fall_v_per_s": 1e12,
+             "swing_high_v": 10.0, "swing_low_v": -10.0, "offset_v": 0.0}
+MODEL_SLEW = dict(MODEL_AMP, gain_db=80.0, p1_hz=100.0, p2_hz=1e8,
+                  swing_high_v=1.6, swing_low_v=0.2)
+MODEL_ZERO = dict(MODEL_AMP, gain_db=0.0, p1_hz=1e6, p2_hz=1e7)
+MODEL_DRIVER = {"gain_db": 100.0, "p1_hz": 12.0, "p2_hz": 2e6, "z1_hz": 7e6,
+                "slew_rise_v_per_s": 1e6, "slew_fall_v_per_s": 1.2e6,
+                "swing_high_v": 1.79, "swing_low_v": 0.0, "offset_v": 0.5e-3,
+                "r_eq_ohm": 2.24e6, "cf_f": 25.4e-12, "vmid_ratio": 0.5, "vmid_tau_s": 16e-6}
+
+
+def parameter_file(description, values, extra=()):
+    lines = [MARK, f"# {description}"]
+    lines += [f"{name} {value:.10g}" for name, value in values.items()]
+    lines += list(extra)
+    return "\n".join(lines) + "\n"
+
+
+def model_cases():
+    files = {}
+    grid = log_grid(*STANDARD_GRID)
+    lhp = loop_text("A0 = 1e5, poles at 20 Hz and 2 MHz, zero at 5 MHz", grid,
+                    pole_zero(grid, **MODEL_LOOP))
+    files["model_loop_lhp.txt"] = lhp
+    files["model_loop_rhp.txt"] = loop_text(
+        "A0 = 1e5, poles at 20 Hz and 3 MHz, right-half-plane zero at 5 MHz", grid,
+        pole_zero(grid, **MODEL_LOOP_RHP))
+    files["model_loop_truncated.txt"] = lhp.rstrip("\n")[:-8]
+    short = log_grid((1e-3, 1e5, 20))
+    files["model_loop_no_crossing.txt"] = loop_text(
+        "the same loop gain, ending at 100 kHz before it crosses 0 dB", short,
+        pole_zero(short, **MODEL_LOOP))
+    files["model_loop_garbled.txt"] = garble(lhp, 170)
+
+    files["model/one_pole.txt"] = parameter_file(
+        "A0 = 100, one pole at 1 MHz, the rest far away", MODEL_AMP)
+    files["model/offset.txt"] = parameter_file(
+        "as one_pole, with 2 mV of input offset", dict(MODEL_AMP, offset_v=2e-3))
+    files["model/slew_fast_rise.txt"] = parameter_file(
+        "slews 1 V/us up and 0.5 V/us down, swing 0.2 to 1.6 V",
+        dict(MODEL_SLEW, slew_rise_v_per_s=1e6, slew_fall_v_per_s=0.5e6))
+    files["model/slew_slow_rise.txt"] = parameter_file(
+        "slews 0.5 V/us up and 1 V/us down, swing 0.2 to 1.6 V",
+        dict(MODEL_SLEW, slew_rise_v_per_s=0.5e6, slew_fall_v_per_s=1e6))
+    files["model/zero_left.txt"] = parameter_file(
+        "A0 = 1, poles at 1 and 10 MHz, zero at 2 MHz", dict(MODEL_ZERO, z1_hz=2e6))
+    files["model/zero_right.txt"] = parameter_file(
+        "A0 = 1, poles at 1 and 10 MHz, right-half-plane zero at 2 MHz",
+        dict(MODEL_ZERO, z1_hz=-2e6))
+    files["model/driver.txt"] = parameter_file("amplifier and passives near tt", MODEL_DRIVER)
+
+    # parameter files that must stop the simulation
+    files["model/missing_field.txt"] = parameter_file(
+        "p2_hz left out", {k: v for k, v in MODEL_AMP.items() if k != "p2_hz"})
+    files["model/unknown_field.txt"] = parameter_file(
+        "an extra field", MODEL_AMP, extra=["gain 40"])
+    files["model/garbled.txt"] = parameter_file(
+        "p1_hz is garbled", {k: v for k, v in MODEL_AMP.items() if k != "p1_hz"},
+        extra=["p1_hz 1.0e6x"])
+    files["model/twice.txt"] = parameter_file(
+        "p1_hz given twice", MODEL_AMP, extra=["p1_hz 2e6"])
+    files["model/no_value.txt"] = parameter_file(
+        "p1_hz has no value", {k: v for k, v in MODEL_AMP.items() if k != "p1_hz"},
+        extra=["p1_hz"])
+    files["model/equal_poles.txt"] = parameter_file(
+        "p1_hz equal to p2_hz", dict(MODEL_AMP, p2_hz=1e6))
+    return files
+
+
 def garble(text, row, token="1.0e-6x"):
     lines = text.split("\n")
     header = next(i for i, line in enumerate(lines) if not line.startswith("#"))
@@ -545,6 +626,8 @@ def cases():
                 f"two-pole loop gain at {load}F, A0 = 1e5, poles at 20 Hz and {p2 / 1e6:g} MHz",
                 grid, two_pole(grid, YIELD_A0, YIELD_P1_HZ, p2))
         files[f"{name}/step.txt"] = yield_step(tau)
+
+    files.update(model_cases())
     return files
 
 

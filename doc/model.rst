@@ -1,0 +1,147 @@
+Real-number model
+=================
+
+The chip's top-level simulations use a real-number SystemVerilog model of the driver instead of its transistors. model/rld_amp.sv models the amplifier (rld_core biased by rld_bias, with its 120 pF in parallel with 1 MOhm), and model/rld_driver.sv wraps it in the averaging resistors, the integrating capacitor and the VMID reference, with the ports of the rld_driver subcircuit as real-valued nets. Both read their parameters from one file of ``name value`` lines, which the model bench writes at each corner from simulations of the extracted core. The model runs in Icarus Verilog 13 (``iverilog -g2012``).
+
+Amplifier
+---------
+
+From the differential input (INP - INN plus the input offset) to the output, the amplifier is
+
+   A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2))
+
+with p1 the dominant pole, p2 the output pole and z1 the IFPC zero. Note that the poles diagnostic bench calls the output pole p1. A negative z1 is a right-half-plane zero, which is what a feedforward mirror taken from the wrong diode gives. The transfer is split by partial fractions into two first-order sections, each stepped every 1 ns by its exact discretisation, x[k+1] = exp(-h/tau) x[k] + (1 - exp(-h/tau)) u[k], and the output is A0 (r1 x1 + r2 x2) with r1 + r2 = 1.
+
+The first stage's limited current is modelled as a clamp on the input that both sections see, relative to the dominant section's state, with separate limits up and down. The clamp is sized so that the output slope in open loop equals the slew limit exactly. At the swing limits the output is held and the dominant state is set back to match, so the model leaves a rail as soon as its input turns and never winds up.
+
+The output is a voltage. The load that the parameters were fitted with (120 pF in parallel with 1 MOhm) is inside the fitted output pole, so a testbench must not load the output again.
+
+Driver
+------
+
+The driver model averages ELA and ERA through R_eq into SUM, integrates with Cf from SUM to RLD around the amplifier model (INP on VMID, INN on SUM), and makes VMID from the supply through the divider ratio and the filter's time constant. Its passives step half a model step after the amplifier, so the two never race. For example, with the electrodes on a body node that follows RLD, RLD settles at VMID plus the amplifier's offset (tests/test_model.py).
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Name
+     - Unit
+     - Fitted from
+   * - gain_db, p1_hz, p2_hz, z1_hz
+     - dB, Hz
+     - the open-loop response of the core (benches/model_open_loop.sp, loop broken by a series source at INN as in open_loop), fitted up to 1.5 times the crossover
+   * - slew_rise_v_per_s, slew_fall_v_per_s
+     - V/s
+     - the 0.4 V follower steps (benches/model_step.sp, the levels and timing of follower_step), scaled until the model's own 20% to 80% slews match the transistors' within 0.1%
+   * - swing_high_v, swing_low_v
+     - V
+     - the output of the core in open loop with its inputs 50 mV apart either way (benches/model_dc.sp)
+   * - offset_v
+     - V
+     - the follower's output less its input at VDD/2 (benches/model_dc.sp)
+   * - r_eq_ohm, cf_f
+     - Ohm, F
+     - rld_cmnet with both electrodes 0.1 V above SUM, and Cf from an AC drive at RLD (benches/model_passives.sp)
+   * - vmid_ratio, vmid_tau_s
+     - 1, s
+     - rld_vref's VMID against an AC drive on the supply (benches/model_passives.sp)
+
+A missing file, a missing or unknown field, a field given twice or a number that does not parse stops the simulation with ``$fatal`` and a one-line reason. No parameter has a default. The path comes from ``+rld_params=FILE`` or from the PARAMS parameter of the instance.
+
+The loop fit minimises the complex log ratio of model to loop gain, so gain and phase errors weigh alike, by Levenberg-Marquardt from four starting points that include a right-half-plane zero. It fails when two poles and a zero miss the loop gain by more than 1 dB or 10 deg in the band, when the zero lies beyond 100 times the crossover (its sign is then undecided), or when the loop gain has no crossover.
+
+Model bench
+-----------
+
+The command bench ``model`` (measure/model_bench.py) runs the four decks above on the extracted core at the corner, fits the parameters, writes them to rld_model.params in the run's folder, runs the 100 mV and 0.4 V follower steps through the model (model/rld_follower_tb.sv) and measures both records with measure/step.py. Both records stay in the run's folder as step_spice.txt and step_model.txt, in the columns of follower_step. It prints the fitted parameters first, then settle_spice_ns, settle_model_ns and settle_error_pct. When step.py refuses either record, the reason goes to stderr, the settling figures are left out and the row fails with no figure. A failed simulation or fit stops the bench with an error.
+
+The figures below come from ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c,ss_1v60_m20c,ss_1v60_85c,ff_1v95_m20c,ff_1v95_85c --samples 0 -j 2``. The transistor figures are from the extracted core, and the model figures are from the model fitted at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - 1% settling, extracted core, ns
+     - 680.7
+     - 839.9
+     - 824.0
+     - 526.3
+     - 555.7
+   * - 1% settling, model, ns
+     - 617.0
+     - 710.2
+     - 731.9
+     - 482.5
+     - 499.1
+   * - Settling error, % (at most 20)
+     - 9.4
+     - 15.4
+     - 11.2
+     - 8.3
+     - 10.2
+   * - DC gain, dB
+     - 102.1
+     - 97.9
+     - 101.7
+     - 101.7
+     - 96.1
+   * - p1, Hz
+     - 10.8
+     - 12.4
+     - 8.6
+     - 15.5
+     - 29.9
+   * - p2, MHz
+     - 1.96
+     - 1.88
+     - 1.79
+     - 2.26
+     - 2.02
+   * - z1, MHz
+     - 7.03
+     - 5.79
+     - 5.57
+     - 10.05
+     - 8.93
+   * - Slew limit up and down, V/us
+     - 1.00, 1.17
+     - 0.65, 0.72
+     - 0.80, 0.73
+     - 1.35, 1.59
+     - 1.57, 1.70
+   * - Swing, V
+     - 0.00 to 1.797
+     - 0.00 to 1.598
+     - 0.00 to 1.596
+     - 0.00 to 1.947
+     - 0.00 to 1.946
+   * - Offset, mV
+     - 0.46
+     - 0.54
+     - 0.64
+     - 0.35
+     - 0.40
+
+The fit misses the loop gain by at most 0.27 dB and 0.49 deg up to 1.5 times the crossover. Each corner's bench takes about 30 s of one thread, most of it the transistor step.
+
+Where the model falls short
+---------------------------
+
+The model settles faster than the transistors at every corner, and the worse edge of the transistors is always the rising one. For small steps the two agree. A scratch run of the follower with 10 mV steps at ss_1v60_m20c settled in 684 ns (rise) and 689 ns (fall), against 710 ns from the model, and at tt in 627 and 629 ns against 617 ns. At 100 mV the transistors' rising edge slows to 840 ns at ss_1v60_m20c and their falling edge speeds up to 598 ns, while the model stays symmetric, because 100 mV is below the slew clamp (about 0.11 V of input at that corner). The rising edge starts slower and then overshoots by 2.0% against 1.4% in the model. This fits a feedforward path that saturates when INP rises (M3N's current can fall only to zero) and grows when INP falls, so the IFPC zero weakens on rising steps. The 0.4 V falling step shows the same path. The transistors' output drops by 28% of the step in the first 50 ns, which no clamp on the dominant path reproduces.
+
+In scratch Python runs of the model's equations, an exponential feedforward with a 25 mV scale brought ss_1v60_m20c from 15.4% to 9.6%, but that scale was not fitted from any bench, so it was not put into the model. A clamp shaped as tanh instead of a hard limit moved the error by about 2% at most and was also left out.
+
+Planted feedforward fault
+-------------------------
+
+With M14's gates on the INN side's diode N4 instead of NFF, in a scratch copy of the schematic outside the project, ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c --schematic`` fitted z1 = -1.34 MHz, p2 = 1.04 MHz and 101.7 dB, with 5.3 deg of fit error (the transistor loop has -2.9 deg of phase margin there). The bench printed the fitted parameters, step.py refused the transistor record (the output moved -96 mV for a 100 mV step), and the bench exited with no settling figures. The project row model_zero (z1 above 0 MHz) failed on the figure. The fault is not yet a [[fault]] entry, and it was run on the schematic core only.

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Model bench: fits the real-number model to rld_core at one corner and compares 1% settling."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import model_fit
+import step
+from wrdata import MeasureError, format_figures, read_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = ("model_open_loop", "model_dc", "model_passives", "model_step")
+SOURCES = ("model/rld_params.sv", "model/rld_amp.sv", "model/rld_follower_tb.sv")
+PARAMS = "rld_model.params"
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa")
+SETTLE_STEP = 0.1
+SLEW_STEP = 0.4
+SLEW_RUNS = 12
+SLEW_TOLERANCE = 1e-3
+# The first-order check of the VMID filter and of Cf runs up to this frequency.
+PASSIVE_BAND_HZ = 1e3
+PASSIVE_TOLERANCE = 0.01
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    values = {name: os.environ[name] for name in names}
+    try:
+        values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}")
+    return values
+
+
+def write_deck(name, folder, header, netlist):
+    """The committed deck with the corner's header and the cells included after its title."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp"), encoding="ascii") as handle:
+        lines = handle.read().split("\n")
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(text)
+    return path
+
+
+def run(command, folder, log, what):
+    with open(os.path.join(folder, log), "w") as handle:
+        try:
+            completed = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BenchError(f"{what}: missing tool {command[0]}")
+    if completed.returncode != 0:
+        raise BenchError(f"{what} exited with {completed.returncode}, see {log}")
+
+
+def simulate(name, environment_values):
+    folder = environment_values["SIGNOFF_DIR"]
+    path = write_deck(name, folder, environment_values["SIGNOFF_HEADER"],
+                      environment_values["SIGNOFF_NETLIST"])
+    log = f"{name}.log"
+    run(["ngspice", "-b", path], folder, log, f"ngspice {name}")
+    with open(os.path.join(folder, log), encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        if re.match(r"^\s*error\b", line, re.IGNORECASE):
+            raise BenchError(f"ngspice {name}: {line.strip()}")
+    return text
+
+
+def printed(text, names, source):
+    """Values of 'name = number' lines that a deck echoed, each exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise BenchError(f"{source}: {match.group(1)} printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{source}: {match.group(1)} is not a number: {match.group(2)}")
+            if not math.isfinite(values[match.group(1)]):
+                raise BenchError(f"{source}: {match.group(1)} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{source}: not printed: {', '.join(missing)}")
+    return values
+
+
+def passives(folder, text):
+    values = printed(text, ("vmid_ratio", "r_eq_ohm"), "model_passives")
+    if not 0 < values["vmid_ratio"] < 1:
+        raise BenchError(f"model_passives: VMID ratio {values['vmid_ratio']:g} out of range")
+    if not values["r_eq_ohm"] > 0:
+        raise BenchError(f"model_passives: averaging resistance {values['r_eq_ohm']:g} not positive")
+
+    table = read_table(os.path.join(folder, "model_passives.txt"), 5, min_rows=5)
+    frequency = table[:, 0]
+    vmid = table[:, 1] + 1j * table[:, 2]
+    current = -(table[:, 3] + 1j * table[:, 4])
+    band = frequency <= PASSIVE_BAND_HZ
+    omega = 2 * math.pi * frequency[band]
+    tau = -vmid[band].imag / (omega * vmid[band].real)
+    cf = current[band].imag / omega
+    for name, series in (("VMID filter time constant", tau), ("Cf", cf)):
+        if not np.all(series > 0):
+            raise BenchError(f"model_passives: {name} not positive")
+        if np.max(series) > (1 + PASSIVE_TOLERANCE) * np.min(series):
+            raise BenchError(f"model_passives: {name} not first order below {PASSIVE_BAND_HZ:g} Hz")
+    values["vmid_tau_s"] = float(tau[0])
+    values["cf_f"] = float(cf[0])
+    return values
+
+
+def write_parameters(path, amplifier, slews, passive):
+    rows = [("gain_db", 20 * math.log10(amplifier["a0"])), ("p1_hz", amplifier["p1_hz"]),
+            ("p2_hz", amplifier["p2_hz"]), ("z1_hz", amplifier["z1_hz"]),
+            ("slew_rise_v_per_s", slews[0]), ("slew_fall_v_per_s", slews[1]),
+            ("swing_high_v", amplifier["swing_high_v"]), ("swing_low_v", amplifier["swing_low_v"]),
+            ("offset_v", amplifier["offset_v"]), ("r_eq_ohm", passive["r_eq_ohm"]),
+            ("cf_f", passive["cf_f"]), ("vmid_ratio", passive["vmid_ratio"]),
+            ("vmid_tau_s", passive["vmid_tau_s"])]
+    lines = [f"# Written by measure/model_bench.py at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"]
+    lines += [f"{name} {value:.10g}" for name, value in rows]
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def model_step(folder, vdd):
+    """Run the follower through the model and return its record's path."""
+    record = os.path.join(folder, "step_model.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    run(["vvp", "-n", "follower.vvp", f"+rld_params={PARAMS}", f"+vdd={vdd:.6g}",
+         "+record=step_model.txt"], folder, "model_follower.log", "vvp follower")
+    return record
+
+
+def step_figures(path):
+    table = read_table(path, 3)
+    return dict(step.measure_steps(table[:, 0], table[:, 1], table[:, 2],
+                                   settle_step=SETTLE_STEP, slew_step=SLEW_STEP))
+
+
+def emit(figures):
+    sys.stdout.write(format_figures(figures))
+    sys.stdout.flush()
+
+
+def bench():
+    values = environment()
+    folder = values["SIGNOFF_DIR"]
+    vdd = values["SIGNOFF_VDD"]
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write("\n".join(SPICE_INIT) + "\n")
+
+    # Transistor runs
+    simulate("model_open_loop", values)
+    dc = printed(simulate("model_dc", values), ("offset_v", "swing_high_v", "swing_low_v"),
+                 "model_dc")
+    passive = passives(folder, simulate("model_passives", values))
+    simulate("model_step", values)
+
+    # Amplifier fit
+    loop = read_table(os.path.join(folder, "model_loop.txt"), 3)
+    amplifier = model_fit.fit_loop(loop[:, 0], loop[:, 1] + 1j * loop[:, 2])
+    if not dc["swing_high_v"] > dc["swing_low_v"]:
+        raise BenchError("model_dc: the swing's top is not above its bottom")
+    amplifier.update(dc)
+    emit([("gain_db", 20 * math.log10(amplifier["a0"])), ("p1_mhz", amplifier["p1_hz"] / 1e6),
+          ("p2_mhz", amplifier["p2_hz"] / 1e6), ("z1_mhz", amplifier["z1_hz"] / 1e6),
+          ("fit_error_db", amplifier["error_db"]), ("fit_error_deg", amplifier["error_deg"]),
+          ("swing_high_v", dc["swing_high_v"]), ("swing_low_v", dc["swing_low_v"]),
+          ("offset_mv", dc["offset_v"] * 1e3)])
+
+    # Without a transistor record that step.py accepts there is nothing to fit the slews to.
+    try:
+        spice = step_figures(os.path.join(folder, "step_spice.txt"))
+    except MeasureError as error:
+        print(f"transistor step record refused: {error}", file=sys.stderr)
+        return
+    target = (spice["slew_rise_v_per_us"] * 1e6, spice["slew_fall_v_per_us"] * 1e6)
+
+    # Model build
+    run(["iverilog", "-g2012", "-o", os.path.join(folder, "follower.vvp")]
+        + [os.path.join(ROOT, source) for source in SOURCES],
+        folder, "model_build.log", "iverilog")
+
+    # Slew limits, scaled until the model's 20% to 80% slews match the transistors'
+    slews = target
+    for _ in range(SLEW_RUNS):
+        write_parameters(os.path.join(folder, PARAMS), amplifier, slews, passive)
+        record = model_step(folder, vdd)
+        try:
+            model = step_figures(record)
+        except MeasureError as error:
+            print(f"model step record refused: {error}", file=sys.stderr)
+            return
+        measured = (model["slew_rise_v_per_us"] * 1e6, model["slew_fall_v_per_us"] * 1e6)
+        if model_fit.converged(target, measured, SLEW_TOLERANCE):
+            break
+        slews = model_fit.scale_slews(slews, target, measured)
+    else:
+        raise BenchError(f"model slews not within {SLEW_TOLERANCE:.1%} of the transistors' "
+                         f"after {SLEW_RUNS} runs")
+
+    emit([("slew_rise_v_per_us", slews[0] / 1e6), ("slew_fall_v_per_us", slews[1] / 1e6),
+          ("r_eq_mohm", passive["r_eq_ohm"] / 1e6), ("cf_pf", passive["cf_f"] * 1e12),
+          ("vmid_ratio", passive["vmid_ratio"]), ("vmid_tau_us", passive["vmid_tau_s"] * 1e6)])
+
+    # Settling comparison
+    settle_spice = spice["settle_ns"]
+    settle_model = model["settle_ns"]
+    emit([("settle_spice_ns", settle_spice), ("settle_model_ns", settle_model),
+          ("settle_error_pct", 100 * abs(settle_model - settle_spice) / settle_spice)])
+
+
+def main():
+    try:
+        bench()
+    except (BenchError, MeasureError, OSError) as error:
+        sys.stdout.flush()
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+// Parameter file of the right-leg driver model: one "name value" pair a line, "#" comments
+
+package rld_params;
+
+  function automatic bit param_known(input string name);
+    string names[13] = '{"gain_db", "p1_hz", "p2_hz", "z1_hz",
+                         "slew_rise_v_per_s", "slew_fall_v_per_s",
+                         "swing_high_v", "swing_low_v", "offset_v",
+                         "r_eq_ohm", "cf_f", "vmid_ratio", "vmid_tau_s"};
+    foreach (names[i]) if (names[i] == name) return 1;
+    return 0;
+  endfunction
+
+  // The file named by +rld_params= wins over the instance's own path.
+  function automatic string param_path(input string path);
+    string given;
+    if ($value$plusargs("rld_params=%s", given)) return given;
+    if (path == "") $fatal(1, "rld_params: no parameter file (give +rld_params=PATH)");
+    return path;
+  endfunction
+
+  // Every line of the file must be blank, a comment or a known name with one number, and
+  // no name may appear twice. A number that only starts well (1.2x, 1e) is refused.
+  function automatic void param_check(input string path);
+    integer fd, count, number;
+    string line, name, token, extra, seen;
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "rld_params: cannot open %s", path);
+    number = 0;
+    seen = " ";
+    while ($fgets(line, fd) != 0) begin
+      number = number + 1;
+      name = "";
+      token = "";
+      extra = "";
+      count = $sscanf(line, "%s %s %s", name, token, extra);
+      if (count <= 0 || name.substr(0, 0) == "#") continue;
+      if (count != 2)
+        $fatal(1, "rld_params: %s line %0d: expected a name and one number", path, number);
+      if (!param_known(name))
+        $fatal(1, "rld_params: %s line %0d: unknown field %s", path, number, name);
+      if (param_contains(seen, {" ", name, " "}))
+        $fatal(1, "rld_params: %s line %0d: %s given twice", path, number, name);
+      seen = {seen, name, " "};
+      extra = "";
+      if ($sscanf(token, "%f%s", value, extra) != 1 || !(value == value)
+          || value > 1e300 || value < -1e300)
+        $fatal(1, "rld_params: %s line %0d: %s is not a number: %s", path, number, name, token);
+    end
+    $fclose(fd);
+  endfunction
+
+  function automatic real param_value(input string path, input string name);
+    integer fd, count;
+    string line, key, token;
+    real found;
+    bit present;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "rld_params: cannot open %s", path);
+    present = 0;
+    found = 0.0;
+    while ($fgets(line, fd) != 0) begin
+      key = "";
+      count = $sscanf(line, "%s %f", key, found);
+      if (count == 2 && key == name) begin
+        present = 1;
+        break;
+      end
+    end
+    $fclose(fd);
+    if (!present) $fatal(1, "rld_params: %s: missing field %s", path, name);
+    return found;
+  endfunction
+
+  function automatic bit param_contains(input string text, input string part);
+    for (int i = 0; i + part.len() <= text.len(); i++)
+      if (text.substr(i, i + part.len() - 1) == part) return 1;
+    return 0;
+  endfunction
+
+endpackage

@@ -1,0 +1,107 @@
+import os
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+import make_cases
+import model_bench
+import model_fit
+import wrdata
+
+
+def fit_file(name):
+    table = wrdata.read_table(os.path.join(CASES, name), 3)
+    return model_fit.fit_loop(table[:, 0], table[:, 1] + 1j * table[:, 2])
+
+
+@pytest.mark.parametrize("name, known", [
+    ("model_loop_lhp.txt", make_cases.MODEL_LOOP),
+    ("model_loop_rhp.txt", make_cases.MODEL_LOOP_RHP),
+])
+def test_fit_recovers_known_poles_and_zero(name, known):
+    result = fit_file(name)
+    for key in ("a0", "p1_hz", "p2_hz", "z1_hz"):
+        assert result[key] == pytest.approx(known[key], rel=1e-4), key
+    assert result["error_db"] < 1e-3 and result["error_deg"] < 1e-2
+
+
+def test_fit_orders_the_poles():
+    # the same response with the poles given the other way round
+    grid = make_cases.log_grid(*make_cases.STANDARD_GRID)
+    known = dict(make_cases.MODEL_LOOP, p1_hz=2e6, p2_hz=20.0)
+    result = model_fit.fit_loop(grid, make_cases.pole_zero(grid, **known))
+    assert result["p1_hz"] == pytest.approx(20.0, rel=1e-4)
+    assert result["p2_hz"] == pytest.approx(2e6, rel=1e-4)
+
+
+def test_fit_refuses_a_response_it_cannot_follow():
+    # a resonance near crossover is no two-pole response
+    table = wrdata.read_table(os.path.join(CASES, "loop_multiple.txt"), 3)
+    with pytest.raises(wrdata.MeasureError, match="miss the loop gain"):
+        model_fit.fit_loop(table[:, 0], table[:, 1] + 1j * table[:, 2])
+
+
+def test_fit_refuses_a_zero_out_of_reach():
+    grid = make_cases.log_grid(*make_cases.STANDARD_GRID)
+    loop = make_cases.two_pole(grid, 1e5, 20.0, 3e6)
+    with pytest.raises(wrdata.MeasureError, match="sign is undecided"):
+        model_fit.fit_loop(grid, loop)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("model_loop_truncated.txt", "truncated"),
+    ("model_loop_garbled.txt", "not a number"),
+    ("model_loop_no_crossing.txt", "no crossover"),
+    ("model_loop_missing.txt", "not found"),
+])
+def test_bad_loop_input_fails(name, reason):
+    with pytest.raises(wrdata.MeasureError, match=reason):
+        fit_file(name)
+
+
+def test_fit_refuses_values_that_are_not_finite():
+    grid = make_cases.log_grid(*make_cases.STANDARD_GRID)
+    loop = make_cases.pole_zero(grid, **make_cases.MODEL_LOOP)
+    loop[200] = np.nan
+    with pytest.raises(wrdata.MeasureError):
+        model_fit.fit_loop(grid, loop)
+
+
+# slew scaling, rise and fall unequal in both orders
+
+@pytest.mark.parametrize("target, measured, parameters, expected", [
+    ((1.0, 0.5), (0.8, 0.5), (1.2, 0.6), (1.5, 0.6)),
+    ((0.5, 1.0), (0.5, 0.8), (0.6, 1.2), (0.6, 1.5)),
+])
+def test_slew_scaling(target, measured, parameters, expected):
+    assert model_fit.scale_slews(parameters, target, measured) == pytest.approx(expected)
+    assert not model_fit.converged(target, measured, 1e-3)
+    assert model_fit.converged(target, target, 1e-3)
+
+
+# the bench's own parsing
+
+def test_printed_values():
+    text = "Doing analysis\noffset_v = 4.5E-04\nswing_high_v = 1.79\n"
+    assert model_bench.printed(text, ("offset_v", "swing_high_v"), "deck") == {
+        "offset_v": 4.5e-4, "swing_high_v": 1.79}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("offset_v = 1.2.3\n", "not a number"),
+    ("offset_v = 1\noffset_v = 2\n", "printed twice"),
+    ("swing_high_v = 1\n", "not printed: offset_v"),
+    ("offset_v = nan\n", "not finite"),
+])
+def test_printed_values_refused(text, reason):
+    with pytest.raises(model_bench.BenchError, match=reason):
+        model_bench.printed(text, ("offset_v",), "deck")
+
+
+def test_bench_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not set: SIGNOFF_DIR" in captured.err

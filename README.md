@@ -25,7 +25,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 195 x 159 um (30980 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield). There is no model yet. The cm_regulation figure is nominal and leaves the untrimmed offset out, and the body's error over 40 seeds belongs to the datasheet, which is not written yet.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield). The model rows come from `signoff sim signoff/rld_driver.toml model` at the five corners (doc/model.rst has the command and every fitted parameter). The cm_regulation figure is nominal and leaves the untrimmed offset out, and the body's error over 40 seeds belongs to the datasheet, which is not written yet.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from one whole run of `signoff run signoff/rld_driver.tom
 | 50 Hz common-mode rejection | at least 30 dB | 34.9 dB | tt_1v80_27c | met | extracted core |
 | Body held at mid-rail after settling | at most 5 mV | 0.70 mV | ss_1v60_85c | met | extracted core |
 | Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 390 us | ss_1v60_m20c | met | extracted core |
-| Model settling against the transistors | within 20% | not built | | pending | |
+| Model settling against the transistors | within 20% | 15.4% | ss_1v60_m20c | met | model against extracted core |
 | DC gain, stretch | at least 110 dB | 96.1 dB | ff_1v95_85c | missed, gates nothing | extracted core |
 | Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.63 V/us | ss_1v60_m20c | met | extracted core |
 
@@ -51,12 +51,13 @@ The project adds its own rows, every one at every corner:
 | bias_start, bias from its zero-current state to 90% | at most 20 us | 3.5 us | ss_1v60_m20c | schematic bias |
 | cm_rejection_corners, 50 Hz rejection | at least 30 dB | 32.8 dB | ss_1v60_85c | extracted core |
 | saturation_margin, least VDS - VDSAT in the core | at least 50 mV | 51.4 mV | ss_1v60_m20c | extracted core |
+| model_zero, the model's IFPC zero in the left half plane | above 0 MHz | 5.57 MHz | ss_1v60_85c | model fitted to the extracted core |
 
-The unity-gain frequency at the slow corners is the one binding row still missed. Its three recorded attempts and the analysis that shows why it trades against the phase margin at the fast corners are in the design notes (section "Unity-gain frequency at the slow corners"). Two faults are planted as patches on a copy and caught: a start-up kick that never fires (bias_start) and one crossed finger in the input cross-quad (lvs). doc/design_notes.rst has the design changes, the offset budget and the design failures, doc/design_review.rst the findings of both reviews, doc/layout.rst the floorplan and doc/crossings.rst the runs at the crossings of the specification's ranges.
+The unity-gain frequency at the slow corners is the one binding row still missed. Its three recorded attempts and the analysis that shows why it trades against the phase margin at the fast corners are in the design notes (section "Unity-gain frequency at the slow corners"). Two faults are planted as patches on a copy and caught: a start-up kick that never fires (bias_start) and one crossed finger in the input cross-quad (lvs). doc/design_notes.rst has the design changes, the offset budget and the design failures, doc/design_review.rst the findings of both reviews, doc/layout.rst the floorplan and doc/crossings.rst the runs at the crossings of the specification's ranges, and doc/model.rst the real-number model.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
 ```
 make signoff    # draws the core, then signoff run, whole, on every configuration in signoff/
@@ -73,7 +74,8 @@ Both build the project's venv in build/venv from requirements.txt when it is mis
 |---|---|
 | ip/ | the cells, one SPICE subcircuit a file |
 | benches/ | ngspice testbenches, one a bench, and the body and electrode model |
-| measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
+| measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records, and the model bench with its fit |
+| model/ | the real-number SystemVerilog model of the amplifier and the driver, with its follower testbench |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
 | layout/ | the klayout.db script that draws rld_core |
 | signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/ and signoff/diagnostics/ the configurations of the crossings and the diagnostic benches |
