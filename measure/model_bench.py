@@ -14,7 +14,6 @@ import step
 from wrdata import MeasureError, format_figures, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = ("model_open_loop", "model_dc", "model_passives", "model_step")
 SOURCES = ("model/rld_params.sv", "model/rld_amp.sv", "model/rld_follower_tb.sv")
 PARAMS = "rld_model.params"
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",

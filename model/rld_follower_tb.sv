@@ -1,5 +1,4 @@
 // Follower steps of the amplifier model, with the levels and timing of follower_step
-// Plusargs: +rld_params=FILE +vdd=VOLTS +record=FILE, and +end_us=TIME to stop early
 
 `timescale 1ns / 1ps
 

@@ -1,5 +1,4 @@
 // Open-loop testbench of the amplifier model: INN held, INP stepped up and back with 5 ns edges
-// Plusargs: +rld_params=FILE +record=FILE +inn=V +low=V +high=V +up_ns=T +down_ns=T +end_ns=T
 
 `timescale 1ns / 1ps
 

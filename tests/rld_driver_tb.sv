@@ -1,5 +1,4 @@
 // Driver model with the electrodes on a body node that follows RLD through 1 us
-// Plusargs: +rld_params=FILE +record=FILE +vdd=V +end_us=T
 
 `timescale 1ns / 1ps
 
