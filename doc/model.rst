@@ -144,4 +144,34 @@ In scratch Python runs of the model's equations, an exponential feedforward with
 Planted feedforward fault
 -------------------------
 
-With M14's gates on the INN side's diode N4 instead of NFF, in a scratch copy of the schematic outside the project, ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c --schematic`` fitted z1 = -1.34 MHz, p2 = 1.04 MHz and 101.7 dB, with 5.3 deg of fit error (the transistor loop has -2.9 deg of phase margin there). The bench printed the fitted parameters, step.py refused the transistor record (the output moved -96 mV for a 100 mV step), and the bench exited with no settling figures. The project row model_zero (z1 above 0 MHz) failed on the figure. The fault is not yet a [[fault]] entry, and it was run on the schematic core only.
+tests/faults/m14_gate_on_m4n.patch puts M14's gates on the INN side's diode N4 instead of NFF, in the schematic and in the drawn core alike, and the fault's build draws the copy's core again. Two [[fault]] entries apply it: one must fail phase_margin on the transistors, the other model_zero through the model bench. In a scratch copy with the patch applied and the core drawn again, ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c,ss_1v60_m20c,ss_1v60_85c,ff_1v95_m20c,ff_1v95_85c --samples 0`` fitted these zeros to the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - z1, MHz
+     - -1.27
+     - -1.02
+     - -0.97
+     - -1.72
+     - -1.52
+   * - p2, MHz
+     - 1.00
+     - 0.81
+     - 0.80
+     - 1.31
+     - 1.17
+   * - Fit error, deg
+     - 6.7
+     - 4.6
+     - 5.7
+     - 7.5
+     - 9.3
+
+The transistor step rings far past its level there (at ss_1v60_85c the output moved 166 mV for a 100 mV step), so step.py refuses its record, the bench prints the fitted parameters and no settling figure, and model_zero fails at every corner. Note that the fit error at ff_1v95_85c comes within 1 deg of the 10 deg at which the fit refuses, and a refused fit would stop the bench with an error rather than fail the row. The open_loop bench on the same copy gave between -7.3 and -5.2 deg of phase margin at tt_1v80_27c over 60 to 150 pF.
