@@ -247,10 +247,13 @@ End time on the time-step grid
    mismatch_yield stopped with "timestep too small" at its end time in 8 of 40 seeds, with the end time at 14.5 us on the 2 ns grid. It now ends at 14.61 us.
 
 Dummies in the saturation margin
-   The extracted core carries its drawn dummies, whose gate, drain and source share one rail, and the saturation bench read each at minus its VDSAT. The measurement now leaves out a device with under 1 mV from drain to source and from gate to source, and counts them on its log.
+   The extracted core carries its drawn dummies, whose gate, drain and source share one rail, and the saturation bench read each at minus its VDSAT. The measurement first left out any device with under 1 mV from drain to source and from gate to source, which would also have left out a signal device stuck off on one rail. It now reads the cells' netlist of the run and leaves out only a device whose gate, drain and source are one net (34 on the drawn core, none on the schematic), and counts them on its log.
 
 Narrow fingers in the layout
    The layout draws a unit of 1 um or more as two fingers, so a 2.7 um diode became two 1.35 um fingers. Their narrow-width threshold shift raised VCN by about 50 mV on the extracted core and left xmbp with 14 mV of margin. The schematic's nf now follows the layout's finger count for every device.
 
 Slew step below the input range when hot
    With the input devices at 150/0.5 um and the NFF mirror units at 1/1 um, the follower's error passed 5 mV below 0.51 V at ss_1v60_85c, above the slew step's bottom of 0.45 V, so follower_step failed its move check there. The input devices went to 300/1 um and the mirror units to W/L 1.4, which puts the limit at 0.44 V.
+
+Model fit that refused the fault it should catch
+   The model bench's loop fit first refused any fit that missed the loop gain by more than 5 deg. With M14's gates on N4 the two-pole model misses the transistors' loop gain by 4.6 to 9.3 deg, so the fit refused, the bench stopped with an error, and the fault's model_zero row would have had no figure rather than a failing one. The fit now refuses beyond 10 deg, which the clean core misses by a factor of 20 (0.49 deg at most), and also refuses a zero beyond 100 times the crossover, whose sign the loop gain cannot decide.
