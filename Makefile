@@ -14,7 +14,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff diagnostics sim crossings venv clean
+.PHONY: all test gds signoff diagnostics sim crossings characterise venv clean
 
 all: test signoff
 
@@ -61,6 +61,30 @@ CROSSINGS := ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_lo
 CROSSING_BENCHES := open_loop follower_step bias_start cm_loop
 crossings: $(VENV_READY) gds
 	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
+
+# Characterisation of the whole driver, outside CI. Every run goes on after a failure, and
+# doc/characterisation_tables.rst records the figures, the failures, and each command with its
+# exit status and time.
+CHARACTERISE := signoff/characterise/rld_characterise.toml
+CHARACTERISE_OUT := build/characterise
+CHARACTERISE_RUNS := \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_frequency --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_frequency" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_mains --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_mains" \
+	"$(SIGNOFF) sim $(CHARACTERISE) follower_step --samples 0 -j 2 --out $(CHARACTERISE_OUT)/follower_step" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop_gain --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_gain" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_seeds" \
+	"$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/mirror_ratio_seeds"
+characterise: $(VENV_READY) gds
+	@mkdir -p $(CHARACTERISE_OUT); : > $(CHARACTERISE_OUT)/commands.txt; status=0; \
+	for command in $(CHARACTERISE_RUNS); do \
+		echo "== $$command"; \
+		start=$$(date +%s); \
+		$$command; code=$$?; \
+		echo "$$code $$(($$(date +%s) - start)) $$command" >> $(CHARACTERISE_OUT)/commands.txt; \
+		test $$code -eq 0 || status=1; \
+	done; \
+	$(VENV)/bin/python doc/characterisation_tables.py $(CHARACTERISE_OUT) doc/characterisation_tables.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ def committed():
     found = {}
     for folder, _, names in os.walk(CASES):
         for name in names:
-            if name.endswith(".txt"):
+            if name.endswith((".txt", ".log")):
                 path = os.path.join(folder, name)
                 with open(path, encoding="ascii") as handle:
                     found[os.path.relpath(path, CASES)] = handle.read()

@@ -376,6 +376,96 @@ def bump_last_output(text, volts):
     return "\n".join(lines) + "\n"
 
 
+# common-mode rejection sweeps: driven and passive body against frequency
+
+REJECTION_GRID = ((1.0, 1e4, 10),)
+REJECTION_FC = 2e3
+REJECTION_WIDTH = 0.15
+
+
+def rejection_curve(frequency, dips=()):
+    """Rejection in dB of an integrating loop that crosses over at REJECTION_FC, less a gaussian
+    dip in log frequency for each (centre, depth) pair."""
+    frequency = np.asarray(frequency, dtype=float)
+    curve = 20 * np.log10(np.abs(1 + REJECTION_FC / (1j * frequency)))
+    for centre, depth in dips:
+        curve -= depth * np.exp(-(np.log10(frequency / centre) / REJECTION_WIDTH) ** 2)
+    return curve
+
+
+def rejection_case(description, curve, swapped=False):
+    grid = log_grid(*REJECTION_GRID)
+    passive = 0.073 * np.exp(1j * (0.3 + grid / 1e4))
+    body = passive * 10 ** (-curve(grid) / 20) * np.exp(-0.7j)
+    if swapped:
+        body, passive = passive, body
+    return table(description, ["frequency", "v(body)", "v(body)", "v(body_passive)",
+                               "v(body_passive)"],
+                 [grid, body.real, body.imag, passive.real, passive.imag])
+
+
+# mains transients: time, supply, driven body, RLD and passive body
+
+MAINS = {"hz": 50.0, "step": 200e-6, "end": 80e-3, "supply": 1.8, "settle_tau": 2.4e-3,
+         "passive_mv_per_v": 14.6, "body_mv_per_v": 0.26, "rld_mv_per_v": 14.8,
+         "harmonic_mv": 0.5}
+
+
+def mains_record(description, peak, excess_db=0.0, centre=0.9, growth=0.0, end=None):
+    """One rung: the body residue is body_mv_per_v times the peak, raised by excess_db, and grows
+    by the share growth each period; a slow settling mode decays from the start."""
+    end = MAINS["end"] if end is None else end
+    time = on_grid(np.arange(0, end + MAINS["step"] / 2, MAINS["step"]))
+    angle = 2 * np.pi * MAINS["hz"] * time
+    settling = np.exp(-time / MAINS["settle_tau"])
+    body_peak = MAINS["body_mv_per_v"] * peak * 10 ** (excess_db / 20) * 1e-3
+    body_peak = body_peak * (1 + growth * MAINS["hz"] * time)
+    middle = MAINS["supply"] / 2
+    passive = (middle + MAINS["passive_mv_per_v"] * peak * 1e-3 * np.sin(angle)
+               + 0.04 * settling)
+    body = (middle + body_peak * np.sin(angle + 0.6)
+            + MAINS["harmonic_mv"] * 1e-3 * np.sin(2 * angle) + 2e-3 * settling)
+    rld = centre - MAINS["rld_mv_per_v"] * peak * 1e-3 * np.sin(angle + 0.1)
+    supply = np.full_like(time, MAINS["supply"])
+    return table(description, ["time", "v(vdd)", "v(body)", "v(rld)", "v(body_passive)"],
+                 [time, supply, body, rld, passive])
+
+
+def mains_ladder(rungs, **options):
+    """Files of one ladder from (peak, excess_db) pairs; options apply to the first rung."""
+    files = {}
+    for number, (peak, excess) in enumerate(rungs):
+        extra = options if number == 0 else {}
+        note = ", ".join(f"{key} {value:g}" for key, value in extra.items())
+        description = f"{peak:g} V peak, body residue {excess:g} dB above linear" + (
+            f", {note}" if note else "")
+        files[f"mains_{peak:g}v.txt"] = mains_record(description, peak, excess, **extra)
+    return files
+
+
+# run logs of mismatch samples as signoff sim leaves them
+
+def sample_log(description, lines):
+    return "\n".join([MARK, f"* {description}", "", "Circuit: * right-leg driver bench", ""]
+                     + lines + ["Note: Simulation executed from .control section", ""])
+
+
+def body_error_log(error_mv):
+    error = error_mv * 1e-3
+    return sample_log(f"cm_loop sample, body {error_mv:g} mV from mid-rail", [
+        f"error_high          =  {error + 2e-6:.6e} at=  1.301525e-03",
+        f"error_low           =  {error - 2e-6:.6e} at=  1.500000e-03",
+        "idd                 =  8.550000e-05 from=  1.300000e-03 to=  1.500000e-03",
+        f"error_mv = {1e3 * (abs(error) + 2e-6):.10e}",
+        "idd_ua = 8.5500000000e+01",
+        "No. of Data Rows : 1",
+        "rejection_db = 3.3227394411e+01",
+    ])
+
+
+SEED_ERRORS_MV = (-6.0, 2.0, 4.0, 5.5)
+
+
 def cases():
     files = {}
     grid = log_grid(*STANDARD_GRID)
@@ -545,6 +635,65 @@ def cases():
                 f"two-pole loop gain at {load}F, A0 = 1e5, poles at 20 Hz and {p2 / 1e6:g} MHz",
                 grid, two_pole(grid, YIELD_A0, YIELD_P1_HZ, p2))
         files[f"{name}/step.txt"] = yield_step(tau)
+
+    # common-mode rejection sweeps
+    files["rejection_integrator.txt"] = rejection_case(
+        "integrating loop crossing over at 2 kHz", rejection_curve)
+    files["rejection_low_dip.txt"] = rejection_case(
+        "as rejection_integrator, less 8 dB at 2 kHz and 4.5 dB at 6 kHz",
+        lambda f: rejection_curve(f, ((2e3, 8.0), (6e3, 4.5))))
+    files["rejection_high_dip.txt"] = rejection_case(
+        "as rejection_integrator, less 6 dB at 2 kHz and 6 dB at 6 kHz",
+        lambda f: rejection_curve(f, ((2e3, 6.0), (6e3, 6.0))))
+    files["rejection_swapped.txt"] = rejection_case(
+        "rejection_integrator with the driven and passive bodies swapped", rejection_curve,
+        swapped=True)
+    files["rejection_flat.txt"] = rejection_case(
+        "40 dB at every frequency", lambda f: np.full_like(f, 40.0))
+    files["rejection_garbled.txt"] = garble(files["rejection_integrator.txt"], 12)
+    files["rejection_truncated.txt"] = files["rejection_integrator.txt"].rstrip("\n")[:-40]
+
+    # mains ladders
+    ladders = {
+        "mains_ladder": mains_ladder([(5, 0.0), (10, 0.0), (20, 3.0)]),
+        "mains_near_vdd": mains_ladder([(5, 0.0), (10, 3.0)], centre=1.55),
+        "mains_near_vss": mains_ladder([(5, 0.0), (10, 3.0)], centre=0.2),
+        "mains_linear": mains_ladder([(5, 0.0), (10, 0.0)]),
+        "mains_unsettled": mains_ladder([(5, 0.0), (10, 3.0)], growth=0.05),
+        "mains_short": mains_ladder([(5, 0.0), (10, 3.0)], end=60e-3),
+    }
+    ladders["mains_missing"] = {"mains_5v.txt": ladders["mains_ladder"]["mains_5v.txt"]}
+    ladders["mains_garbled"] = {
+        "mains_5v.txt": garble(ladders["mains_ladder"]["mains_5v.txt"], 200, token="0.9V"),
+        "mains_10v.txt": ladders["mains_near_vdd"]["mains_10v.txt"]}
+    for folder, ladder in ladders.items():
+        for name, text in ladder.items():
+            files[f"{folder}/{name}"] = text
+
+    # common-mode loop gain grids: two-pole loops with the margin falling with R and C
+    for celec, relec, cbody, p2 in (("47n", "10k", "100p", 8e3), ("47n", "10k", "400p", 3e3),
+                                    ("47n", "1meg", "100p", 5e3), ("47n", "1meg", "400p", 1.5e3)):
+        loop = two_pole(grid, 1e5, 0.02, p2)
+        files[f"cm_grid/loop_{celec}_{relec}_{cbody}.txt"] = loop_text(
+            f"two-pole loop gain, A0 = 1e5, poles at 0.02 Hz and {p2 / 1e3:g} kHz", grid, loop)
+
+    # mismatch sample logs
+    for number, error in enumerate(SEED_ERRORS_MV, start=1):
+        path = f"seeds_good/spec/cm_loop/ss_1v60_m20c_sample_{number}/run.log"
+        files[path] = body_error_log(error)
+        if number != 3:
+            files[path.replace("seeds_good", "seeds_missing")] = body_error_log(error)
+        files[path.replace("seeds_good", "seeds_extra")] = body_error_log(error)
+    files["seeds_extra/spec/cm_loop/ss_1v60_m20c_sample_5/run.log"] = body_error_log(1.0)
+    files["seeds_twice.log"] = body_error_log(1.0).replace(
+        "idd_ua", "error_mv = 1.0\nidd_ua", 1)
+    files["seeds_garbled.log"] = body_error_log(1.0).replace(
+        "idd_ua = 8.5500000000e+01", "idd_ua = 8.55O0e+01")
+
+    # command lists of make characterise: exit status, seconds, command
+    command = "signoff sim signoff/characterise/rld_characterise.toml cm_frequency --samples 0"
+    files["characterise_empty/commands.txt"] = f"{MARK}\n0 7 {command}\n2 30 {command}\n"
+    files["characterise_garbled/commands.txt"] = f"{MARK}\n0 seven {command}\n"
     return files
 
 

@@ -1,0 +1,112 @@
+Characterisation
+================
+
+The right-leg driver closes a common-mode loop through the wearer's body. The electrode buffers sense the body, rld_cmnet averages them into the integrator around rld_core, and RLD drives the body back to mid-rail through the cable, the 200 kOhm protection resistor and the right-leg electrode. The sign-off rows judge this loop at 50 Hz and at DC. The runs here cover the rest of its behaviour, which takes too long for CI: rejection against frequency, the 50 Hz transient, the mains level at which RLD clips, the loop's stability over electrode and body values, and the spread of the body error and of the IFPC mirror ratio over mismatch seeds.
+
+Every run is a ``signoff sim`` of signoff/characterise/rld_characterise.toml, which includes signoff/rld_driver.toml and adds the benches cm_frequency, cm_mains and cm_loop_gain, except the mirror ratio, which runs in the diagnostics configuration. Unless a section says otherwise, a run simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics, at the five sign-off corners. The body, electrodes and buffers are those of benches/body_model.sp. benches/body_params.sp adds a copy of the body whose electrode resistance and capacitance, body capacitance and mains source are parameters, with the values of body_model.sp as defaults, and whose mains source can also be a sine for the transient.
+
+Running it
+----------
+
+``make characterise`` draws the core, runs the commands below with ``-j 2``, carries on past a failed command, and then writes doc/characterisation_tables.rst with doc/characterisation_tables.py. Every table in this document comes from that generated file. A cell whose run left no figure reads "failed", and such runs are listed under "Failures" below. The target exits non-zero when a command or a figure failed. It is not part of CI or ``make signoff``, and it has no row of its own, so it judges nothing. Its records stay in build/characterise/.
+
+The figures in this document come from one whole run of ``make characterise`` on this tree, which took 12.6 minutes of wall-clock time with ``-j 2``, including the draw of the core. The commands, with their exit status and minutes:
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin commands
+   :end-before: .. end commands
+
+Rejection against frequency
+---------------------------
+
+cm_frequency is the .ac comparison of cm_loop swept in frequency. The driven body is compared with a passive right leg tied to VDD/2, both with the mains as 5 V through 200 pF, from 1 Hz to 10 kHz at ten points a decade, and once more at exactly 50 Hz. The bench writes no record unless the operating point holds the body within 20 mV of mid-rail, because an operating point can land in the bias's zero-current state. measure/rejection.py gives the rejection at each decade, the frequency at which it first falls below 30 dB, and the least value on the grid. Extracted core, every corner.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin rejection
+   :end-before: .. end rejection
+
+Below the crossover the integrator gives 20 dB a decade, from 66.8 to 71.2 dB at 1 Hz down to 32.8 to 37.2 dB at 50 Hz. The 50 Hz figure is that of cm_loop, since the circuit is the same. The rejection stays at 30 dB or more up to 69 Hz at ss_1v60_85c and 115 Hz at ff_1v95_m20c, so the second mains harmonic at 100 Hz gets 26.7 to 31.2 dB. Near the loop's crossover the driven leg does worse than a passive one. From 2.5 kHz (3.2 kHz at the fast corners) to the end of the sweep at 10 kHz the rejection is negative, down to -3.0 dB near 5 kHz at ff_1v95_m20c, which is the loop's peaking at the phase margin given further down. The least value is read on the grid of ten points a decade.
+
+The 50 Hz transient
+-------------------
+
+cm_mains runs the driver with the mains as a 50 Hz sine of 5 V peak through 200 pF (the body model's level), after the same 20 us supply ramp as cm_loop, for 100 ms. measure/mains.py takes the last three periods, which start 40 ms in, well past the electrode's slowest mode of 2.4 ms, and projects the driven and the passive body onto 50 Hz. It refuses a record whose residue changes by more than 2% from one period to the next. RLD's extremes, its margin to the nearer rail and its largest slope come from the same three periods. The slew rate beside it is the slower edge of follower_step, simulated by the same ``make characterise``. Extracted core, every corner.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin mains
+   :end-before: .. end mains
+
+The rejection read from the transient agrees with the .ac figure within 0.01 dB at every corner, so the loop is linear at this level. RLD swings 74 mV peak about mid-rail and keeps at least 726 mV from either rail at 1.6 V. Its largest slope is 2.3e-5 V/us, under 4e-5 of the slowest slew rate (0.63 V/us at ss_1v60_m20c). The loop neither clips nor slews at the specified interference.
+
+Clipping level
+--------------
+
+The same bench steps the mains peak through a fixed ladder of 5, 10, 20, 30, 40, 45, 50, 55, 60, 65, 70 and 80 V. We count RLD as clipped once the 50 Hz rejection from the transient has fallen 1 dB below its value at 5 V peak. The passive body scales exactly with the mains, so this is the driven body's residue growing 1 dB above its linear scaling from 5 V. measure/mains.py interpolates the level linearly between the two rungs around it, and fails when no rung reaches the criterion. Each cell gives the rejection in dB and, in parentheses, RLD's margin to the nearer rail in mV. The last two rows give the clipping level and the mains current that it drives through 200 pF (2 pi times 50 Hz times 200 pF times the peak). Extracted core, every corner.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin ladder
+   :end-before: .. end ladder
+
+RLD swings to within a few millivolts of a rail before the rejection moves. At ss_1v60_m20c the rejection is still within 0.05 dB of its 5 V value at 55 V peak, with RLD 3 mV from a rail, and has lost 5.5 dB at 60 V. The output stage therefore runs almost rail to rail at 50 Hz into this load, and the clipping level follows the supply, from 55.9 V peak at 1.6 V to 66.5 V at 1.95 V. That is 21 dB or more above the body model's 5 V. At every corner the loss goes from under 0.1 dB at one rung to 2.9 dB or more at the next, so the level is known to within one rung (5 V).
+
+Stability of the common-mode loop
+---------------------------------
+
+cm_loop_gain breaks the loop at RLD with a 0 V series source between the driver's output and the body's cable, as benches/open_loop.sp breaks the amplifier's loop. Cf stays around rld_core, so the integrator is closed and its low output impedance drives the break. The loop gain is minus the driver's output over the cable's node, from 1 mHz to 1 MHz at 20 points a decade, with the mains at zero. The grid puts the right-leg electrode's resistance (10 kOhm, 51 kOhm, 200 kOhm and 1 MOhm) against the body capacitance (100, 200 and 400 pF), once with the body model's 47 nF across each electrode and once with resistive electrodes (1 pF across). The arm electrodes take the same values but carry no current into the buffers, so only the right-leg electrode acts. Each point writes no record unless its operating point holds the body within 20 mV of mid-rail. measure/cm_loop_gain.py reads each point with the crossing finder of measure/loop_gain.py. Extracted core, every corner.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin margin_47n
+   :end-before: .. end margin_47n
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin margin_1p
+   :end-before: .. end margin_1p
+
+With 47 nF across it the electrode is about 1.4 kOhm at the crossover, so its resistance makes no difference, and the margin is set by the body pole of the 200 kOhm protection resistor and the body capacitance. The body model's 200 pF keeps 53.6 deg at ff_1v95_m20c, where the loop crosses over highest, and 400 pF leaves 40.4 deg there. A resistive electrode adds its resistance to the 200 kOhm. With 200 kOhm and 200 pF the margin is 40.2 to 49.9 deg over the corners, and with 1 MOhm and 400 pF it falls to 17.4 deg at ff_1v95_m20c. The loop stays stable over the whole grid, but dry electrodes on a large body leave it little margin. Neither a rejection sweep nor a transient was run at those points.
+
+Mismatch at ss_1v60_m20c
+------------------------
+
+Two runs use the 40 fixed seeds of signoff at ss_1v60_m20c. mirror_ratio runs in the diagnostics configuration on the schematic, because it reads M3N and M14 by name and the extracted netlist renumbers them. It prints I(M14)/I(M3N), with M14's current taken by KCL at OUT. cm_loop runs through the characterisation configuration on the extracted core and prints the body's largest deviation from VDD/2 over the last 200 us of its 1.5 ms run. For each seed the body error in the table is the middle of that deviation (the mean of its highest and lowest value), while the largest magnitude and the count within 5 mV come from the deviation itself. measure/seeds.py reads the 40 sample logs and fails when one is missing, extra or unreadable. Sigma is the sample sigma.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin seeds
+   :end-before: .. end seeds
+
+The IFPC mirror ratio has a sigma of 6.3% about its mean of 33.06 (N is 33 by design). The body error has a sigma of 3.29 mV, which is the amplifier's untrimmed offset carried to the body by the integrator. 35 of the 40 seeds stay within the 5 mV of cm_regulation, and the worst reaches 7.98 mV. cm_regulation judges the circuit without mismatch, which gives 0.60 mV at this corner in the nominal run of the same command, so the figure over seeds belongs to the datasheet and gates nothing. This is the body error with mismatch that the design review raised, and trimming the offset is its remedy.
+
+Records for plots
+-----------------
+
+The records stay in build/characterise/ after a run, one folder for each corner (CORNER below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Record
+     - File
+     - Columns
+   * - Rejection against frequency
+     - cm_frequency/spec/cm_frequency/CORNER/rejection.txt
+     - frequency in Hz, real and imaginary parts of v(body), real and imaginary parts of v(body_passive). The rejection is 20 log10 of abs(passive) over abs(body).
+   * - 50 Hz transient at 5 V peak
+     - cm_mains/spec/cm_mains/CORNER/mains_5v.txt
+     - time in s, v(vdd), v(body), v(rld), v(body_passive), on a 10 us grid from 0 to 100 ms. The other rungs are in mains_10v.txt to mains_80v.txt.
+   * - Loop gain of the common-mode loop
+     - cm_loop_gain/spec/cm_loop_gain/CORNER/loop_CELEC_RELEC_CBODY.txt
+     - frequency in Hz, real and imaginary parts of the loop gain
+
+Each file starts with a line of ngspice vector names (wrdata), in which a complex vector's name appears twice.
+
+Not run
+-------
+
+Noise was not run. The kit's res_high_po model is noiseless in ngspice (its model cards set isnoisy=0), so a noise figure of the driver would have to add 4kTR for each resistor by hand. The amplifier's swing limit was not measured apart from the loop. RLD's margin to the rails stands in for it, and the clipping ladder shows that RLD reaches within a few millivolts of a rail before the rejection moves.
+
+Failures
+--------
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin failures
+   :end-before: .. end failures

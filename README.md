@@ -25,7 +25,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 195 x 159 um (30980 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield). There is no model yet. The cm_regulation figure is nominal and leaves the untrimmed offset out, and the body's error over 40 seeds belongs to the datasheet, which is not written yet.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield). There is no model yet. The cm_regulation figure is nominal and leaves the untrimmed offset out. The body's error over 40 seeds, which follows that offset, is recorded in doc/characterisation.rst (35 of 40 seeds within 5 mV at ss_1v60_m20c, worst 7.98 mV).
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The project adds its own rows, every one at every corner:
 | cm_rejection_corners, 50 Hz rejection | at least 30 dB | 32.8 dB | ss_1v60_85c | extracted core |
 | saturation_margin, least VDS - VDSAT in the core | at least 50 mV | 51.4 mV | ss_1v60_m20c | extracted core |
 
-The unity-gain frequency at the slow corners is the one binding row still missed. Its three recorded attempts and the analysis that shows why it trades against the phase margin at the fast corners are in the design notes (section "Unity-gain frequency at the slow corners"). Two faults are planted as patches on a copy and caught: a start-up kick that never fires (bias_start) and one crossed finger in the input cross-quad (lvs). doc/design_notes.rst has the design changes, the offset budget and the design failures, doc/design_review.rst the findings of both reviews, doc/layout.rst the floorplan and doc/crossings.rst the runs at the crossings of the specification's ranges.
+The unity-gain frequency at the slow corners is the one binding row still missed. Its three recorded attempts and the analysis that shows why it trades against the phase margin at the fast corners are in the design notes (section "Unity-gain frequency at the slow corners"). Two faults are planted as patches on a copy and caught: a start-up kick that never fires (bias_start) and one crossed finger in the input cross-quad (lvs). doc/design_notes.rst has the design changes, the offset budget and the design failures, doc/design_review.rst the findings of both reviews, doc/layout.rst the floorplan, doc/crossings.rst the runs at the crossings of the specification's ranges, and doc/characterisation.rst the common-mode loop's rejection against frequency, its behaviour under mains interference up to clipping, its stability over electrode and body values, and the spread of the body error and the IFPC mirror ratio over 40 seeds.
 
 ## Running it
 
@@ -65,17 +65,17 @@ make test       # the measurement scripts' tests (pytest)
 
 Both build the project's venv in build/venv from requirements.txt when it is missing or older than that file, and run the scripts with it. `.ci/run` installs the system packages and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
 
-`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE`. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, and the IFPC mirror ratio over 40 seeds) on the schematic, outside sign-off. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run.
+`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE`. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, and the IFPC mirror ratio over 40 seeds) on the schematic, outside sign-off. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run. `make characterise` runs the longer sweeps of the whole driver, also outside CI, and writes its results, failures included, into doc/characterisation_tables.rst, which doc/characterisation.rst includes.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | the cells, one SPICE subcircuit a file |
-| benches/ | ngspice testbenches, one a bench, and the body and electrode model |
-| measure/ | scripts that measure loop gain, settling and slew, and start-up from the benches' records |
+| benches/ | ngspice testbenches, one a bench, and the body and electrode model with a variant whose values are parameters |
+| measure/ | scripts that measure loop gain, settling and slew, start-up, rejection against frequency, mains residue and clipping from the benches' records, and statistics over mismatch seeds |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
 | layout/ | the klayout.db script that draws rld_core |
-| signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/ and signoff/diagnostics/ the configurations of the crossings and the diagnostic benches |
+| signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/, signoff/diagnostics/ and signoff/characterise/ the configurations of the crossings, the diagnostic benches and the characterisation |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| doc/ | design notes, the design review and the crossings |
+| doc/ | design notes, the design review, the crossings and the characterisation |
