@@ -10,7 +10,7 @@ Running it
 
 ``make characterise`` draws the core, runs the commands below with ``-j 2``, carries on past a failed command, and then writes doc/characterisation_tables.rst with doc/characterisation_tables.py. Every table in this document comes from that generated file. A cell whose run left no figure reads "failed", and such runs are listed under "Failures" below. The target exits non-zero when a command or a figure failed. It is not part of CI or ``make signoff``, and it has no row of its own, so it judges nothing. Its records stay in build/characterise/.
 
-The figures in this document come from one whole run of ``make characterise`` on this tree, which took 12.6 minutes of wall-clock time with ``-j 2``, including the draw of the core. The commands, with their exit status and minutes:
+The figures in this document come from one whole run of ``make characterise`` on this tree, which took 11.6 minutes of wall-clock time with ``-j 2``, including the draw of the core. The commands, with their exit status and minutes:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin commands
