@@ -14,7 +14,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff diagnostics sim crossings datasheet venv clean
+.PHONY: all test gds signoff diagnostics sim crossings characterise datasheet venv clean
 
 all: test signoff
 
@@ -71,6 +71,29 @@ DATASHEET_WITHOUT ?=
 datasheet: $(VENV_READY)
 	$(VENV)/bin/python doc/datasheet_table.py $(RUN)/spec/values.csv signoff/rld_driver.toml doc/datasheet_table.rst $(DATASHEET_WITHOUT)
 	$(VENV)/bin/python doc/plots.py --run $(RUN) --gds build/gds/rld_core.gds --out doc/plots
+# Characterisation of the whole driver, outside CI. Every run goes on after a failure, and
+# doc/characterisation_tables.rst records the figures, the failures, and each command with its
+# exit status and time.
+CHARACTERISE := signoff/characterise/rld_characterise.toml
+CHARACTERISE_OUT := build/characterise
+CHARACTERISE_RUNS := \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_frequency --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_frequency" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_mains --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_mains" \
+	"$(SIGNOFF) sim $(CHARACTERISE) follower_step --samples 0 -j 2 --out $(CHARACTERISE_OUT)/follower_step" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop_gain --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_gain" \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_seeds" \
+	"$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/mirror_ratio_seeds"
+characterise: $(VENV_READY) gds
+	@mkdir -p $(CHARACTERISE_OUT); : > $(CHARACTERISE_OUT)/commands.txt; status=0; \
+	for command in $(CHARACTERISE_RUNS); do \
+		echo "== $$command"; \
+		start=$$(date +%s); \
+		$$command; code=$$?; \
+		echo "$$code $$(($$(date +%s) - start)) $$command" >> $(CHARACTERISE_OUT)/commands.txt; \
+		test $$code -eq 0 || status=1; \
+	done; \
+	$(VENV)/bin/python doc/characterisation_tables.py $(CHARACTERISE_OUT) doc/characterisation_tables.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

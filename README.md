@@ -66,7 +66,7 @@ make test       # the measurement scripts' tests (pytest)
 
 Both build the project's venv in build/venv from requirements.txt when it is missing or older than that file, and run the scripts with it. `.ci/run` installs the system packages and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
 
-`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE`. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, and the IFPC mirror ratio over 40 seeds) on the schematic, outside sign-off. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run.
+`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE`. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, and the IFPC mirror ratio over 40 seeds) on the schematic, outside sign-off. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run. `make characterise` runs the longer sweeps of the whole driver, also outside CI, and writes its results, failures included, into doc/characterisation_tables.rst, which doc/characterisation.rst includes.
 
 ## Layout of the repository
 
@@ -78,6 +78,6 @@ Both build the project's venv in build/venv from requirements.txt when it is mis
 | model/ | the real-number SystemVerilog model of the amplifier and the driver, with its follower testbench |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
 | layout/ | the klayout.db script that draws rld_core |
-| signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/ and signoff/diagnostics/ the configurations of the crossings and the diagnostic benches |
+| signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/, signoff/diagnostics/ and signoff/characterise/ the configurations of the crossings, the diagnostic benches and the characterisation |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| doc/ | design notes, the design review and the crossings |
+| doc/ | design notes, the design review, the crossings and the characterisation |
