@@ -22,8 +22,8 @@ Xelectrode SKIN BODY electrode
 * Mains coupling
 * 5 V peak: a body that couples to 230 V rms wiring through about 3 pF, with about 200 pF to
 * earth, sits near 4.8 V peak. Through 200 pF that is 0.31 uA peak, which the passive right leg
-* turns into about 80 mV peak on the body, and the driver's output moves about as much, well
-* inside its swing. The source carries only an AC magnitude because a 50 Hz sine in a 1.5 ms
+* turns into 73 mV peak on the body (cm_mains of make characterise), and the driver's output
+* moves about as much, well inside its swing. The source carries only an AC magnitude because a 50 Hz sine in a 1.5 ms
 * run would add a phase-dependent slice of the residual to figures that judge the DC level.
 .subckt mains BODY VSS
 Vmains SOURCE VSS dc 0 ac 5

@@ -97,7 +97,82 @@ The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset
 
 .. include:: datasheet_table.rst
 
-.. model rows and plots are added after the model bench lands
+Real-number model
+-----------------
+
+model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf and VMID. Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - DC gain, dB
+     - 102.1
+     - 97.9
+     - 101.7
+     - 101.7
+     - 96.1
+   * - p1, Hz
+     - 10.8
+     - 12.4
+     - 8.6
+     - 15.5
+     - 29.9
+   * - p2, MHz
+     - 1.96
+     - 1.88
+     - 1.79
+     - 2.26
+     - 2.02
+   * - z1, MHz
+     - 7.03
+     - 5.79
+     - 5.57
+     - 10.05
+     - 8.93
+   * - Slew limit, rising and falling, V/us
+     - 1.00, 1.17
+     - 0.65, 0.72
+     - 0.80, 0.73
+     - 1.35, 1.59
+     - 1.57, 1.70
+   * - Swing, V
+     - 0 to 1.797
+     - 0 to 1.598
+     - 0 to 1.596
+     - 0 to 1.947
+     - 0 to 1.946
+   * - Offset, mV
+     - 0.46
+     - 0.54
+     - 0.64
+     - 0.35
+     - 0.40
+   * - Averaging resistance R_avg/2, MOhm, and Cf, pF
+     - 2.24, 25.5
+     - 2.42, 28.6
+     - 2.55, 28.6
+     - 1.93, 22.5
+     - 2.04, 22.5
+   * - 1% settling, extracted core and model, ns
+     - 681, 617
+     - 840, 710
+     - 824, 732
+     - 526, 483
+     - 556, 499
+   * - Settling error (model_agreement), %
+     - 9.4
+     - 15.4
+     - 11.2
+     - 8.3
+     - 10.2
+
+The fit misses the loop gain by at most 0.27 dB and 0.49 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 6 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
 
 The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.19 MHz) and at both slow corners (0.89 MHz at ss_1v60_m20c). The design notes, section "Unity-gain frequency at the slow corners", have the three recorded attempts and the trade against the phase margin with 150 pF at the fast corners. The DC gain misses only its stretch limit of 110 dB.
 
@@ -137,6 +212,16 @@ The body error (cm_regulation) and the supply current are judged without mismatc
      - none
 
 The body error follows the amplifier's untrimmed offset, whose sigma at ss_1v60_m20c is 3.0 mV in the offset row, so the nominal 0.5 to 0.7 mV of cm_regulation does not hold for a single die. Note that 5 of 40 seeds at tt draw more than the specification's 120 uA, although the nominal supply_current row is met.
+
+Common-mode loop in use
+-----------------------
+
+These figures come from ``make characterise`` (doc/characterisation.rst), on the extracted core with the other cells as schematics, at the five corners.
+
+- The 50 Hz rejection is 32.8 to 37.2 dB and falls at 20 dB a decade above it, to 26.7 to 31.2 dB at 100 Hz. Near the loop's crossover (2.0 to 2.9 kHz with the body model) the driven leg rejects worse than a passive one, by up to 3.0 dB near 5 kHz at ff_1v95_m20c.
+- With the body model's mains (5 V peak through 200 pF) RLD swings 74 mV peak about mid-rail, and its largest slope is under 4e-5 of the slew rate, so the loop neither clips nor slews. The transient's rejection agrees with the .ac figure within 0.01 dB.
+- RLD clips at a mains level of 55.9 V peak at 1.6 V and 66.5 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
+- The loop's phase margin is 53.6 to 63.8 deg with the body model's wet electrodes (47 nF across each) and 200 pF of body capacitance, and falls to 40.4 deg at ff_1v95_m20c with 400 pF. A dry electrode adds its resistance to the 200 kOhm protection resistor. With a resistive 1 MOhm electrode and 400 pF the margin falls to 17.4 deg at ff_1v95_m20c. The loop stays stable over the whole grid, but a chip that expects dry electrodes on a large body should take this into account.
 
 Supply current by block
 -----------------------
@@ -240,11 +325,11 @@ Each plot is drawn by doc/plots.py (``make datasheet``) from the records of the 
 
 .. figure:: plots/step_tt_1v80_27c.png
 
-   The 100 mV follower step at tt_1v80_27c, rising and falling edges, with the output's distance from its final value and the 1% band below. Extracted core. Record: follower_step/tt_1v80_27c (step.txt).
+   The 100 mV follower step at tt_1v80_27c, rising and falling edges, with the output's distance from its final value and the 1% band below, from the follower_step bench (extracted core). On the same axes, the same step through the model fitted at this corner, and the transistor step that the model bench ran beside it. Records: follower_step/tt_1v80_27c (step.txt) and model/tt_1v80_27c (step_model.txt and step_spice.txt).
 
 .. figure:: plots/step_ss_1v60_m20c.png
 
-   The same step at ss_1v60_m20c, the corner with the slowest settling (840 ns, rising edge). Extracted core. Record: follower_step/ss_1v60_m20c (step.txt).
+   The same step at ss_1v60_m20c, the corner with the slowest settling (840 ns, rising edge) and the largest model error (15.4%), with the model's step. Records: follower_step/ss_1v60_m20c (step.txt) and model/ss_1v60_m20c (step_model.txt and step_spice.txt).
 
 .. figure:: plots/startup_slow.png
 
