@@ -195,6 +195,23 @@ The untrimmed offset at ss_1v60_m20c has a sigma of 5.1 mV over 40 seeds, or 15.
 
 The common-mode loop meets its rows at tt with 32.0 dB of 50 Hz rejection (limit 30 dB) and 0.09 mV of regulation error. A scratch .ac of the loop, broken at RLD with the body's 50 Hz source at zero, gave a crossover of 1.80 kHz with 65.5 deg at tt. That is more margin than the planned 58 deg, because the 47 nF of each electrode bypasses its 51 kOhm at kHz frequencies, which moves the body pole from 3.2 kHz to about 4 kHz. Start-up takes at most 395 us (ff_1v95_85c, 1 us ramp). After the 1 us ramp the body overshoots mid-rail by about 120 mV while the integrator winds up, and then settles.
 
+Known weaknesses
+----------------
+
+These do not fail a row of the specification, and the datasheet states each of them.
+
+Supply current with mismatch
+   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (the datasheet, section "Mismatch in the common-mode loop"). Most of the spread is the IFPC tail's, because M14 copies the single M3N unit 33 times and the mirror ratio has a sigma of 6.3% (90 uA in M14). A larger M3N would narrow it at the cost of the NFF pole.
+
+Body error with mismatch
+   The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
+
+Common-mode loop with dry electrodes
+   The common-mode loop keeps 53.6 deg at the fast corners with the body model (wet electrodes, 200 pF of body), but a resistive 1 MOhm electrode with 400 pF of body leaves 17.4 deg at ff_1v95_m20c, because the electrode's resistance adds to the 200 kOhm protection resistor and lowers the body pole (the characterisation, section "Stability of the common-mode loop").
+
+Model agreement
+   The model is within the specification's 20% at every corner (8.3 to 15.4%), but above the 10% aimed for at ss_1v60_m20c, ss_1v60_85c and ff_1v95_85c. Its linear path leaves out the IFPC feedforward's large-signal behaviour, which slows the transistors' rising 100 mV edge (the model notes, section "Where the model falls short").
+
 Design failures
 ---------------
 

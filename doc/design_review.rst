@@ -83,7 +83,7 @@ The first cut was then read as a designer would, with its benches run at each co
      - Every row runs on the extracted core in signoff/rld_driver.toml.
    * - The body error exceeded 5 mV in 2 of 4 seeds, because it follows the untrimmed offset.
      - moderate
-     - cm_regulation is a nominal figure and excludes offset, which the README says. The offset row is now met (3 sigma bound of 10.2 mV on the extracted core), which was the real fix.
+     - cm_regulation is a nominal figure and excludes offset, which the README and the datasheet say. The offset row is now met (3 sigma bound of 10.2 mV on the extracted core), but a sigma of 3.3 mV still carries some seeds past 5 mV, so only a trim of the offset would hold the body within 5 mV on every die. No trim is built.
      - offset at ss_1v60_m20c over 40 seeds. The body error over the same 40 seeds is recorded by ``make characterise``, and 5 of them still exceed 5 mV, the worst reaching 7.98 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
    * - Settling at ss_1v60_m20c was held by the doublet tail (820 ns). The poles bench assumed K = 2 and eight Cc units.
      - moderate
