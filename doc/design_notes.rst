@@ -201,7 +201,7 @@ Known weaknesses
 These do not fail a row of the specification, and the datasheet states each of them.
 
 Supply current with mismatch
-   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (the datasheet, section "Mismatch in the common-mode loop"). Most of the spread is the IFPC tail's, because M14 copies the single M3N unit 33 times and the mirror ratio has a sigma of 6.3% (90 uA in M14). A larger M3N would narrow it at the cost of the NFF pole.
+   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (the datasheet, section "Mismatch in the common-mode loop"). M14 copies the single M3N unit 33 times, and the mirror ratio's sigma of 6.3% on M14's 90 uA alone gives about 5.7 uA of that sigma. The rest was not broken down. A larger M3N would narrow the ratio's spread at the cost of the NFF pole.
 
 Body error with mismatch
    The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
