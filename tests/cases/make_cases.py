@@ -815,8 +815,8 @@ def cases():
     return files
 
 
-def write(directory):
-    for name, text in cases().items():
+def write(directory, generate=cases):
+    for name, text in generate().items():
         path = os.path.join(directory, name)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         with open(path, "w", encoding="ascii", newline="\n") as handle:
