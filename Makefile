@@ -63,14 +63,15 @@ CROSSING_BENCHES := open_loop follower_step bias_start cm_loop
 crossings: $(VENV_READY) gds
 	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
 
-# Datasheet table and curves from a whole run of rld_driver.toml and the drawn core, outside CI.
+# Datasheet table and curves from a whole run of rld_driver.toml, the records of make characterise
+# and the drawn core, outside CI.
 # A row that the run has no figure for fails, unless it is named, e.g.
 # make datasheet DATASHEET_WITHOUT="--without model_agreement"
 RUN ?= build/signoff/rld_driver
 DATASHEET_WITHOUT ?=
 datasheet: $(VENV_READY)
 	$(VENV)/bin/python doc/datasheet_table.py $(RUN)/spec/values.csv signoff/rld_driver.toml doc/datasheet_table.rst $(DATASHEET_WITHOUT)
-	$(VENV)/bin/python doc/plots.py --run $(RUN) --gds build/gds/rld_core.gds --out doc/plots
+	$(VENV)/bin/python doc/plots.py --run $(RUN) --characterise $(CHARACTERISE_OUT) --gds build/gds/rld_core.gds --out doc/plots
 # Characterisation of the whole driver, outside CI. Every run goes on after a failure, and
 # doc/characterisation_tables.rst records the figures, the failures, and each command with its
 # exit status and time.

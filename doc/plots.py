@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the records of a sign-off run of rld_driver and the drawn core."""
+"""Datasheet curves from the records of a sign-off run of rld_driver, the characterisation runs
+and the drawn core."""
 
 import argparse
 import os
@@ -17,6 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 from loop_gain import measure_loop  # noqa: E402
+from mains import BODY, PASSIVE, RLD, SUPPLY, TIME, measure_record  # noqa: E402
+from rejection import measure_rejection  # noqa: E402
 from startup import measure_startup  # noqa: E402
 from step import find_edges, measure_edge  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
@@ -24,12 +27,23 @@ from wrdata import MeasureError, read_table  # noqa: E402
 LOOP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c", "ff_1v95_85c"]
 STEP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c"]
 STARTUP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c"]
-COLOURS = {"tt_1v80_27c": "black", "ss_1v60_m20c": "tab:blue", "ff_1v95_85c": "tab:red"}
+REJECTION_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c", "ss_1v60_85c", "ff_1v95_m20c", "ff_1v95_85c"]
+MAINS_CORNER = "tt_1v80_27c"
+COLOURS = {"tt_1v80_27c": "black", "ss_1v60_m20c": "tab:blue", "ss_1v60_85c": "tab:purple",
+           "ff_1v95_m20c": "tab:orange", "ff_1v95_85c": "tab:red"}
 
 STEP_SIZE = 0.1
 STEP_WINDOW = 0.2
 STEP_SPAN = 1.5e-6
 SETTLE_BAND = 0.01
+
+MAINS_HZ = 50.0
+REJECTION_FLOOR_DB = 30.0
+# the part of the 100 ms mains record that measure/mains.py judges
+MAINS_PERIODS = 3
+MAINS_SETTLE_S = 0.04
+
+CHARACTERISE_CONFIG = "signoff/characterise/rld_characterise.toml"
 
 # name, GDS layer, colour; drawn bottom to top
 LAYERS = [
@@ -115,20 +129,13 @@ def step_edges(path):
 
 
 def model_step_records(run, corner):
-    """The model bench's step records at a corner, once that bench is part of the run.
-
-    The model bench writes step_model.txt beside step_spice.txt, the transistor step that it
-    fits against, so one without the other is a broken run.
-    """
+    """The model bench's step records at a corner: the model's step and the transistor step that
+    the model is fitted against."""
     folder = os.path.join(run, "spec", "model", corner)
-    model = os.path.join(folder, "step_model.txt")
-    spice = os.path.join(folder, "step_spice.txt")
-    if not os.path.exists(model):
-        if os.path.exists(spice):
-            raise MeasureError(f"{model}: record not found beside {spice}")
-        return []
-    return [("model (model bench)", record(model), "tab:orange", "--"),
-            ("transistors (model bench)", record(spice), "tab:green", ":")]
+    return [("model (model bench)", record(os.path.join(folder, "step_model.txt")),
+             "tab:orange", "--"),
+            ("transistors (model bench)", record(os.path.join(folder, "step_spice.txt")),
+             "tab:green", ":")]
 
 
 # start-up
@@ -142,6 +149,52 @@ def startup_curve(path):
     ramp_end = time[int(np.argmax(supply >= 0.999 * supply[-1]))]
     return {"time": time, "supply": supply, "body": body,
             "settled_s": float(ramp_end + start_s), "start_s": start_s}
+
+
+# common-mode rejection and the 50 Hz transient
+
+def rejection_curve(path):
+    """Rejection in dB against frequency from a cm_frequency record, its value at 50 Hz
+    interpolated in log frequency, and the frequency at which it first falls below 30 dB."""
+    table = read_table(record(path), 5)
+    frequency = table[:, 0]
+    body = table[:, 1] + 1j * table[:, 2]
+    passive = table[:, 3] + 1j * table[:, 4]
+    try:
+        figures = dict(measure_rejection(frequency, body, passive, [], REJECTION_FLOOR_DB))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+    if not frequency[0] <= MAINS_HZ <= frequency[-1]:
+        raise MeasureError(f"{path}: sweep from {frequency[0]:g} to {frequency[-1]:g} Hz "
+                           f"misses {MAINS_HZ:g} Hz")
+    rejection = 20 * np.log10(np.abs(passive) / np.abs(body))
+    return {
+        "frequency": frequency,
+        "rejection_db": rejection,
+        "mains_db": float(np.interp(np.log(MAINS_HZ), np.log(frequency), rejection)),
+        "floor_hz": figures[f"above_{REJECTION_FLOOR_DB:g}db_to_hz"],
+    }
+
+
+def mains_curves(path):
+    """The last three 50 Hz periods of a cm_mains record, with the passive body, the driven body
+    and RLD about VDD/2, and the figures of measure/mains.py over the same periods."""
+    table = read_table(record(path), 5)
+    try:
+        figures = measure_record(table, MAINS_HZ, MAINS_PERIODS, MAINS_SETTLE_S)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+    time = table[:, TIME]
+    step = float(np.median(np.diff(time)))
+    window = time >= time[-1] - MAINS_PERIODS / MAINS_HZ - step / 2
+    middle = table[window, SUPPLY] / 2
+    return {
+        "time": time[window],
+        "passive": table[window, PASSIVE] - middle,
+        "body": table[window, BODY] - middle,
+        "rld": table[window, RLD] - middle,
+        **figures,
+    }
 
 
 # layout
@@ -188,8 +241,12 @@ def figure(width=6.0, height=3.5, rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=(width, height), **options)
 
 
-def save(fig, path):
-    fig.tight_layout()
+def save(fig, path, note=None):
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=6, color="dimgrey")
+        fig.tight_layout(rect=(0, 0.035, 1, 1))
+    else:
+        fig.tight_layout()
     fig.savefig(path, dpi=100, metadata={"Description": "Generated by doc/plots.py"})
     plt.close(fig)
 
@@ -258,6 +315,56 @@ def draw_startup(curves, path):
     save(fig, path)
 
 
+def draw_rejection(curves, path):
+    fig, axis = figure(height=4.0)
+    for corner, curve in curves.items():
+        label = (f"{corner}: {curve['mains_db']:.1f} dB at 50 Hz, "
+                 f"30 dB up to {curve['floor_hz']:.0f} Hz")
+        # the hot corners nearly cover the cold ones, so they are dashed
+        style = "--" if corner.endswith("_85c") else "-"
+        axis.semilogx(curve["frequency"], curve["rejection_db"], color=COLOURS[corner], lw=1,
+                      ls=style, label=label)
+    axis.axhline(REJECTION_FLOOR_DB, color="grey", lw=1.2, alpha=0.6,
+                 label="specification: at least 30 dB at 50 Hz")
+    axis.axvline(MAINS_HZ, color="grey", lw=0.8, ls=":")
+    axis.plot([MAINS_HZ], [REJECTION_FLOOR_DB], "o", color="grey", ms=4)
+    axis.annotate("50 Hz", (MAINS_HZ, 0), xycoords=("data", "axes fraction"),
+                  xytext=(3, 4), textcoords="offset points", fontsize=7, color="dimgrey")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.set_title("Common-mode rejection, driven against passive right leg, extracted core",
+                   fontsize=10)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(True, which="major", lw=0.3)
+    save(fig, path, f"make characterise: signoff sim {CHARACTERISE_CONFIG} cm_frequency "
+                    "(records cm_frequency/CORNER/rejection.txt)")
+
+
+def draw_mains(corner, curve, path):
+    fig, (swing, residue) = figure(height=4.8, rows=2, sharex=True)
+    time = curve["time"] * 1e3
+    swing.plot(time, curve["passive"] * 1e3, color="tab:blue", lw=1,
+               label=f"passive body, {curve['passive_residue_mv']:.1f} mV at 50 Hz")
+    swing.plot(time, curve["rld"] * 1e3, color="tab:red", lw=1,
+               label=f"RLD, {curve['rld_peak_mv']:.1f} mV peak")
+    residue.plot(time, curve["body"] * 1e3, color="black", lw=1,
+                 label=f"driven body, {curve['body_residue_mv']:.2f} mV at 50 Hz "
+                       f"({curve['rejection_db']:.1f} dB below the passive body)")
+    swing.set_title(f"Mains as a 5 V peak 50 Hz sine through 200 pF, {corner}, extracted core",
+                    fontsize=10)
+    swing.set_ylabel("about VDD/2 (mV)")
+    residue.set_ylabel("driven body about VDD/2 (mV)")
+    residue.set_xlabel("time (ms)")
+    for axis in (swing, residue):
+        # room above the traces for the legend
+        low, high = axis.get_ylim()
+        axis.set_ylim(low, high + 0.4 * (high - low))
+        axis.legend(fontsize=7, loc="upper right", ncol=2)
+        axis.grid(True, lw=0.3)
+    save(fig, path, f"make characterise: signoff sim {CHARACTERISE_CONFIG} cm_mains "
+                    f"(record cm_mains/{corner}/mains_5v.txt)")
+
+
 def draw_layout(shapes, box, path):
     left, bottom, right, top = box
     fig, axis = figure(height=4.4)
@@ -276,7 +383,7 @@ def draw_layout(shapes, box, path):
     save(fig, path)
 
 
-def make_plots(run, gds, out):
+def make_plots(run, gds, out, characterise):
     """Read every record first, so that a missing one writes no plot at all."""
     loops = {corner: loop_curve(os.path.join(loop_folder(run, corner), "loop.txt"))
              for corner in LOOP_CORNERS}
@@ -293,6 +400,11 @@ def make_plots(run, gds, out):
     startups = {corner: startup_curve(os.path.join(run, "spec", "startup", corner,
                                                    "startup_slow.txt"))
                 for corner in STARTUP_CORNERS}
+    rejections = {corner: rejection_curve(os.path.join(characterise, "cm_frequency", "spec",
+                                                       "cm_frequency", corner, "rejection.txt"))
+                  for corner in REJECTION_CORNERS}
+    mains = mains_curves(os.path.join(characterise, "cm_mains", "spec", "cm_mains", MAINS_CORNER,
+                                      "mains_5v.txt"))
     shapes, box = layout_shapes(gds)
 
     os.makedirs(out, exist_ok=True)
@@ -310,6 +422,12 @@ def make_plots(run, gds, out):
     path = os.path.join(out, "rld_core_layout.png")
     draw_layout(shapes, box, path)
     written.append(path)
+    path = os.path.join(out, "rejection_frequency.png")
+    draw_rejection(rejections, path)
+    written.append(path)
+    path = os.path.join(out, "mains_50hz.png")
+    draw_mains(MAINS_CORNER, mains, path)
+    written.append(path)
     return written
 
 
@@ -317,11 +435,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/rld_driver",
                         help="folder of a run of signoff/rld_driver.toml")
+    parser.add_argument("--characterise", default="build/characterise",
+                        help="folder of the runs of make characterise")
     parser.add_argument("--gds", default="build/gds/rld_core.gds")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     try:
-        written = make_plots(args.run, args.gds, args.out)
+        written = make_plots(args.run, args.gds, args.out, args.characterise)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -10,6 +10,7 @@ import pytest
 from conftest import CASES, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "doc"))
+import make_cases  # noqa: E402
 import plots  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
@@ -35,9 +36,15 @@ def make_gds(path, top="rld_core", skip=()):
     return str(path)
 
 
+def mains_text(**options):
+    """A 100 ms mains record at 5 V peak, as cm_mains writes it."""
+    return make_cases.mains_record("5 V peak, 100 ms", 5, end=0.1, **options)
+
+
 def make_run(root, loop="loop_two_pole.txt", step="step_settle_slow_rise.txt",
-             startup="startup_slow.txt"):
-    """A run folder laid out as signoff writes it, from the committed cases."""
+             startup="startup_slow.txt", rejection="rejection_integrator.txt"):
+    """A sign-off run and the characterisation runs laid out as signoff writes them, from the
+    committed cases and a generated mains record."""
     spec = root / "run" / "spec"
     for corner in plots.LOOP_CORNERS:
         folder = spec / "open_loop" / f"{corner}_cload_120p"
@@ -47,15 +54,29 @@ def make_run(root, loop="loop_two_pole.txt", step="step_settle_slow_rise.txt",
         folder = spec / "follower_step" / corner
         folder.mkdir(parents=True)
         shutil.copy(case(step), folder / "step.txt")
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(case("step_settle_slow_fall.txt"), folder / "step_model.txt")
+        shutil.copy(case("step_settle_slow_rise.txt"), folder / "step_spice.txt")
     for corner in plots.STARTUP_CORNERS:
         folder = spec / "startup" / corner
         folder.mkdir(parents=True)
         shutil.copy(case(startup), folder / "startup_slow.txt")
-    return str(root / "run"), make_gds(root / "rld_core.gds")
+
+    characterise = root / "characterise"
+    for corner in plots.REJECTION_CORNERS:
+        folder = characterise / "cm_frequency" / "spec" / "cm_frequency" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(case(rejection), folder / "rejection.txt")
+    folder = characterise / "cm_mains" / "spec" / "cm_mains" / plots.MAINS_CORNER
+    folder.mkdir(parents=True)
+    (folder / "mains_5v.txt").write_text(mains_text())
+    return str(root / "run"), make_gds(root / "rld_core.gds"), str(characterise)
 
 
-def run_script(run, gds, out):
-    return subprocess.run([sys.executable, SCRIPT, "--run", run, "--gds", gds, "--out", out],
+def run_script(run, gds, characterise, out):
+    return subprocess.run([sys.executable, SCRIPT, "--run", run, "--gds", gds,
+                           "--characterise", characterise, "--out", out],
                           capture_output=True, text=True, timeout=120)
 
 
@@ -138,6 +159,89 @@ def test_bad_startup_fails(name):
         plots.startup_curve(case(name))
 
 
+# rejection against frequency
+
+def integrator_db(frequency):
+    return 20 * math.log10(abs(1 + make_cases.REJECTION_FC / (1j * frequency)))
+
+
+def test_rejection_curve_integrator():
+    curve = plots.rejection_curve(case("rejection_integrator.txt"))
+    assert curve["frequency"][0] == pytest.approx(1.0)
+    assert curve["frequency"][-1] == pytest.approx(1e4)
+    assert curve["rejection_db"][0] == pytest.approx(integrator_db(1.0), abs=0.01)
+    # 50 Hz lies between grid points, so this is the interpolated figure (32.04 dB)
+    assert curve["mains_db"] == pytest.approx(integrator_db(50.0), abs=0.01)
+    assert curve["floor_hz"] == pytest.approx(make_cases.REJECTION_FC / math.sqrt(999), rel=0.005)
+
+
+def test_rejection_sweep_without_50hz_fails(tmp_path):
+    grid = np.logspace(2, 4, 21)
+    passive = np.full(grid.shape, 0.073 + 0j)
+    body = passive * 10 ** (-(make_cases.rejection_curve(grid) + 20) / 20)
+    path = tmp_path / "rejection.txt"
+    path.write_text(make_cases.table(
+        "100 Hz to 10 kHz, 20 dB above an integrator", ["frequency", "v(body)", "v(body)",
+                                                        "v(body_passive)", "v(body_passive)"],
+        [grid, body.real, body.imag, passive.real, passive.imag]))
+    with pytest.raises(MeasureError, match="misses 50 Hz"):
+        plots.rejection_curve(str(path))
+
+
+@pytest.mark.parametrize("name", ["rejection_swapped.txt", "rejection_flat.txt",
+                                  "rejection_garbled.txt", "rejection_truncated.txt",
+                                  "rejection_missing.txt"])
+def test_bad_rejection_fails(name):
+    with pytest.raises(MeasureError):
+        plots.rejection_curve(case(name))
+
+
+# 50 Hz transient
+
+def write_mains(tmp_path, text):
+    path = tmp_path / "mains_5v.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_mains_curves(tmp_path):
+    curve = plots.mains_curves(write_mains(tmp_path, mains_text()))
+    mains = make_cases.MAINS
+    assert curve["time"][0] == pytest.approx(0.04, abs=1e-6)
+    assert curve["time"][-1] == pytest.approx(0.1, abs=1e-6)
+    assert curve["body_residue_mv"] == pytest.approx(mains["body_mv_per_v"] * 5, rel=1e-3)
+    assert curve["passive_residue_mv"] == pytest.approx(mains["passive_mv_per_v"] * 5, rel=1e-3)
+    assert np.max(np.abs(curve["passive"])) * 1e3 == pytest.approx(
+        mains["passive_mv_per_v"] * 5, abs=0.1)
+    assert np.max(np.abs(curve["rld"])) * 1e3 == pytest.approx(mains["rld_mv_per_v"] * 5, abs=0.1)
+    # the residue trace carries its second harmonic, but stays about VDD/2
+    assert np.max(np.abs(curve["body"])) * 1e3 < (mains["body_mv_per_v"] * 5
+                                                  + mains["harmonic_mv"] + 0.05)
+    assert abs(np.mean(curve["body"])) < 0.05e-3
+
+
+def test_mains_rld_about_half_supply(tmp_path):
+    curve = plots.mains_curves(write_mains(tmp_path, mains_text(centre=1.2)))
+    assert np.mean(curve["rld"]) == pytest.approx(1.2 - make_cases.MAINS["supply"] / 2, abs=1e-4)
+    assert abs(np.mean(curve["passive"])) < 1e-4
+
+
+@pytest.mark.parametrize("text, reason", [
+    (lambda: make_cases.mains_record("5 V peak, 60 ms", 5, end=0.06), "short of"),
+    (lambda: mains_text(growth=0.05), "not settled"),
+    (lambda: make_cases.garble(mains_text(), 300, token="0.9V"), "not a number"),
+    (lambda: mains_text()[:-30], "truncated"),
+])
+def test_bad_mains_fails(tmp_path, text, reason):
+    with pytest.raises(MeasureError, match=reason):
+        plots.mains_curves(write_mains(tmp_path, text()))
+
+
+def test_missing_mains_fails(tmp_path):
+    with pytest.raises(MeasureError, match="record not found"):
+        plots.mains_curves(str(tmp_path / "mains_5v.txt"))
+
+
 # layout
 
 def test_layout_shapes(tmp_path):
@@ -163,64 +267,80 @@ def test_missing_gds_fails(tmp_path):
 
 # whole script
 
+PLOTS = ["open_loop_120p.png", "step_tt_1v80_27c.png", "step_ss_1v60_m20c.png",
+         "startup_slow.png", "rld_core_layout.png", "rejection_frequency.png", "mains_50hz.png"]
+
+
 def test_every_plot_written(tmp_path):
-    run, gds = make_run(tmp_path)
+    run, gds, characterise = make_run(tmp_path)
     out = tmp_path / "plots"
-    completed = run_script(run, gds, str(out))
+    completed = run_script(run, gds, characterise, str(out))
     assert completed.returncode == 0, completed.stderr
-    names = sorted(os.listdir(out))
-    assert names == ["open_loop_120p.png", "rld_core_layout.png", "startup_slow.png",
-                     "step_ss_1v60_m20c.png", "step_tt_1v80_27c.png"]
-    assert completed.stdout.split() == [str(out / name) for name in
-                                        ["open_loop_120p.png", "step_tt_1v80_27c.png",
-                                         "step_ss_1v60_m20c.png", "startup_slow.png",
-                                         "rld_core_layout.png"]]
-    for name in names:
+    assert sorted(os.listdir(out)) == sorted(PLOTS)
+    assert completed.stdout.split() == [str(out / name) for name in PLOTS]
+    for name in PLOTS:
         assert os.path.getsize(out / name) < 100_000
 
 
-def test_model_step_drawn_when_present(tmp_path):
-    run, _ = make_run(tmp_path)
-    folder = os.path.join(run, "spec", "model", "tt_1v80_27c")
-    os.makedirs(folder)
-    assert plots.model_step_records(run, "tt_1v80_27c") == []
-    shutil.copy(case("step_settle_slow_fall.txt"), os.path.join(folder, "step_model.txt"))
-    shutil.copy(case("step_settle_slow_rise.txt"), os.path.join(folder, "step_spice.txt"))
-    labels = [label for label, *_ in plots.model_step_records(run, "tt_1v80_27c")]
-    assert labels == ["model (model bench)", "transistors (model bench)"]
-    assert plots.model_step_records(run, "ss_1v60_m20c") == []
+def test_model_step_records(tmp_path):
+    run, _, _ = make_run(tmp_path)
+    records = plots.model_step_records(run, "tt_1v80_27c")
+    assert [label for label, *_ in records] == ["model (model bench)",
+                                                "transistors (model bench)"]
+    assert [os.path.basename(path) for _, path, *_ in records] == ["step_model.txt",
+                                                                   "step_spice.txt"]
 
 
-@pytest.mark.parametrize("present", ["step_model.txt", "step_spice.txt"])
-def test_model_step_without_its_pair_fails(tmp_path, present):
-    run, gds = make_run(tmp_path)
-    folder = os.path.join(run, "spec", "model", "ss_1v60_m20c")
-    os.makedirs(folder)
-    shutil.copy(case("step_settle_slow_rise.txt"), os.path.join(folder, present))
-    completed = run_script(run, gds, str(tmp_path / "plots"))
-    assert completed.returncode == 2
-    assert "record not found" in completed.stderr
+@pytest.mark.parametrize("removed", ["step_model.txt", "step_spice.txt"])
+def test_missing_model_step_fails(tmp_path, removed):
+    run, _, _ = make_run(tmp_path)
+    os.remove(os.path.join(run, "spec", "model", "tt_1v80_27c", removed))
+    with pytest.raises(MeasureError, match=f"{removed}: record not found"):
+        plots.model_step_records(run, "tt_1v80_27c")
 
 
 @pytest.mark.parametrize("removed", [
-    "spec/open_loop/ff_1v95_85c_cload_120p/loop.txt",
-    "spec/follower_step/ss_1v60_m20c/step.txt",
-    "spec/startup/tt_1v80_27c/startup_slow.txt",
+    "run/spec/open_loop/ff_1v95_85c_cload_120p/loop.txt",
+    "run/spec/follower_step/ss_1v60_m20c/step.txt",
+    "run/spec/model/ss_1v60_m20c/step_model.txt",
+    "run/spec/model/tt_1v80_27c/step_spice.txt",
+    "run/spec/startup/tt_1v80_27c/startup_slow.txt",
+    "characterise/cm_frequency/spec/cm_frequency/ss_1v60_85c/rejection.txt",
+    "characterise/cm_mains/spec/cm_mains/tt_1v80_27c/mains_5v.txt",
 ])
 def test_missing_record_writes_nothing(tmp_path, removed):
-    run, gds = make_run(tmp_path)
-    os.remove(os.path.join(run, removed))
+    run, gds, characterise = make_run(tmp_path)
+    os.remove(tmp_path / removed)
     out = tmp_path / "plots"
-    completed = run_script(run, gds, str(out))
+    completed = run_script(run, gds, characterise, str(out))
     assert completed.returncode == 2
     assert completed.stdout == ""
     assert len(completed.stderr.strip().splitlines()) == 1
     assert removed in completed.stderr
+    assert "record not found" in completed.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("record, text", [
+    ("characterise/cm_frequency/spec/cm_frequency/ff_1v95_m20c/rejection.txt",
+     lambda: open(case("rejection_garbled.txt")).read()),
+    ("characterise/cm_mains/spec/cm_mains/tt_1v80_27c/mains_5v.txt",
+     lambda: make_cases.garble(mains_text(), 300, token="0.9V")),
+])
+def test_garbled_record_writes_nothing(tmp_path, record, text):
+    run, gds, characterise = make_run(tmp_path)
+    (tmp_path / record).write_text(text())
+    out = tmp_path / "plots"
+    completed = run_script(run, gds, characterise, str(out))
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert len(completed.stderr.strip().splitlines()) == 1
+    assert record in completed.stderr
     assert not out.exists()
 
 
 def test_step_without_falling_edge_fails(tmp_path):
-    run, gds = make_run(tmp_path, step="step_rising_only.txt")
-    completed = run_script(run, gds, str(tmp_path / "plots"))
+    run, gds, characterise = make_run(tmp_path, step="step_rising_only.txt")
+    completed = run_script(run, gds, characterise, str(tmp_path / "plots"))
     assert completed.returncode == 2
     assert "no falling 100 mV edge" in completed.stderr
