@@ -317,7 +317,7 @@ The MIM units sit on met3 and met4, so drawing them over the poly resistors woul
 Curves
 ------
 
-Each plot is drawn by doc/plots.py (``make datasheet``) from the records of the same ``signoff run signoff/rld_driver.toml``, read from the run's folder build/signoff/rld_driver/spec/.
+Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up and model curves come from the records of the same ``signoff run signoff/rld_driver.toml``, read from the run's folder build/signoff/rld_driver/spec/, and the rejection and mains curves from the records of ``make characterise`` in build/characterise/.
 
 .. figure:: plots/open_loop_120p.png
 
@@ -339,4 +339,10 @@ Each plot is drawn by doc/plots.py (``make datasheet``) from the records of the 
 
    The drawn core, from build/gds/rld_core.gds (``make gds``), with its main layers. The NMOS rows are at the bottom of the left part, the input cross-quad above them, the PMOS rows in the n-well at the top, and Cc, eight 32 um MIM units, on the right. Layout.
 
-.. model rows and plots are added after the model bench lands
+.. figure:: plots/rejection_frequency.png
+
+   Common-mode rejection of the driven body against a passive right leg tied to VDD/2, from 1 Hz to 10 kHz at the five corners, with the mains as 5 V through 200 pF. Extracted core with the other cells as schematics. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_frequency``, records build/characterise/cm_frequency/spec/cm_frequency/CORNER/rejection.txt.
+
+.. figure:: plots/mains_50hz.png
+
+   The last three periods of a 100 ms run at tt_1v80_27c with the mains as a 5 V peak 50 Hz sine through 200 pF. The upper panel shows the passive body and RLD about VDD/2, and the lower the driven body's residue, 34.9 dB below the passive body. Extracted core with the other cells as schematics. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_mains``, record build/characterise/cm_mains/spec/cm_mains/tt_1v80_27c/mains_5v.txt.
