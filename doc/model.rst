@@ -144,7 +144,7 @@ In scratch Python runs of the model's equations, an exponential feedforward with
 What the agreement row does not see
 -----------------------------------
 
-The fitted zero lies three to four times above the output pole and four to six times above the crossover, so the 100 mV step hardly depends on it. In a scratch copy of the model with the zero removed (wz_inverse set to 0 in rld_amp.sv), ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c,ss_1v60_m20c --samples 0`` gave a settling error of 10.8% at tt_1v80_27c (9.4% with the zero) and 7.8% at ss_1v60_m20c (15.4%), so model_agreement would pass a model that has lost its zero. The zero is held by tests/test_model.py, which compares the model's open-loop response with the exact response of two poles and a zero of either sign, and its sign by model_zero.
+The fitted zero lies 3.1 to 4.5 times above the fitted output pole and 5.8 to 6.5 times above the crossover, so the 100 mV step hardly depends on it. In a scratch copy of the model with the zero removed (wz_inverse set to 0 in rld_amp.sv), ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c,ss_1v60_m20c --samples 0`` gave a settling error of 10.8% at tt_1v80_27c (9.4% with the zero) and 7.8% at ss_1v60_m20c (15.4%), so model_agreement would pass a model that has lost its zero. The zero is held by tests/test_model.py, which compares the model's open-loop response with the exact response of two poles and a zero of either sign, and its sign by model_zero.
 
 Planted feedforward fault
 -------------------------
