@@ -25,7 +25,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 195 x 159 um (30980 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
-The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners and stands in signoff/pending. It has three recorded attempts and the analysis of why it trades against the phase margin at the fast corners in the design notes (section "Unity-gain frequency at the slow corners"), and its remedy, a bias trim against the resistor corner, needs another review of the plan. Every other row is met at every corner.
+The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners and stands in signoff/pending. It has three recorded attempts and the analysis of why it trades against the phase margin at the fast corners in the design notes (section "Unity-gain frequency at the slow corners"), and its remedy, a bias trim against the resistor corner, needs another review of the plan. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners: at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there (doc/crossings.rst).
 
 The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield).
 
