@@ -201,16 +201,16 @@ Known weaknesses
 These do not fail a row of the specification, and the datasheet states each of them.
 
 Supply current with mismatch
-   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (the datasheet, section "Mismatch in the common-mode loop"). M14 copies the single M3N unit 33 times, and the mirror ratio's sigma of 6.3% on M14's 90 uA alone gives about 5.7 uA of that sigma. The rest was not broken down. A larger M3N would narrow the ratio's spread at the cost of the NFF pole.
+   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (``signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40``, extracted core, given in the datasheet, section "Mismatch in the common-mode loop"). M14 copies the single M3N unit 33 times, and the mirror ratio's sigma of 6.3% (``make characterise``, mirror_ratio over 40 seeds at ss_1v60_m20c, schematic) on M14's 90 uA alone gives about 5.7 uA of that sigma. The rest was not broken down. A larger M3N would narrow the ratio's spread at the cost of the NFF pole.
 
 Body error with mismatch
-   The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
+   The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (``make characterise``, cm_loop over 40 seeds, extracted core, given in the characterisation, section "Mismatch at ss_1v60_m20c").
 
 Common-mode loop with dry electrodes
-   The common-mode loop keeps 53.6 deg at the fast corners with the body model (wet electrodes, 200 pF of body), but a resistive 1 MOhm electrode with 400 pF of body leaves 17.4 deg at ff_1v95_m20c, because the electrode's resistance adds to the 200 kOhm protection resistor and lowers the body pole (the characterisation, section "Stability of the common-mode loop").
+   The common-mode loop keeps 53.6 deg at the fast corners with the body model (wet electrodes, 200 pF of body), but a resistive 1 MOhm electrode with 400 pF of body leaves 17.4 deg at ff_1v95_m20c, because the electrode's resistance adds to the 200 kOhm protection resistor and lowers the body pole (``make characterise``, cm_loop_gain, extracted core, given in the characterisation, section "Stability of the common-mode loop").
 
 Model agreement
-   The model is within the specification's 20% at every corner (8.3 to 15.4%), but above the 10% aimed for at ss_1v60_m20c, ss_1v60_85c and ff_1v95_85c. Its linear path leaves out the IFPC feedforward's large-signal behaviour, which slows the transistors' rising 100 mV edge (the model notes, section "Where the model falls short").
+   The model is within the specification's 20% at every corner (8.3 to 15.4%), but above the 10% aimed for at ss_1v60_m20c, ss_1v60_85c and ff_1v95_85c (model bench of the whole sign-off run, model against the extracted core). Its linear path leaves out the IFPC feedforward's large-signal behaviour, which slows the transistors' rising 100 mV edge (the model notes, section "Where the model falls short").
 
 Design failures
 ---------------
