@@ -407,27 +407,20 @@ def make_plots(run, gds, out, characterise):
                                       "mains_5v.txt"))
     shapes, box = layout_shapes(gds)
 
+    plots = [("open_loop_120p.png", draw_loop, (loops,))]
+    plots += [(f"step_{corner}.png", draw_step, (corner, edges, extra))
+              for corner, (edges, extra) in steps.items()]
+    plots += [("startup_slow.png", draw_startup, (startups,)),
+              ("rld_core_layout.png", draw_layout, (shapes, box)),
+              ("rejection_frequency.png", draw_rejection, (rejections,)),
+              ("mains_50hz.png", draw_mains, (MAINS_CORNER, mains))]
+
     os.makedirs(out, exist_ok=True)
     written = []
-    path = os.path.join(out, "open_loop_120p.png")
-    draw_loop(loops, path)
-    written.append(path)
-    for corner, (edges, extra) in steps.items():
-        path = os.path.join(out, f"step_{corner}.png")
-        draw_step(corner, edges, extra, path)
+    for name, draw, arguments in plots:
+        path = os.path.join(out, name)
+        draw(*arguments, path)
         written.append(path)
-    path = os.path.join(out, "startup_slow.png")
-    draw_startup(startups, path)
-    written.append(path)
-    path = os.path.join(out, "rld_core_layout.png")
-    draw_layout(shapes, box, path)
-    written.append(path)
-    path = os.path.join(out, "rejection_frequency.png")
-    draw_rejection(rejections, path)
-    written.append(path)
-    path = os.path.join(out, "mains_50hz.png")
-    draw_mains(MAINS_CORNER, mains, path)
-    written.append(path)
     return written
 
 
