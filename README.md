@@ -57,7 +57,7 @@ The project adds its own rows, every one at every corner:
 
 The model's settling agrees with the transistors within 8.3 to 15.4% over the corners, inside the specification's 20% but above the 10% aimed for at three corners. doc/model.rst explains why (the transistors' rising 100 mV edge is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out).
 
-Four faults are planted as patches on a copy, and signoff's faults check passes when each one fails its row: a start-up kick that never fires (bias_start), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), and M14's gates on the INN side's diode N4 in both the schematic and the drawn core, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero).
+Three faults are planted as patches on a copy, in four fault entries, and signoff's faults check passes when each entry fails its row: a start-up kick that never fires (bias_start), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), and M14's gates on the INN side's diode N4 in both the schematic and the drawn core, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero).
 
 The cm_regulation and supply_current rows are nominal, with no mismatch. Over 40 seeds at ss_1v60_m20c the body's error from mid-rail has a sigma of 3.29 mV and reaches 7.98 mV, so 5 of 40 seeds miss 5 mV, because it follows the untrimmed offset (`make characterise`, extracted core, doc/characterisation.rst). Over 40 seeds at tt the supply current spreads from 92.5 to 134.5 uA, and 5 of 40 seeds draw more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, doc/datasheet.rst). Neither gates sign-off, and both are stated in the datasheet.
 
