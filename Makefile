@@ -36,6 +36,8 @@ gds:
 
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
 signoff: $(VENV_READY) gds
+	@echo "== signoff/pending, what is not met or not built yet"
+	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \

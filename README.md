@@ -68,7 +68,7 @@ doc/datasheet.rst is the datasheet, with the electrical characteristics over the
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, xschem for the symbol's test, the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, GNU make and Python 3.11 with the packages in requirements.txt. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
 ```
-make signoff    # draws the core, then signoff run, whole, on every configuration in signoff/
+make signoff    # prints signoff/pending, draws the core, then signoff run, whole, on every configuration in signoff/
 make test       # the measurement scripts' tests (pytest)
 ```
 
