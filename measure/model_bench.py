@@ -11,6 +11,7 @@ import numpy as np
 
 import model_fit
 import step
+from showlog import printed_figures
 from wrdata import MeasureError, format_figures, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,7 +26,6 @@ SLEW_TOLERANCE = 1e-3
 # The first-order check of the VMID filter and of Cf runs up to this frequency.
 PASSIVE_BAND_HZ = 1e3
 PASSIVE_TOLERANCE = 0.01
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class BenchError(Exception):
@@ -81,23 +81,15 @@ def simulate(name, environment_values):
 
 
 def printed(text, names, source):
-    """Values of 'name = number' lines that a deck echoed, each exactly once."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in values:
-                raise BenchError(f"{source}: {match.group(1)} printed twice")
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{source}: {match.group(1)} is not a number: {match.group(2)}")
-            if not math.isfinite(values[match.group(1)]):
-                raise BenchError(f"{source}: {match.group(1)} is not finite")
-    missing = [name for name in names if name not in values]
+    """Values of the named 'name = number' lines that a deck echoed (showlog.printed_figures)."""
+    try:
+        figures = printed_figures(text.splitlines())
+    except MeasureError as error:
+        raise BenchError(f"{source}: {error}")
+    missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"{source}: not printed: {', '.join(missing)}")
-    return values
+    return {name: figures[name] for name in names}
 
 
 def passives(folder, text):

@@ -2,44 +2,22 @@
 """Statistics of one printed figure over the mismatch samples of a signoff sim run."""
 
 import argparse
-import math
 import os
-import re
 import sys
 
 import numpy as np
 
+from showlog import printed_figures, read_lines
 from wrdata import MeasureError, run
-
-# a print or echo line, or a meas line with its at= or from= to= fields
-FIGURE = re.compile(
-    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 
 
 def read_figures(path):
-    """Every 'name = number' line of a run or post log, as a dict. A name printed twice, or
-    printed with a value that is not a finite number, fails."""
+    """Every 'name = number' line of a run or post log, as a dict (showlog.printed_figures)."""
+    lines = read_lines(path)
     try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found")
-    figures = {}
-    for number, line in enumerate(lines, start=1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}: line {number}: {name} is not a number ({text!r})")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: line {number}: {name} is not finite")
-        if name in figures:
-            raise MeasureError(f"{path}: line {number}: {name} printed twice")
-        figures[name] = value
-    return figures
+        return printed_figures(lines)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
 
 
 def sample_logs(folder, bench, corner, samples, log="run.log"):

@@ -8,7 +8,9 @@ from wrdata import MeasureError
 BEGIN = "show table begin"
 END = "show table end"
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+# a print or echo line, or a meas line with its at= or from= to= fields
+FIGURE = re.compile(
+    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 DEVICE = re.compile(r"^(\S+):$")
 MODEL = re.compile(r"^\s+model\s+= \S+$")
 PARAMETER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)$")
@@ -33,18 +35,28 @@ def _number(text):
 
 
 def printed_figures(lines):
-    """Every 'name = number' line of the log, as a dict; a name printed twice is an error."""
+    """Every 'name = number' line of the log outside its show tables, as a dict. A name printed
+    twice, or printed with a value that is not a finite number, is an error."""
     figures = {}
+    in_table = False
     for number, line in enumerate(lines, start=1):
-        match = FIGURE.match(line.strip())
+        text = line.rstrip()
+        if text.startswith(BEGIN) or text == END:
+            in_table = text != END
+            continue
+        match = None if in_table else FIGURE.match(line)
         if not match:
             continue
-        value = _number(match.group(2))
-        if value is None:
-            raise MeasureError(f"line {number}: {match.group(1)} is not a finite number")
-        if match.group(1) in figures:
-            raise MeasureError(f"line {number}: {match.group(1)} printed twice")
-        figures[match.group(1)] = value
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"line {number}: {name} is not a number ({text!r})")
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number}: {name} is not finite")
+        if name in figures:
+            raise MeasureError(f"line {number}: {name} printed twice")
+        figures[name] = value
     return figures
 
 
