@@ -5,7 +5,7 @@
 VDD vdd 0 {vdd}
 Vidd vdd vdd_bias 0
 
-Xbias vdd_bias 0 vbp vbn rld_bias
+Xbias vdd_bias 0 vbp vbn 0 rld_bias
 
 * Core gate load
 * VBP takes the full oxide capacitance of the core's 230 um2 of PMOS gates, which is more than

@@ -15,8 +15,8 @@ Vvref vdd_driver vdd_vref 0
 Vfirst vdd_driver vdd_first 0
 Vsecond vdd_driver vdd_second 0
 
-Xbias vdd_bias 0 vbp vbn rld_bias
-Xvref vdd_vref 0 vmid rld_vref
+Xbias vdd_bias 0 vbp vbn 0 rld_bias
+Xvref vdd_vref 0 vmid 0 rld_vref
 Xfirst vdd_first 0 vmid sum out1 nff vbp vbn rld_rfc
 Xsecond vdd_second 0 out1 nff rld rld_cs
 Xcmnet ela era sum rld 0 rld_cmnet

@@ -7,7 +7,7 @@
 VDD vdd 0 {vdd}
 
 * Driver with the body and its electrodes
-Xdriver vdd 0 ela era rld vmid rld_driver
+Xdriver vdd 0 ela era rld vmid 0 loff rld_driver
 Xbody 0 ela era rld body body_sized
 
 * Passive right leg, reference for rejection

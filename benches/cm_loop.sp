@@ -8,7 +8,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 Vidd vdd vdd_driver 0
 
 * Driver with the body and its electrodes
-Xdriver vdd_driver 0 ela era rld vmid rld_driver
+Xdriver vdd_driver 0 ela era rld vmid 0 loff rld_driver
 Xbody 0 ela era rld body body_model
 
 * Passive right leg, reference for rejection

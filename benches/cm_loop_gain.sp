@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 * Loop break at RLD: a series source between the driver's output and the body's right-leg
 * cable carries the test signal, and DC closes through it. The driver's output impedance, with
 * Cf closing the integrator, is far below the cable's and the body's.
-Xdriver vdd 0 ela era rld_driver vmid rld_driver
+Xdriver vdd 0 ela era rld_driver vmid 0 loff rld_driver
 Vinject rld rld_driver dc 0 ac 1
 Xbody 0 ela era rld body body_sized relec={relec} celec={celec} cbody={cbody} ac_volts=0
 

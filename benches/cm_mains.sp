@@ -8,7 +8,7 @@
 VDD vdd 0 pwl(0 0 20u {vdd})
 
 * Driver with the body and its electrodes, mains as a sine through 200 pF
-Xdriver vdd 0 ela era rld vmid rld_driver
+Xdriver vdd 0 ela era rld vmid 0 loff rld_driver
 Xbody 0 ela era rld body body_sized ac_volts=0 peak_volts={peak_volts}
 
 * Passive right leg, reference for rejection

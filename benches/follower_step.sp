@@ -9,8 +9,8 @@ vsrc src 0 pwl(0 {low} 2u {low} 2.005u {high} 8u {high} 8.005u {low}
 + 14u {low} 14.005u {deep} 18u {deep} 18.005u {high} 24u {high} 24.005u {deep} 30u {deep})
 rin src inp 10k
 
-xbias vdd 0 vbp vbn rld_bias
-xamp vdd 0 inp out out vbp vbn rld_core
+xbias vdd 0 vbp vbn 0 rld_bias
+xamp vdd 0 inp out out vbp vbn 0 rld_core
 
 cl out 0 {cload}
 rl out 0 1meg

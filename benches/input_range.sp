@@ -6,12 +6,12 @@
 * The bias has a supply of its own, so the 0 V source sees the core alone.
 VDD vdd 0 {vdd}
 Vcore vdd vdd_core 0
-Xbias vdd 0 vbp vbn rld_bias
+Xbias vdd 0 vbp vbn 0 rld_bias
 
 * Amplifier with its loop broken at OUT, as in open_loop
 Vsrc src 0 {vdd/2}
 Rsrc src inp 10k
-Xdut vdd_core 0 inp inn out vbp vbn rld_core
+Xdut vdd_core 0 inp inn out vbp vbn 0 rld_core
 Vinject inn out dc 0 ac 1
 Cload out 0 {cload}
 Rload out 0 1meg

@@ -3,7 +3,7 @@
 
 * Supply and bias
 VDD vdd 0 {vdd}
-Xbias vdd 0 vbp vbn rld_bias
+Xbias vdd 0 vbp vbn 0 rld_bias
 
 * Amplifier with its loop broken at OUT for .ac and closed for the step
 * One instance serves both, so the loop gain and the step see the same mismatch draw. The
@@ -12,7 +12,7 @@ Xbias vdd 0 vbp vbn rld_bias
 Vsrc src 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.505u {vdd/2-0.05} 2.5u {vdd/2-0.05} 2.505u {vdd/2+0.05}
 + 8.5u {vdd/2+0.05} 8.505u {vdd/2-0.05})
 Rsrc src inp 10k
-Xdut vdd 0 inp inn out vbp vbn rld_core
+Xdut vdd 0 inp inn out vbp vbn 0 rld_core
 Vinject inn out dc 0 ac 1
 Cload out 0 {cload}
 Rload out 0 1meg

@@ -1,12 +1,12 @@
 * Output swing and follower offset of the right-leg driver amplifier for the model
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn rld_bias
+xbias vdd 0 vbp vbn 0 rld_bias
 
 * Follower at VDD/2
 vsrc src 0 {vdd/2}
 rsrc src inp 10k
-xfollow vdd 0 inp fout fout vbp vbn rld_core
+xfollow vdd 0 inp fout fout vbp vbn 0 rld_core
 cfollow fout 0 120p
 rfollow fout 0 1meg
 
@@ -17,13 +17,13 @@ vdown down 0 {vdd/2-0.05}
 
 rhighp up highp 10k
 rhighn mid highn 10k
-xhigh vdd 0 highp highn hout vbp vbn rld_core
+xhigh vdd 0 highp highn hout vbp vbn 0 rld_core
 chigh hout 0 120p
 rhigh hout 0 1meg
 
 rlowp down lowp 10k
 rlown mid lown 10k
-xlow vdd 0 lowp lown lout vbp vbn rld_core
+xlow vdd 0 lowp lown lout vbp vbn 0 rld_core
 clow lout 0 120p
 rlow lout 0 1meg
 

@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 rin mid inp 10k
 
-xbias vdd 0 vbp vbn rld_bias
-xamp vdd 0 inp inn out vbp vbn rld_core
+xbias vdd 0 vbp vbn 0 rld_bias
+xamp vdd 0 inp inn out vbp vbn 0 rld_core
 
 * Loop break at the output, as in open_loop
 vinject inn out dc 0 ac 1

@@ -2,7 +2,7 @@
 
 * VMID against the supply, whose AC drive gives the filter's time constant
 vdd vdd 0 dc {vdd} ac 1
-xvref vdd 0 vmid rld_vref
+xvref vdd 0 vmid 0 rld_vref
 
 * Averaging resistors with both electrodes 0.1 V above SUM, and Cf driven from RLD
 vcm cm 0 {vdd/2+0.1}

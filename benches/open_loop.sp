@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 rin mid inp 10k
 
-xbias vdd 0 vbp vbn rld_bias
-xamp vdd 0 inp inn out vbp vbn rld_core
+xbias vdd 0 vbp vbn 0 rld_bias
+xamp vdd 0 inp inn out vbp vbn 0 rld_core
 
 * Loop break at the output: a series source injects the test signal between OUT and INN,
 * and DC closes through it. The inductor and 1 F break used before left the extracted core's

@@ -4,12 +4,12 @@
 
 * Supply and bias
 VDD vdd 0 {vdd}
-Xbias vdd 0 vbp vbn rld_bias
+Xbias vdd 0 vbp vbn 0 rld_bias
 
 * Follower under test
 Vsrc src 0 {vdd/2}
 Rsrc src inp 10k
-Xdut vdd 0 inp out out vbp vbn rld_core
+Xdut vdd 0 inp out out vbp vbn 0 rld_core
 Cload out 0 {cload}
 Rload out 0 1meg
 

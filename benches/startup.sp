@@ -7,7 +7,7 @@
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
 * Driver with the body and its electrodes
-Xdriver vdd 0 ela era rld vmid rld_driver
+Xdriver vdd 0 ela era rld vmid 0 loff rld_driver
 Xbody 0 ela era rld body body_model
 
 .control

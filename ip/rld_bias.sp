@@ -1,6 +1,6 @@
 * Constant-gm beta multiplier with start-up for the right-leg driver amplifier
 
-.subckt rld_bias VDD VSS VBP VBN
+.subckt rld_bias VDD VSS VBP VBN PD
 
 * PMOS reference pair, 1:4
 * Same device and current density as the input devices (W/L 109 for each uA), so their

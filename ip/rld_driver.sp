@@ -1,9 +1,9 @@
-* Right-leg driver: amplifier, bias, mid-rail reference and common-mode network
-.subckt rld_driver VDD VSS ELA ERA RLD VMID
+* Right-leg driver: amplifier, bias, mid-rail reference, common-mode network and lead-off flag
+.subckt rld_driver VDD VSS ELA ERA RLD VMID PD LOFF
 
-Xbias VDD VSS VBP VBN rld_bias
-Xvref VDD VSS VMID rld_vref
-Xcore VDD VSS VMID SUM RLD VBP VBN rld_core
+Xbias VDD VSS VBP VBN PD rld_bias
+Xvref VDD VSS VMID PD rld_vref
+Xcore VDD VSS VMID SUM RLD VBP VBN PD rld_core
 Xcmnet ELA ERA SUM RLD VSS rld_cmnet
 
 * Wire load estimates

@@ -1,5 +1,5 @@
 * Mid-rail reference: resistor divider and RC filter
-.subckt rld_vref VDD VSS VMID
+.subckt rld_vref VDD VSS VMID PD
 
 * Divider, about 1 uA at 1.8 V
 * One unit of w 0.35 um and l 900 um is 0.9 MOhm at typical. Narrow high_po gives the most
