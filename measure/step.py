@@ -13,6 +13,8 @@ MOVE_TOLERANCE = 0.01
 SETTLE_BAND = 0.01
 QUIET_SHARE = 0.01
 QUIET_WINDOW = 1e-6
+SETTLE_TOLERANCE = 0.01
+TAIL_RATIO_MAX = 0.9
 
 
 def find_edges(time, source):
@@ -50,8 +52,28 @@ def _crossing(time, values, level, first, last, rising):
     return float(time[j - 1] + fraction * (time[j] - time[j - 1]))
 
 
+def _at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def remaining_tail(time, output, last):
+    """Rest of a geometric decay after sample last, from three points over the quiet window,
+    or None where the last window does not decay steadily."""
+    moments = [time[last] - QUIET_WINDOW, time[last] - QUIET_WINDOW / 2, time[last]]
+    first, middle, end = (_at(time[:last + 1], output[:last + 1], moment) for moment in moments)
+    earlier = middle - first
+    later = end - middle
+    if earlier == 0 or later * earlier <= 0:
+        return None
+    ratio = later / earlier
+    if ratio >= TAIL_RATIO_MAX:
+        return None
+    return later * ratio / (1 - ratio)
+
+
 def measure_edge(time, source, output, start, end, segment_end):
-    """Settling time and slew of one edge, against the output's value at segment_end."""
+    """Settling time and slew of one edge, against the output's value at segment_end plus any
+    steadily decaying rest of its tail."""
     step = source[end] - source[start]
     size = abs(step)
     rising = step > 0
@@ -67,20 +89,26 @@ def measure_edge(time, source, output, start, end, segment_end):
         raise MeasureError(
             f"{label}: output moved {move * 1e3:.2f} mV for an input step of {step * 1e3:.2f} mV")
 
-    # A tail still running at the next edge shifts the final value and hides part of itself,
-    # so the last microsecond must stay within 1% of the settling band. A 1 us tail that
-    # passes still leaves its settling time within about 6 ns.
+    # A tail still running at the next edge shifts the final value and hides part of itself.
+    # Where the last microsecond moves by more than 1% of the settling band, the rest of the
+    # tail is extrapolated as a geometric decay and taken into the final value, and the record
+    # is refused only where that rest could move the settling figure by more than its tolerance.
     quiet = QUIET_SHARE * SETTLE_BAND * size
     window_from = max(time[segment_end] - QUIET_WINDOW, time[end])
     window = output[(time >= window_from) & (np.arange(len(time)) <= segment_end)]
     drift = np.max(np.abs(window - final))
     span = time[segment_end] - window_from
+    long_enough = time[segment_end] - time[end] >= QUIET_WINDOW
+    rest = 0.0
     if drift > quiet:
-        raise MeasureError(
-            f"{label}: output still moving at the end of its segment "
-            f"({drift * 1e6:.2f} uV over the last {span * 1e9:.0f} ns, "
-            f"at most {quiet * 1e6:.2f} uV allowed)")
-    if time[segment_end] - time[end] < QUIET_WINDOW:
+        rest = remaining_tail(time, output, segment_end) if long_enough else None
+        if rest is None:
+            raise MeasureError(
+                f"{label}: output still moving at the end of its segment "
+                f"({drift * 1e6:.2f} uV over the last {span * 1e9:.0f} ns, "
+                f"at most {quiet * 1e6:.2f} uV allowed, and no steady decay to extrapolate)")
+        final += rest
+    if not long_enough:
         raise MeasureError(
             f"{label}: segment ends {(time[segment_end] - time[end]) * 1e9:.0f} ns after the edge, "
             f"too short for the {QUIET_WINDOW * 1e9:.0f} ns quiet window")
@@ -100,6 +128,19 @@ def measure_edge(time, source, output, start, end, segment_end):
         fraction = (bound - deviation[j]) / (deviation[j + 1] - deviation[j])
         settled = time[start + j] + fraction * (time[start + j + 1] - time[start + j])
     settle = max(0.0, settled - edge_start)
+
+    # An error in the extrapolated rest as large as the rest itself moves the band's last
+    # crossing by the rest over the output's slope there.
+    if rest != 0.0:
+        slope = 0.0
+        if len(outside) > 0:
+            slope = abs(deviation[j + 1] - deviation[j]) / (time[start + j + 1] - time[start + j])
+        shift = abs(rest) / slope if slope > 0 else np.inf
+        if shift > SETTLE_TOLERANCE * max(settle, QUIET_WINDOW * 0.1):
+            raise MeasureError(
+                f"{label}: output still moving at the end of its segment "
+                f"({abs(rest) * 1e6:.2f} uV of tail left, which could move the settling time "
+                f"by {shift * 1e9:.1f} ns)")
 
     # 20% to 80% of the output's own move
     t20 = _crossing(time, output, before + 0.2 * move, start, segment_end, rising)

@@ -36,6 +36,18 @@ def tail_brute_force():
 TAIL = tail_brute_force()
 
 
+def doublet_brute_force():
+    """1% settling of the doublet edge against its final value, on a 10 ps grid to 20 us."""
+    t = np.arange(0, 20e-6 + 1e-12, 10e-12)
+    response = make_cases.doublet_edge(t, 1.0)
+    error = response - 1.0
+    last = t[np.flatnonzero(np.abs(error) > 0.01)[-1]]
+    return (last - INPUT_LEAVES) * 1e9
+
+
+DOUBLET = doublet_brute_force()
+
+
 def test_brute_force_values_differ():
     assert SLOW > 1.5 * FAST
 
@@ -64,10 +76,33 @@ def test_slow_tail_with_long_segments(script):
 
 
 def test_slow_tail_cut_by_next_edge(script):
-    # the same tail 3 us between edges would read about 960 ns against the output at the next edge
+    # the same tail 3 us between edges would read about 960 ns against the output at the next
+    # edge, and its extrapolated rest could still move the figure by far more than 1%
     run = script("step.py", "step_tail_short.txt", "--settle", "0.1")
     assert_fails(run)
     assert "rising 0.1 V edge at 1 us: output still moving" in run.stderr
+    assert "could move the settling time" in run.stderr
+
+
+def test_doublet_tail_measured(script):
+    # The last microsecond moves by 3 times the quiet limit, but the rest of the tail is 7 uV
+    # and the figure comes out against the extrapolated final value.
+    assert 820 < DOUBLET < 845
+    run = script("step.py", "step_tail_doublet.txt", "--settle", "0.1")
+    assert run.code == 0
+    assert run.figures["settle_rise_ns"] == pytest.approx(DOUBLET, abs=2.0)
+    assert run.figures["settle_fall_ns"] == pytest.approx(DOUBLET, abs=2.0)
+
+
+def test_doublet_tail_moves_past_quiet_limit():
+    # the case reaches the extrapolation only if its last microsecond moves past the quiet limit
+    path = os.path.join(os.path.dirname(make_cases.__file__), "step_tail_doublet.txt")
+    table = wrdata.read_table(path, 3)
+    time, output = table[:, 0], table[:, 2]
+    last = np.flatnonzero(time < 5e-6)[-2]
+    window = output[(time >= time[last] - step.QUIET_WINDOW) & (time <= time[last])]
+    drift = np.max(np.abs(window - output[last]))
+    assert drift > 2 * step.QUIET_SHARE * step.SETTLE_BAND * 0.1
 
 
 def test_segment_shorter_than_quiet_window():

@@ -187,11 +187,19 @@ SETTLE_TAU = {"fast": 60e-9, "slow": 120e-9}
 TAIL = {"share": 0.03, "tau": 1e-6, "fast_tau": 60e-9}
 
 
-def tail_edge(t, step):
+# a doublet tail of 4% and 600 ns, 99.99% settled at the next edge 4 us on
+DOUBLET = {"share": 0.04, "tau": 600e-9, "fast_tau": 60e-9}
+
+
+def tail_edge(t, step, tail=TAIL):
     t = np.maximum(t, 0)
-    share = TAIL["share"]
-    return step * (1 - (1 - share) * np.exp(-t / TAIL["fast_tau"])
-                   - share * np.exp(-t / TAIL["tau"]))
+    share = tail["share"]
+    return step * (1 - (1 - share) * np.exp(-t / tail["fast_tau"])
+                   - share * np.exp(-t / tail["tau"]))
+
+
+def doublet_edge(t, step):
+    return tail_edge(t, step, DOUBLET)
 SLEW = {"fast": 0.8e6, "slow": 0.5e6}
 
 
@@ -642,6 +650,9 @@ def cases():
     files["step_tail_short.txt"] = step_case(
         "100 mV steps with a 3% tail of 1 us, 3 us between edges",
         0.85, [(1e-6, 0.1, tail_edge), (4e-6, -0.1, tail_edge)], 7e-6)
+    files["step_tail_doublet.txt"] = step_case(
+        "100 mV steps with a 4% tail of 600 ns, 4 us between edges",
+        0.85, [(1e-6, 0.1, doublet_edge), (5e-6, -0.1, doublet_edge)], 9e-6)
     files["step_tail_long.txt"] = step_case(
         "100 mV steps with a 3% tail of 1 us, 10 us between edges",
         0.85, [(1e-6, 0.1, tail_edge), (11e-6, -0.1, tail_edge)], 21e-6)
