@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -14,7 +13,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff diagnostics sim crossings characterise datasheet venv clean
+.PHONY: all test gds signoff release diagnostics sim crossings characterise datasheet venv clean
 
 all: test signoff
 
@@ -30,9 +29,11 @@ $(VENV_READY): requirements.txt
 test: $(VENV_READY)
 	$(VENV)/bin/python -m pytest -q tests
 
-# Drawn cells, into build/gds/ (the Python must have the klayout module)
-gds:
-	$(KLAYOUT_PYTHON) layout/rld_core.py
+# Drawn cells, into build/gds/, with $PYTHON_EXE where it has the klayout module and the
+# project's venv, whose requirements carry klayout, everywhere else
+KLAYOUT_PYTHON = $(if $(PYTHON_EXE),$(shell "$(PYTHON_EXE)" -c "import klayout.db" >/dev/null 2>&1 && echo "$(PYTHON_EXE)"))
+gds: $(VENV_READY)
+	$(or $(KLAYOUT_PYTHON),$(VENV)/bin/python) layout/rld_core.py
 
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
 signoff: $(VENV_READY) gds
@@ -41,6 +42,14 @@ signoff: $(VENV_READY) gds
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS); \
+	done
+
+# The release bars on every configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# (exit 0) means that every open item is an out-of-reach row that may stand at a release.
+release: $(VENV_READY) gds
+	@set -e; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config --release"; \
+		$(SIGNOFF) run $$config --release -j $(JOBS); \
 	done
 
 # Device reads on the schematic, every corner; the mirror ratio over 40 seeds at the
