@@ -6,6 +6,8 @@
 // see, so the output slews at its rising and falling limits, and the dominant state is held at
 // the swing limits so that clipping never winds up. The output is a voltage: the 120 pF in
 // parallel with 1 MOhm that the parameters were fitted with is inside the output pole.
+// While off is high the amplifier is powered down: its states are set so that the output
+// equals hold, and it starts again from there when off falls.
 
 `timescale 1ns / 1ps
 
@@ -13,9 +15,11 @@ module rld_amp #(
     parameter PARAMS = "",
     parameter real STEP_NS = 1.0
 ) (
-    input  real inp,
-    input  real inn,
-    output real out
+    input  real  inp,
+    input  real  inn,
+    input  logic off,
+    input  real  hold,
+    output real  out
 );
 
   import rld_params::*;
@@ -71,24 +75,30 @@ module rld_amp #(
   // Fixed-step update
   always begin
     #(STEP_NS);
-    u = inp - inn + offset;
+    if (off) begin
+      x1 = hold / a0;
+      x2 = hold / a0;
+      out = hold;
+    end else begin
+      u = inp - inn + offset;
 
-    drive = u - x1;
-    if (drive > rise_limit) drive = rise_limit;
-    if (drive < -fall_limit) drive = -fall_limit;
-    drive = x1 + drive;
+      drive = u - x1;
+      if (drive > rise_limit) drive = rise_limit;
+      if (drive < -fall_limit) drive = -fall_limit;
+      drive = x1 + drive;
 
-    x1 = decay1 * x1 + (1.0 - decay1) * drive;
-    x2 = decay2 * x2 + (1.0 - decay2) * drive;
-    out = a0 * (r1 * x1 + r2 * x2);
+      x1 = decay1 * x1 + (1.0 - decay1) * drive;
+      x2 = decay2 * x2 + (1.0 - decay2) * drive;
+      out = a0 * (r1 * x1 + r2 * x2);
 
-    // Swing limits
-    if (out > swing_high) begin
-      x1 = (swing_high / a0 - r2 * x2) / r1;
-      out = swing_high;
-    end else if (out < swing_low) begin
-      x1 = (swing_low / a0 - r2 * x2) / r1;
-      out = swing_low;
+      // Swing limits
+      if (out > swing_high) begin
+        x1 = (swing_high / a0 - r2 * x2) / r1;
+        out = swing_high;
+      end else if (out < swing_low) begin
+        x1 = (swing_low / a0 - r2 * x2) / r1;
+        out = swing_low;
+      end
     end
   end
 

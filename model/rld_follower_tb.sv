@@ -12,6 +12,8 @@ module rld_follower_tb;
   rld_amp amp (
       .inp(src),
       .inn(out),
+      .off(1'b0),
+      .hold(0.0),
       .out(out)
   );
 

@@ -12,6 +12,8 @@ module rld_amp_tb;
   rld_amp amp (
       .inp(inp),
       .inn(inn),
+      .off(1'b0),
+      .hold(0.0),
       .out(out)
   );
 

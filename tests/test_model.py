@@ -182,19 +182,60 @@ def test_follower_record_settles(benches, tmp_path):
     assert table[-1, 2] == pytest.approx(0.85, abs=1e-4)
 
 
-def test_driver_holds_the_body_at_vmid(benches, tmp_path):
+def driver_record(benches, tmp_path, **plusargs):
     record = tmp_path / "driver.txt"
     completed = simulate(benches["driver"], os.path.join(PARAMS, "driver.txt"), record,
-                         vdd=1.8, end_us=600)
+                         vdd=1.8, **plusargs)
     assert completed.returncode == 0, completed.stdout + completed.stderr
-    table = wrdata.read_table(str(record), 3)
+    table = wrdata.read_table(str(record), 5)
+    return {name: table[:, k] for k, name in enumerate(("time", "vmid", "rld", "loff", "pd"))}
+
+
+def test_driver_holds_the_body_at_vmid(benches, tmp_path):
+    # Cf charges through R_eq and Rz, 0.36 ms here, so the run lasts 1.5 ms
+    record = driver_record(benches, tmp_path, end_us=1500)
     values = make_cases.MODEL_DRIVER
     tau = values["vmid_tau_s"]
-    vmid = at(table[:, 0], table[:, 1], tau)
+    vmid = at(record["time"], record["vmid"], tau)
     assert vmid == pytest.approx(0.9 * (1 - math.exp(-1)), rel=2e-3)
-    assert table[-1, 1] == pytest.approx(0.9, abs=1e-6)
+    assert record["vmid"][-1] == pytest.approx(0.9, abs=1e-6)
     # RLD settles where SUM sits at VMID less the input offset
-    assert table[-1, 2] == pytest.approx(0.9 + values["offset_v"], abs=5e-5)
+    assert record["rld"][-1] == pytest.approx(0.9 + values["offset_v"], abs=5e-5)
+    # a working loop is never flagged once it has settled
+    assert not np.any(record["loff"][record["time"] > 100e-6])
+
+
+def test_power_down_releases_rld_and_wakes(benches, tmp_path):
+    record = driver_record(benches, tmp_path, end_us=900, pd_from_us=300, pd_to_us=500)
+    time, rld, loff, pd = record["time"], record["rld"], record["loff"], record["pd"]
+    assert np.all(pd[(time > 301e-6) & (time < 500e-6)] == 1)
+    assert np.all(pd[time > 501e-6] == 0)
+    # the cable load discharges the released RLD with 120 us
+    start = at(time, rld, 300e-6)
+    assert at(time, rld, 420e-6) == pytest.approx(start * math.exp(-1), rel=0.02)
+    assert at(time, rld, 500e-6) == pytest.approx(start * math.exp(-200 / 120), rel=0.02)
+    # the divider opens, so VMID drains towards VSS
+    assert at(time, record["vmid"], 500e-6) < 0.01
+    assert not np.any(loff[(time > 300e-6) & (time <= 500e-6)])
+    # awake again: RLD back at VMID less the offset, and no flag once settled
+    assert rld[-1] == pytest.approx(0.9 + make_cases.MODEL_DRIVER["offset_v"], abs=1e-3)
+    assert not np.any(loff[time > 700e-6])
+
+
+def test_open_lead_raises_the_flag(benches, tmp_path):
+    # mains at 5 kHz keeps the run short; the body no longer follows RLD from 300 us on
+    record = driver_record(benches, tmp_path, end_us=1300, open_from_us=300, mains_v=0.5,
+                           mains_hz=5000)
+    time, loff = record["time"], record["loff"]
+    assert not np.any(loff[(time > 100e-6) & (time < 300e-6)])
+    open_share = np.mean(loff[time > 500e-6])
+    assert open_share > 0.5
+
+
+def test_open_lead_in_power_down_stays_low(benches, tmp_path):
+    record = driver_record(benches, tmp_path, end_us=1300, open_from_us=300, mains_v=0.5,
+                           mains_hz=5000, pd_from_us=250, pd_to_us=5000)
+    assert not np.any(record["loff"][record["time"] > 251e-6])
 
 
 # parameter files that must stop the run
@@ -208,6 +249,7 @@ def test_driver_holds_the_body_at_vmid(benches, tmp_path):
     ("amp", "equal_poles.txt", "p1_hz and p2_hz must differ"),
     ("amp", "absent.txt", "cannot open"),
     ("driver", "one_pole.txt", "missing field r_eq_ohm"),
+    ("driver", "loff_inverted.txt", "loff_trip_v must exceed loff_release_v"),
 ])
 def test_bad_parameter_file_stops(benches, tmp_path, bench, name, reason):
     record = tmp_path / "record.txt"

@@ -414,7 +414,8 @@ MODEL_ZERO = dict(MODEL_AMP, gain_db=0.0, p1_hz=1e6, p2_hz=1e7)
 MODEL_DRIVER = {"gain_db": 100.0, "p1_hz": 12.0, "p2_hz": 2e6, "z1_hz": 7e6,
                 "slew_rise_v_per_s": 1e6, "slew_fall_v_per_s": 1.2e6,
                 "swing_high_v": 1.79, "swing_low_v": 0.0, "offset_v": 0.5e-3,
-                "r_eq_ohm": 2.24e6, "cf_f": 25.4e-12, "vmid_ratio": 0.5, "vmid_tau_s": 16e-6}
+                "r_eq_ohm": 2.24e6, "rz_ohm": 12e6, "cf_f": 25.4e-12, "vmid_ratio": 0.5,
+                "vmid_tau_s": 16e-6, "loff_trip_v": 0.04, "loff_release_v": 0.025}
 
 
 def parameter_file(description, values, extra=()):
@@ -456,6 +457,9 @@ def model_cases():
         "A0 = 1, poles at 1 and 10 MHz, right-half-plane zero at 2 MHz",
         dict(MODEL_ZERO, z1_hz=-2e6))
     files["model/driver.txt"] = parameter_file("amplifier and passives near tt", MODEL_DRIVER)
+    files["model/loff_inverted.txt"] = parameter_file(
+        "lead-off window that clears above its trip point",
+        {**MODEL_DRIVER, "loff_trip_v": 0.025, "loff_release_v": 0.04})
 
     # parameter files that must stop the simulation
     files["model/missing_field.txt"] = parameter_file(
