@@ -55,7 +55,7 @@ def instance(lines):
 
 
 def test_symbol_pins_in_subckt_order():
-    assert symbol_pins(SYMBOL) == subckt_ports() == ["VDD", "VSS", "ELA", "ERA", "RLD", "VMID"]
+    assert symbol_pins(SYMBOL) == subckt_ports() == ["VDD", "VSS", "ELA", "ERA", "RLD", "VMID", "PD", "LOFF"]
 
 
 def test_placed_symbol_netlists_in_subckt_order(tmp_path):
