@@ -1,7 +1,7 @@
 Unity-gain frequency, attempt 1: NMOS-referenced bias, Cc 12 pF
 ================================================================
 
-This is the first cut. Its beta multiplier is referenced to an NMOS pair (4/2 um at 1 uA) in moderate inversion, Cc is 12 pF, M13 is 228/1 um and the input devices are 300/0.35 um class. Nothing was changed for this record: the tree is commit 31a00f0 as it landed.
+This is the first cut. Its beta multiplier is referenced to an NMOS pair (4/2 um units, 1:4) in moderate inversion, Cc is 12 pF (eight 27.2 x 27.2 um MIM units), M13 is 840/0.7 um and the input devices are 300/1 um. Nothing was changed for this record: the tree is commit 31a00f0 as it landed.
 
 Run (schematic with estimated wire loads, on this machine, for this record)::
 
