@@ -110,30 +110,38 @@ All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield), wi
 Unity-gain frequency at the slow corners
 ----------------------------------------
 
-This row is still missed. On the extracted core the crossover with 120 pF is 0.89 MHz at ss_1v60_m20c and 0.94 MHz at ss_1v60_85c, 1.19 MHz at tt and 1.53 to 1.56 MHz at the fast corners. Three attempts were recorded:
+This row is missed, and the locked limits now record it as out of reach for this output stage within the specification's 120 uA. On the extracted core the crossover with 120 pF is 0.89 MHz at ss_1v60_m20c and 0.94 MHz at ss_1v60_85c, 1.19 MHz at tt and 1.53 to 1.56 MHz at the fast corners. The row stays in signoff/pending with that figure, and ``make release`` ends SIGNOFF OPEN with it as the only open item.
+
+Four attempts are recorded, each in a file of its own under doc/attempts/ with the script that ran it again on a copy for the record (schematic, five corners):
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
    * - Attempt
      - Slowest crossover, 120 pF
-     - Phase margin, fast corner, 150 pF
-     - Source
-   * - First cut, NMOS-referenced bias, Cc 12 pF
+     - Least phase margin, fast corners, 150 pF
+     - Driver current at tt
+   * - NMOS-referenced bias, Cc 12 pF (the first cut)
      - 0.98 MHz at ss_1v60_m20c
      - 53.6 deg at ff_1v95_85c
-     - schematic, signoff run of the first cut
-   * - PMOS-referenced bias, inputs 150/0.5 um, M13 400/0.7 um, Cc 9.8 pF
-     - 1.38 MHz at ss_1v60_85c
-     - 52.7 deg at ff_1v95_85c
-     - schematic, scratch signoff sim runs
-   * - The same with Cc 11.2 pF and M13 300/0.7 um
-     - 1.26 MHz at ss_1v60_85c
-     - 55.8 deg at ff_1v95_85c
-     - schematic, scratch signoff sim runs
+     - 114.5 uA
+   * - PMOS-referenced bias, M13 400/0.7 um, Cc 9.8 pF
+     - 1.36 MHz at ss_1v60_85c
+     - 50.2 deg at ff_1v95_85c
+     - 112.6 uA
+   * - The same with M13 300/0.7 um and Cc 11.2 pF
+     - 1.23 MHz at ss_1v60_85c
+     - 53.8 deg at ff_1v95_85c
+     - 112.6 uA
+   * - Bias resistor trimmed to its 27 C value at each process corner, Cc 12.2 pF
+     - 1.08 MHz at ss_1v60_m20c
+     - 51.2 deg at ff_1v95_85c
+     - 112.0 uA
 
-The second and third attempts show the trade. The crossover at the slow corners and the phase margin at the fast corners move together with Cc, and the fast corners run 1.6 to 1.8 times the slow corners' crossover, because the current, R and Cc all move against the slow corners (0.72 to 0.89 of the tt current there, R 11 to 18% high, Cc 11.5% high). Near 110 uA at tt, the IFPC zero cannot sit on the output pole (exact cancellation would need about 300 uA in M14), so the margin at 150 pF falls as the crossover rises. Drawing the core cost about 3 deg more, and the final core needed 16.3 pF to keep 55 deg at ff_1v95_85c, which sets the 0.89 MHz. Meeting 1.5 MHz at ss_1v60_m20c would need the slow corners to run about 1.7 times their present share of the tt current while the fast corners keep theirs. No resistor-referenced bias does that, and the architecture keeps a bias trim against the resistor corner as the last resort, after another review of the plan. The row stays in signoff/pending with this figure.
+The second and third attempts show the trade. The crossover at the slow corners and the phase margin at the fast corners move together with Cc, and the fast corners run 1.6 to 1.8 times the slow corners' crossover. The phase budget at tt, from a nodal model of the drawn core's operating points (the design review, section "Review of the drawn core and the plan for the modes"), explains why. The output pole p1 = gm13/CL (1.49 MHz) and the IFPC zero (2.38 MHz) both sit near the crossover, and every internal pole together costs only 6 to 8 deg, so no parasitic takes the margin. Placing the zero exactly on the output pole with 120 pF would take N of about 50, or about 137 uA in M14 alone, and would still leave the crossover at Gm1/(2 pi Cc), 1.53 MHz at tt.
+
+Most of the spread between corners comes from temperature, not from the resistor corner. The beta multiplier's current goes as T/R, and M13, M14 and M3N run at gm/Id 10 to 15, where gm follows the current rather than 1/R. res_high_po itself is 7.8% high at ss_1v60_m20c, 13.8% at ss_1v60_85c and 8.8% low at ff_1v95_85c. The fourth attempt removes the resistor's temperature part with a trim, and tt alone then reaches 1.44 MHz at 56.8 deg with 150 pF, while ss_1v60_m20c still runs at 0.71 of the tt current. Nodal analysis at the operating points puts the cost of 1.5 MHz at every corner, with 55 deg at the fast corners, at about 170 uA at tt.
 
 Saturation margins
 ------------------
