@@ -9,10 +9,11 @@ import numpy as np
 from wrdata import MeasureError, read_table, run
 
 
-def measure_loop(frequency, loop):
+def measure_loop(frequency, loop, single=False):
     """Measure a complex loop gain sampled at increasing frequencies.
 
     Returns a dict with gain_db, ugf_hz, pm_deg, crossings (frequency, margin) and notes.
+    With single, a loop gain that crosses 0 dB more than once is refused.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -47,8 +48,11 @@ def measure_loop(frequency, loop):
         crossings.append((float(np.exp(log_f)), float(180 + phase)))
 
     notes = []
+    listing = ", ".join(f"{f / 1e6:.4g} MHz at {pm:.1f} deg" for f, pm in crossings)
+    if single and len(crossings) > 1:
+        raise MeasureError(f"loop gain crosses 0 dB {len(crossings)} times ({listing}), "
+                           "expected one crossing")
     if len(crossings) > 1:
-        listing = ", ".join(f"{f / 1e6:.4g} MHz at {pm:.1f} deg" for f, pm in crossings)
         notes.append(f"loop gain crosses 0 dB {len(crossings)} times ({listing}); "
                      "reporting the lowest margin and the highest crossing")
     return {
@@ -60,21 +64,46 @@ def measure_loop(frequency, loop):
     }
 
 
-def measure_file(path):
+def combine_injections(voltage, current):
+    """Loop gain from a voltage and a current injection at the same break.
+
+    Each alone is off by the ratio of the impedances on either side of the break, and
+    1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) cancels it (Middlebrook's double injection).
+    """
+    voltage = np.asarray(voltage, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    denominator = voltage + current + 2
+    if np.any(np.abs(denominator) < 1e-12 * (1 + np.abs(voltage) + np.abs(current))):
+        raise MeasureError("voltage and current injections cancel, no loop gain")
+    return (voltage * current - 1) / denominator
+
+
+def measure_file(path, current=None, single=False):
     table = read_table(path, 3)
+    loop = table[:, 1] + 1j * table[:, 2]
+    where = path
+    if current is not None:
+        other = read_table(current, 3)
+        if other.shape != table.shape or not np.allclose(other[:, 0], table[:, 0], rtol=1e-9):
+            raise MeasureError(f"{path} and {current}: frequencies differ")
+        loop = combine_injections(loop, other[:, 1] + 1j * other[:, 2])
+        where = f"{path} with {current}"
     try:
-        return measure_loop(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        return measure_loop(table[:, 0], loop, single)
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}")
+        raise MeasureError(f"{where}: {error}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file")
+    parser.add_argument("file", help="loop gain, or the voltage injection's with --current")
+    parser.add_argument("--current", help="the current injection's loop gain at the same break")
+    parser.add_argument("--single", action="store_true",
+                        help="refuse a loop gain that crosses 0 dB more than once")
     args = parser.parse_args(argv)
 
     def figures():
-        result = measure_file(args.file)
+        result = measure_file(args.file, args.current, args.single)
         for note in result["notes"]:
             print(note, file=sys.stderr)
         return [("gain_db", result["gain_db"]),

@@ -93,3 +93,52 @@ def test_bad_input_fails(script, name, reason):
     run = script("loop_gain.py", name)
     assert_fails(run)
     assert reason in run.stderr
+
+
+def test_double_injection(script):
+    ugf, margin = two_pole_closed_form(31623.0, 60.0, 3e6)
+    run = script("loop_gain.py", "loop_injected_voltage.txt",
+                 "--current", "loop_injected_current.txt", "--single")
+    assert run.code == 0
+    assert run.figures["gain_db"] == pytest.approx(20 * math.log10(31623.0), abs=0.01)
+    assert run.figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.005)
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+    # the voltage injection alone reads the loaded loop, 20 deg too much margin
+    alone = script("loop_gain.py", "loop_injected_voltage.txt")
+    assert alone.code == 0
+    assert alone.figures["pm_deg"] > margin + 15
+
+
+def test_double_injection_either_order(script):
+    forward = script("loop_gain.py", "loop_injected_voltage.txt",
+                     "--current", "loop_injected_current.txt")
+    backward = script("loop_gain.py", "loop_injected_current.txt",
+                      "--current", "loop_injected_voltage.txt")
+    assert forward.code == backward.code == 0
+    assert forward.figures == pytest.approx(backward.figures, rel=1e-6)
+
+
+def test_single_refuses_several_crossings(script):
+    run = script("loop_gain.py", "loop_multiple.txt", "--single")
+    assert_fails(run)
+    assert "3 times" in run.stderr
+
+
+def test_single_takes_one_crossing(script):
+    ugf, margin = two_pole_closed_form(31623.0, 60.0, 3e6)
+    run = script("loop_gain.py", "loop_two_pole.txt", "--single")
+    assert run.code == 0
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+@pytest.mark.parametrize("voltage, current, reason", [
+    ("loop_injected_voltage.txt", "loop_injected_current_short.txt", "frequencies differ"),
+    ("loop_injected_voltage_truncated.txt", "loop_injected_current.txt", "no newline"),
+    ("loop_injected_voltage.txt", "loop_garbled.txt", "not a number"),
+    ("loop_injected_voltage.txt", "loop_injected_missing.txt", "not found"),
+])
+def test_bad_injection_fails(script, voltage, current, reason):
+    run = script("loop_gain.py", voltage, "--current", current)
+    assert_fails(run)
+    assert reason in run.stderr

@@ -89,6 +89,11 @@ def ifpc_zero_hz(p=IFPC):
     return gm1_total * p["gm13"] / ((gmf - gm1_total) * p["cc"]) / (2 * np.pi)
 
 
+# impedance ratio on either side of an injection point, complex so that a slip in its sign or
+# in the pairing of the two injections shows in the recovered margin
+INJECTION_LOADING = 0.3 + 0.2j
+
+
 def loop_text(description, frequency, loop):
     return table(description, ["frequency", "loop", "loop"],
                  [frequency, loop.real, loop.imag])
@@ -601,6 +606,20 @@ def cases():
     # cut inside the last number, so the row still has three that parse
     files["loop_truncated.txt"] = two.rstrip("\n")[:-8]
     files["loop_garbled.txt"] = garble(two, 120)
+
+    # one loop seen through a voltage and a current injection at a loaded break
+    loop = two_pole(grid, 31623.0, 60.0, 3e6)
+    ratio = INJECTION_LOADING
+    voltage = loop_text(f"two-pole loop gain by voltage injection, Z1/Z2 = {ratio}",
+                        grid, loop * (1 + ratio) + ratio)
+    files["loop_injected_voltage.txt"] = voltage
+    files["loop_injected_current.txt"] = loop_text(
+        f"two-pole loop gain by current injection, Z1/Z2 = {ratio}",
+        grid, loop * (1 + 1 / ratio) + 1 / ratio)
+    files["loop_injected_current_short.txt"] = loop_text(
+        "current injection on a grid that stops a decade early", grid[grid <= 1e7],
+        (loop * (1 + 1 / ratio) + 1 / ratio)[grid <= 1e7])
+    files["loop_injected_voltage_truncated.txt"] = voltage.rstrip("\n")[:-8]
 
     # steps
     files["step_settle_slow_rise.txt"] = step_case(
