@@ -28,6 +28,9 @@ ELECTRODES = [("47n", "wet electrodes, R in parallel with 47 nF"),
               ("1p", "resistive electrodes, R alone")]
 RELEC = ["10k", "51k", "200k", "1meg"]
 CBODIES = ["100p", "200p", "400p"]
+STEP_FIGURES = [("Body jump, mV", "jump_mv", 2), ("Overshoot past the starting level, %", "overshoot_pct", 1),
+                ("Swing back after the overshoot, %", "ring_pct", 2),
+                ("Settling within 5% of the jump, us", "settle_us", 0)]
 
 
 class Runs:
@@ -178,6 +181,21 @@ def margin_tables(runs):
     return lines
 
 
+def least_margin_table(runs):
+    cells = []
+    for corner in CORNERS:
+        least = runs.value("cm_loop_gain", "cm_loop_gain", corner, "pm_least_deg")
+        cells.append(number(least))
+    return table(["Over the whole grid"] + CORNERS, [["Least phase margin, deg"] + cells])
+
+
+def step_table(runs):
+    rows = [[label] + [number(runs.value("body_step", "body_step", corner, name), digits)
+                       for corner in CORNERS]
+            for label, name, digits in STEP_FIGURES]
+    return table(["20 mV step behind 400 pF, 1 MOhm electrodes"] + CORNERS, rows)
+
+
 def seed_table(runs):
     rows = []
     try:
@@ -241,6 +259,8 @@ def write(folder, output):
     lines += block("mains", mains_table(runs))
     lines += block("ladder", ladder_table(runs))
     lines += margin_tables(runs)
+    lines += block("margin_least", least_margin_table(runs))
+    lines += block("body_step", step_table(runs))
     lines += block("seeds", seed_table(runs))
     failures = sorted(set(runs.failures))
     if failures:

@@ -23,6 +23,7 @@ def test_runs_without_figures_are_recorded_and_fail(tmp_path):
     assert "| failed" not in text and "- failed" in text
     assert "cm_frequency at tt_1v80_27c: " in text
     assert "mirror_ratio_seeds: " in text and "cm_loop_seeds: " in text
+    assert "body_step at tt_1v80_27c: " in text
     assert "Every run left its figures." not in text
 
 
@@ -38,3 +39,21 @@ def test_missing_command_list_fails(tmp_path):
     completed = tables("characterise_none", tmp_path / "tables.rst")
     assert completed.returncode == 2
     assert "not found" in completed.stderr
+
+
+def test_body_step_figures_and_failures(tmp_path):
+    output = tmp_path / "tables.rst"
+    completed = tables("characterise_step", output)
+    assert completed.returncode == 1
+    text = output.read_text()
+    step = text.split(".. begin body_step")[1].split(".. end body_step")[0]
+    rows = [line.strip() for line in step.splitlines() if line.strip().startswith(("*", "-"))]
+    # corners in the tables' order: tt, ss cold, ss hot (failed), ff cold, ff hot
+    assert rows[rows.index("* - Body jump, mV"):][:6] == [
+        "* - Body jump, mV", "- 19.90", "- 19.91", "- failed", "- 19.93", "- 19.94"]
+    assert rows[rows.index("* - Overshoot past the starting level, %"):][1:6] == [
+        "- 20.0", "- 21.0", "- failed", "- 23.0", "- 24.0"]
+    assert rows[rows.index("* - Settling within 5% of the jump, us"):][1:6] == [
+        "- 600", "- 610", "- failed", "- 630", "- 640"]
+    assert "body_step at ss_1v60_85c: error: body_step.txt: file not found" in text
+    assert "exit 1" in text

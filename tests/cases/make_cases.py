@@ -224,6 +224,43 @@ def startup_case(description, ramp, tau, level=None, supply=1.8):
     return table(description, ["time", "v(vdd)", "v(body)"], [time, rail, body])
 
 
+# body step records: time and the body's voltage, a charge step at BODY_STEP["at"]
+
+BODY_STEP = {"at": 500e-6, "end": 3e-3, "level": 0.9005, "jump": 0.02,
+             "decay_s": 250e-6, "ring_hz": 1e3, "tau_s": 150e-6, "slow_tau_s": 2e-3}
+
+
+def damped(t, jump=BODY_STEP["jump"]):
+    t = np.asarray(t, dtype=float)
+    shape = (np.exp(-t / BODY_STEP["decay_s"]) * np.cos(2 * np.pi * BODY_STEP["ring_hz"] * t))
+    return np.where(t > 0, jump * shape, 0.0)
+
+
+def decaying(t, tau=BODY_STEP["tau_s"]):
+    t = np.asarray(t, dtype=float)
+    return np.where(t > 0, BODY_STEP["jump"] * np.exp(-t / tau), 0.0)
+
+
+def late_dips(first, second):
+    """A first-order recovery with two later dips past the starting level, as fractions of the
+    jump, at 0.7 and 1.5 ms after the step."""
+    def deviation(t):
+        t = np.asarray(t, dtype=float)
+        dips = sum(depth * np.exp(-((t - centre) / 50e-6) ** 2)
+                   for depth, centre in ((first, 0.7e-3), (second, 1.5e-3)))
+        return decaying(t) - np.where(t > 0, BODY_STEP["jump"] * dips, 0.0)
+    return deviation
+
+
+STEP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c", "ss_1v60_85c", "ff_1v95_m20c", "ff_1v95_85c"]
+
+
+def body_step_case(description, deviation):
+    time = on_grid(np.arange(0, BODY_STEP["end"] + 0.5e-6, 1e-6))
+    body = BODY_STEP["level"] + deviation(time - BODY_STEP["at"])
+    return table(description, ["time", "v(body)"], [time, body])
+
+
 # bias start-up records: time, bias current and the op's current on every row
 
 BIAS_RUN = 200e-6
@@ -812,6 +849,24 @@ def cases():
         files[f"cm_grid/loop_{celec}_{relec}_{cbody}.txt"] = loop_text(
             f"two-pole loop gain, A0 = 1e5, poles at 0.02 Hz and {p2 / 1e3:g} kHz", grid, loop)
 
+    # body steps
+    damped_text = body_step_case("20 mV jump decaying in 250 us with a 1 kHz ring", damped)
+    files["body_step_damped.txt"] = damped_text
+    files["body_step_falling.txt"] = body_step_case(
+        "-20 mV jump decaying in 250 us with a 1 kHz ring", lambda t: damped(t, -BODY_STEP["jump"]))
+    files["body_step_first_order.txt"] = body_step_case(
+        "20 mV jump decaying with a 150 us time constant", decaying)
+    files["body_step_dips_small_first.txt"] = body_step_case(
+        "first-order recovery, then dips of 4% and 15% of the jump", late_dips(0.04, 0.15))
+    files["body_step_dips_large_first.txt"] = body_step_case(
+        "first-order recovery, then dips of 15% and 4% of the jump", late_dips(0.15, 0.04))
+    files["body_step_unsettled.txt"] = body_step_case(
+        "20 mV jump decaying with a 2 ms time constant",
+        lambda t: decaying(t, BODY_STEP["slow_tau_s"]))
+    files["body_step_flat.txt"] = body_step_case("body that never moves", lambda t: 0 * t)
+    files["body_step_truncated.txt"] = damped_text.rstrip("\n")[:-8]
+    files["body_step_garbled.txt"] = garble(damped_text, 700, token="0.90O5")
+
     # mismatch sample logs
     for number, error in enumerate(SEED_ERRORS_MV, start=1):
         path = f"seeds_good/spec/cm_loop/ss_1v60_m20c_sample_{number}/run.log"
@@ -829,6 +884,19 @@ def cases():
     command = "signoff sim signoff/characterise/rld_characterise.toml cm_frequency --samples 0"
     files["characterise_empty/commands.txt"] = f"{MARK}\n0 7 {command}\n2 30 {command}\n"
     files["characterise_garbled/commands.txt"] = f"{MARK}\n0 seven {command}\n"
+
+    # a make characterise folder with the body step at every corner but one, whose post failed
+    step = "signoff sim signoff/characterise/rld_characterise.toml body_step --samples 0"
+    files["characterise_step/commands.txt"] = f"{MARK}\n1 40 {step}\n"
+    for number, corner in enumerate(STEP_CORNERS):
+        where = f"characterise_step/body_step/spec/body_step/{corner}"
+        files[f"{where}/run.log"] = f"{MARK}\n\nNo. of Data Rows : 3026\n"
+        if corner == "ss_1v60_85c":
+            files[f"{where}/post.log"] = f"{MARK}\nerror: body_step.txt: file not found\n"
+            continue
+        files[f"{where}/post.log"] = (
+            f"{MARK}\njump_mv = {19.9 + number / 100:.6g}\novershoot_pct = {20 + number:.6g}\n"
+            f"ring_pct = {0.5 + number / 10:.6g}\nsettle_us = {600 + 10 * number:.6g}\n")
 
     files.update(model_cases())
     return files
