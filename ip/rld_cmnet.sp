@@ -20,8 +20,8 @@ XavgB5 RB4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
 
 * Integrating capacitor Cf
 * Twelve 30 x 30 um MIM units, 21.9 pF at typical. Cf and Cs together keep the 25.5 pF that sets
-* the 50 Hz rejection. The top plate sits on SUM. The bottom plate's substrate capacitance goes on
-* the Cf to Rz node, which Cs bypasses above the crossover, so it stays off SUM.
+* the 50 Hz rejection. The bottom plate (c1) sits on the node between Cf and Rz, to keep its
+* substrate capacitance off SUM.
 Xcf1 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcf2 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcf3 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -58,8 +58,8 @@ Xrz11 RZ10 RLD VSS sky130_fd_pr__res_high_po w=0.35 l=900
 * Two Cf units, 3.6 pF, across Cf and Rz. Above Rz Cf's zero the feedback from RLD to SUM
 * through Rz alone falls to about 0.18, and with only the input and wire capacitance on SUM the
 * amplifier's loop inside the driver rings near 190 kHz. Cs brings that feedback back towards 1
-* above about 5 kHz, so the loop crosses near the amplifier's own unity-gain frequency. More Cs takes
-* back the zero's phase lead with dry electrodes, less leaves the wet grid points short.
+* above about 5 kHz, so the loop crosses near the amplifier's own unity-gain frequency. More Cs
+* takes back the zero's phase lead with dry electrodes, less leaves the wet grid points short.
 Xcs1 SUM RLD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcs2 SUM RLD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
