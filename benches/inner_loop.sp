@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 * The driver's cells, wired as in rld_driver with its wire loads, and broken between SUM and INN
 * The break sits inside the driver, so a cell that rld_driver gains on SUM or RLD must be placed
 * here as well. The voltage and the current run both inject at the break, and loop_gain.py
-* combines them. A voltage injection alone reads about 10 deg too much margin here, and no
+* combines them. A voltage injection alone reads 8 to 10 deg too much margin here, and no
 * crossing at all once Cs is missing, because SUM's own capacitance is small against the core's
 * input capacitance.
 Xbias vdd 0 vbp vbn 0 rld_bias
