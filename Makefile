@@ -86,9 +86,11 @@ CHARACTERISE_RUNS := \
 	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop_gain --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_gain" \
 	"$(SIGNOFF) sim $(CHARACTERISE) cm_loop --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/cm_loop_seeds" \
 	"$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j 2 --out $(CHARACTERISE_OUT)/mirror_ratio_seeds"
-# Dry electrodes: the body's recovery from a charge step at the grid's dry end
+# Dry electrodes: the body's recovery from a charge step at the grid's dry end and at its least
+# margin, resistive 10 kOhm electrodes with 200 pF
 CHARACTERISE_RUNS += \
-	"$(SIGNOFF) sim $(CHARACTERISE) body_step --samples 0 -j 2 --out $(CHARACTERISE_OUT)/body_step"
+	"$(SIGNOFF) sim $(CHARACTERISE) body_step --samples 0 -j 2 --out $(CHARACTERISE_OUT)/body_step" \
+	"$(SIGNOFF) sim $(CHARACTERISE) body_step --at relec=10k --at cbody=200p --samples 0 -j 2 --out $(CHARACTERISE_OUT)/body_step_least"
 
 characterise: $(VENV_READY) gds
 	@mkdir -p $(CHARACTERISE_OUT); : > $(CHARACTERISE_OUT)/commands.txt; status=0; \

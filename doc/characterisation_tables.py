@@ -28,7 +28,10 @@ ELECTRODES = [("47n", "wet electrodes, R in parallel with 47 nF"),
               ("1p", "resistive electrodes, R alone")]
 RELEC = ["10k", "51k", "200k", "1meg"]
 CBODIES = ["100p", "200p", "400p"]
-STEP_FIGURES = [("Body jump, mV", "jump_mv", 2), ("Overshoot past the starting level, %", "overshoot_pct", 1),
+# the grid's least margin lies at resistive 10 to 51 kOhm and 100 to 200 pF at every corner
+STEP_LEAST = "_cbody_200p_relec_10k"
+STEP_FIGURES = [("Body jump, mV", "jump_mv", 2),
+                ("Overshoot past the starting level, %", "overshoot_pct", 1),
                 ("Swing back after the overshoot, %", "ring_pct", 2),
                 ("Settling within 5% of the jump, us", "settle_us", 0)]
 
@@ -189,11 +192,11 @@ def least_margin_table(runs):
     return table(["Over the whole grid"] + CORNERS, [["Least phase margin, deg"] + cells])
 
 
-def step_table(runs):
-    rows = [[label] + [number(runs.value("body_step", "body_step", corner, name), digits)
+def step_table(runs, run, suffix, title):
+    rows = [[label] + [number(runs.value(run, "body_step", corner + suffix, name), digits)
                        for corner in CORNERS]
             for label, name, digits in STEP_FIGURES]
-    return table(["20 mV step behind 400 pF, 1 MOhm electrodes"] + CORNERS, rows)
+    return table([title] + CORNERS, rows)
 
 
 def seed_table(runs):
@@ -260,7 +263,10 @@ def write(folder, output):
     lines += block("ladder", ladder_table(runs))
     lines += margin_tables(runs)
     lines += block("margin_least", least_margin_table(runs))
-    lines += block("body_step", step_table(runs))
+    lines += block("body_step", step_table(runs, "body_step", "",
+                                           "20 mV step behind 400 pF, 1 MOhm electrodes"))
+    lines += block("body_step_least", step_table(
+        runs, "body_step_least", STEP_LEAST, "20 mV step behind 200 pF, 10 kOhm electrodes"))
     lines += block("seeds", seed_table(runs))
     failures = sorted(set(runs.failures))
     if failures:

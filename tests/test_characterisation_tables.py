@@ -56,4 +56,8 @@ def test_body_step_figures_and_failures(tmp_path):
     assert rows[rows.index("* - Settling within 5% of the jump, us"):][1:6] == [
         "- 600", "- 610", "- failed", "- 630", "- 640"]
     assert "body_step at ss_1v60_85c: error: body_step.txt: file not found" in text
+    least = text.split(".. begin body_step_least")[1].split(".. end body_step_least")[0]
+    rows = [line.strip() for line in least.splitlines() if line.strip().startswith(("*", "-"))]
+    assert rows[rows.index("* - Overshoot past the starting level, %"):][1:6] == [
+        "- 27.0", "- 27.1", "- 27.2", "- 27.3", "- 27.4"]
     assert "exit 1" in text

@@ -885,10 +885,15 @@ def cases():
     files["characterise_empty/commands.txt"] = f"{MARK}\n0 7 {command}\n2 30 {command}\n"
     files["characterise_garbled/commands.txt"] = f"{MARK}\n0 seven {command}\n"
 
-    # a make characterise folder with the body step at every corner but one, whose post failed
+    # a make characterise folder with both body steps, one corner of the first without its figures
     step = "signoff sim signoff/characterise/rld_characterise.toml body_step --samples 0"
     files["characterise_step/commands.txt"] = f"{MARK}\n1 40 {step}\n"
     for number, corner in enumerate(STEP_CORNERS):
+        least = f"characterise_step/body_step_least/spec/body_step/{corner}_cbody_200p_relec_10k"
+        files[f"{least}/run.log"] = f"{MARK}\n\nNo. of Data Rows : 3026\n"
+        files[f"{least}/post.log"] = (
+            f"{MARK}\njump_mv = 19.9\novershoot_pct = {27 + number / 10:.6g}\n"
+            f"ring_pct = 3\nsettle_us = {80 + number:.6g}\n")
         where = f"characterise_step/body_step/spec/body_step/{corner}"
         files[f"{where}/run.log"] = f"{MARK}\n\nNo. of Data Rows : 3026\n"
         if corner == "ss_1v60_85c":
