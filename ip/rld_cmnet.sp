@@ -3,9 +3,9 @@
 
 * Averaging resistors
 * Each side is five 0.9 MOhm units (w 0.35 um, l 900 um) in series, 4.5 MOhm, so R_eq = 2.25 MOhm.
-* With Cf and Cs below, R_eq (Cf + Cs) is 57 us and the loop crosses over near 2.5 kHz at typical,
-* which keeps 50 Hz rejection above 30 dB with R and C high at ss and 85 C. The resistor and MIM
-* areas stay about equal, which is the least total area for a fixed R C.
+* With Cf and Cs below, R_eq (Cf + Cs) is 57 us, an integrator of unity gain near 2.8 kHz at
+* typical, which keeps 50 Hz rejection above 30 dB with R and C high at ss and 85 C. The resistor
+* and MIM areas stay about equal, which is the least total area for a fixed R C.
 XavgA1 ELA RA1 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=0.35 l=900
 XavgA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=0.35 l=900
