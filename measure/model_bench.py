@@ -26,6 +26,7 @@ SLEW_TOLERANCE = 1e-3
 # The first-order check of the VMID filter and of Cf runs up to this frequency.
 PASSIVE_BAND_HZ = 1e3
 PASSIVE_TOLERANCE = 0.01
+INTEGRATOR_STEPS = 50
 
 
 class BenchError(Exception):
@@ -106,15 +107,62 @@ def passives(folder, text):
     band = frequency <= PASSIVE_BAND_HZ
     omega = 2 * math.pi * frequency[band]
     tau = -vmid[band].imag / (omega * vmid[band].real)
-    cf = current[band].imag / omega
-    for name, series in (("VMID filter time constant", tau), ("Cf", cf)):
-        if not np.all(series > 0):
-            raise BenchError(f"model_passives: {name} not positive")
-        if np.max(series) > (1 + PASSIVE_TOLERANCE) * np.min(series):
-            raise BenchError(f"model_passives: {name} not first order below {PASSIVE_BAND_HZ:g} Hz")
+    if not np.all(tau > 0):
+        raise BenchError("model_passives: VMID filter time constant not positive")
+    if np.max(tau) > (1 + PASSIVE_TOLERANCE) * np.min(tau):
+        raise BenchError(f"model_passives: VMID filter not first order below {PASSIVE_BAND_HZ:g} Hz")
     values["vmid_tau_s"] = float(tau[0])
-    values["cf_f"] = float(cf[0])
+    values.update(integrator(2 * math.pi * frequency, current))
     return values
+
+
+def integrator(omega, admittance):
+    """Cf, Rz and Cs from the admittance that RLD sees with SUM held: Cs in parallel with Cf
+    in series with Rz. Y (1 + s Rz Cf) = s (Cs + Cf) + s^2 Cs Rz Cf is linear in Rz Cf, Cs + Cf
+    and Cs Rz Cf, which gives a start, and Gauss-Newton steps on the relative error finish the
+    fit. The fit must then hold within 1% at every frequency."""
+    s = 1j * omega
+    weight = 1 / np.abs(admittance)
+
+    def model(parameters):
+        cs, cf, rz = np.exp(parameters)
+        return s * cs + s * cf / (1 + s * rz * cf)
+
+    def residual(parameters):
+        error = (model(parameters) - admittance) * weight
+        return np.concatenate([error.real, error.imag])
+
+    columns = np.stack([-s * admittance, s, s * s], axis=1) * weight[:, None]
+    target = admittance * weight
+    system = np.concatenate([columns.real, columns.imag])
+    scale = np.max(np.abs(system), axis=0)
+    solution, *_ = np.linalg.lstsq(system / scale, np.concatenate([target.real, target.imag]),
+                                   rcond=None)
+    time_constant, total, product = solution / scale
+    if not (time_constant > 0 and total > 0 and product > 0 and total > product / time_constant):
+        raise BenchError("model_passives: the integrator's admittance is not Cs across Cf and Rz")
+    cs = product / time_constant
+    cf = total - cs
+    parameters = np.log([cs, cf, time_constant / cf])
+
+    for _ in range(INTEGRATOR_STEPS):
+        error = residual(parameters)
+        jacobian = np.empty((len(error), 3))
+        for k in range(3):
+            nudged = parameters.copy()
+            nudged[k] += 1e-6
+            jacobian[:, k] = (residual(nudged) - error) / 1e-6
+        step, *_ = np.linalg.lstsq(jacobian, -error, rcond=None)
+        parameters = parameters + step
+        if np.max(np.abs(step)) < 1e-9:
+            break
+
+    worst = np.max(np.abs(model(parameters) - admittance) * weight)
+    if not worst <= PASSIVE_TOLERANCE:
+        raise BenchError(f"model_passives: the integrator's admittance fits Cs across Cf and Rz "
+                         f"only within {worst:.1%}")
+    cs, cf, rz = np.exp(parameters)
+    return {"cf_f": float(cf), "rz_ohm": float(rz), "cs_f": float(cs)}
 
 
 def write_parameters(path, amplifier, slews, passive):
@@ -123,7 +171,7 @@ def write_parameters(path, amplifier, slews, passive):
             ("slew_rise_v_per_s", slews[0]), ("slew_fall_v_per_s", slews[1]),
             ("swing_high_v", amplifier["swing_high_v"]), ("swing_low_v", amplifier["swing_low_v"]),
             ("offset_v", amplifier["offset_v"]), ("r_eq_ohm", passive["r_eq_ohm"]),
-            ("cf_f", passive["cf_f"]), ("vmid_ratio", passive["vmid_ratio"]),
+            ("rz_ohm", passive["rz_ohm"]), ("cf_f", passive["cf_f"]), ("vmid_ratio", passive["vmid_ratio"]),
             ("vmid_tau_s", passive["vmid_tau_s"])]
     lines = [f"# Written by measure/model_bench.py at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"]
     lines += [f"{name} {value:.10g}" for name, value in rows]
@@ -210,7 +258,8 @@ def bench():
                          f"after {SLEW_RUNS} runs")
 
     emit([("slew_rise_v_per_us", slews[0] / 1e6), ("slew_fall_v_per_us", slews[1] / 1e6),
-          ("r_eq_mohm", passive["r_eq_ohm"] / 1e6), ("cf_pf", passive["cf_f"] * 1e12),
+          ("r_eq_mohm", passive["r_eq_ohm"] / 1e6), ("rz_mohm", passive["rz_ohm"] / 1e6),
+          ("cf_pf", passive["cf_f"] * 1e12), ("cs_pf", passive["cs_f"] * 1e12),
           ("vmid_ratio", passive["vmid_ratio"]), ("vmid_tau_us", passive["vmid_tau_s"] * 1e6)])
 
     # Settling comparison

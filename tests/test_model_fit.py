@@ -105,3 +105,39 @@ def test_bench_needs_its_environment(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "not set: SIGNOFF_DIR" in captured.err
+
+
+# integrator of the common-mode network, seen from RLD with SUM held
+
+def integrator_admittance(cs, cf, rz, frequency=np.logspace(2, 5, 16)):
+    s = 2j * np.pi * frequency
+    return 2 * np.pi * frequency, s * cs + s * cf / (1 + s * rz * cf)
+
+
+@pytest.mark.parametrize("cs, cf, rz", [
+    (3.6e-12, 21.9e-12, 9.9e6),
+    (21.9e-12, 3.6e-12, 9.9e6),
+    (3.6e-12, 21.9e-12, 2.0e6),
+])
+def test_integrator_recovers_cs_cf_and_rz(cs, cf, rz):
+    omega, admittance = integrator_admittance(cs, cf, rz)
+    values = model_bench.integrator(omega, admittance)
+    assert values["cs_f"] == pytest.approx(cs, rel=1e-4)
+    assert values["cf_f"] == pytest.approx(cf, rel=1e-4)
+    assert values["rz_ohm"] == pytest.approx(rz, rel=1e-4)
+
+
+def test_integrator_refuses_a_network_of_another_shape():
+    # Rz in series with both capacitors: no frequency gives back a capacitive admittance
+    frequency = np.logspace(2, 5, 16)
+    s = 2j * np.pi * frequency
+    admittance = 1 / (9.9e6 + 1 / (s * 25.5e-12))
+    with pytest.raises(model_bench.BenchError, match="integrator"):
+        model_bench.integrator(2 * np.pi * frequency, admittance)
+
+
+def test_integrator_refuses_a_garbled_point():
+    omega, admittance = integrator_admittance(3.6e-12, 21.9e-12, 9.9e6)
+    admittance[5] *= 1.2
+    with pytest.raises(model_bench.BenchError, match="only within"):
+        model_bench.integrator(omega, admittance)
