@@ -18,7 +18,7 @@ Cload_vbn vbn 0 0.1p
 * PMOS gate at 0 V would start the bias by itself, and a supply node at 0 V would kick
 * VBP above VDD through its load at the first step.
 .ic v(vdd)={vdd} v(vdd_bias)={vdd} v(vbp)={vdd} v(vbn)=0
-.ic v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0
+.ic v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0 v(xbias.nu)={vdd} v(xbias.pdb)={vdd}
 
 * Gear integration, because the trapezoidal rule leaves the supply current ringing
 * between alternate time points for the whole run after the uic start.

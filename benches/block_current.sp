@@ -18,7 +18,7 @@ Vsecond vdd_driver vdd_second 0
 Xbias vdd_bias 0 vbp vbn 0 rld_bias
 Xvref vdd_vref 0 vmid 0 rld_vref
 Xfirst vdd_first 0 vmid sum out1 nff vbp vbn rld_rfc
-Xsecond vdd_second 0 out1 nff rld rld_cs
+Xsecond vdd_second 0 out1 nff rld 0 rld_cs
 Xcmnet ela era sum rld 0 rld_cmnet
 
 * Wire load estimates of rld_driver

@@ -25,9 +25,22 @@ xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * Start-up
 * The pull-up gate sits on VBN, so it starves once the core runs and the
 * branch then draws only tens of nA.
-xms2 NS VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, high-Vt device
+xms4 NU PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the pull-up in power-down; its drop is nothing beside xms2
+xms2 NS VBN NU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, high-Vt device
 xms3 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds NS low once the bias runs
 xms1 G NS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, pulls the PMOS gates down; a follower into VBN stalls below the NMOS threshold at ss and cold
+
+* Power-down
+* With VBN at VSS the start-up pull-up would fire the kick, so its source is opened and NS is
+* held low. G is pulled up as well, or the kick's leakage could start the reference pair.
+* Releasing PD gives back the zero-current state with NS free, which starts the bias
+* through the kick.
+xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for two gates
+xinvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 keeps its leakage at pA beside the 0.5 uA unit
+xpdg G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks the four xpb units, about 2 uA, with little drop while PD rises
+xpdns NS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire estimates
 cw_vbp VBP VSS 10f
@@ -35,5 +48,7 @@ cw_vbn VBN VSS 10f
 cw_g G VSS 10f
 cw_s S VSS 5f
 cw_ns NS VSS 2f
+cw_nu NU VSS 1f
+cw_pdb PDB VSS 2f
 
 .ends rld_bias

@@ -32,7 +32,36 @@ def test_device_stuck_off_counts(script):
     assert "worst device: m.xdut.x2.xm14_1.msky130_fd_pr__nfet_01v8" in run.stderr
 
 
+PD_ARGS = ["--instance", "xdut", "--points", "3", "--netlist", "saturation_cells_pd.sp",
+           "--cell", "rld_core"]
+
+
+def test_power_down_switches_left_out(script):
+    # the inverter's PMOS is on with nothing across it, at -800 mV, and PD reaches it as OFF
+    run = script("saturation.py", "saturation_switches.txt", *PD_ARGS, "--power-down", "PD")
+    assert run.code == 0
+    assert run.figures["saturation_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert run.stderr.count("4 power-down switches left out") == 3
+
+
+def test_power_down_switches_count_without_the_option(script):
+    run = script("saturation.py", "saturation_switches.txt", *PD_ARGS)
+    assert run.code == 0
+    assert run.figures["saturation_margin_mv"] == pytest.approx(-800.0, abs=1e-6)
+    assert "worst device: m.xdut.x2.xinvp.msky130_fd_pr__pfet_01v8" in run.stderr
+
+
+def test_device_on_a_switched_net_counts(script):
+    # NFF is driven by a switch gated by PD, but M14 on NFF is no switch
+    run = script("saturation.py", "saturation_switches_stuck.txt", *PD_ARGS, "--power-down", "PD")
+    assert run.code == 0
+    assert run.figures["saturation_margin_mv"] == pytest.approx(-45.0, abs=1e-6)
+    assert "worst device: m.xdut.x2.xm14_1.msky130_fd_pr__nfet_01v8" in run.stderr
+
+
 @pytest.mark.parametrize("name, args, reason", [
+    ("saturation_switches.txt", PD_ARGS + ["--power-down", "VBN"], "no MOSFET has its gate on vbn"),
+    ("saturation_switches.txt", ARGS, "not a MOSFET of the netlist"),
     ("saturation_unparsed.txt", ARGS, "unparsed row"),
     ("saturation_cut.txt", ARGS, "has no end"),
     ("saturation_no_table.txt", ARGS, "0 show tables"),

@@ -219,6 +219,52 @@ def startup_case(description, ramp, tau, level=None, supply=1.8):
     return table(description, ["time", "v(vdd)", "v(body)"], [time, rail, body])
 
 
+# wake-up traces: PD with 5 ns edges, the body falling toward VSS while PD is high and
+# rising to mid-rail once it is low, each a first-order step from where it was
+
+PD_EDGE = 5e-9
+
+
+def wake_case(description, pd_high, end, tau_down=200e-6, tau_up=None, supply=1.8, start=None):
+    """pd_high is a list of (rise, fall) times, fall None for PD that stays high; the body
+    starts at mid-rail, or at start, and tau_up None keeps it where PD left it."""
+    edges = [0.0, end]
+    for rise, fall in pd_high:
+        edges += [] if rise <= 0 else [rise, rise + PD_EDGE]
+        edges += [] if fall is None else [fall, fall + PD_EDGE]
+    time = on_grid(np.concatenate([np.arange(0, end, 1e-6), edges]))
+    pd = np.zeros_like(time)
+    for rise, fall in pd_high:
+        pd += supply * (1.0 if rise <= 0 else np.clip((time - rise) / PD_EDGE, 0, 1))
+        if fall is not None:
+            pd -= supply * np.clip((time - fall) / PD_EDGE, 0, 1)
+
+    # body, one exponential segment between PD's mid-edge crossings
+    middle = supply / 2
+    switches = sorted([(rise + PD_EDGE / 2, True) for rise, _ in pd_high if rise > 0] +
+                      [(fall + PD_EDGE / 2, False) for _, fall in pd_high if fall is not None])
+    body = np.empty_like(time)
+    level = middle if start is None else start
+    since, powered_down = 0.0, any(rise <= 0 for rise, _ in pd_high)
+    bounds = [switch for switch, _ in switches] + [np.inf]
+    for k, t in enumerate(time):
+        while t >= bounds[0]:
+            level = segment(level, bounds[0] - since, powered_down, middle, tau_down, tau_up)
+            since = bounds.pop(0)
+            powered_down = switches.pop(0)[1]
+        body[k] = segment(level, t - since, powered_down, middle, tau_down, tau_up)
+    rail = np.full_like(time, supply)
+    return table(description, ["time", "v(vdd)", "v(body)", "v(pd)"], [time, rail, body, pd])
+
+
+def segment(level, elapsed, powered_down, middle, tau_down, tau_up):
+    if powered_down:
+        return level * np.exp(-elapsed / tau_down)
+    if tau_up is None:
+        return level
+    return middle - (middle - level) * np.exp(-elapsed / tau_up)
+
+
 # bias start-up records: time, bias current and the op's current on every row
 
 BIAS_RUN = 200e-6
@@ -336,19 +382,32 @@ def saturation_table(m5_vds, bad=None):
     return blocks
 
 
-def saturation_log(description, m5_vds, bad=None, ended=True, stuck=False):
+def power_down_blocks():
+    """The power-down inverter and switches of rld_cs while the amplifier runs: the inverter's
+    PMOS on with nothing across it, the rest off."""
+    return [mosfet("xdut.x2.xinvp", "pfet_01v8", 0.0, -0.80, vgs=-1.8),
+            mosfet("xdut.x2.xinvn", "nfet_01v8", 1.8, 0.040, vgs=0.0),
+            mosfet("xdut.x2.xpdout1", "pfet_01v8", -0.6, -0.040, vgs=0.0),
+            mosfet("xdut.x2.xpdnff", "nfet_01v8", 0.45, 0.040, vgs=0.0)]
+
+
+def saturation_log(description, m5_vds, bad=None, ended=True, stuck=False, switches=False):
     tables = []
     for number, (label, vds) in enumerate(zip(SATURATION_LEVELS, m5_vds)):
         blocks = saturation_table(vds, bad if number == 1 else None)
         if stuck and number == 0:
             blocks[2] = mosfet("xdut.x2.xm14_1", "nfet_01v8", 0.0, 0.045, vgs=0.0)
+        if switches:
+            blocks += power_down_blocks()
         tables.append((label, blocks))
     return run_log(description, tables, ended=ended)
 
 
-def saturation_netlist(description, ends=True, without=None):
+def saturation_netlist(description, ends=True, without=None, power_down=False):
     """The cells of the saturation tables: rld_core over two subcircuits, with a dummy x98 whose
-    terminals all sit on VDD, and a first-stage device whose gate and drain share a net."""
+    terminals all sit on VDD, and a first-stage device whose gate and drain share a net. With
+    power_down, rld_core's PD reaches rld_cs as OFF, with an inverter to OFFB and a switch on
+    each of OUT1 and NFF."""
     devices = {
         "rld_rfc": ["xm1a XA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=1",
                     "xm10 OUT1 VCP PO VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2",
@@ -356,14 +415,22 @@ def saturation_netlist(description, ends=True, without=None):
                     "+ w=15 l=0.5 $ continued on the next line"],
         "rld_cs": ["xm14_1 OUT NFF VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1"],
     }
+    if power_down:
+        devices["rld_cs"] += [
+            "xinvp OFFB OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+            "xinvn OFFB OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+            "xpdout1 OUT1 OFFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+            "xpdnff NFF OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5"]
+    extra = {"rld_cs": " OFF"} if power_down else {}
     lines = [MARK, f"* {description}"]
     for name, body in devices.items():
-        lines += [f".subckt {name} VDD VSS INP INN OUT1 OUT NFF"]
+        lines += [f".subckt {name} VDD VSS INP INN OUT1 OUT NFF{extra.get(name, '')}"]
         lines += [line for line in body if without is None or not line.startswith(without)]
         lines += [f".ends {name}", ""]
-    lines += [".subckt rld_core VDD VSS INP INN OUT VBP VBN",
+    pd = " PD" if power_down else ""
+    lines += [f".subckt rld_core VDD VSS INP INN OUT VBP VBN{pd}",
               "x1 VDD VSS INP INN OUT1 OUT NFF rld_rfc",
-              "x2 VDD VSS INP INN OUT1 OUT NFF rld_cs",
+              f"x2 VDD VSS INP INN OUT1 OUT NFF{pd} rld_cs",
               "X98 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2"]
     if ends:
         lines.append(".ends rld_core")
@@ -658,6 +725,30 @@ def cases():
         "1 us supply ramp, body settles 50 mV above mid-rail", 1e-6, 40e-6, level=0.95)
     files["startup_garbled.txt"] = garble(files["startup_fast.txt"], 40, token="0.9O")
 
+    # wake-up from power-down
+    files["wake_cold.txt"] = wake_case(
+        "PD high from the start, body at 0 V, PD falls at 50 us, body tau 60 us",
+        [(0.0, 50e-6)], 1.15e-3, tau_up=60e-6, start=0.0)
+    files["wake_toggle.txt"] = wake_case(
+        "PD high from 100 to 600 us, body tau 200 us down and 40 us up",
+        [(100e-6, 600e-6)], 1.7e-3, tau_up=40e-6)
+    files["wake_twice.txt"] = wake_case(
+        "PD high from 100 to 300 us and from 800 to 1000 us, body tau 200 us down and 40 us up",
+        [(100e-6, 300e-6), (800e-6, 1000e-6)], 2.1e-3, tau_up=40e-6)
+    files["wake_never.txt"] = wake_case(
+        "PD high from the start, falls at 50 us, body stays at 0 V",
+        [(0.0, 50e-6)], 1.15e-3, start=0.0)
+    files["wake_stays_high.txt"] = wake_case(
+        "PD rises at 100 us and never falls, body tau 200 us down",
+        [(100e-6, None)], 1.2e-3)
+    files["wake_ends_high.txt"] = wake_case(
+        "PD high from 100 to 300 us and again from 800 us to the end",
+        [(100e-6, 300e-6), (800e-6, None)], 1.5e-3, tau_up=40e-6)
+    files["wake_short.txt"] = wake_case(
+        "as wake_cold, the run ending 500 us after PD falls",
+        [(0.0, 50e-6)], 550e-6, tau_up=60e-6, start=0.0)
+    files["wake_garbled.txt"] = garble(files["wake_cold.txt"], 80, token="0.9O")
+
     # bias start-up
     files["bias_start_normal.txt"] = bias_case(
         "bias current starts 5 us into the run with tau 4 us to the op's 2.2 uA")
@@ -712,6 +803,14 @@ def cases():
     files["saturation_stuck_off.txt"] = saturation_log(
         "xm14_1 stuck off at the first point, 0 V across it and on its gate, vdsat 45 mV",
         (0.16, 0.15, 0.11), stuck=True)
+    files["saturation_switches.txt"] = saturation_log(
+        "as saturation_worst_first, with rld_cs's power-down inverter and switches",
+        (0.12, 0.15, 0.16), switches=True)
+    files["saturation_switches_stuck.txt"] = saturation_log(
+        "as saturation_stuck_off, with rld_cs's power-down inverter and switches",
+        (0.16, 0.15, 0.11), stuck=True, switches=True)
+    files["saturation_cells_pd.sp"] = saturation_netlist(
+        "cells of the saturation tables with rld_cs's power-down devices", power_down=True)
     files["saturation_cells.sp"] = saturation_netlist("cells of the saturation tables")
     files["saturation_cells_open.sp"] = saturation_netlist("rld_core has no .ends", ends=False)
     files["saturation_cells_no_m5.sp"] = saturation_netlist(
