@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of rld_core, both stages of the right-leg driver amplifier, on sky130A."""
 
+import itertools
 import math
 import os
 import sys
@@ -34,10 +35,15 @@ DEVICES = {
     "xmbn":  ("nfet", 2,     2,   1,  1),
     "xmcp1": ("plvt", 3.5,   4,   1,  1),
     "xm13":  ("plvt", 160,   0.7, 16, 1),
+    "xinvp": ("pfet", 0.42,  0.15, 1, 1),
+    "xinvn": ("nfet", 0.42,  0.15, 1, 1),
+    "xpdout1": ("pfet", 0.42, 0.5, 1, 1),
+    "xpdnff": ("nfet", 0.42, 0.5,  1, 1),
 }
 CC_W, CC_L, CC_COUNT = 32, 32, 8   # xcc_*, cap_mim_m3_1
 
 # Connectivity: drain, gate, source, bulk
+# The load's inner node, PD in ip/rld_rfc.sp, is PL here, apart from the power-down port.
 NETS = {
     "xm0": ("TAIL", "VBP", "VDD", "VDD"),
     "xm1a": ("XA", "INP", "TAIL", "TAIL"),
@@ -51,9 +57,9 @@ NETS = {
     "xm14": ("OUT", "NFF", "VSS", "VSS"),
     "xm5": ("OUT1", "VCN", "XA", "VSS"),
     "xm6": ("D", "VCN", "XB", "VSS"),
-    "xm7": ("PD", "D", "VDD", "VDD"),
+    "xm7": ("PL", "D", "VDD", "VDD"),
     "xm8": ("PO", "D", "VDD", "VDD"),
-    "xm9": ("D", "VCP", "PD", "VDD"),
+    "xm9": ("D", "VCP", "PL", "VDD"),
     "xm10": ("OUT1", "VCP", "PO", "VDD"),
     "xmbp": ("VCN", "VBP", "VDD", "VDD"),
     "xmcn1": ("VCN", "VCN", "NCN", "VSS"),
@@ -61,8 +67,12 @@ NETS = {
     "xmbn": ("VCP", "VBN", "VSS", "VSS"),
     "xmcp1": ("VCP", "VCP", "VDD", "VDD"),
     "xm13": ("OUT", "OUT1", "VDD", "VDD"),
+    "xinvp": ("PDB", "PD", "VDD", "VDD"),
+    "xinvn": ("PDB", "PD", "VSS", "VSS"),
+    "xpdout1": ("OUT1", "PDB", "VDD", "VDD"),
+    "xpdnff": ("NFF", "PD", "VSS", "VSS"),
 }
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBN", "PD"]
 
 # Layers
 LAYERS = {
@@ -81,6 +91,7 @@ ENDCAP = 150        # poly past diffusion on the far side
 GATE_GAP = 300      # diffusion to gate contact bar
 BAR = 330           # poly bar height under the licon
 ISLAND_GAP = 420
+VT_GAP = 1000       # between LVT and standard-threshold islands, for LVTN's spacing to pfet s/d
 CUT = 170           # licon and mcon
 LICON_PITCH = 340
 MCON_PITCH = 360
@@ -271,6 +282,15 @@ def pfet_01v8_lvt(canvas, island, x, frame):
     return right
 
 
+def pfet_01v8(canvas, island, x, frame):
+    left = x
+    right = mos_island(canvas, island, x, frame)
+    top = frame.diff_bottom + island[0][0].width
+    canvas.box("psdm", left - ISLAND_GAP // 2, frame.diff_bottom - IMPLANT_ENCLOSURE,
+               right + ISLAND_GAP // 2, top + IMPLANT_ENCLOSURE)
+    return right
+
+
 def cap_mim_m3_1(canvas, x, y):
     """One Cc unit: capm on the shared met3 plate, via3 down its middle to the met4 spine."""
     side_x, side_y = um(CC_W), um(CC_L)
@@ -280,7 +300,8 @@ def cap_mim_m3_1(canvas, x, y):
                 y + side_y - CAPM_TOP_INSET - 200, VIA3, MIM_VIA_PITCH)
 
 
-DEVICE_KINDS = {"nfet": nfet_01v8, "plvt": pfet_01v8_lvt}
+DEVICE_KINDS = {"nfet": nfet_01v8, "plvt": pfet_01v8_lvt, "pfet": pfet_01v8}
+PMOS = ("plvt", "pfet")
 
 
 # Rows
@@ -302,7 +323,7 @@ def islands_of(units):
     for unit in units:
         last = islands[-1] if islands else None
         joined = False
-        if last and last[-1][0].width == unit.width:
+        if last and last[-1][0].width == unit.width and last[-1][0].kind == unit.kind:
             end = last[-1][1][-1]
             for flipped in (False, True):
                 strips = unit.strips(flipped)
@@ -315,12 +336,35 @@ def islands_of(units):
     return islands
 
 
+def island_gap(left, right):
+    return VT_GAP if left[0][0].kind != right[0][0].kind else ISLAND_GAP
+
+
+def island_length(island):
+    fingers = [unit for unit, _ in island for _ in range(unit.fingers)]
+    return (len(fingers) + 1) * SD + sum(unit.length for unit in fingers)
+
+
 def row_length(units):
-    length = 0
-    for island in islands_of(units):
-        fingers = [unit for unit, _ in island for _ in range(unit.fingers)]
-        length += (len(fingers) + 1) * SD + sum(unit.length for unit in fingers) + ISLAND_GAP
-    return length - ISLAND_GAP
+    islands = islands_of(units)
+    length = sum(island_length(island) for island in islands)
+    return length + sum(island_gap(a, b) for a, b in zip(islands, islands[1:]))
+
+
+def unit_centres(units):
+    """x of each unit's finger centre in a row centred on x = 0, in the order of units."""
+    centres = []
+    x = -row_length(units) / 2
+    islands = islands_of(units)
+    for index, island in enumerate(islands):
+        x += SD
+        for unit, _ in island:
+            span = unit.fingers * unit.length + (unit.fingers - 1) * SD
+            centres.append(x + span / 2)
+            x += span + SD
+        if index + 1 < len(islands):
+            x += island_gap(island, islands[index + 1])
+    return centres
 
 
 def bus_width(net):
@@ -366,9 +410,12 @@ def draw_row(canvas, row, y0, buses):
     frame = Frame(diff_bottom, bar_bottom, bus_y)
     x_start = snap(-row_length(row.units) / 2)
     x = x_start
-    for island in islands_of(row.units):
-        x = DEVICE_KINDS[row.kind](canvas, island, x, frame) + ISLAND_GAP
-    x_end = x - ISLAND_GAP
+    islands = islands_of(row.units)
+    for index, island in enumerate(islands):
+        x = DEVICE_KINDS[island[0][0].kind](canvas, island, x, frame)
+        if index + 1 < len(islands):
+            x += island_gap(island, islands[index + 1])
+    x_end = x
 
     # each bus spans only the contacts on it
     for key, (centre, width) in bus_y.items():
@@ -382,7 +429,7 @@ def draw_row(canvas, row, y0, buses):
         buses.append((row.tap_net, bottom, top, x_start, x_end))
 
     # tap implant and well
-    tap_implant = "nsdm" if row.kind == "plvt" else "psdm"
+    tap_implant = "nsdm" if row.kind in PMOS else "psdm"
     for bottom, top in (lower_tap, (tap_bottom, tap_top)):
         canvas.box(tap_implant, x_start - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
                    x_end + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
@@ -470,16 +517,36 @@ def mirror_rows():
         free = [slot for slot in order if slot[0] == row and slot not in grid]
         for unit, slot in zip(units_of(name), free):
             grid[slot] = unit
-    free = [slot for slot in order if slot not in grid]
-    for unit, slot in zip(units_of("xm14"), free):
-        grid[slot] = unit
     template = grid[("A", centre)]
+    free = [slot for slot in order if slot not in grid]
+    spares = spare_slots(grid, free, template, slots, len(free) - N)
+    for unit, slot in zip(units_of("xm14"), [slot for slot in free if slot not in spares]):
+        grid[slot] = unit
     rows = []
     for row in ("B", "A"):
         line = [grid.get((row, i)) or dummy_like(template, "VSS") for i in range(slots)]
         dummy = dummy_like(template, "VSS")
         rows.append(Row(f"mirror{row}", [dummy] + line + [dummy], "VSS", None))
     return rows
+
+
+def spare_slots(grid, free, template, slots, count):
+    """The free slots left to dummies. With N odd no placement is symmetric, so M14 takes every
+    free slot of M3N's row and the spares go where M14's centroid along the rows lands nearest
+    M3N's, the outermost such set first. M14's centroid still sits between the two rows."""
+    x = {}
+    for row in ("A", "B"):
+        line = [grid.get((row, i)) or template for i in range(slots)]
+        centres = unit_centres([template] + line + [template])[1:-1]
+        x.update({(row, i): centre for i, centre in enumerate(centres)})
+    best = None
+    for chosen in itertools.combinations(free, count):
+        in_row_a = sum(slot[0] == "A" for slot in chosen)
+        offset = abs(sum(x[slot] for slot in free if slot not in chosen) - (len(free) - count) * x[("A", slots // 2)])
+        key = (in_row_a, round(offset), -sum(abs(x[slot]) for slot in chosen))
+        if best is None or key < best[0]:
+            best = (key, set(chosen))
+    return best[1]
 
 
 def interdigitate(first, second):
@@ -493,7 +560,7 @@ def interdigitate(first, second):
 
 def build(canvas):
     nmos_misc = units_of("xm5") + units_of("xm6") + units_of("xmbn") + \
-        units_of("xmcn2") + units_of("xmcn1")
+        units_of("xmcn2") + units_of("xmcn1") + units_of("xinvn") + units_of("xpdnff")
     tail = units_of("xm0")
     tail = [dummy_like(tail[0], "VDD")] + tail + [dummy_like(tail[0], "VDD")]
     tail += units_of("xmbp") + units_of("xmcp1")
@@ -502,6 +569,7 @@ def build(canvas):
     load += units_of("xm9") + units_of("xm10")
     output = units_of("xm13")
     output = [dummy_like(output[0], "VDD")] + output + [dummy_like(output[0], "VDD")]
+    output += units_of("xinvp") + units_of("xpdout1")
 
     # The quad sits on the mirror rows, so the first-stage nets stay short, and the
     # PMOS rows of the second stage go on top.
