@@ -22,8 +22,9 @@ Xbody 0 ela era rld body body_model
 save v(vdd) v(rld) vidd#branch
 tran 0.5u 2m 0 2u
 
-* RLD decays through the 1 MOhm load and draws Cc's current from OUT1's switch as it
-* goes, so the window starts 1.6 ms after PD rises, some ten time constants later.
+* RLD falls through its 1 MOhm load for about 0.4 ms after PD rises, and Cc draws current
+* from OUT1's switch as it goes. At 1.6 ms after PD the figure at tt is within 0.5 nA of its
+* value at 4 ms.
 meas tran idd avg i(Vidd) from=1.8m to=2m
 meas tran rld_v avg v(rld) from=1.8m to=2m
 let idd_pd_na = 1e9*idd

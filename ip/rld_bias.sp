@@ -32,14 +32,15 @@ xms1 G NS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * Power-down
 * With VBN at VSS the start-up pull-up would fire the kick, so its source is opened and NS is
-* held low. G is pulled up as well, or the kick's leakage could start the reference pair.
+* held low. G is pulled up as well, so the reference pair sits at VSG = 0 rather than carry a
+* multiple of the kick's leakage.
 * Releasing PD gives back the zero-current state with NS free, which starts the bias
 * through the kick.
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for two gates
 xinvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 keeps its leakage at pA beside the 0.5 uA unit
+xpdp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 keeps it out of short-channel leakage
 xpdg G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks the four xpb units, about 2 uA, with little drop while PD rises
+xpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outdrives the four xpb units' 2 uA when PD rises on a running bias
 xpdns NS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire estimates

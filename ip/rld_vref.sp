@@ -9,8 +9,8 @@ Xbot DIV BOT VSS sky130_fd_pr__res_high_po w=0.35 l=900
 
 * Power-down switch
 * Its on-resistance raises VMID by VDD/2 times its share of the divider, 0.05 mV at tt and
-* 0.07 mV at ff_1v95_85c. A PMOS at the top of the same size and L 0.15 leaked 0.3 uA at
-* ff_1v95_85c when off. Off, the divider's top half takes DIV and VMID to VDD.
+* 0.07 mV at ff_1v95_85c. A 20/0.15 um PMOS at the top instead leaked 0.3 uA at ff_1v95_85c
+* when off. Off, the divider's top half takes DIV and VMID to VDD.
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for one gate
 xinvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch BOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ L 0.5 keeps it out of short-channel leakage
