@@ -542,7 +542,8 @@ def spare_slots(grid, free, template, slots, count):
     best = None
     for chosen in itertools.combinations(free, count):
         in_row_a = sum(slot[0] == "A" for slot in chosen)
-        offset = abs(sum(x[slot] for slot in free if slot not in chosen) - (len(free) - count) * x[("A", slots // 2)])
+        taken = [x[slot] for slot in free if slot not in chosen]
+        offset = abs(sum(taken) - len(taken) * x[("A", slots // 2)])
         key = (in_row_a, round(offset), -sum(abs(x[slot]) for slot in chosen))
         if best is None or key < best[0]:
             best = (key, set(chosen))

@@ -11,7 +11,8 @@ KIT_MOSFET = "sky130_fd_pr__"
 
 
 def read_subcircuits(lines):
-    """{subcircuit: (ports, [(instance, nets, model)])} of every X line, continuation lines joined."""
+    """{subcircuit: (ports, [(instance, nets, model)])} of every X line, continuation lines
+    joined."""
     joined = []
     for line in lines:
         line = line.split("$")[0].rstrip()
