@@ -20,8 +20,6 @@ Vrld rld 0 {rld_level}
 
 Xdriver vdd 0 ela era rld vmid pd loff rld_driver
 
-.option method=gear
-
 * M13 leaks from VDD into RLD at VSS, and M14 from RLD at VDD into VSS, so the two currents
 * have opposite signs and the figure is the larger magnitude. SUM follows the buffers through
 * R_eq Cf (57 us), and the window starts eight of those after PD rises.
