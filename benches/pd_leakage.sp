@@ -6,7 +6,8 @@
 VDD vdd 0 {vdd}
 
 * Second stage in power-down, its own switches holding OUT1 at VDD and NFF at VSS
-Vpd pd 0 {vdd}
+Vpd pd_source 0 {vdd}
+Rpd pd_source pd 1k
 Vout out 0 0
 Xcs vdd 0 out1 nff out pd rld_cs
 
