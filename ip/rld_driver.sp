@@ -5,6 +5,7 @@ Xbias VDD VSS VBP VBN PD rld_bias
 Xvref VDD VSS VMID PD rld_vref
 Xcore VDD VSS VMID SUM RLD VBP VBN PD rld_core
 Xcmnet ELA ERA SUM RLD VSS rld_cmnet
+Xloff VDD VSS SUM VMID VBN PD LOFF rld_loff
 
 * Wire load estimates
 Cwire_sum SUM VSS 20f
