@@ -1,0 +1,51 @@
+* Lead-off flag thresholds: SUM swept slowly up and down through the window about VMID
+.csparam supply={vdd}
+.param middle={vdd/2}
+.param span=0.15
+
+* Supply, current sensed at the flag
+VDD vdd 0 {vdd}
+Vidd vdd vdd_loff 0
+
+* Bias, reference and flag
+Xbias vdd 0 vbp vbn pd rld_bias
+Xvref vdd 0 vmid pd rld_vref
+Xloff vdd_loff 0 sum vmid vbn pd loff rld_loff
+
+* Power-down held low through its driver's impedance
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
+* Core's tail bias on VBP, as in the driver
+Cload_vbp vbp vdd 2p
+
+* SUM through the averaging network's 2.25 MOhm, with the core's input capacitance
+* Hold at mid-rail, up to +150 mV, hold, down to -150 mV, hold, back to mid-rail, at 0.1 mV/us.
+Vsweep sweep 0 pwl(0 {middle} 0.3m {middle} 1.8m {middle+span} 2.1m {middle+span}
++ 5.1m {middle-span} 5.4m {middle-span} 6.9m {middle} 7.2m {middle})
+Rsum sweep sum 2.25meg
+Csum sum 0 1p
+
+* Next stage, a digital input and its wire
+Cload_loff loff 0 10f
+
+.control
+save v(vdd) v(sum) v(vmid) v(loff) vidd#branch
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 1u 7.2m 0 2u
+
+* A window past the end of the run reads 0 with no error, so a run cut short prints nothing.
+if time[length(time)-1] lt 7.19e-3
+  echo "Error: the transient ended before its last hold"
+else
+  meas tran idd_inside avg vidd#branch from=0.2m to=0.3m
+  meas tran idd_above avg vidd#branch from=2.0m to=2.1m
+  meas tran idd_below avg vidd#branch from=5.3m to=5.4m
+  let idd_ua = 1e6*max(idd_inside, max(idd_above, idd_below))
+  print idd_ua
+end
+wrdata loff_sweep.txt v(vdd) v(sum) v(vmid) v(loff)
+.endc
+.end
