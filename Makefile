@@ -98,5 +98,17 @@ characterise: $(VENV_READY) gds
 	$(VENV)/bin/python doc/characterisation_tables.py $(CHARACTERISE_OUT) doc/characterisation_tables.rst || status=1; \
 	exit $$status
 
+# Lead-off thresholds over 40 fixed seeds at the slow cold corner, outside CI. The bench
+# simulates no core, so it needs no GDS.
+LOFF_SEEDS := build/characterise/loff_seeds
+LOFF_FIGURES := upper_rising_mv upper_falling_mv lower_falling_mv lower_rising_mv hysteresis_mv window_mv
+.PHONY: loff_seeds
+loff_seeds: $(VENV_READY)
+	$(SIGNOFF) sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40 -j 2 --out $(LOFF_SEEDS)
+	@set -e; for figure in $(LOFF_FIGURES); do \
+		echo "== $$figure"; \
+		$(VENV)/bin/python measure/seeds.py $(LOFF_SEEDS) --bench loff_thresholds --corner ss_1v60_m20c --samples 40 --figure $$figure --log post.log; \
+	done
+
 clean:
 	rm -rf build

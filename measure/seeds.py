@@ -75,10 +75,11 @@ def main(argv=None):
     parser.add_argument("--figure", required=True)
     parser.add_argument("--scale", type=float, default=1.0)
     parser.add_argument("--limit", type=float)
+    parser.add_argument("--log", default="run.log", help="the log in each sample's folder")
     args = parser.parse_args(argv)
 
     def figures():
-        paths = sample_logs(args.folder, args.bench, args.corner, args.samples)
+        paths = sample_logs(args.folder, args.bench, args.corner, args.samples, args.log)
         result = summary(collect(paths, args.figure, args.scale), args.limit)
         return [(name, value) for name, value in result.items()]
 

@@ -64,3 +64,17 @@ def test_bad_log_fails(name):
 def test_one_sample_fails():
     with pytest.raises(MeasureError):
         seeds.summary([1.0])
+
+
+def test_named_log(script):
+    named = script("seeds.py", "seeds_good", *ARGUMENTS, "--figure", "error_high",
+                   "--scale", "1000", "--log", "run.log")
+    plain = script("seeds.py", "seeds_good", *ARGUMENTS, "--figure", "error_high",
+                   "--scale", "1000")
+    assert named.code == 0
+    assert named.figures == plain.figures
+
+
+def test_named_log_missing_fails(script):
+    assert_fails(script("seeds.py", "seeds_good", *ARGUMENTS, "--figure", "error_high",
+                        "--log", "post.log"))
