@@ -26,6 +26,10 @@ SOURCES = {
     "startup": "extracted",
     "bias_start": "schematic",
     "model": "model",
+    "loff_thresholds": "schematic",
+    "loff_steady": "extracted",
+    "loff_dry": "extracted",
+    "loff_open": "extracted",
 }
 
 STATISTICS = {"3sigma": "mean and 3 sigma", "mean": "share of seeds", "sigma": "sigma",
