@@ -21,7 +21,7 @@ Rpd pd_drive pd 1k
 * Core's tail bias on VBP, as in the driver
 Cload_vbp vbp vdd 2p
 
-* SUM through the averaging network's 2.25 MOhm, with the core's input capacitance
+* SUM through the averaging network's 2.25 MOhm, with 1 pF for the core's input devices
 * Hold at mid-rail, up to +150 mV, hold, down to -150 mV, hold, back to mid-rail, at 0.1 mV/us.
 Vsweep sweep_base 0 pwl(0 {middle} 0.3m {middle} 1.8m {middle+span} 2.1m {middle+span}
 + 5.1m {middle-span} 5.4m {middle-span} 6.9m {middle} 7.2m {middle})
