@@ -2,7 +2,6 @@
 .include $ROOT/ip/rld_driver.sp
 .include $ROOT/benches/body_model.sp
 .include $ROOT/benches/body_params.sp
-.csparam supply={vdd}
 
 * Electrode buffer that saturates at its rails
 .subckt clamped_buffer IN OUT VDD VSS
@@ -12,8 +11,8 @@ R1 DRIVE OUT 10k
 
 * Body with a switch in the right-leg lead
 * Once the lead is off, the body floats on the mains source's 200 pF, which stands for its
-* capacitance to earth. 1 GOhm to VSS, the buffers' input leakage, sets its DC level with a
-* time constant of 0.2 s, so the body keeps its mid-rail charge for the whole run.
+* capacitance to earth. 1 GOhm to VSS, for the buffers' input leakage, sets its DC level with a
+* time constant of 0.2 s, slow beside the run, so the body starts from the level the loop held.
 .subckt body_lead_off VDD VSS ELA ERA RLD BODY LEAD_ON
 Ccable RLD VSS 120p
 Rcable RLD VSS 1meg
