@@ -17,6 +17,7 @@ Xbias vdd 0 vbp vbn 0 rld_bias
 Xvref vdd 0 vmid 0 rld_vref
 Xcore vdd 0 vmid inn rld vbp vbn 0 rld_core
 Xcmnet ela era sum rld 0 rld_cmnet
+Xloff vdd 0 sum vmid vbn 0 loff rld_loff
 Cwire_sum sum 0 20f
 Cwire_vmid vmid 0 20f
 Cwire_rld rld 0 50f
