@@ -14,13 +14,28 @@ xpb_4 VBN G S VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd
 * Degeneration resistor
 xr1 VDD S VSS sky130_fd_pr__res_high_po w=0.35 l=126
 
-* NMOS mirror, one unit each
-xna G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit
-xnb VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+* NMOS mirror
+* Each device is four 2/4 um units, two in series in each of two strings, so it keeps the
+* unit's W/L of 0.5 with four times its area. These devices and xpd set most of the supply
+* current's spread with mismatch, because every branch of the core copies them.
+xna_1 G VBN NA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xna_2 NA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna_3 G VBN NA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna_4 NA2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb_1 VBN VBN NB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+xnb_2 NB1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb_3 VBN VBN NB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb_4 NB2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Tail bias
-xnc VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the tail unit at 0.5 uA
+* Tail bias, units as in the mirror
+xnc_1 VBP VBN NC1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc_2 NC1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc_3 VBP VBN NC2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc_4 NC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd_1 SP1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 5, half of the tail unit's, at 0.5 uA
+xpd_2 VBP VBP SP1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpd_3 SP2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpd_4 VBP VBP SP2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Start-up
 * The pull-up gate sits on VBN, so it starves once the core runs and the
