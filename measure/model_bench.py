@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import loff_thresholds
 import model_fit
 import step
 from showlog import printed_figures
@@ -165,6 +166,17 @@ def integrator(omega, admittance):
     return {"cf_f": float(cf), "rz_ohm": float(rz), "cs_f": float(cs)}
 
 
+def lead_off_window(trips):
+    """The driver model's window from the flag's four trip points: it trips and releases at the
+    mean distance of the two sides from VMID."""
+    trip = (trips["upper_rising"] - trips["lower_falling"]) / 2
+    release = (trips["upper_falling"] - trips["lower_rising"]) / 2
+    if not trip > release > 0:
+        raise BenchError(f"loff_thresholds: trip point {1e3 * trip:.2f} mV and release point "
+                         f"{1e3 * release:.2f} mV do not make a window with hysteresis")
+    return {"loff_trip_v": trip, "loff_release_v": release}
+
+
 def write_parameters(path, amplifier, slews, passive):
     rows = [("gain_db", 20 * math.log10(amplifier["a0"])), ("p1_hz", amplifier["p1_hz"]),
             ("p2_hz", amplifier["p2_hz"]), ("z1_hz", amplifier["z1_hz"]),
@@ -172,7 +184,8 @@ def write_parameters(path, amplifier, slews, passive):
             ("swing_high_v", amplifier["swing_high_v"]), ("swing_low_v", amplifier["swing_low_v"]),
             ("offset_v", amplifier["offset_v"]), ("r_eq_ohm", passive["r_eq_ohm"]),
             ("rz_ohm", passive["rz_ohm"]), ("cf_f", passive["cf_f"]), ("vmid_ratio", passive["vmid_ratio"]),
-            ("vmid_tau_s", passive["vmid_tau_s"])]
+            ("vmid_tau_s", passive["vmid_tau_s"]), ("loff_trip_v", passive["loff_trip_v"]),
+            ("loff_release_v", passive["loff_release_v"])]
     lines = [f"# Written by measure/model_bench.py at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"]
     lines += [f"{name} {value:.10g}" for name, value in rows]
     with open(path, "w", encoding="ascii") as handle:
@@ -212,6 +225,12 @@ def bench():
     dc = printed(simulate("model_dc", values), ("offset_v", "swing_high_v", "swing_low_v"),
                  "model_dc")
     passive = passives(folder, simulate("model_passives", values))
+    simulate("loff_thresholds", values)
+    try:
+        trips = loff_thresholds.measure_file(os.path.join(folder, "loff_sweep.txt"))
+    except MeasureError as error:
+        raise BenchError(f"loff_thresholds: {error}")
+    passive.update(lead_off_window(trips))
     simulate("model_step", values)
 
     # Amplifier fit
@@ -260,7 +279,9 @@ def bench():
     emit([("slew_rise_v_per_us", slews[0] / 1e6), ("slew_fall_v_per_us", slews[1] / 1e6),
           ("r_eq_mohm", passive["r_eq_ohm"] / 1e6), ("rz_mohm", passive["rz_ohm"] / 1e6),
           ("cf_pf", passive["cf_f"] * 1e12), ("cs_pf", passive["cs_f"] * 1e12),
-          ("vmid_ratio", passive["vmid_ratio"]), ("vmid_tau_us", passive["vmid_tau_s"] * 1e6)])
+          ("vmid_ratio", passive["vmid_ratio"]), ("vmid_tau_us", passive["vmid_tau_s"] * 1e6),
+          ("loff_trip_mv", passive["loff_trip_v"] * 1e3),
+          ("loff_release_mv", passive["loff_release_v"] * 1e3)])
 
     # Settling comparison
     settle_spice = spice["settle_ns"]

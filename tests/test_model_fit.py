@@ -141,3 +141,21 @@ def test_integrator_refuses_a_garbled_point():
     admittance[5] *= 1.2
     with pytest.raises(model_bench.BenchError, match="only within"):
         model_bench.integrator(omega, admittance)
+
+
+# lead-off window of the driver model
+
+def test_lead_off_window_averages_both_sides():
+    trips = {"upper_rising": 0.056, "upper_falling": 0.029, "lower_falling": -0.054,
+             "lower_rising": -0.031}
+    window = model_bench.lead_off_window(trips)
+    assert window["loff_trip_v"] == pytest.approx(0.055)
+    assert window["loff_release_v"] == pytest.approx(0.030)
+
+
+def test_lead_off_window_refuses_no_hysteresis():
+    # release points outside the trip points, as with the rising and falling edges swapped
+    trips = {"upper_rising": 0.029, "upper_falling": 0.056, "lower_falling": -0.031,
+             "lower_rising": -0.054}
+    with pytest.raises(model_bench.BenchError, match="do not make a window"):
+        model_bench.lead_off_window(trips)
