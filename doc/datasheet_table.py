@@ -30,6 +30,12 @@ SOURCES = {
     "loff_steady": "extracted",
     "loff_dry": "extracted",
     "loff_open": "extracted",
+    "pd_current": "extracted",
+    "pd_rld": "extracted",
+    "pd_wake": "extracted",
+    "pd_toggle": "extracted",
+    "cm_margin": "extracted",
+    "inner_loop": "extracted",
 }
 
 STATISTICS = {"3sigma": "mean and 3 sigma", "mean": "share of seeds", "sigma": "sigma",
