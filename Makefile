@@ -56,7 +56,7 @@ release: $(VENV_READY) gds
 # low-headroom corner. They have no row and stay out of CONFIGS.
 DIAGNOSTICS := signoff/diagnostics/rld_core_diagnostics.toml
 diagnostics: $(VENV_READY)
-	@set -e; for bench in input_pair poles mirror_ratio; do \
+	@set -e; for bench in input_pair poles mirror_ratio pd_leakage; do \
 		$(SIGNOFF) sim $(DIAGNOSTICS) $$bench --schematic --samples 0 -j $(JOBS) --out build/diagnostics/$$bench; \
 	done
 	$(SIGNOFF) sim $(DIAGNOSTICS) mirror_ratio --schematic --corner ss_1v60_m20c --samples 40 -j $(JOBS) --out build/diagnostics/mirror_ratio_seeds
