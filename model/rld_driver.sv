@@ -90,9 +90,9 @@ module rld_driver #(
       charge = cf_decay * charge + (1.0 - cf_decay) * (mean - RLD);
       sum = (r_eq * (RLD + charge) + rz * mean) / (r_eq + rz);
 
-      // The divider opens in power-down and its filter drains towards VSS
+      // The divider's lower end opens in power-down, so the filter charges towards VDD
       VMID = vmid_decay * VMID
-          + (1.0 - vmid_decay) * (PD ? VSS : VSS + vmid_ratio * (VDD - VSS));
+          + (1.0 - vmid_decay) * (PD ? VDD : VSS + vmid_ratio * (VDD - VSS));
 
       // Window on SUM, with hysteresis, held low in power-down
       error = sum > VMID ? sum - VMID : VMID - sum;

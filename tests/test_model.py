@@ -214,8 +214,8 @@ def test_power_down_releases_rld_and_wakes(benches, tmp_path):
     start = at(time, rld, 300e-6)
     assert at(time, rld, 420e-6) == pytest.approx(start * math.exp(-1), rel=0.02)
     assert at(time, rld, 500e-6) == pytest.approx(start * math.exp(-200 / 120), rel=0.02)
-    # the divider opens, so VMID drains towards VSS
-    assert at(time, record["vmid"], 500e-6) < 0.01
+    # the divider's lower end opens, so VMID rises to VDD
+    assert at(time, record["vmid"], 500e-6) > 1.79
     assert not np.any(loff[(time > 300e-6) & (time <= 500e-6)])
     # awake again: RLD back at VMID less the offset, and no flag once settled
     assert rld[-1] == pytest.approx(0.9 + make_cases.MODEL_DRIVER["offset_v"], abs=1e-3)
