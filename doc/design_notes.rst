@@ -38,6 +38,8 @@ Bias
         - 1.19
         - 1.37
 
+   The NMOS mirror (xna, xnb), the tail branch's sink (xnc) and the VBP diode (xpd) are each four units now, two in series in each of two strings. That keeps each unit's W/L and L with four times the area, which halves their share of the supply current's spread with mismatch (section "Supply current with mismatch" below).
+
    The bias still falls short of a constant gm at ss_1v60_m20c (0.85 of tt would be needed), because the moderate-inversion beta multiplier is only roughly constant-gm and the PMOS branches see different drain voltages. Two other references were tried in scratch runs and dropped: an NMOS pair in deep weak inversion, which is PTAT (0.69 of tt at ss_1v60_m20c, 1.41 at ff_1v95_85c), and a resistor across the NMOS diode to add a VGS/R share, whose current jumped between 19 and 142 uA over the corners.
 
 First stage
@@ -48,6 +50,72 @@ Second stage
 
 Common-mode network
    Each averaging resistor is five 0.9 MOhm units instead of seven, so the loop crosses over near 2.5 kHz at tt and 50 Hz rejection keeps 32.8 dB at ss_1v60_85c, where R and C are both high (29.85 dB before).
+
+   With a dry electrode the loop lost its margin (17.4 deg with a resistive 1 MOhm electrode and 400 pF of body at ff_1v95_m20c), because the electrode adds to the 200 kOhm protection resistor and pulls the body pole down to about 330 Hz, under the crossover. Cf is now followed by Rz on the RLD side, and Cs runs from SUM to RLD across both. Rz is eleven of the averaging strings' 0.9 MOhm units (9.9 MOhm), so Rz/R_eq stays 4.4 at every corner and the zero (Rz Cf of 217 us, near 730 Hz) follows the crossover. Cs takes two of the fourteen 30 um MIM units and Cf the other twelve (3.6 and 21.9 pF), so the integrator's low-frequency gain and the 50 Hz rejection are unchanged and no MIM area was added. Rz adds about 3500 um2 of drawn poly.
+
+   Cs is needed because Rz alone makes the amplifier's own loop inside the driver ring. Above Rz Cf's zero the feedback from RLD to SUM through Rz falls to about 0.18, and with only the input and wire capacitance on SUM that loop rings near 190 kHz. In a scratch copy without Cs, inner_loop read 0.7 deg with 60 pF at ff_1v95_m20c. Rz and Cs were chosen on scratch runs of the common-mode loop (schematic, ff_1v95_m20c):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rz
+        - Rz Cf
+        - Dry, 1 MOhm and 400 pF
+        - Wet, 10 kOhm and 100 pF
+        - Wet, 400 pF, ss_1v60_85c
+      * - 8.1 MOhm
+        - 177 us
+        - 53.5 deg
+        - 62.8 deg
+        - 64.5 deg
+      * - 9.9 MOhm
+        - 217 us
+        - 57.5 deg
+        - 56.7 deg
+        - 57.3 deg
+      * - 13.5 MOhm
+        - 296 us
+        - 60.0 deg
+        - 49.4 deg
+        - 47.7 deg
+
+   A larger Rz gains little with the dry electrode and costs the wet points with 400 pF, so 9.9 MOhm balances the two ends of the grid. More Cs takes back the zero's phase lead with dry electrodes (6 pF gave 55.8 deg there), and less leaves the wet points short (2.5 pF gave 53.2 deg). The zero leaves a slow tail of about Rz Cf in the body's settling, which raised the worst body error of cm_regulation from 0.66 to about 1 mV (ss_1v60_85c), still well inside 5 mV.
+
+Power-down
+   PD pulls VBP to VDD and VBN to VSS in rld_bias, holds the start-up node low and opens the start-up pull-up's source, and pulls the reference gates G up, so no branch of the beta multiplier conducts. Releasing PD leaves the bias in its zero-current state with the start-up node free, so it starts through the same kick as at power-on. In rld_core, rld_cs has its own inverter, a 0.42/0.5 um pfet_01v8 that pulls OUT1 to VDD and a 0.42/0.5 um nfet_01v8 that pulls NFF to VSS, so that M13 and M14 are both off and RLD floats. In rld_vref a 20/0.5 um nfet_01v8 under the lower resistor opens the divider, and VMID then rises to VDD through the upper half. Its on-resistance raises VMID by 0.05 mV at tt.
+
+   M13 is a pfet_01v8_lvt of W/L 228, so its leakage at VSG = 0 was read first, with RLD held at 0 V (pd_leakage in ``make diagnostics``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tt_1v80_27c
+        - ss_1v60_m20c
+        - ss_1v60_85c
+        - ff_1v95_m20c
+        - ff_1v95_85c
+      * - M13 leakage into RLD at 0 V, nA
+        - 1.9
+        - 0.001
+        - 9.2
+        - 0.5
+        - 564
+      * - M14 leakage from RLD at VDD, nA
+        - 0.003
+        - 0.00004
+        - 0.06
+        - 0.0001
+        - 0.13
+
+   564 nA stays inside the 1 uA budget for the RLD current in power-down, so no standard-threshold switch was put in M13's source, which leaves the saturation margin of the output side as it was. At ff_1v95_85c that leakage holds a released RLD near 0.5 V across the 1 MOhm cable load.
+
+Lead-off flag
+   rld_loff is a window comparator on SUM, the integrator's virtual ground, about VMID. Each side is a five-transistor NMOS pair with a PMOS mirror load, whose pair is four units against one. In weak inversion it trips where SUM has moved n UT ln 4 from VMID, and a unit switched onto the weak side while tripped moves its release point to n UT ln 2. The thresholds are therefore PTAT, like the bias. A pfet_01v8 stage with a pull-down limited to about 0.25 uA makes each side's output full swing with no crossover current, and a NOR gate and an inverter combine the two into LOFF. The tails and pull-downs are 2/8 um units off VBN, about 0.25 uA each, and the whole cell draws 0.55 uA at tt with SUM inside the window and 0.85 uA tripped.
+
+   The window must sit outside the amplifier's untrimmed offset (about 10 mV at 3 sigma) and the mains residue at SUM, and far inside the excursion of an open lead, which takes SUM to a rail. The trip points are 49 to 65 mV from VMID over the corners, with 23 to 31 mV of hysteresis. The mains residue turned out far below what was allowed: with a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.5 mV of VMID, almost all of it the nominal offset (loff_dry, extracted core, tt). The comparator's own spread is about 2 mV of sigma at ss_1v60_m20c, and the smallest window over 40 seeds there is 44.8 mV.
+
+   In power-down every internal node of the cell sits at a rail. The analog nodes go to VDD, because holding the tails at VSS would turn the input devices and their loads on, and each side's output is held low, which holds LOFF low. The cell then draws 0.06 to 0.17 nA.
 
 Offset and the IFPC mirror
 --------------------------
@@ -106,6 +174,67 @@ The table gives each device group's share of the input-referred offset sigma at 
 Over the 40 seeds the extracted core gives a mean of about 1.2 mV and a 3 sigma bound of 10.2 mV (limit 12 mV), a sigma about 1.4 times the threshold-only figure, because the kit's mismatch also moves the current factor. The NFF mirror units dominate. A mirror device in weak inversion at the input devices' current refers almost all of its threshold error to the input, and NFF caps their area, because the NFF pole is about the unit's transit frequency over the 36 gates on that node. In scratch runs on the schematic, taking every mirror unit from 2/0.5 um (1 um2, W/L 4) to 1/1 um cut the 3 sigma bound from 16.6 to 12.2 mV, and 2/2 um units on the N4 side took it to 10.8 mV, at no cost in the NFF pole. The units then grew to 1.4/1 and 2.8/2 um to lower NFF and N4 for the input range.
 
 All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield), with the slowest seed at 955 ns against the nominal 840 ns.
+
+Supply current with mismatch
+----------------------------
+
+supply_current is judged at tt without mismatch, but over 40 seeds at tt the driver's current spread from 97.0 to 132.5 uA with a sigma of 8.1 uA, and 9 of 40 seeds drew more than 120 uA (``signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40``, extracted core, on the tree of commit 3a7d432). To see where the spread comes from, each device group's gate was shifted by 5 mV in scratch runs of cm_loop on the schematic at tt. The group's sigma is that sensitivity times the architecture's threshold mismatch (10.9 mV um for pfet_01v8_lvt, 3.4 mV um for nfet_01v8) over the square root of the unit's area, divided by the square root of the number of units. This is a calculation from simulated sensitivities. It counts threshold mismatch only, so it gives 6.9 uA where the seeds give 8.1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cell
+     - Supply current for 1 mV on every unit
+     - Sigma before, uA
+     - Sigma now, uA
+   * - xpd, VBP diode
+     - rld_bias
+     - 1.78 uA
+     - 4.29
+     - 2.17
+   * - xnb, NMOS mirror diode
+     - rld_bias
+     - -2.9 uA
+     - 3.49
+     - 1.76
+   * - xm3n, IFPC mirror diode
+     - rld_core
+     - -0.83 uA
+     - 2.37
+     - 2.37
+   * - xnc, tail branch sink
+     - rld_bias
+     - 1.85 uA
+     - 2.23
+     - 1.11
+   * - xna, NMOS mirror
+     - rld_bias
+     - 1.2 uA
+     - 1.45
+     - 0.75
+   * - xpa, reference diode
+     - rld_bias
+     - 1.5 uA
+     - 1.05
+     - 1.14
+   * - xm0, tail units
+     - rld_core
+     - -1.6 uA
+     - 0.84
+     - 0.85
+   * - every other group
+     - both
+     -
+     - 1.6
+     - 1.6
+   * - All, threshold mismatch only
+     -
+     -
+     - 6.9
+     - 4.45
+
+Four fifths of the variance came from the bias, whose every branch the core copies, and the bias is cheap to enlarge. xna, xnb, xnc and xpd are now four units each, which costs no row. With that change the 40 seeds at tt spread from 103.3 to 124.3 uA with a sigma of 5.1 uA, and 5 of 40 draw more than 120 uA (the same command on commit 11fcbed), because the nominal current also rose by 1 uA to 113.5 uA. The rest is mostly M3N, whose single 1.4 um2 unit sets the IFPC mirror's ratio. A larger M3N would lower the NFF pole, which the drawn core's phase margin at the fast corners cannot spare, so it was left as it is.
 
 Unity-gain frequency at the slow corners
 ----------------------------------------
@@ -209,13 +338,10 @@ Known weaknesses
 These do not fail a row of the specification, and the datasheet states each of them.
 
 Supply current with mismatch
-   supply_current is judged at tt without mismatch (112.0 uA). Over 40 seeds at tt, cm_loop's supply current spreads from 92.5 to 134.5 uA with a sigma of 8.4 uA, and 5 of 40 seeds draw more than 120 uA (``signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40``, extracted core, given in the datasheet, section "Mismatch in the common-mode loop"). M14 copies the single M3N unit 33 times, and the mirror ratio's sigma of 6.3% (``make characterise``, mirror_ratio over 40 seeds at ss_1v60_m20c, schematic) on M14's 90 uA alone gives about 5.7 uA of that sigma. The rest was not broken down. A larger M3N would narrow the ratio's spread at the cost of the NFF pole.
+   supply_current is judged at tt without mismatch (113.5 uA). Over 40 seeds at tt the supply current has a sigma of 5.1 uA, and 5 of 40 seeds draw more than 120 uA (section "Supply current with mismatch" above, given in the datasheet).
 
 Body error with mismatch
    The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (``make characterise``, cm_loop over 40 seeds, extracted core, given in the characterisation, section "Mismatch at ss_1v60_m20c").
-
-Common-mode loop with dry electrodes
-   The common-mode loop keeps 53.6 deg at the fast corners with the body model (wet electrodes, 200 pF of body), but a resistive 1 MOhm electrode with 400 pF of body leaves 17.4 deg at ff_1v95_m20c, because the electrode's resistance adds to the 200 kOhm protection resistor and lowers the body pole (``make characterise``, cm_loop_gain, extracted core, given in the characterisation, section "Stability of the common-mode loop").
 
 Model agreement
    The model is within the specification's 20% at every corner (8.3 to 15.4%), but above the 10% aimed for at ss_1v60_m20c, ss_1v60_85c and ff_1v95_85c (model bench of the whole sign-off run, model against the extracted core). Its linear path leaves out the IFPC feedforward's large-signal behaviour, which slows the transistors' rising 100 mV edge (the model notes, section "Where the model falls short").
@@ -282,3 +408,31 @@ Slew step below the input range when hot
 
 Model fit that refused the fault it should catch
    The model bench's loop fit first refused any fit that missed the loop gain by more than 5 deg. With M14's gates on N4 the two-pole model misses the transistors' loop gain by 4.6 to 9.3 deg, so the fit refused, the bench stopped with an error, and the fault's model_zero row would have had no figure rather than a failing one. The fit now refuses beyond 10 deg, which the clean core misses by a factor of 20 (0.49 deg at most), and also refuses a zero beyond 100 times the crossover, whose sign the loop gain cannot decide.
+
+Divider switch that leaked
+   The first power-down switch of rld_vref was a 20/0.15 um pfet_01v8 above the divider. At ff_1v95_85c it leaked about 0.3 uA, and VMID sat at 0.24 V in power-down. The switch is now an nfet_01v8 under the lower resistor, 20/0.5 um, wide enough that its on-resistance moves VMID by only 0.05 mV at tt (an 8/0.5 um device moved it by 0.13 mV).
+
+Power-down current that rang between time points
+   With the trapezoidal rule the supply current in power-down alternated by about 60 nA between time points, which swamps a 100 nA row. pd_current integrates with gear, which leaves a spread of 0.08 nA, and takes its window 1.8 to 2.0 ms after PD rises, when the released RLD has fallen far enough (3.5 nA there against 3.1 nA at 4 ms, at tt).
+
+Saturation row that read the power-down inverter
+   The saturation row read -799 mV on the on device of rld_cs's inverter, which is a switch and never in saturation. measure/saturation.py now resolves nets through the hierarchy and, given the power-down net, leaves out every MOSFET whose gate sits on PD or on its inverter's output, found by wiring rather than by name.
+
+A net name taken twice
+   rld_rfc already had an internal net called PD (the load's source node), which the core's new PD port would have shorted in the drawn cell. The layout names that node PL, and the extracted netlist calls it x1_pd.
+
+LVT and standard-threshold devices side by side
+   A pfet_01v8 island beside a pfet_01v8_lvt island needs 0.235 um from its diffusion to LVTN (rule lvtn.3b), which the first placement of the core's switches broke. Those gaps are 1 um now.
+
+Lead-off gates that leaked in power-down
+   The lead-off cell's gates were first drawn at L 0.15 um and drew 112 nA in power-down at ff_1v95_85c, most of it in the LOFF output's PMOS and the PDB inverter. Every gate of the cell is at L 0.5 um now, which brought the cell to 0.17 nA.
+
+A swapped comparator that no row could see
+   Swapping SUM and VMID where rld_driver places rld_loff changes nothing, because the window is symmetric about VMID. The planted fault therefore swaps the inputs of the upper comparator alone, which flags only one side and is caught by loff_open_high.
+
+Loop breaks inside the driver
+   A voltage injected at the core's output read a false rise of the loop gain above 3 MHz, because the core's output impedance is close to the load's there. Moved to INN, a voltage injection alone read 8 to 10 deg too much margin (99.4 against 89.5 deg with 60 pF at ff_1v95_m20c), and no crossing at all without Cs, because SUM's own capacitance is small against the core's input. inner_loop now injects a voltage and then a current at the same break, and measure/loop_gain.py combines the two records (Middlebrook's double injection).
+
+Model bench refusing the new network
+   The model bench read Cf from the admittance that RLD sees with SUM held and refused it as not first order once Rz and Cs were in. It now fits Cs across Cf and Rz to that admittance over 100 Hz to 100 kHz, from a linear start and Gauss-Newton steps, and refuses a fit worse than 1%.
+
