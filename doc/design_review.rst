@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. A second table below keeps the findings of the review of the first cut.
+The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. Two more tables below keep the findings of the review of the first cut, and of the review of the drawn core together with the plan for the modes.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +89,65 @@ The first cut was then read as a designer would, with its benches run at each co
      - moderate
      - The resized core settles in 840 ns there on the extracted core, and every one of 40 seeds within 955 ns. The poles bench reads K by KCL and sums Cc from ngspice's capacitor table.
      - settling at every corner; poles in the diagnostics configuration.
+
+Review of the drawn core and the plan for the modes
+---------------------------------------------------
+
+The drawn core and the model were read with a nodal model built from each device's operating point at three corners, which matches ngspice's loop gain within 0.01 MHz and 0.1 deg, with scratch runs of resized copies and a clean clone's CI. The plan for power-down, the lead-off flag, the dry-electrode network and the drawn cells was then read by hand calculation with a small Python model of the common-mode loop; no circuit was simulated for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 0.89 MHz at ss_1v60_m20c and 1.19 MHz at tt with 120 pF, 57.8 deg at ff_1v95_85c with 150 pF. The output pole and the IFPC zero sit at the crossover, internal poles cost only 6 to 8 deg, and exact cancellation costs about 137 uA in M14.
+     - serious
+     - The locked limits record the unity-gain row as out of reach, with four attempts. Each attempt has a record under doc/attempts/ and a script that runs it again on a copy; the fourth, a bias resistor trimmed to its 27 C value, gives 1.44 MHz at tt and 1.08 MHz at ss_1v60_m20c. The design notes and signoff/pending carry the corrected analysis.
+     - unity_gain_freq at every corner, still printed as unmet with its best figure; ``make release`` ends SIGNOFF OPEN with it as the only open item.
+   * - The common-mode loop keeps 17.4 deg with a resistive 1 MOhm electrode and 400 pF of body at ff_1v95_m20c.
+     - serious
+     - Rz (9.9 MOhm) in series with Cf on the RLD side, and Cs (3.6 pF) from SUM to RLD, taken out of Cf's fourteen units.
+     - Project rows cm_margin_dry and cm_margin_wet (at least 45 deg at every corner); ``make characterise`` runs the whole electrode grid and the body's recovery from a charge step at its dry end.
+   * - Over 40 seeds at tt the supply current spread with a sigma of 8.4 uA, and 5 of 40 seeds passed 120 uA.
+     - moderate
+     - The spread was broken down by device group. Four fifths came from the bias, whose mirror, sink and VBP diode are now four units each. The sigma fell from 8.1 to 5.1 uA on the same 40 seeds; M3N's share stays, because a larger unit would lower the NFF pole.
+     - The design notes, section "Supply current with mismatch", with both 40-seed runs; the datasheet gives the 40-seed figure.
+   * - M14's centroid sat 0.3 slot to the left of M3N's and half a row pitch away.
+     - moderate
+     - M14 fills every free slot of M3N's row and the three spare dummies were placed for the best centroid, which now sits 33 nm from M3N's axis along the rows. Across the rows it stays 15/33 of a row pitch away, because M14's 33 units need both rows of the array and M3N is a single unit in one of them.
+     - LVS of the drawn core (signoff/rld_core.toml); the layout notes give the placement.
+   * - The settling script refused a step whose slow tail was 99.98% settled at the next edge, and mismatch_yield would score such a seed as failed.
+     - moderate
+     - measure/step.py extrapolates a steadily decaying tail over its last microsecond, measures against the extrapolated final value, and refuses the record only where the rest of the tail could move the settling figure by more than 1%.
+     - tests/test_step.py: a 4% doublet tail of 600 ns that must be measured within 2 ns of its brute-force answer, and the 3% tail of 1 us cut by the next edge, which must still be refused.
+   * - ``.ci/run`` and ``make gds`` stopped at once where $PYTHON_EXE was unset.
+     - moderate
+     - requirements.txt carries klayout, and ``make gds`` draws with the project's venv where $PYTHON_EXE is unset or lacks the module.
+     - ``.ci/run`` in a clean clone with an empty HOME and $PYTHON_EXE unset.
+   * - Rz alone makes the amplifier's loop inside the driver ring: 22 to 37 deg, and oscillation with 12 to 20 MOhm and 2 pF on SUM.
+     - serious
+     - Cs across Cf and Rz.
+     - Project row inner_loop_margin (at least 45 deg with 60 and 150 pF, wet 10 kOhm electrodes and 100 pF), measured by voltage and current injection at the core's inverting input. Without Cs it reads 0.7 deg.
+   * - An open lead with no mains never trips a flag, because the body keeps its charge.
+     - serious
+     - Detection is held with the mains on only, and the datasheet says that it relies on the body's drift.
+     - Project row loff_open_high, with the body model's 5 V of mains.
+   * - A flag on RLD's level trips on a working loop with dry electrodes, where RLD swings about 0.75 V peak.
+     - serious
+     - LOFF watches SUM, the integrator's virtual ground, through a window about VMID.
+     - Project rows loff_steady and loff_dry (LOFF low with the body model and at the dry point, mains on); loff_dry prints RLD's swing beside SUM's residue.
+   * - After power-on or PD, the loop settles for up to a millisecond, and a pulse stretcher long enough to hide it cannot be built from an RC or a pA current.
+     - serious
+     - No stretcher. LOFF is the raw window output, and every node of rld_loff sits at a rail in power-down.
+     - Project row loff_powerdown (LOFF low in power-down with SUM outside the window); the datasheet says that the chip's digital filters LOFF.
+   * - M13, a pfet_01v8_lvt of W/L 228, might pass 0.1 to 0.5 uA into RLD in power-down at ff_1v95_85c.
+     - serious
+     - One operating point read it first (564 nA at ff_1v95_85c, pd_leakage in ``make diagnostics``), which is inside the 1 uA budget, so no standard-threshold switch was added to M13's source.
+     - Project row pd_rld_current (at most 1 uA with RLD at VSS and at VDD, every corner).
+   * - The whole driver comes to about 0.09 mm2 before straps, and the 900 um resistor units must be split for LVS.
+     - moderate
+     - The area aim is 0.12 mm2, reported and not a row. Only rld_core is drawn so far; the other cells and the top level stand in signoff/pending until they are drawn.
+     - rld_core.area_um2 in signoff/rld_core.toml; the row drawn_cells in signoff/pending.
