@@ -19,7 +19,9 @@ The output is a voltage. The load that the parameters were fitted with (120 pF i
 Driver
 ------
 
-The driver model averages ELA and ERA through R_eq into SUM, integrates with Cf from SUM to RLD around the amplifier model (INP on VMID, INN on SUM), and makes VMID from the supply through the divider ratio and the filter's time constant. Its passives step half a model step after the amplifier, so the two never race. For example, with the electrodes on a body node that follows RLD, RLD settles at VMID plus the amplifier's offset (tests/test_model.py).
+The driver model averages ELA and ERA through R_eq into SUM, and closes the integrator from SUM to RLD through Cf and Rz in series around the amplifier model (INP on VMID, INN on SUM). Cf's voltage relaxes towards the electrodes' mean less RLD with (R_eq + Rz) Cf, and SUM divides what Cf leaves between R_eq and Rz. VMID comes from the supply through the divider ratio and the filter's time constant. Its passives step half a model step after the amplifier, so the two never race. For example, with the electrodes on a body node that follows RLD, RLD settles at VMID plus the amplifier's offset (tests/test_model.py). Cs, the small capacitor from SUM to RLD, is left out: it shapes the amplifier's own loop near its crossover, which the amplifier model already holds, and it changes nothing below a few kHz, where the driver model is used.
+
+PD and LOFF are logic ports. While PD is high the amplifier model is held with its output at RLD's present level, the divider's lower end is open so VMID charges towards VDD with the filter's time constant, and LOFF is low. A real-valued net can't float, so a released RLD is modelled as what the transistors show: the cable load of 120 pF in parallel with 1 MOhm discharges it towards VSS with a 120 us time constant (parameter LOAD_TAU_NS). At ff_1v95_85c the transistors' M13 leaks enough to hold a released RLD near 0.5 V, which the model does not show. When PD falls, the amplifier starts again from RLD's level, and the bias's own start-up of a few microseconds is not modelled. LOFF is the window on SUM about VMID: it rises when SUM is more than loff_trip_v from VMID on either side and falls when it comes back within loff_release_v. For example, with the lead open and the body carrying 0.5 V of mains the amplifier runs into its swing limits, SUM leaves the window and LOFF is high for most of the time, as in tests/test_model.py.
 
 Parameters
 ----------
@@ -43,12 +45,15 @@ Parameters
    * - offset_v
      - V
      - the follower's output less its input at VDD/2 (benches/model_dc.sp)
-   * - r_eq_ohm, cf_f
-     - Ohm, F
-     - rld_cmnet with both electrodes 0.1 V above SUM, and Cf from an AC drive at RLD (benches/model_passives.sp)
+   * - r_eq_ohm, cf_f, rz_ohm
+     - Ohm, F, Ohm
+     - rld_cmnet with both electrodes 0.1 V above SUM for R_eq, and Cf and Rz from the admittance that an AC drive at RLD sees with SUM held, fitted as Cs across Cf and Rz in series within 1% from 100 Hz to 100 kHz (benches/model_passives.sp)
    * - vmid_ratio, vmid_tau_s
      - 1, s
      - rld_vref's VMID against an AC drive on the supply (benches/model_passives.sp)
+   * - loff_trip_v, loff_release_v
+     - V
+     - the four trip points of rld_loff from the slow sweep of SUM about VMID (benches/loff_thresholds.sp), each the mean distance of the two sides from VMID
 
 A missing file, a missing or unknown field, a field given twice or a number that does not parse stops the simulation with ``$fatal`` and a one-line reason. No parameter has a default. The path comes from ``+rld_params=FILE`` or from the PARAMS parameter of the instance.
 
