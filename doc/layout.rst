@@ -17,7 +17,7 @@ Every transistor is built from units of two fingers that share a drain, or one f
      - Contents
    * - bias_n
      - substrate
-     - M5, M6 and the NMOS cascode bias devices xmbn, xmcn2 and xmcn1.
+     - M5, M6 and the NMOS cascode bias devices xmbn, xmcn2 and xmcn1, then the power-down inverter's nfet and the switch that pulls NFF to VSS.
    * - mirrorB, mirrorA
      - substrate
      - The NMOS mirror array of the first stage and the IFPC tail M14, M3N, M3 and M14 of the 1.4/1 um unit and M4N and M4 of the 2.8/2 um unit, with a dummy at each end.
@@ -32,7 +32,7 @@ Every transistor is built from units of two fingers that share a drain, or one f
      - M7 and M8 interdigitated ABBA between dummies, then M9 and M10 side by side. If the load and tail devices ever fit in the length of the output row, they share one row.
    * - output
      - VDD
-     - M13 (8 units of 2 x 10/0.7 um) between two dummies.
+     - M13 (8 units of 2 x 10/0.7 um) between two dummies, then the power-down inverter's pfet and the switch that pulls OUT1 to VDD, both pfet_01v8 on an island of their own, 1 um from the LVTN edge.
 
 Each row has a tap stripe above and one below, so that every p-diffusion lies within the 15 um of an n-tap that Magic's LU.3 rule allows. The taps of the two quad rows tie their own n-well to TAIL. The PMOS rows above them share one n-well on VDD, and the substrate taps are on VSS.
 
@@ -43,7 +43,7 @@ Matching
 
 The input devices are split into 8 units each (16 fingers of 18.75/1 um, 300 um in all). The first quad row repeats xm1a, xm2a, xm1b, xm2b, and the second row is the first reversed. Each unit then has its mirror image through the centre of the quad, so all four devices share one centroid, and every INP unit sits over an INN unit. The unit count of each device is rounded up to an even number for this.
 
-The mirror array has an odd number of slots in each of its two rows. M3N takes the centre of the upper row and M4N the centre of the lower row, so the two diodes lie on the array's axis, one above the other. The K units of M3 sit next to M3N, and those of M4 next to M4N. The N units of M14 fill the remaining slots from the centre outward, alternating rows and sides, and any slot left over becomes a dummy. With K = 2 and N = 33 that is 21 slots a row and three dummies in the outermost slots.
+The mirror array has an odd number of slots in each of its two rows. M3N takes the centre of the upper row and M4N the centre of the lower row, so the two diodes lie on the array's axis, one above the other. The K units of M3 sit next to M3N, and those of M4 next to M4N. M14 fills every free slot of M3N's row (18 units) and 15 slots of the lower row, and the three slots left over become dummies. They were chosen by search among the lower row's free slots, and sit at slots 0, 12 and 17 of that row, which puts M14's centroid along the rows 33 nm from M3N's axis (0.81 um before, with the spares in the outermost slots). Across the rows it sits 15/33 of a row pitch below M3N. It can't sit on M3N's row, because 33 units need both rows and M3N is a single unit in one of them.
 
 Cc is an array of eight 32 um MIM units beside the second stage, on one met3 bottom plate (OUT). The top plates (OUT1) are reached through a column of via3 down the middle of each capm and joined by a met4 spine in each column. We use a spine instead of a full met4 plate because Magic counts met4 over met3 as wiring capacitance in addition to the MIM's own, although the capm plate shields it. A full plate added 584 fF from OUT1 to OUT and gave a crossover of 1.486 MHz at tt, against 1.524 MHz with the spines, which add 105 fF.
 
@@ -70,14 +70,14 @@ From ``signoff run signoff/rld_core.toml -j 2`` on the extracted layout, with ca
      - no violation
      - Antenna and density rules are not run.
    * - LVS, netgen
-     - 74 devices and 7 ports match
+     - 78 devices and 8 ports match
      -
    * - Extraction
-     - 2271 fF of wiring
+     - 2406 fF of wiring
      -
    * - Area (rld_core.area_um2)
-     - 30980 um2
-     - 194.9 x 159.0 um
+     - 32427 um2
+     - 197.3 x 164.4 um
    * - DC open-loop gain, 120 pF
      - 102.1 dB at tt, 97.9 dB at ss_1v60_m20c, 96.1 dB at ff_1v95_85c
      -
