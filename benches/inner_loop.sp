@@ -1,4 +1,4 @@
-* Right-leg driver amplifier's loop inside the driver, broken at the core's inverting input
+* Right-leg driver amplifier's loop inside the driver, broken at the core's output
 .include $ROOT/benches/body_model.sp
 .include $ROOT/benches/body_params.sp
 .param cload=120p relec=10k celec=47n cbody=100p
@@ -7,22 +7,23 @@
 * Supply
 VDD vdd 0 {vdd}
 
-* The driver's cells, wired as in rld_driver with its wire loads, and broken between SUM and INN
-* The break sits inside the driver, so a cell that rld_driver gains on SUM or RLD must be placed
-* here as well. The voltage and the current run both inject at the break, and loop_gain.py
-* combines them. A voltage injection alone reads 8 to 10 deg too much margin here, and no
-* crossing at all once Cs is missing, because SUM's own capacitance is small against the core's
-* input capacitance.
+* The driver's cells, wired as in rld_driver with its wire loads, and broken at the core's output
+* Every path back to the core passes through its output, including the one through VMID, whose
+* 2.25 MOhm source lets SUM and the core's inverting input move INP a little. A break at INN
+* leaves that path closed, and at three crossings it read a resonance near 200 Hz with the
+* phase passing +180 deg. A cell that rld_driver gains on SUM, VMID or RLD must be placed here
+* as well. The voltage and the current runs both inject at the break, and loop_gain.py combines
+* them, because the core's output impedance is close to the load's above a few MHz.
 Xbias vdd 0 vbp vbn 0 rld_bias
 Xvref vdd 0 vmid 0 rld_vref
-Xcore vdd 0 vmid inn rld vbp vbn 0 rld_core
+Xcore vdd 0 vmid sum rld_out vbp vbn 0 rld_core
 Xcmnet ela era sum rld 0 rld_cmnet
 Xloff vdd 0 sum vmid vbn 0 loff rld_loff
 Cwire_sum sum 0 20f
 Cwire_vmid vmid 0 20f
 Cwire_rld rld 0 50f
-Vinject inn sum dc 0 ac {voltage_ac}
-Iinject 0 sum dc 0 ac {current_ac}
+Vinject rld rld_out dc 0 ac {voltage_ac}
+Iinject 0 rld_out dc 0 ac {current_ac}
 
 * Body with the right-leg cable as cload
 Ccable rld 0 {cload}
@@ -44,12 +45,12 @@ if abs(body_offset_mv) gt 20
   echo "Error: the body is not held at mid-rail at the operating point"
 else
   * Voltage injection
-  save v(inn) v(sum)
+  save v(rld) v(rld_out)
   ac dec 40 1m 100meg
-  let loop = -v(sum)/v(inn)
+  let loop = -v(rld_out)/v(rld)
   wrdata loop_voltage.txt loop
 
-  * Current injection into SUM, with the loop closed through Vinject
+  * Current injection into the core's output, with the loop closed through Vinject
   alterparam voltage_ac=0
   alterparam current_ac=1
   reset

@@ -47,8 +47,15 @@ def measure_loop(frequency, loop, single=False):
         phase = phase_deg[i] + fraction * (phase_deg[i + 1] - phase_deg[i])
         crossings.append((float(np.exp(log_f)), float(180 + phase)))
 
-    notes = []
+    # A margin past 180 deg means that the phase passed +180 deg while the gain was above 0 dB,
+    # which a loop broken where every path passes does not do. Its margin would be read modulo
+    # 360 deg and could hide a loop that is short of margin, so refuse it.
     listing = ", ".join(f"{f / 1e6:.4g} MHz at {pm:.1f} deg" for f, pm in crossings)
+    if any(not -180 <= pm <= 180 for _, pm in crossings):
+        raise MeasureError(f"phase margin outside -180 to 180 deg ({listing}): the phase passed "
+                           "+180 deg above 0 dB, so the loop is not broken where every path passes")
+
+    notes = []
     if single and len(crossings) > 1:
         raise MeasureError(f"loop gain crosses 0 dB {len(crossings)} times ({listing}), "
                            "expected one crossing")

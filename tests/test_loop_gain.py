@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from conftest import assert_fails
+import loop_gain
 import make_cases
+import wrdata
 
 
 def brute_force(model, start=1e-3, stop=1e8):
@@ -142,3 +144,14 @@ def test_bad_injection_fails(script, voltage, current, reason):
     run = script("loop_gain.py", voltage, "--current", current)
     assert_fails(run)
     assert reason in run.stderr
+
+
+def test_phase_passing_plus_180_above_0db_is_refused():
+    # A0 over a right-half-plane pole pair at 200 Hz and a pole at 10 Hz: the phase rises
+    # through +180 deg at high gain and the margin would read 270 deg
+    frequency = np.logspace(-3, 8, 441)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 200
+    loop = 1e5 / (1 + s / (2 * np.pi * 10)) * w0 ** 2 / (s ** 2 - s * w0 / 2 + w0 ** 2)
+    with pytest.raises(wrdata.MeasureError, match="outside -180 to 180 deg"):
+        loop_gain.measure_loop(frequency, loop)
