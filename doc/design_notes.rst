@@ -431,7 +431,7 @@ A swapped comparator that no row could see
    Swapping SUM and VMID where rld_driver places rld_loff changes nothing, because the window is symmetric about VMID. The planted fault therefore swaps the inputs of the upper comparator alone, which flags only one side and is caught by loff_open_high.
 
 Loop breaks inside the driver
-   A voltage injected at the core's output read a false rise of the loop gain above 3 MHz, because the core's output impedance is close to the load's there. Moved to INN, a voltage injection alone read 8 to 10 deg too much margin (99.4 against 89.5 deg with 60 pF at ff_1v95_m20c), and no crossing at all without Cs, because SUM's own capacitance is small against the core's input. inner_loop now injects a voltage and then a current at the same break, and measure/loop_gain.py combines the two records (Middlebrook's double injection).
+   A voltage injected at the core's output read a false rise of the loop gain above 3 MHz, because the core's output impedance is close to the load's there. Moved to INN, a voltage injection alone read 8 to 10 deg too much margin (99.4 against 89.5 deg with 60 pF at ff_1v95_m20c), and no crossing at all without Cs, because SUM's own capacitance is small against the core's input. The bench then injected a voltage and a current at INN and combined the two records (Middlebrook's double injection). At three crossings (ss_1v95_m20c, fs_1v80_27c and ss_1v60_m20c_rc_low in ``make crossings``) that break read a margin of 428 to 450 deg: the loop gain peaked near 200 Hz and its phase rose through +180 deg at 76 dB. With VMID held by 1 uF in a scratch copy the peak was gone, so the path that the INN break leaves closed runs through VMID, whose 2.25 MOhm source lets SUM and the core's input move INP a little. inner_loop now breaks the loop at the core's output, where every path passes, with both injections there, and reads 87 to 92 deg with 60 pF at those crossings and at the corners. measure/loop_gain.py refuses a margin past 180 deg, so a break that leaves a path closed can no longer read as a large margin.
 
 Model bench refusing the new network
    The model bench read Cf from the admittance that RLD sees with SUM held and refused it as not first order once Rz and Cs were in. It now fits Cs across Cf and Rz to that admittance over 100 Hz to 100 kHz, from a linear start and Gauss-Newton steps, and refuses a fit worse than 1%.
