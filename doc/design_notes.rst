@@ -53,7 +53,7 @@ Common-mode network
 
    With a dry electrode the loop lost its margin (17.4 deg with a resistive 1 MOhm electrode and 400 pF of body at ff_1v95_m20c), because the electrode adds to the 200 kOhm protection resistor and pulls the body pole down to about 330 Hz, under the crossover. Cf is now followed by Rz on the RLD side, and Cs runs from SUM to RLD across both. Rz is eleven of the averaging strings' 0.9 MOhm units (9.9 MOhm), so Rz/R_eq stays 4.4 at every corner and the zero (Rz Cf of 217 us, near 730 Hz) follows the crossover. Cs takes two of the fourteen 30 um MIM units and Cf the other twelve (3.6 and 21.9 pF), so the integrator's low-frequency gain and the 50 Hz rejection are unchanged and no MIM area was added. Rz adds about 3500 um2 of drawn poly.
 
-   Cs is needed because Rz alone makes the amplifier's own loop inside the driver ring. Above Rz Cf's zero the feedback from RLD to SUM through Rz falls to about 0.18, and with only the input and wire capacitance on SUM that loop rings near 190 kHz. In a scratch copy without Cs, inner_loop read 0.7 deg with 60 pF at ff_1v95_m20c. Rz and Cs were chosen on scratch runs of the common-mode loop (schematic, ff_1v95_m20c):
+   Cs is needed because Rz alone makes the amplifier's own loop inside the driver ring. Above Rz Cf's zero the feedback from RLD to SUM through Rz falls to about 0.18, and with only the input and wire capacitance on SUM that loop rings near 190 kHz. In a scratch copy without Cs, inner_loop reads -2.8 deg with 60 pF and -6.5 deg with 150 pF at ff_1v95_m20c. Rz and Cs were chosen on scratch runs of the common-mode loop (schematic, ff_1v95_m20c):
 
    .. list-table::
       :header-rows: 1

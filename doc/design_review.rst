@@ -130,7 +130,7 @@ The drawn core and the model were read with a nodal model built from each device
    * - Rz alone makes the amplifier's loop inside the driver ring: 22 to 37 deg, and oscillation with 12 to 20 MOhm and 2 pF on SUM.
      - serious
      - Cs across Cf and Rz.
-     - Project row inner_loop_margin (at least 45 deg with 60 and 150 pF, wet 10 kOhm electrodes and 100 pF), measured by voltage and current injection at the core's inverting input. Without Cs it reads 0.7 deg.
+     - Project row inner_loop_margin (at least 45 deg with 60 and 150 pF, wet 10 kOhm electrodes and 100 pF), measured by voltage and current injection at the core's output. Without Cs it reads -2.8 and -6.5 deg at ff_1v95_m20c.
    * - An open lead with no mains never trips a flag, because the body keeps its charge.
      - serious
      - Detection is held with the mains on only, and the datasheet says that it relies on the body's drift.
