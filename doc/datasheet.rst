@@ -1,16 +1,18 @@
 rld_driver datasheet
 ====================
 
-rld_driver is the right-leg bias-electrode driver of a wearable ECG patch chip in SKY130. It averages the two electrode buffer outputs, integrates the difference between that common mode and a mid-rail reference, and drives the right-leg electrode through 120 pF of cable. This holds the wearer's body at mid-rail and rejects 50 Hz pickup. The amplifier is a two-stage design with inner feedforward path compensation (IFPC): its recycling folded cascode first stage feeds the tail of the common-source second stage through a current mirror, which places a left-half-plane zero near the output pole with no nulling resistor and no extra branch current. Every device is a 1.8 V device of the PDK.
+rld_driver is the right-leg bias-electrode driver of a wearable ECG patch chip in SKY130. It averages the two electrode buffer outputs, integrates the difference between that common mode and a mid-rail reference, and drives the right-leg electrode through 120 pF of cable. This holds the wearer's body at mid-rail and rejects 50 Hz pickup. PD powers the whole driver down and releases the right-leg electrode, and LOFF flags a loop that has lost regulation, as it does when the right-leg lead comes off. The amplifier is a two-stage design with inner feedforward path compensation (IFPC): its recycling folded cascode first stage feeds the tail of the common-source second stage through a current mirror, which places a left-half-plane zero near the output pole with no nulling resistor and no extra branch current. Every device is a 1.8 V device of the PDK.
 
 .. code-block:: text
 
-                R_avg                 Cf (MIM)
-      ELA ────/\/\/──┐         ┌──────||──────┐
-      ERA ────/\/\/──┴── SUM ──┴─ INN         │
-                                   rld_core ──┴── RLD ──▶ 120 pF ‖ 1 MΩ, 200 kΩ, electrode, body
-      rld_vref ── VMID ─────────── INP
-      rld_bias ── VBP, VBN ──────▶ rld_core
+                R_avg                 Cf (MIM)   Rz
+      ELA ────/\/\/──┐         ┌──────||────/\/\/──┐
+      ERA ────/\/\/──┴── SUM ──┼──────||───────────┤  Cs
+                               ├─ INN              │
+                               │   rld_core ───────┴── RLD ──▶ 120 pF ‖ 1 MΩ, 200 kΩ, electrode, body
+      rld_vref ── VMID ────────┼─ INP
+      rld_bias ── VBP, VBN ────┼──▶ rld_core, rld_loff
+                               └─ rld_loff ── LOFF        PD ──▶ every cell
 
 .. list-table:: Cells
    :header-rows: 1
@@ -19,16 +21,19 @@ rld_driver is the right-leg bias-electrode driver of a wearable ECG patch chip i
      - Contents
      - View
    * - rld_core
-     - both amplifier stages (rld_rfc and rld_cs)
+     - both amplifier stages (rld_rfc and rld_cs), with the power-down switches of the second stage
      - drawn, DRC and LVS clean, extracted
    * - rld_bias
-     - constant-gm beta multiplier with its start-up branch
+     - constant-gm beta multiplier with its start-up branch and power-down switches
      - schematic
    * - rld_vref
-     - res_high_po divider with an RC filter
+     - res_high_po divider with an RC filter, opened in power-down
      - schematic
    * - rld_cmnet
-     - averaging resistors and the integrating MIM capacitor
+     - averaging resistors, Cf with Rz on the RLD side, and Cs from SUM to RLD
+     - schematic
+   * - rld_loff
+     - window comparator on SUM about VMID, with hysteresis
      - schematic
 
 Pins
@@ -59,7 +64,13 @@ The pins are listed in the order of the rld_driver subcircuit in ip/rld_driver.s
      - right-leg drive, into the cable and the 200 kOhm patient protection resistor
    * - VMID
      - output
-     - mid-rail reference (VDD/2), for gates only, with no DC load
+     - mid-rail reference (VDD/2), for gates only, with no DC load; at VDD in power-down
+   * - PD
+     - input
+     - power-down, 1.8 V CMOS, high to power down. PD must be driven, never left floating, because every power-down switch and the cells' own inverters take their gates from it
+   * - LOFF
+     - output
+     - lead-off flag, 1.8 V CMOS, high while SUM is outside the window about VMID, low in power-down. It is the raw comparator output, for the chip's digital to blank and filter
 
 Operating conditions
 --------------------
@@ -78,7 +89,9 @@ Operating conditions
    * - Source impedance of ELA and ERA
      - 10 kOhm (electrode buffer outputs)
    * - Right-leg path
-     - 200 kOhm protection resistor, then 51 kOhm in parallel with 47 nF of electrode
+     - 200 kOhm protection resistor, then the electrode: 51 kOhm in parallel with 47 nF in the body model, and from wet (10 kOhm in parallel with 47 nF) to dry (1 MOhm, resistive) with 100 to 400 pF of body
+   * - PD
+     - driven to VSS or VDD, 5 ns edges
    * - Sign-off corners
      - tt_1v80_27c, ss_1v60_m20c, ss_1v60_85c, ff_1v95_m20c, ff_1v95_85c, with resistors and capacitors moving with the transistors
 
@@ -89,18 +102,169 @@ Electrical characteristics
 
 Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on this tree, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
 
-- extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
-- schematic: bias_start runs rld_bias alone, on its schematic.
+- extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
+- schematic: bias_start runs rld_bias alone, and loff_thresholds rld_loff with rld_bias and rld_vref, on their schematics.
 - model: the real-number model.
 
 The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset's Min and Max are the mean minus and plus 3 sigma, and mismatch_yield is the share of seeds that meet both phase margin (60 to 150 pF) and settling (40 of 40). A row that misses the specification's limit at any corner is marked missed, with its limit beside it. Stretch rows gate nothing.
 
 .. include:: datasheet_table.rst
 
+Power-down
+----------
+
+With PD high the bias, the divider, the amplifier and the lead-off flag draw no branch current. RLD is released and falls towards VSS through the cable's 1 MOhm, VMID rises to VDD through the divider's upper half, and LOFF is low. When PD falls the bias starts through its start-up kick, as at power-on, and the loop brings the body back to mid-rail. The figures come from the same sign-off run as the table above, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - Supply current in power-down, with the body model (pd_current), nA
+     - 100 at tt, 2000
+     - 3.6
+     - 0.92
+     - 16.9
+     - 1.5
+     - 808
+   * - Current into RLD in power-down, RLD at VSS (pd_rld), nA
+     - 1000
+     - 1.95
+     - 0.067
+     - 9.2
+     - 0.59
+     - 599
+   * - Current into RLD in power-down, RLD at VDD (pd_rld), nA
+     - 1000
+     - -0.08
+     - -0.07
+     - -0.11
+     - -0.10
+     - -0.27
+   * - RLD 2 ms into power-down, with the body model (pd_current), mV
+     -
+     - 9.8
+     - 7.4
+     - 16.2
+     - 8.8
+     - 498
+   * - Wake-up, PD falling to the body within 1% of mid-rail (pd_wake), us
+     - 1000
+     - 309
+     - 322
+     - 327
+     - 287
+     - 176
+   * - Wake-up after 1 ms of power-down from operation (pd_toggle), us
+     - 1000
+     - 213
+     - 228
+     - 231
+     - 263
+     - 173
+
+At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 0.35 ms of PD falling at every corner.
+
+Lead-off flag
+-------------
+
+LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within a millivolt of VMID whatever the electrodes do, and with a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
+
+LOFF is the raw comparator output. With the lead open it toggles with the mains (high for 97% of each 20 ms period, loff_open), and it can pulse while the loop settles after power-on or after PD falls: with wet electrodes it last falls 20 to 32 us after the supply ramp, and with dry ones up to 1.4 ms after. The chip's digital is expected to blank it for about 2 ms after power-on and wake-up and to filter it over a few mains periods. With no mains pickup and no leakage an open lead does not move SUM at all, because the loop has already nulled its error and the lead carries no DC current, so detection then waits for the body's own drift (tens of ms at 10 pA into 200 pF). The flag is therefore specified with the mains on only.
+
+The trip points, from the slow sweep of SUM about VMID through 2.25 MOhm (loff_thresholds, schematic flag and bias, same sign-off run), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper, rising, mV
+     - Upper, falling, mV
+     - Lower, falling, mV
+     - Lower, rising, mV
+     - Hysteresis, mV
+     - Supply current, tripped, uA
+   * - tt_1v80_27c
+     - 56.2
+     - 29.1
+     - -55.9
+     - -29.4
+     - 26.6
+     - 0.88
+   * - ss_1v60_m20c
+     - 48.9
+     - 25.7
+     - -49.0
+     - -25.7
+     - 23.2
+     - 0.72
+   * - ss_1v60_85c
+     - 64.6
+     - 33.4
+     - -64.9
+     - -33.8
+     - 31.2
+     - 0.78
+   * - ff_1v95_m20c
+     - 49.3
+     - 26.2
+     - -49.6
+     - -26.1
+     - 23.2
+     - 1.03
+   * - ff_1v95_85c
+     - 64.9
+     - 33.8
+     - -65.3
+     - -34.2
+     - 31.1
+     - 1.10
+
+The thresholds are PTAT, like the bias, because each comparator's pair is four units against one in weak inversion. The 1 uA budget of the comparator is stated at tt, where it draws 0.88 uA tripped and 0.57 uA with SUM inside the window (block_current). Over 40 seeds at ss_1v60_m20c the trip points spread as follows (``signoff sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40``, then measure/seeds.py on each figure, as ``make loff_seeds`` does; schematic flag and bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean, mV
+     - Sigma, mV
+     - Range, mV
+   * - Upper, rising
+     - 48.6
+     - 2.0
+     - 43.5 to 52.5
+   * - Upper, falling
+     - 25.3
+     - 1.8
+     - 21.1 to 29.0
+   * - Lower, falling
+     - -49.1
+     - 1.9
+     - -53.2 to -45.2
+   * - Lower, rising
+     - -25.7
+     - 1.7
+     - -28.7 to -21.7
+   * - Hysteresis, smaller side
+     - 22.9
+     - 0.6
+     - 21.6 to 23.8
+   * - Window, smaller rising trip point
+     - 47.8
+     - 1.6
+     - 43.5 to 50.7
+
+The smallest window over the 40 seeds, 43.5 mV, sits well outside the amplifier's untrimmed offset (9.7 mV at 3 sigma) plus the 0.68 mV of mains residue at SUM with a dry electrode.
+
 Real-number model
 -----------------
 
-model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf and VMID. Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
+model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf and Rz, VMID, power-down and the lead-off window. Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
 
 .. list-table::
    :header-rows: 1
@@ -112,35 +276,35 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - ff_1v95_m20c
      - ff_1v95_85c
    * - DC gain, dB
-     - 102.1
+     - 102.3
      - 97.9
-     - 101.7
-     - 101.7
-     - 96.1
+     - 101.8
+     - 101.9
+     - 96.0
    * - p1, Hz
-     - 10.8
-     - 12.4
-     - 8.6
-     - 15.5
-     - 29.9
+     - 10.6
+     - 12.6
+     - 8.5
+     - 15.4
+     - 30.5
    * - p2, MHz
-     - 1.96
-     - 1.88
-     - 1.79
-     - 2.26
-     - 2.02
+     - 1.97
+     - 1.91
+     - 1.82
+     - 2.31
+     - 2.04
    * - z1, MHz
-     - 7.03
-     - 5.79
-     - 5.57
-     - 10.05
-     - 8.93
+     - 7.11
+     - 5.93
+     - 5.74
+     - 10.44
+     - 9.06
    * - Slew limit, rising and falling, V/us
-     - 1.00, 1.17
-     - 0.65, 0.72
-     - 0.80, 0.73
-     - 1.35, 1.59
-     - 1.57, 1.70
+     - 1.01, 1.19
+     - 0.67, 0.74
+     - 0.81, 0.74
+     - 1.38, 1.63
+     - 1.60, 1.73
    * - Swing, V
      - 0 to 1.797
      - 0 to 1.598
@@ -153,28 +317,40 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 0.64
      - 0.35
      - 0.40
-   * - Averaging resistance R_avg/2, MOhm, and Cf, pF
-     - 2.24, 25.5
-     - 2.42, 28.6
-     - 2.55, 28.6
-     - 1.93, 22.5
-     - 2.04, 22.5
+   * - Averaging resistance R_avg/2 and Rz, MOhm
+     - 2.24, 9.80
+     - 2.42, 10.56
+     - 2.55, 11.15
+     - 1.93, 8.47
+     - 2.04, 8.95
+   * - Cf and Cs, pF
+     - 22.0, 3.75
+     - 24.8, 4.22
+     - 24.8, 4.22
+     - 19.5, 3.30
+     - 19.5, 3.30
+   * - Lead-off trip and release, mV
+     - 56.1, 29.2
+     - 49.0, 25.7
+     - 64.8, 33.6
+     - 49.4, 26.2
+     - 65.1, 34.0
    * - 1% settling, extracted core and model, ns
-     - 681, 617
-     - 840, 710
-     - 824, 732
-     - 526, 483
-     - 556, 499
+     - 676, 613
+     - 825, 702
+     - 817, 723
+     - 517, 473
+     - 551, 494
    * - Settling error (model_agreement), %
-     - 9.4
-     - 15.4
-     - 11.2
-     - 8.3
-     - 10.2
+     - 9.3
+     - 14.9
+     - 11.5
+     - 8.5
+     - 10.3
 
-The fit misses the loop gain by at most 0.27 dB and 0.49 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 6 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
+The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
 
-The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.19 MHz) and at both slow corners (0.89 MHz at ss_1v60_m20c). The design notes, section "Unity-gain frequency at the slow corners", have the three recorded attempts and the trade against the phase margin with 150 pF at the fast corners. The DC gain misses only its stretch limit of 110 dB.
+The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.20 MHz) and at both slow corners (0.91 MHz at ss_1v60_m20c). The locked limits record it as out of reach for this output stage within 120 uA, with four attempts (the design notes, section "Unity-gain frequency at the slow corners", and doc/attempts/). The DC gain misses only its stretch limit of 110 dB.
 
 Mismatch in the common-mode loop
 --------------------------------

@@ -239,7 +239,7 @@ Four fifths of the variance came from the bias, whose every branch the core copi
 Unity-gain frequency at the slow corners
 ----------------------------------------
 
-This row is missed, and the locked limits now record it as out of reach for this output stage within the specification's 120 uA. On the extracted core the crossover with 120 pF is 0.89 MHz at ss_1v60_m20c and 0.94 MHz at ss_1v60_85c, 1.19 MHz at tt and 1.53 to 1.56 MHz at the fast corners. The row stays in signoff/pending with that figure, and ``make release`` ends SIGNOFF OPEN with it as the only open item.
+This row is missed, and the locked limits now record it as out of reach for this output stage within the specification's 120 uA. On the extracted core the crossover with 120 pF is 0.91 MHz at ss_1v60_m20c and 0.95 MHz at ss_1v60_85c, 1.20 MHz at tt and 1.55 to 1.59 MHz at the fast corners (the sign-off run of ``.ci/run``). The row stays in signoff/pending with that figure, and ``make release`` ends SIGNOFF OPEN with it as the only open item.
 
 Four attempts are recorded, each in a file of its own under doc/attempts/ with the script that ran it again on a copy for the record (schematic, five corners):
 

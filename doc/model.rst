@@ -62,9 +62,9 @@ The loop fit minimises the complex log ratio of model to loop gain, so gain and 
 Model bench
 -----------
 
-The command bench ``model`` (measure/model_bench.py) runs the four decks above on the extracted core at the corner, fits the parameters, writes them to rld_model.params in the run's folder, runs the 100 mV and 0.4 V follower steps through the model (model/rld_follower_tb.sv) and measures both records with measure/step.py. Both records stay in the run's folder as step_spice.txt and step_model.txt, in the columns of follower_step. It prints the fitted parameters first, then settle_spice_ns, settle_model_ns and settle_error_pct. When step.py refuses either record, the reason goes to stderr, the settling figures are left out and the row fails with no figure. A failed simulation or fit stops the bench with an error.
+The command bench ``model`` (measure/model_bench.py) runs the four decks above and benches/loff_thresholds.sp at the corner, with the extracted core, fits the parameters, writes them to rld_model.params in the run's folder, runs the 100 mV and 0.4 V follower steps through the model (model/rld_follower_tb.sv) and measures both records with measure/step.py. Both records stay in the run's folder as step_spice.txt and step_model.txt, in the columns of follower_step. It prints the fitted parameters first, then settle_spice_ns, settle_model_ns and settle_error_pct. When step.py refuses either record, the reason goes to stderr, the settling figures are left out and the row fails with no figure. A failed simulation or fit stops the bench with an error.
 
-The figures below come from ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c,ss_1v60_m20c,ss_1v60_85c,ff_1v95_m20c,ff_1v95_85c --samples 0 -j 2``. The transistor figures are from the extracted core, and the model figures are from the model fitted at the same corner.
+The figures below come from the model bench of the whole sign-off run that ``.ci/run`` makes. The transistor figures are from the extracted core, and the model figures are from the model fitted at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -77,53 +77,53 @@ The figures below come from ``signoff sim signoff/rld_driver.toml model --corner
      - ff_1v95_m20c
      - ff_1v95_85c
    * - 1% settling, extracted core, ns
-     - 680.7
-     - 839.9
-     - 824.0
-     - 526.3
-     - 555.7
+     - 675.8
+     - 824.9
+     - 817.2
+     - 517.3
+     - 551.0
    * - 1% settling, model, ns
-     - 617.0
-     - 710.2
-     - 731.9
-     - 482.5
-     - 499.1
+     - 612.7
+     - 701.9
+     - 723.2
+     - 473.3
+     - 494.2
    * - Settling error, % (at most 20)
-     - 9.4
-     - 15.4
-     - 11.2
-     - 8.3
-     - 10.2
+     - 9.3
+     - 14.9
+     - 11.5
+     - 8.5
+     - 10.3
    * - DC gain, dB
-     - 102.1
+     - 102.3
      - 97.9
-     - 101.7
-     - 101.7
-     - 96.1
+     - 101.8
+     - 101.9
+     - 96.0
    * - p1, Hz
-     - 10.8
-     - 12.4
-     - 8.6
-     - 15.5
-     - 29.9
+     - 10.6
+     - 12.6
+     - 8.5
+     - 15.4
+     - 30.5
    * - p2, MHz
-     - 1.96
-     - 1.88
-     - 1.79
-     - 2.26
-     - 2.02
+     - 1.97
+     - 1.91
+     - 1.82
+     - 2.31
+     - 2.04
    * - z1, MHz
-     - 7.03
-     - 5.79
-     - 5.57
-     - 10.05
-     - 8.93
+     - 7.11
+     - 5.93
+     - 5.74
+     - 10.44
+     - 9.06
    * - Slew limit up and down, V/us
-     - 1.00, 1.17
-     - 0.65, 0.72
-     - 0.80, 0.73
-     - 1.35, 1.59
-     - 1.57, 1.70
+     - 1.01, 1.19
+     - 0.67, 0.74
+     - 0.81, 0.74
+     - 1.38, 1.63
+     - 1.60, 1.73
    * - Swing, V
      - 0.00 to 1.797
      - 0.00 to 1.598
@@ -136,15 +136,33 @@ The figures below come from ``signoff sim signoff/rld_driver.toml model --corner
      - 0.64
      - 0.35
      - 0.40
+   * - R_eq and Rz, MOhm
+     - 2.24, 9.80
+     - 2.42, 10.56
+     - 2.55, 11.15
+     - 1.93, 8.47
+     - 2.04, 8.95
+   * - Cf and Cs, pF
+     - 22.0, 3.75
+     - 24.8, 4.22
+     - 24.8, 4.22
+     - 19.5, 3.30
+     - 19.5, 3.30
+   * - Lead-off trip and release, mV
+     - 56.1, 29.2
+     - 49.0, 25.7
+     - 64.8, 33.6
+     - 49.4, 26.2
+     - 65.1, 34.0
 
-The fit misses the loop gain by at most 0.27 dB and 0.49 deg up to 1.5 times the crossover. Each corner's bench takes about 30 s of one thread, most of it the transistor step.
+The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Each corner's bench takes about 30 s of one thread, most of it the transistor step.
 
 Where the model falls short
 ---------------------------
 
-The model settles faster than the transistors at every corner, and the worse edge of the transistors is always the rising one. For small steps the two agree. A scratch run of the follower with 10 mV steps at ss_1v60_m20c settled in 684 ns (rise) and 689 ns (fall), against 710 ns from the model, and at tt in 627 and 629 ns against 617 ns. At 100 mV the transistors' rising edge slows to 840 ns at ss_1v60_m20c and their falling edge speeds up to 598 ns, while the model stays symmetric, because 100 mV is below the slew clamp (about 0.11 V of input at that corner). The rising edge starts slower and then overshoots by 2.0% against 1.4% in the model. This fits a feedforward path that saturates when INP rises (M3N's current can fall only to zero) and grows when INP falls, so the IFPC zero weakens on rising steps. The 0.4 V falling step shows the same path. The transistors' output drops by 28% of the step in the first 50 ns, which no clamp on the dominant path reproduces.
+The model settles faster than the transistors at every corner, and the worse edge of the transistors is always the rising one. For small steps the two agree. A scratch run of the follower with 10 mV steps at ss_1v60_m20c settled in 684 ns (rise) and 689 ns (fall), against 710 ns from the model, and at tt in 627 and 629 ns against 617 ns. At 100 mV the transistors' rising edge slowed to 840 ns at ss_1v60_m20c (825 ns in the latest run) and their falling edge speeds up to 598 ns, while the model stays symmetric, because 100 mV is below the slew clamp (about 0.11 V of input at that corner). The rising edge starts slower and then overshoots by 2.0% against 1.4% in the model. This fits a feedforward path that saturates when INP rises (M3N's current can fall only to zero) and grows when INP falls, so the IFPC zero weakens on rising steps. The 0.4 V falling step shows the same path. The transistors' output drops by 28% of the step in the first 50 ns, which no clamp on the dominant path reproduces.
 
-In scratch Python runs of the model's equations, an exponential feedforward with a 25 mV scale brought ss_1v60_m20c from 15.4% to 9.6%, but that scale was not fitted from any bench, so it was not put into the model. A clamp shaped as tanh instead of a hard limit moved the error by about 2% at most and was also left out.
+In scratch Python runs of the model's equations, an exponential feedforward with a 25 mV scale brought ss_1v60_m20c from 15.4% to 9.6% on the core as it was then, but that scale was not fitted from any bench, so it was not put into the model. A clamp shaped as tanh instead of a hard limit moved the error by about 2% at most and was also left out.
 
 What the agreement row does not see
 -----------------------------------
