@@ -416,38 +416,41 @@ The current of each block at tt_1v80_27c comes from the diagnostic bench block_c
      - Current at tt_1v80_27c, uA
    * - First stage: tail, mirrors, load and cascode bias branches
      - rld_rfc (in rld_core)
-     - 17.59
+     - 17.78
    * - Second stage: M13 and the IFPC tail M14
      - rld_cs (in rld_core)
-     - 90.95
+     - 91.78
    * - Output into the cable's 1 MOhm at 0.90 V
      - rld_cs (in rld_core)
      - 0.90
    * - Bias
      - rld_bias
-     - 1.50
+     - 1.46
    * - Mid-rail divider
      - rld_vref
      - 1.00
-   * - Averaging resistors and Cf
+   * - Lead-off flag, SUM inside the window
+     - rld_loff
+     - 0.57
+   * - Averaging resistors, Cf, Rz and Cs
      - rld_cmnet
      - none, no supply pin
    * - Whole driver
      -
-     - 111.96
+     - 113.50
 
-The blocks add up to the driver's supply current within 0.01 nA, and the schematic's total equals the 111.96 uA of the supply_current row on the extracted core. At the other corners the driver draws 81.0 uA (ss_1v60_m20c), 100.1 uA (ss_1v60_85c), 133.1 uA (ff_1v95_m20c) and 153.0 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the same sign-off run.
+The blocks add up to the driver's supply current within 0.1 nA, and the schematic's total equals the 113.50 uA of the supply_current row on the extracted core. At the other corners the driver draws 83.2 uA (ss_1v60_m20c), 101.6 uA (ss_1v60_85c), 136.4 uA (ff_1v95_m20c) and 155.5 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the sign-off run.
 
 Area
 ----
 
-rld_core is drawn: 195 x 159 um, 30980 um2 (rld_core.area_um2 of ``signoff run signoff/rld_core.toml``). The other three cells are not drawn yet, so their area is an estimate from their devices. Each device's drawn footprint is taken as follows:
+rld_core is drawn: 197.3 x 164.4 um, 32427 um2 (rld_core.area_um2 of ``signoff run signoff/rld_core.toml``). The other four cells are not drawn yet, so their area is an estimate from their devices. Each device's drawn footprint is taken as follows:
 
 - MOSFET: (nf (L + 0.5 um) + 0.5 um) x (W/nf + 0.5 um), which allows a contacted source or drain strip between fingers and a diffusion edge around them.
 - res_high_po, 0.35 um wide: 1.1 times its length on a 1.0 um pitch, the 10% for heads and folds.
 - cap_mim_m3_1: (w + 1.34 um) x (l + 1.34 um), the spacing that other met3 keeps from capm.
 
-The same rule gives 13070 um2 for rld_core, whose drawn area is 2.4 times that, for wells, taps, dummies, guard spacing and wiring. rld_bias takes that factor of 2.4. rld_vref and rld_cmnet are regular arrays of equal resistor and MIM units with little wiring, and take a factor of 1.2.
+The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, for wells, taps, dummies, guard spacing and wiring. rld_bias and rld_loff take a factor of 2.4. rld_vref and rld_cmnet are regular arrays of equal resistor and MIM units with little wiring, and take a factor of 1.2.
 
 .. list-table::
    :header-rows: 1
@@ -458,37 +461,42 @@ The same rule gives 13070 um2 for rld_core, whose drawn area is 2.4 times that, 
      - Allowance
      - Estimate, um2
    * - rld_bias
-     - five 109/2 um pfet_01v8_lvt (nf 10), seven small MOSFETs, 126 um of res_high_po
-     - 1697
+     - five 109/2 um pfet_01v8_lvt (nf 10), twelve 2/4 um nfet_01v8 and four 10/2 um pfet_01v8_lvt units, eleven small MOSFETs, 126 um of res_high_po
+     - 1913
      - 2.4
-     - 4100
+     - 4600
    * - rld_vref
-     - four 900 um res_high_po units, four 30 x 30 um MIM units
-     - 7889
+     - four 900 um res_high_po units, four 30 x 30 um MIM units, the divider's switch and its inverter
+     - 7916
      - 1.2
      - 9500
    * - rld_cmnet
-     - ten 900 um res_high_po units, fourteen 30 x 30 um MIM units
-     - 23651
+     - twenty-one 900 um res_high_po units (ten averaging, eleven Rz), fourteen 30 x 30 um MIM units (twelve Cf, two Cs)
+     - 34541
      - 1.2
-     - 28400
+     - 41400
+   * - rld_loff
+     - 44 small MOSFETs
+     - 408
+     - 2.4
+     - 1000
    * - Not drawn, estimated
      -
      -
      -
-     - 42000
+     - 56500
    * - rld_core, drawn
      -
      -
      -
-     - 30980
+     - 32427
    * - Whole driver
      -
      -
      -
-     - about 73000
+     - about 89000
 
-The MIM units sit on met3 and met4, so drawing them over the poly resistors would save up to the 13860 um2 of resistor footprint in rld_vref and rld_cmnet. The estimate does not assume it.
+That is 0.089 mm2 before the straps between the cells, against the 0.12 mm2 aimed for. The MIM units sit on met3 and met4, so drawing them over the poly resistors would save up to the 24750 um2 of resistor footprint in rld_vref and rld_cmnet. The estimate does not assume it.
 
 Curves
 ------
@@ -505,7 +513,7 @@ Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up
 
 .. figure:: plots/step_ss_1v60_m20c.png
 
-   The same step at ss_1v60_m20c, the corner with the slowest settling (840 ns, rising edge) and the largest model error (15.4%), with the model's step. Records: follower_step/ss_1v60_m20c (step.txt) and model/ss_1v60_m20c (step_model.txt and step_spice.txt).
+   The same step at ss_1v60_m20c, the corner with the slowest settling (825 ns, rising edge) and the largest model error (14.9%), with the model's step. Records: follower_step/ss_1v60_m20c (step.txt) and model/ss_1v60_m20c (step_model.txt and step_spice.txt).
 
 .. figure:: plots/startup_slow.png
 
