@@ -271,23 +271,20 @@ def nfet_01v8(canvas, island, x, frame):
     return right
 
 
-def pfet_01v8_lvt(canvas, island, x, frame):
-    left = x
-    right = mos_island(canvas, island, x, frame)
-    top = frame.diff_bottom + island[0][0].width
-    canvas.box("psdm", left - ISLAND_GAP // 2, frame.diff_bottom - IMPLANT_ENCLOSURE,
-               right + ISLAND_GAP // 2, top + IMPLANT_ENCLOSURE)
-    canvas.box("lvtn", left - ISLAND_GAP // 2, frame.diff_bottom - LVTN_ENCLOSURE,
-               right + ISLAND_GAP // 2, top + LVTN_ENCLOSURE)
-    return right
-
-
 def pfet_01v8(canvas, island, x, frame):
     left = x
     right = mos_island(canvas, island, x, frame)
     top = frame.diff_bottom + island[0][0].width
     canvas.box("psdm", left - ISLAND_GAP // 2, frame.diff_bottom - IMPLANT_ENCLOSURE,
                right + ISLAND_GAP // 2, top + IMPLANT_ENCLOSURE)
+    return right
+
+
+def pfet_01v8_lvt(canvas, island, x, frame):
+    right = pfet_01v8(canvas, island, x, frame)
+    top = frame.diff_bottom + island[0][0].width
+    canvas.box("lvtn", x - ISLAND_GAP // 2, frame.diff_bottom - LVTN_ENCLOSURE,
+               right + ISLAND_GAP // 2, top + LVTN_ENCLOSURE)
     return right
 
 

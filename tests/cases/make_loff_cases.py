@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import make_cases
 from make_cases import garble, table
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -130,13 +131,5 @@ def cases():
     return files
 
 
-def write(directory):
-    for name, text in cases().items():
-        path = os.path.join(directory, name)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        with open(path, "w", encoding="ascii", newline="\n") as handle:
-            handle.write(text)
-
-
 if __name__ == "__main__":
-    write(sys.argv[1] if len(sys.argv) > 1 else HERE)
+    make_cases.write(sys.argv[1] if len(sys.argv) > 1 else HERE, cases)
