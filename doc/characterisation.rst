@@ -1,16 +1,16 @@
 Characterisation
 ================
 
-The right-leg driver closes a common-mode loop through the wearer's body. The electrode buffers sense the body, rld_cmnet averages them into the integrator around rld_core, and RLD drives the body back to mid-rail through the cable, the 200 kOhm protection resistor and the right-leg electrode. The sign-off rows judge this loop at 50 Hz and at DC. The runs here cover the rest of its behaviour, which takes too long for CI: rejection against frequency, the 50 Hz transient, the mains level at which RLD clips, the loop's stability over electrode and body values, and the spread of the body error and of the IFPC mirror ratio over mismatch seeds.
+The right-leg driver closes a common-mode loop through the wearer's body. The electrode buffers sense the body, rld_cmnet averages them into the integrator around rld_core, and RLD drives the body back to mid-rail through the cable, the 200 kOhm protection resistor and the right-leg electrode. The sign-off rows judge this loop at 50 Hz and at DC. The runs here cover the rest of its behaviour, which takes too long for CI: rejection against frequency, the 50 Hz transient, the mains level at which RLD clips, the loop's stability over electrode and body values, the body's recovery from a step at the grid's dry end and at its least margin, and the spread of the body error and of the IFPC mirror ratio over mismatch seeds.
 
-Every run is a ``signoff sim`` of signoff/characterise/rld_characterise.toml, which includes signoff/rld_driver.toml and adds the benches cm_frequency, cm_mains and cm_loop_gain, except the mirror ratio, which runs in the diagnostics configuration. Unless a section says otherwise, a run simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics, at the five sign-off corners. The body, electrodes and buffers are those of benches/body_model.sp. benches/body_params.sp adds a copy of the body whose electrode resistance and capacitance, body capacitance and mains source are parameters, with the values of body_model.sp as defaults, and whose mains source can also be a sine for the transient.
+Every run is a ``signoff sim`` of signoff/characterise/rld_characterise.toml, which includes signoff/rld_driver.toml and adds the benches cm_frequency, cm_mains, cm_loop_gain and body_step, except the mirror ratio, which runs in the diagnostics configuration. Unless a section says otherwise, a run simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics, at the five sign-off corners. The body, electrodes and buffers are those of benches/body_model.sp. benches/body_params.sp adds a copy of the body whose electrode resistance and capacitance, body capacitance and mains source are parameters, with the values of body_model.sp as defaults, and whose mains source can also be a sine for the transient.
 
 Running it
 ----------
 
 ``make characterise`` draws the core, runs the commands below with ``-j 2``, carries on past a failed command, and then writes doc/characterisation_tables.rst with doc/characterisation_tables.py. Every table in this document comes from that generated file. A cell whose run left no figure reads "failed", and such runs are listed under "Failures" below. The target exits non-zero when a command or a figure failed. It is not part of CI or ``make signoff``, and it has no row of its own, so it judges nothing. Its records stay in build/characterise/.
 
-The figures in this document come from one whole run of ``make characterise`` on this tree, which took 11.6 minutes of wall-clock time with ``-j 2``, including the draw of the core. The commands, with their exit status and minutes:
+The figures in this document come from one whole run of ``make characterise`` on this tree, which took 18.1 minutes of wall-clock time with ``-j 2`` while other runs shared the machine, including the draw of the core. The commands, with their exit status and minutes:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin commands
@@ -25,7 +25,7 @@ cm_frequency is the .ac comparison of cm_loop swept in frequency. The driven bod
    :start-after: .. begin rejection
    :end-before: .. end rejection
 
-Below the crossover the integrator gives 20 dB a decade, from 66.8 to 71.2 dB at 1 Hz down to 32.8 to 37.2 dB at 50 Hz. The 50 Hz figure is that of cm_loop, since the circuit is the same. The rejection stays at 30 dB or more up to 69 Hz at ss_1v60_85c and 115 Hz at ff_1v95_m20c, so the second mains harmonic at 100 Hz gets 26.7 to 31.2 dB. Near the loop's crossover the driven leg does worse than a passive one. From 2.5 kHz (3.2 kHz at the fast corners) to the end of the sweep at 10 kHz the rejection is negative, down to -3.0 dB near 5 kHz at ff_1v95_m20c, which is the loop's peaking at the phase margin given further down. The least value is read on the grid of ten points a decade.
+Below the crossover the integrator gives 20 dB a decade, from 66.8 to 71.2 dB at 1 Hz down to 32.8 to 37.2 dB at 50 Hz. The 50 Hz figure is that of cm_loop, since the circuit is the same. The rejection stays at 30 dB or more up to 69 Hz at ss_1v60_85c and 116 Hz at ff_1v95_m20c, so the second mains harmonic at 100 Hz gets 26.9 to 31.3 dB. Near the loop's crossover the driven leg does worse than a passive one, and at 10 kHz, the end of the sweep, the rejection is -2.2 to -3.4 dB. That is the loop's peaking at the phase margin given further down. The least value is read on the grid of ten points a decade.
 
 The 50 Hz transient
 -------------------
@@ -36,7 +36,7 @@ cm_mains runs the driver with the mains as a 50 Hz sine of 5 V peak through 200 
    :start-after: .. begin mains
    :end-before: .. end mains
 
-The rejection read from the transient agrees with the .ac figure within 0.01 dB at every corner, so the loop is linear at this level. RLD swings 74 mV peak about mid-rail and keeps at least 726 mV from either rail at 1.6 V. Its largest slope is 2.3e-5 V/us, under 4e-5 of the slowest slew rate (0.63 V/us at ss_1v60_m20c). The loop neither clips nor slews at the specified interference.
+The rejection read from the transient agrees with the .ac figure within 0.01 dB at every corner, so the loop is linear at this level. RLD swings 74 mV peak about mid-rail and keeps at least 726 mV from either rail at 1.6 V. Its largest slope is 2.3e-5 V/us, under 4e-5 of the slowest slew rate (0.65 V/us at ss_1v60_m20c). The loop neither clips nor slews at the specified interference.
 
 Clipping level
 --------------
@@ -47,7 +47,7 @@ The same bench steps the mains peak through a fixed ladder of 5, 10, 20, 30, 40,
    :start-after: .. begin ladder
    :end-before: .. end ladder
 
-RLD swings to within a few millivolts of a rail before the rejection moves. At ss_1v60_m20c the rejection is still within 0.05 dB of its 5 V value at 55 V peak, with RLD 3 mV from a rail, and has lost 5.5 dB at 60 V. The output stage therefore runs almost rail to rail at 50 Hz into this load, and the clipping level follows the supply, from 55.9 V peak at 1.6 V to 66.5 V at 1.95 V. That is 21 dB or more above the body model's 5 V. At every corner the loss goes from under 0.1 dB at one rung to 2.9 dB or more at the next, so the level is known to within one rung (5 V).
+RLD swings to within a few millivolts of a rail before the rejection moves. At ss_1v60_m20c the rejection is still within 0.1 dB of its 5 V value at 55 V peak, with RLD 3 mV from a rail, and has lost 5.7 dB at 60 V. The output stage therefore runs almost rail to rail at 50 Hz into this load, and the clipping level follows the supply, from 55.8 V peak at 1.6 V to 66.4 V at 1.95 V. That is 21 dB or more above the body model's 5 V. At every corner the loss goes from under 0.1 dB at one rung to 2.9 dB or more at the next, so the level is known to within one rung (5 V).
 
 Stability of the common-mode loop
 ---------------------------------
@@ -62,7 +62,26 @@ cm_loop_gain breaks the loop at RLD with a 0 V series source between the driver'
    :start-after: .. begin margin_1p
    :end-before: .. end margin_1p
 
-With 47 nF across it the electrode is about 1.4 kOhm at the crossover, so its resistance makes no difference, and the margin is set by the body pole of the 200 kOhm protection resistor and the body capacitance. The body model's 200 pF keeps 53.6 deg at ff_1v95_m20c, where the loop crosses over highest, and 400 pF leaves 40.4 deg there. A resistive electrode adds its resistance to the 200 kOhm. With 200 kOhm and 200 pF the margin is 40.2 to 49.9 deg over the corners, and with 1 MOhm and 400 pF it falls to 17.4 deg at ff_1v95_m20c. The loop stays stable over the whole grid, but dry electrodes on a large body leave it little margin. Neither a rejection sweep nor a transient was run at those points.
+.. include:: characterisation_tables.rst
+   :start-after: .. begin margin_least
+   :end-before: .. end margin_least
+
+With Rz in series with Cf and Cs across both, the margin stays between 55.8 and 64.8 deg over the whole grid at every corner. Before that network, a resistive 1 MOhm electrode with 400 pF of body left 17.4 deg at ff_1v95_m20c, because the electrode adds to the 200 kOhm protection resistor and pulls the body pole under the crossover. Rz Cf's zero (about 730 Hz) now sits near that pole. With 47 nF across it the electrode is about 1.4 kOhm at the crossover, so its resistance makes no difference. The least margin now falls at resistive 10 to 51 kOhm electrodes with 100 to 200 pF, where the loop crosses over highest, about 1 deg under the two points that the rows cm_margin_dry and cm_margin_wet judge in sign-off.
+
+Body step at the grid's ends
+----------------------------
+
+body_step puts a 20 mV charge step on the body through its capacitance with the loop running and the mains at zero, and measure/body_step.py reads the body's overshoot past its starting level, the swing back after it, and the settling within 5% of the jump. It runs at the grid's dry end (resistive 1 MOhm electrodes, 400 pF) and at its least margin (resistive 10 kOhm, 200 pF). Extracted core, every corner.
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin body_step
+   :end-before: .. end body_step
+
+.. include:: characterisation_tables.rst
+   :start-after: .. begin body_step_least
+   :end-before: .. end body_step_least
+
+The body overshoots once, by 22 to 28% of the jump, and swings back by no more than 3.9%, so the loop settles without ringing at both ends of the grid. With the dry electrode it takes 590 to 722 us to come within 5%, because the zero leaves a slow tail of about Rz Cf. In scratch runs of the same bench on the network before Rz and Cs were added, the dry point overshot by 58 to 64%, swung back by 32 to 40%, and had not settled in 2.5 ms at tt and ss_1v60_85c.
 
 Mismatch at ss_1v60_m20c
 ------------------------
@@ -73,7 +92,7 @@ Two runs use the 40 fixed seeds of signoff at ss_1v60_m20c. mirror_ratio runs in
    :start-after: .. begin seeds
    :end-before: .. end seeds
 
-The IFPC mirror ratio has a sigma of 6.3% about its mean of 33.06 (N is 33 by design). The body error has a sigma of 3.29 mV, which is the amplifier's untrimmed offset carried to the body by the integrator. 35 of the 40 seeds stay within the 5 mV of cm_regulation, and the worst reaches 7.98 mV. cm_regulation judges the circuit without mismatch, which gives 0.60 mV at this corner in the nominal run of the same command, so the figure over seeds belongs to the datasheet and gates nothing. This is the body error with mismatch that the design review raised, and trimming the offset is its remedy.
+The IFPC mirror ratio has a sigma of 6.2% about its mean of 33.20 (N is 33 by design). The body error has a sigma of 2.45 mV, which is the amplifier's untrimmed offset carried to the body by the integrator. 38 of the 40 seeds stay within the 5 mV of cm_regulation, and the worst reaches 7.67 mV. cm_regulation judges the circuit without mismatch, which gives 0.96 mV at this corner in the sign-off run, so the figure over seeds belongs to the datasheet and gates nothing. This is the body error with mismatch that the design review raised, and trimming the offset is its remedy.
 
 Records for plots
 -----------------
