@@ -359,8 +359,10 @@ The body error (cm_regulation) and the supply current are judged without mismatc
 
 .. code-block:: text
 
-   signoff sim signoff/rld_driver.toml cm_loop --corner ss_1v60_m20c --samples 40 -j 2
-   signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40 -j 2
+   signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40
+   signoff sim signoff/characterise/rld_characterise.toml cm_loop --corner ss_1v60_m20c --samples 40 -j 2
+
+The second is part of ``make characterise`` (the characterisation, section "Mismatch at ss_1v60_m20c").
 
 .. list-table::
    :header-rows: 1
@@ -369,35 +371,36 @@ The body error (cm_regulation) and the supply current are judged without mismatc
      - tt_1v80_27c
      - ss_1v60_m20c
    * - Body error, largest deviation from VDD/2, worst seed
-     - 7.37 mV
-     - 7.98 mV
+     - 6.85 mV
+     - 7.67 mV
    * - Body error, mean and sigma (signed)
-     - 0.58 and 3.10 mV
-     - 0.68 and 3.29 mV
+     - 0.46 and 2.27 mV
+     - 0.61 and 2.45 mV
    * - Seeds with a body error over 5 mV
-     - 4 of 40
-     - 5 of 40
+     - 2 of 40
+     - 2 of 40
    * - Supply current, mean and sigma
-     - 112.2 and 8.4 uA
-     - 81.3 and 7.4 uA
+     - 113.6 and 5.1 uA
+     - not read
    * - Supply current, range
-     - 92.5 to 134.5 uA
-     - 64.5 to 101.0 uA
+     - 103.3 to 124.3 uA
+     - not read
    * - Seeds over 120 uA
      - 5 of 40
-     - none
+     - not read
 
-The body error follows the amplifier's untrimmed offset, whose sigma at ss_1v60_m20c is 3.0 mV in the offset row, so the nominal 0.5 to 0.7 mV of cm_regulation does not hold for a single die. Note that 5 of 40 seeds at tt draw more than the specification's 120 uA, although the nominal supply_current row is met.
+The body error follows the amplifier's untrimmed offset, so the nominal 0.5 to 1.2 mV of cm_regulation does not hold for a single die. Note that 5 of 40 seeds at tt draw more than the specification's 120 uA, although the nominal supply_current row is met. The spread was 8.1 uA of sigma before the bias's mirror and VBP diode were made of four units each (the design notes, section "Supply current with mismatch").
 
 Common-mode loop in use
 -----------------------
 
 These figures come from ``make characterise`` (doc/characterisation.rst), on the extracted core with the other cells as schematics, at the five corners.
 
-- The 50 Hz rejection is 32.8 to 37.2 dB and falls at 20 dB a decade above it, to 26.7 to 31.2 dB at 100 Hz. Near the loop's crossover (2.0 to 2.9 kHz with the body model) the driven leg rejects worse than a passive one, by up to 3.0 dB near 5 kHz at ff_1v95_m20c.
+- The 50 Hz rejection is 32.8 to 37.2 dB and falls at 20 dB a decade above it, to 26.9 to 31.3 dB at 100 Hz. Near the loop's crossover the driven leg rejects worse than a passive one, by 2.2 to 3.4 dB at 10 kHz.
 - With the body model's mains (5 V peak through 200 pF) RLD swings 74 mV peak about mid-rail, and its largest slope is under 4e-5 of the slew rate, so the loop neither clips nor slews. The transient's rejection agrees with the .ac figure within 0.01 dB.
-- RLD clips at a mains level of 55.9 V peak at 1.6 V and 66.5 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
-- The loop's phase margin is 53.6 to 63.8 deg with the body model's wet electrodes (47 nF across each) and 200 pF of body capacitance, and falls to 40.4 deg at ff_1v95_m20c with 400 pF. A dry electrode adds its resistance to the 200 kOhm protection resistor. With a resistive 1 MOhm electrode and 400 pF the margin falls to 17.4 deg at ff_1v95_m20c. The loop stays stable over the whole grid, but a chip that expects dry electrodes on a large body should take this into account.
+- RLD clips at a mains level of 55.8 V peak at 1.6 V and 66.4 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
+- The loop's phase margin is 55.8 to 64.8 deg over electrodes from wet 10 kOhm to resistive 1 MOhm and 100 to 400 pF of body, at every corner. With a resistive 1 MOhm electrode and 400 pF it is 57.4 deg at ff_1v95_m20c, where it was 17.4 deg before Rz and Cs were added. After a 20 mV step on the body the loop overshoots once, by 22 to 28%, and settles without ringing, within 0.72 ms with the dry electrode.
+- The amplifier's own loop inside the driver keeps 67 to 93 deg with 60 to 150 pF of cable (inner_loop, broken at the core's output, in the sign-off configuration).
 
 Supply current by block
 -----------------------
