@@ -95,7 +95,7 @@ Operating conditions
    * - Sign-off corners
      - tt_1v80_27c, ss_1v60_m20c, ss_1v60_85c, ff_1v95_m20c, ff_1v95_85c, with resistors and capacitors moving with the transistors
 
-The crossings of these ranges outside the five corners are in the crossings notes. Two of them (ff_1v60_85c and fs_1v80_27c) have no settling figure, because the follower's output stays more than 12 mV above the slew step's bottom (VDD/2 - 0.35 V) there and follower_step refuses the record.
+The crossings of these ranges outside the five corners are in the crossings notes. Two of them (ff_1v60_85c and fs_1v80_27c) have no settling figure, because the follower's output stays more than 11 mV above the slew step's bottom (VDD/2 - 0.35 V) there and follower_step refuses the record.
 
 Electrical characteristics
 --------------------------
