@@ -100,7 +100,7 @@ The crossings of these ranges outside the five corners are in the crossings note
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on this tree, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
+Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on this tree, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
 
 - extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
 - schematic: bias_start runs rld_bias alone, and loff_thresholds rld_loff with rld_bias and rld_vref, on their schematics.
