@@ -67,12 +67,19 @@ def test_settling_worst_edge(script, name, rise, fall):
     assert run.figures["settle_ns"] == pytest.approx(max(rise, fall), abs=2.0)
 
 
-def test_slow_tail_with_long_segments(script):
-    assert 1090 < TAIL < 1110
-    run = script("step.py", "step_tail_long.txt", "--settle", "0.1")
+# A 3% tail of 1 us on 10 us segments, and a 4% doublet tail of 600 ns on 4 us segments whose
+# last microsecond moves by 3 times the quiet limit. The doublet's rest is 7 uV at the next edge,
+# and its figure comes out against the extrapolated final value.
+@pytest.mark.parametrize("name, expected, low, high", [
+    ("step_tail_long.txt", TAIL, 1090, 1110),
+    ("step_tail_doublet.txt", DOUBLET, 820, 845),
+])
+def test_slow_tails_measured(script, name, expected, low, high):
+    assert low < expected < high
+    run = script("step.py", name, "--settle", "0.1")
     assert run.code == 0
-    assert run.figures["settle_rise_ns"] == pytest.approx(TAIL, abs=2.0)
-    assert run.figures["settle_fall_ns"] == pytest.approx(TAIL, abs=2.0)
+    assert run.figures["settle_rise_ns"] == pytest.approx(expected, abs=2.0)
+    assert run.figures["settle_fall_ns"] == pytest.approx(expected, abs=2.0)
 
 
 def test_slow_tail_cut_by_next_edge(script):
@@ -82,16 +89,6 @@ def test_slow_tail_cut_by_next_edge(script):
     assert_fails(run)
     assert "rising 0.1 V edge at 1 us: output still moving" in run.stderr
     assert "could move the settling time" in run.stderr
-
-
-def test_doublet_tail_measured(script):
-    # The last microsecond moves by 3 times the quiet limit, but the rest of the tail is 7 uV
-    # and the figure comes out against the extrapolated final value.
-    assert 820 < DOUBLET < 845
-    run = script("step.py", "step_tail_doublet.txt", "--settle", "0.1")
-    assert run.code == 0
-    assert run.figures["settle_rise_ns"] == pytest.approx(DOUBLET, abs=2.0)
-    assert run.figures["settle_fall_ns"] == pytest.approx(DOUBLET, abs=2.0)
 
 
 def test_doublet_tail_moves_past_quiet_limit():
