@@ -37,7 +37,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
-The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. `make release` runs the release bars and also ends SIGNOFF OPEN (exit 0), with that row as the only open item. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
+The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. `make release` runs the release bars, and in the clean clone of `.ci/run` its run of signoff/rld_driver.toml also ended SIGNOFF OPEN (exit 0), with that row as the only open item, while signoff/rld_core.toml ended SIGNOFF PASS. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
 The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone.
 
@@ -94,7 +94,7 @@ doc/datasheet.rst is the datasheet, with the electrical characteristics over the
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, xschem for the symbol's test, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt, which include the klayout module that draws the core. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
-The driver is not signed off: `make signoff` and `make release` both end SIGNOFF OPEN, with the unity-gain frequency as the only open item.
+The driver is not signed off: in both `make signoff` and `make release` the run of signoff/rld_driver.toml ends SIGNOFF OPEN, with the unity-gain frequency as the only open item, and the run of signoff/rld_core.toml ends SIGNOFF PASS.
 
 ```
 make signoff    # prints signoff/pending, draws the core, then signoff run, whole, on every configuration in signoff/
