@@ -85,6 +85,19 @@ def combine_injections(voltage, current):
     return (voltage * current - 1) / denominator
 
 
+def check_positive_at_dc(path, loop):
+    """Refuse an injection record that is not positive real at its first point.
+
+    The combined loop gain can come out positive from a record whose sign is flipped, with a
+    margin far from the true one, so each record is held to the sign on its own.
+    """
+    phase = np.degrees(np.angle(loop[0]))
+    if abs(phase) > 45:
+        raise MeasureError(
+            f"{path}: phase at the first point is {phase:.1f} deg, not near 0 "
+            "(an injection record must be positive real at DC on its own)")
+
+
 def measure_file(path, current=None, single=False):
     table = read_table(path, 3)
     loop = table[:, 1] + 1j * table[:, 2]
@@ -93,7 +106,10 @@ def measure_file(path, current=None, single=False):
         other = read_table(current, 3)
         if other.shape != table.shape or not np.allclose(other[:, 0], table[:, 0], rtol=1e-9):
             raise MeasureError(f"{path} and {current}: frequencies differ")
-        loop = combine_injections(loop, other[:, 1] + 1j * other[:, 2])
+        injected = other[:, 1] + 1j * other[:, 2]
+        check_positive_at_dc(path, loop)
+        check_positive_at_dc(current, injected)
+        loop = combine_injections(loop, injected)
         where = f"{path} with {current}"
     try:
         return measure_loop(table[:, 0], loop, single)

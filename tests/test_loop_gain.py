@@ -1,9 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from conftest import assert_fails
+from conftest import CASES, assert_fails
 import loop_gain
 import make_cases
 import wrdata
@@ -155,3 +156,33 @@ def test_phase_passing_plus_180_above_0db_is_refused():
     loop = 1e5 / (1 + s / (2 * np.pi * 10)) * w0 ** 2 / (s ** 2 - s * w0 / 2 + w0 ** 2)
     with pytest.raises(wrdata.MeasureError, match="outside -180 to 180 deg"):
         loop_gain.measure_loop(frequency, loop)
+
+
+@pytest.mark.parametrize("name, flipped", [("high", "voltage"), ("low", "current")])
+def test_injection_records_hold_their_sign(script, name, flipped):
+    ugf, margin = two_pole_closed_form(31623.0, 60.0, 3e6)
+    right = script("loop_gain.py", f"loop_{name}_voltage.txt",
+                   "--current", f"loop_{name}_current.txt")
+    assert right.code == 0
+    assert right.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert right.figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.005)
+
+    # one record's sign flipped, in both orders
+    records = {"voltage": f"loop_{name}_voltage.txt", "current": f"loop_{name}_current.txt"}
+    records[flipped] = f"loop_{name}_{flipped}_flipped.txt"
+    for first, second in ((records["voltage"], records["current"]),
+                          (records["current"], records["voltage"])):
+        run = script("loop_gain.py", first, "--current", second)
+        assert_fails(run)
+        assert f"loop_{name}_{flipped}_flipped.txt: phase at the first point" in run.stderr
+
+
+def test_flipped_record_passes_combined_checks():
+    # the slip that the check of each record is there for: combined, the flipped pair passes
+    # every check on the loop gain itself and reads a margin far from the true 61 deg
+    table = wrdata.read_table(os.path.join(CASES, "loop_high_voltage_flipped.txt"), 3)
+    other = wrdata.read_table(os.path.join(CASES, "loop_high_current.txt"), 3)
+    loop = loop_gain.combine_injections(table[:, 1] + 1j * table[:, 2],
+                                        other[:, 1] + 1j * other[:, 2])
+    result = loop_gain.measure_loop(table[:, 0], loop)
+    assert result["pm_deg"] > 140

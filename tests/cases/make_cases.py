@@ -92,6 +92,7 @@ def ifpc_zero_hz(p=IFPC):
 # impedance ratio on either side of an injection point, complex so that a slip in its sign or
 # in the pairing of the two injections shows in the recovered margin
 INJECTION_LOADING = 0.3 + 0.2j
+INJECTION_ROLLOFF_HZ = 1e6
 
 
 def loop_text(description, frequency, loop):
@@ -736,6 +737,21 @@ def cases():
         "current injection on a grid that stops a decade early", grid[grid <= 1e7],
         (loop * (1 + 1 / ratio) + 1 / ratio)[grid <= 1e7])
     files["loop_injected_voltage_truncated.txt"] = voltage.rstrip("\n")[:-8]
+
+    # Injection pairs at a break whose loading falls above 1 MHz, each with one record's sign
+    # flipped. The combined loop gain still looks like a loop gain there, with a margin of 152
+    # and 70 deg against the true 61 deg, so only a check of each record catches the slip.
+    for name, flipped, ratio in (("high", "voltage", 2.0), ("low", "current", 0.3 + 0.2j)):
+        loading = ratio / (1 + 1j * grid / INJECTION_ROLLOFF_HZ)
+        records = {"voltage": loop * (1 + loading) + loading,
+                   "current": loop * (1 + 1 / loading) + 1 / loading}
+        for kind, record in records.items():
+            files[f"loop_{name}_{kind}.txt"] = loop_text(
+                f"two-pole loop gain by {kind} injection, Z1/Z2 = {ratio} falling above 1 MHz",
+                grid, record)
+        files[f"loop_{name}_{flipped}_flipped.txt"] = loop_text(
+            f"{flipped} injection with its sign flipped, Z1/Z2 = {ratio} falling above 1 MHz",
+            grid, -records[flipped])
 
     # steps
     files["step_settle_slow_rise.txt"] = step_case(
