@@ -42,7 +42,16 @@ def measure_sweep(time, supply, total, middle, flag):
     if names != EVENTS:
         listed = ", ".join(f"{name} at {1e3 * at:.3f} ms" for name, at, _ in found) or "none"
         raise MeasureError(f"LOFF's edges are {listed}; expected one each of {', '.join(EVENTS)}")
-    return {name: offset for name, _, offset in found}
+    trips = {name: offset for name, _, offset in found}
+
+    # A comparator with hysteresis releases nearer VMID than it trips. A loop the other way
+    # round is no hysteresis, and its trip points would give a window that no flag has.
+    if trips["upper_falling"] > trips["upper_rising"] or (
+            trips["lower_rising"] < trips["lower_falling"]):
+        listed = ", ".join(f"{name} {1e3 * trips[name]:+.2f} mV" for name in EVENTS)
+        raise MeasureError(f"the hysteresis loop runs backwards ({listed}): a threshold "
+                           "releases farther from VMID than it trips")
+    return trips
 
 
 def figures_of(trips):

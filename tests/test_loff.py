@@ -32,6 +32,20 @@ def test_trip_points(script, name, trips):
     assert run.figures["window_mv"] == pytest.approx(min(upper_rise, -lower_fall), abs=0.05)
 
 
+def test_direction_aware_flag_reads_the_same(script):
+    # the generator of the backwards case, run on the right loop, gives upper_narrow's figures
+    run = script("loff_thresholds.py", "loff/sweep_by_direction.txt")
+    assert run.code == 0
+    for figure, expected in zip(THRESHOLDS, make_loff_cases.UPPER_NARROW):
+        assert run.figures[figure] == pytest.approx(1e3 * expected, abs=0.05)
+
+
+def test_backwards_loop_fails(script):
+    run = script("loff_thresholds.py", "loff/sweep_backwards.txt")
+    assert_fails(run)
+    assert "runs backwards" in run.stderr
+
+
 def test_no_hysteresis_reads_zero(script):
     run = script("loff_thresholds.py", "loff/sweep_no_hysteresis.txt")
     assert run.code == 0

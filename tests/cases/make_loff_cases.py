@@ -20,6 +20,7 @@ SPAN = 0.15
 UPPER_NARROW = (0.050, 0.030, -0.045, -0.020)
 LOWER_NARROW = (0.040, 0.010, -0.055, -0.040)
 NO_HYSTERESIS = (0.050, 0.050, -0.050, -0.050)
+BACKWARDS = (0.030, 0.050, -0.020, -0.045)
 
 OPEN_MS = 10.0
 PERIOD_MS = 20.0
@@ -57,6 +58,33 @@ def flag_of(offset, trips):
         if changed:
             state = not state
             fraction = (threshold - offset[j - 1]) / (value - offset[j - 1])
+            if state:
+                flag[j - 1], flag[j] = half * (1 - fraction), half * (2 - fraction)
+            else:
+                flag[j - 1], flag[j] = half * (1 + fraction), half * fraction
+            continue
+        flag[j] = SUPPLY if state else 0.0
+    return flag
+
+
+def flag_by_direction(offset, trips):
+    """LOFF that rises when SUM crosses a trip point outwards and falls when it crosses a
+    release point inwards, whichever is nearer VMID, with edges placed as in flag_of."""
+    upper_rise, upper_fall, lower_fall, lower_rise = trips
+    half = SUPPLY / 2
+    state = False
+    flag = np.zeros_like(offset)
+    for j in range(1, len(offset)):
+        before, value = offset[j - 1], offset[j]
+        if state:
+            points = [upper_fall] if before > upper_fall >= value else []
+            points += [lower_rise] if before < lower_rise <= value else []
+        else:
+            points = [upper_rise] if before < upper_rise <= value else []
+            points += [lower_fall] if before > lower_fall >= value else []
+        if points:
+            state = not state
+            fraction = (points[0] - before) / (value - before)
             if state:
                 flag[j - 1], flag[j] = half * (1 - fraction), half * (2 - fraction)
             else:
@@ -115,6 +143,12 @@ def cases():
     chatter[first + 5:first + 8] = 0.0
     files["loff/sweep_chatter.txt"] = sweep_case(
         "as upper_narrow, with a short low pulse just after the upper trip", flag=chatter)
+    files["loff/sweep_backwards.txt"] = sweep_case(
+        "trips at +30 and -20 mV, releases at +50 and -45 mV: a hysteresis loop run backwards",
+        flag=flag_by_direction(offset, BACKWARDS))
+    files["loff/sweep_by_direction.txt"] = sweep_case(
+        "as upper_narrow, written by the direction-aware flag", flag=flag_by_direction(
+            offset, UPPER_NARROW))
     files["loff/sweep_garbled.txt"] = garble(files["loff/sweep_upper_narrow.txt"], 40)
     files["loff/sweep_truncated.txt"] = files["loff/sweep_upper_narrow.txt"][:-40]
 
