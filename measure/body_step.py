@@ -12,8 +12,10 @@ BEFORE = 100e-6
 LEAST_JUMP = 0.3
 
 
-def measure_step(time, body, at, step, band):
+def measure_step(time, body, at, step, band, least_run):
     """Figures of one body trace with a step at time at, expected to move the body by about step.
+    A run that ends less than least_run after the step is refused, because it can stop while
+    the body passes through the band and read early.
 
     Returns jump (V, signed), overshoot and ring (fractions of the jump) and settling time (s).
     The ring is the largest swing back in the jump's direction after the overshoot's peak.
@@ -27,6 +29,9 @@ def measure_step(time, body, at, step, band):
     after = time > at
     if not np.any(after):
         raise MeasureError("record ends before the step")
+    if time[-1] - at < least_run:
+        raise MeasureError(f"the run ends {(time[-1] - at) * 1e6:.1f} us after the step, "
+                           f"short of {least_run * 1e6:g} us")
     before = (time >= at - BEFORE) & (time < at)
     if np.count_nonzero(before) < 10:
         raise MeasureError(f"fewer than 10 samples in the {BEFORE * 1e6:g} us before the step")
@@ -70,13 +75,16 @@ def main(argv=None):
                         help="expected jump of the body, V, signed")
     parser.add_argument("--band", type=float, default=0.05,
                         help="settling band as a fraction of the jump")
+    parser.add_argument("--least-run-us", type=float, required=True,
+                        help="the least time that the run must go on after the step")
     args = parser.parse_args(argv)
 
     def figures():
         table = read_table(args.file, 2)
         try:
             jump, overshoot, ring, settle = measure_step(table[:, 0], table[:, 1], args.at,
-                                                   args.step, args.band)
+                                                         args.step, args.band,
+                                                         args.least_run_us * 1e-6)
         except MeasureError as error:
             raise MeasureError(f"{args.file}: {error}")
         return [("jump_mv", jump * 1e3), ("overshoot_pct", overshoot * 100),

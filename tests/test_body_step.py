@@ -7,7 +7,7 @@ from conftest import assert_fails
 import make_cases
 
 STEP = make_cases.BODY_STEP
-ARGUMENTS = ["--at", str(STEP["at"]), "--step", str(STEP["jump"])]
+ARGUMENTS = ["--at", str(STEP["at"]), "--step", str(STEP["jump"]), "--least-run-us", "2000"]
 
 
 def dense(deviation):
@@ -41,7 +41,7 @@ def test_damped_ring(script):
 def test_falling_step(script):
     rising = script("body_step.py", "body_step_damped.txt", *ARGUMENTS)
     falling = script("body_step.py", "body_step_falling.txt", "--at", str(STEP["at"]),
-                     "--step", str(-STEP["jump"]))
+                     "--step", str(-STEP["jump"]), "--least-run-us", "2000")
     assert falling.code == 0
     assert falling.figures["jump_mv"] == pytest.approx(-20.0, rel=0.01)
     for name in ("overshoot_pct", "ring_pct", "settle_us"):
@@ -77,9 +77,14 @@ def test_largest_dip_in_either_order(script, name, first, second):
     ("body_step_falling.txt", ARGUMENTS, "against the step"),
     ("body_step_unsettled.txt", ARGUMENTS, "at the end of the run"),
     ("body_step_flat.txt", ARGUMENTS, "under 0.3"),
-    ("body_step_damped.txt", ["--at", "5e-3", "--step", "0.02"], "ends before the step"),
-    ("body_step_damped.txt", ["--at", "0", "--step", "0.02"], "fewer than 10 samples"),
-    ("body_step_damped.txt", ["--at", "5e-4", "--step", "0.1"], "under 0.3"),
+    ("body_step_damped.txt", ["--at", "5e-3", "--step", "0.02", "--least-run-us", "0"],
+     "ends before the step"),
+    ("body_step_damped.txt", ["--at", "0", "--step", "0.02", "--least-run-us", "0"],
+     "fewer than 10 samples"),
+    ("body_step_damped.txt", ["--at", "5e-4", "--step", "0.1", "--least-run-us", "0"],
+     "under 0.3"),
+    ("body_step_cut.txt", ARGUMENTS, "short of 2000 us"),
+    ("body_step_damped.txt", ARGUMENTS[:4], "--least-run-us"),
     ("body_step_truncated.txt", ARGUMENTS, "no newline"),
     ("body_step_garbled.txt", ARGUMENTS, "not a number"),
     ("body_step_missing.txt", ARGUMENTS, "not found"),
@@ -88,3 +93,18 @@ def test_bad_input_fails(script, name, arguments, reason):
     run = script("body_step.py", name, *arguments)
     assert_fails(run)
     assert reason in run.stderr
+
+
+def test_cut_run_would_read_early(script):
+    # without a least run the cut record reads the ring's pass through the band as settled,
+    # far earlier than the whole record's figure
+    whole = script("body_step.py", "body_step_damped.txt", *ARGUMENTS)
+    cut = script("body_step.py", "body_step_cut.txt", *ARGUMENTS[:4], "--least-run-us", "0")
+    assert whole.code == cut.code == 0
+    assert cut.figures["settle_us"] < 0.5 * whole.figures["settle_us"]
+
+
+def test_least_run_met_exactly(script):
+    run = script("body_step.py", "body_step_damped.txt", *ARGUMENTS[:4], "--least-run-us",
+                 str((STEP["end"] - STEP["at"]) * 1e6))
+    assert run.code == 0

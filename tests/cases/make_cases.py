@@ -236,7 +236,8 @@ def startup_case(description, ramp, tau, level=None, supply=1.8):
 # body step records: time and the body's voltage, a charge step at BODY_STEP["at"]
 
 BODY_STEP = {"at": 500e-6, "end": 3e-3, "level": 0.9005, "jump": 0.02,
-             "decay_s": 250e-6, "ring_hz": 1e3, "tau_s": 150e-6, "slow_tau_s": 2e-3}
+             "decay_s": 250e-6, "ring_hz": 1e3, "tau_s": 150e-6, "slow_tau_s": 2e-3,
+             "cut_s": 250e-6}
 
 
 def damped(t, jump=BODY_STEP["jump"]):
@@ -264,8 +265,8 @@ def late_dips(first, second):
 STEP_CORNERS = ["tt_1v80_27c", "ss_1v60_m20c", "ss_1v60_85c", "ff_1v95_m20c", "ff_1v95_85c"]
 
 
-def body_step_case(description, deviation):
-    time = on_grid(np.arange(0, BODY_STEP["end"] + 0.5e-6, 1e-6))
+def body_step_case(description, deviation, end=BODY_STEP["end"]):
+    time = on_grid(np.arange(0, end + 0.5e-6, 1e-6))
     body = BODY_STEP["level"] + deviation(time - BODY_STEP["at"])
     return table(description, ["time", "v(body)"], [time, body])
 
@@ -994,6 +995,9 @@ def cases():
         "20 mV jump decaying with a 2 ms time constant",
         lambda t: decaying(t, BODY_STEP["slow_tau_s"]))
     files["body_step_flat.txt"] = body_step_case("body that never moves", lambda t: 0 * t)
+    files["body_step_cut.txt"] = body_step_case(
+        "as damped, ending 250 us after the step as the ring passes through the band", damped,
+        end=BODY_STEP["at"] + BODY_STEP["cut_s"])
     files["body_step_truncated.txt"] = damped_text.rstrip("\n")[:-8]
     files["body_step_garbled.txt"] = garble(damped_text, 700, token="0.90O5")
 
