@@ -26,9 +26,38 @@ def high_time(time, level, start, stop):
     return total
 
 
-def measure_open(time, supply, flag, open_s, period_s, periods):
-    """Return (fractions, detect_s): the share of each period that LOFF is high, over the
-    periods that follow the first one after the opening, and the time from the opening to
+def falling_edges(time, level, start, stop):
+    """Times within [start, stop) at which level falls through zero, interpolated."""
+    high = level > 0
+    edges = []
+    for j in np.flatnonzero(high[:-1] & ~high[1:]):
+        fraction = level[j] / (level[j] - level[j + 1])
+        at = time[j] + fraction * (time[j + 1] - time[j])
+        if start <= at < stop:
+            edges.append(float(at))
+    return edges
+
+
+def stray_edges(edges, period_s, tolerance_s):
+    """Count the falling edges that a flag working on an open lead does not make: one farther
+    than tolerance_s from every zero crossing of the mains, or a second one at the same crossing.
+    The mains source starts at a zero crossing at time zero, so its crossings fall on whole
+    half periods."""
+    stray = 0
+    seen = set()
+    for at in edges:
+        crossing = round(at / (period_s / 2))
+        if abs(at - crossing * period_s / 2) > tolerance_s or crossing in seen:
+            stray += 1
+        else:
+            seen.add(crossing)
+    return stray
+
+
+def measure_open(time, supply, flag, open_s, period_s, periods, tolerance_s):
+    """Return (fractions, stray, detect_s): the share of each period that LOFF is high, over
+    the periods that follow the first one after the opening, the count of LOFF's falling edges
+    in those periods away from the mains' zero crossings, and the time from the opening to
     LOFF's first high sample, or None if it never goes high."""
     time = np.asarray(time, dtype=float)
     level = np.asarray(flag, dtype=float) - np.asarray(supply, dtype=float) / 2
@@ -40,10 +69,12 @@ def measure_open(time, supply, flag, open_s, period_s, periods):
     for number in range(1, periods + 1):
         start = open_s + number * period_s
         fractions.append(high_time(time, level, start, start + period_s) / period_s)
+    edges = falling_edges(time, level, open_s + period_s, end)
+    stray = stray_edges(edges, period_s, tolerance_s)
 
     after = np.flatnonzero((time >= open_s) & (level > 0))
     detect = float(time[after[0]] - open_s) if len(after) else None
-    return fractions, detect
+    return fractions, stray, detect
 
 
 def main(argv=None):
@@ -53,16 +84,21 @@ def main(argv=None):
     parser.add_argument("--period-ms", type=float, default=20.0)
     parser.add_argument("--periods", type=int, required=True,
                         help="periods judged, after the first one past the opening")
+    parser.add_argument("--crossing-ms", type=float, required=True,
+                        help="how far from a zero crossing of the mains LOFF may fall")
     args = parser.parse_args(argv)
 
     def figures():
         if args.periods < 1 or args.period_ms <= 0:
             raise MeasureError("need at least one period of positive length")
+        if not 0 < args.crossing_ms < args.period_ms / 4:
+            raise MeasureError("the distance from a zero crossing must lie between zero and "
+                               "a quarter period")
         table = read_table(args.file, 3)
         try:
-            fractions, detect = measure_open(table[:, 0], table[:, 1], table[:, 2],
-                                             1e-3 * args.open_ms, 1e-3 * args.period_ms,
-                                             args.periods)
+            fractions, stray, detect = measure_open(
+                table[:, 0], table[:, 1], table[:, 2], 1e-3 * args.open_ms,
+                1e-3 * args.period_ms, args.periods, 1e-3 * args.crossing_ms)
         except MeasureError as error:
             raise MeasureError(f"{args.file}: {error}")
         if detect is None:
@@ -71,6 +107,7 @@ def main(argv=None):
         result = [("open_high_fraction", min(fractions))]
         result += [(f"open_high_fraction_{number}", value)
                    for number, value in enumerate(fractions, start=1)]
+        result.append(("open_stray_edges", stray))
         result.append(("detect_ms", 1e3 * detect))
         return result
 

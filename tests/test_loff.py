@@ -7,7 +7,7 @@ import make_loff_cases
 
 THRESHOLDS = ["upper_rising_mv", "upper_falling_mv", "lower_falling_mv", "lower_rising_mv",
               "hysteresis_mv", "window_mv"]
-OPEN = ["--open-ms", "10", "--periods", "3"]
+OPEN = ["--open-ms", "10", "--periods", "3", "--crossing-ms", "1"]
 
 
 def test_generator_reproduces_committed_files():
@@ -68,11 +68,32 @@ def test_worst_period(script, name, duties):
     run = script("loff_open.py", f"loff/{name}", *OPEN)
     assert run.code == 0
     assert run.names() == ["open_high_fraction", "open_high_fraction_1", "open_high_fraction_2",
-                           "open_high_fraction_3", "detect_ms"]
+                           "open_high_fraction_3", "open_stray_edges", "detect_ms"]
     for number, duty in enumerate(duties, start=1):
         assert run.figures[f"open_high_fraction_{number}"] == pytest.approx(duty, abs=5e-3)
     assert run.figures["open_high_fraction"] == pytest.approx(min(duties), abs=5e-3)
     assert run.figures["detect_ms"] == pytest.approx(make_loff_cases.DETECT_MS, abs=0.02)
+
+
+def test_dips_at_the_crossings(script):
+    run = script("loff_open.py", "loff/open_dips.txt", *OPEN)
+    assert run.code == 0
+    share = 1 - 2 * make_loff_cases.DIP_MS / make_loff_cases.PERIOD_MS
+    for number in (1, 2, 3):
+        assert run.figures[f"open_high_fraction_{number}"] == pytest.approx(share, abs=5e-3)
+    assert run.figures["open_stray_edges"] == 0
+
+
+@pytest.mark.parametrize("name, stray, worst", [
+    ("open_chatter.txt", 10, 0.88),
+    ("open_double_dip.txt", 1, 0.97),
+])
+def test_stray_edges_are_counted(script, name, stray, worst):
+    # the share of each period stays above 0.75, so only the edges show the flag's fault
+    run = script("loff_open.py", f"loff/{name}", *OPEN)
+    assert run.code == 0
+    assert run.figures["open_high_fraction"] == pytest.approx(worst, abs=5e-3)
+    assert run.figures["open_stray_edges"] == stray
 
 
 def test_never_high_reads_zero(script):
@@ -87,7 +108,9 @@ def test_never_high_reads_zero(script):
     ("open_short.txt", OPEN),
     ("open_garbled.txt", OPEN),
     ("open_missing.txt", OPEN),
-    ("open_falling.txt", ["--open-ms", "10", "--periods", "0"]),
+    ("open_falling.txt", ["--open-ms", "10", "--periods", "0", "--crossing-ms", "1"]),
+    ("open_falling.txt", ["--open-ms", "10", "--periods", "3", "--crossing-ms", "5"]),
+    ("open_falling.txt", ["--open-ms", "10", "--periods", "3"]),
 ])
 def test_bad_open_record_fails(script, name, options):
     assert_fails(script("loff_open.py", f"loff/{name}", *options))

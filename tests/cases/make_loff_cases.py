@@ -27,6 +27,9 @@ PERIOD_MS = 20.0
 DETECT_MS = 3.0
 DUTIES_FALLING = (0.9, 0.6, 0.8)
 DUTIES_RISING = (0.6, 0.9, 0.8)
+DIP_MS = 0.2
+CHATTER = tuple((start, 0.2) for start in np.arange(33.0, 38.0, 0.5))
+DOUBLE_DIP = ((40.25, 0.2),)
 
 
 def marked(text):
@@ -119,6 +122,19 @@ def open_case(description, duties=None, stop_ms=90.0, never=False):
     return marked(table(description, ["time", "v(vdd)", "v(loff)"], [time, supply, flag]))
 
 
+def dips_case(description, extra=()):
+    """An open lead as the driver shows it: LOFF high 3 ms after the opening, dropping for
+    DIP_MS about each zero crossing of the mains, with extra low pulses as (start, width) in ms."""
+    time = np.arange(0, 90e-3 + 1e-9, 50e-6)
+    flag = np.where(time >= (OPEN_MS + DETECT_MS) * 1e-3, SUPPLY, 0.0)
+    crossings = np.arange(OPEN_MS + PERIOD_MS / 2, 95.0, PERIOD_MS / 2)
+    pulses = [(crossing - DIP_MS / 2, DIP_MS) for crossing in crossings] + list(extra)
+    for start, width in pulses:
+        flag[(time >= start * 1e-3 - 1e-9) & (time < (start + width) * 1e-3 - 1e-9)] = 0.0
+    supply = np.full_like(time, SUPPLY)
+    return marked(table(description, ["time", "v(vdd)", "v(loff)"], [time, supply, flag]))
+
+
 def cases():
     files = {}
     files["loff/sweep_upper_narrow.txt"] = sweep_case(
@@ -158,6 +174,12 @@ def cases():
     files["loff/open_rising.txt"] = open_case(
         "lead opens at 10 ms, LOFF high 3 ms later, then 0.6, 0.9 and 0.8 of each period",
         DUTIES_RISING)
+    files["loff/open_dips.txt"] = dips_case(
+        "lead opens at 10 ms, LOFF high 3 ms later, low for 0.2 ms about each zero crossing")
+    files["loff/open_chatter.txt"] = dips_case(
+        "as open_dips, with ten 0.2 ms low pulses between 33 and 38 ms", CHATTER)
+    files["loff/open_double_dip.txt"] = dips_case(
+        "as open_dips, with a second 0.2 ms low pulse just after the crossing at 40 ms", DOUBLE_DIP)
     files["loff/open_never.txt"] = open_case("LOFF stays low after the opening", never=True)
     files["loff/open_short.txt"] = open_case(
         "as open_falling, cut at 80 ms", DUTIES_FALLING, stop_ms=80.0)
