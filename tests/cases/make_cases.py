@@ -696,6 +696,39 @@ def body_error_log(error_mv):
 SEED_ERRORS_MV = (-6.0, 2.0, 4.0, 5.5)
 
 
+# power-down through a supply ramp: PD follows the supply, is held 0.2 ms past the ramp and
+# released, and the current is a conduction bump plus the displacement of a fixed capacitance
+
+RAMP_SUPPLY = 1.8
+RAMP_HOLD = 0.2e-3
+RAMP_CAPACITANCE = 500e-12
+RAMP_FLOOR = 5e-9
+RAMP_BUMP = {"peak": 1.5e-6, "centre": 0.6, "width": 0.1, "rld": 0.4, "vbn": 0.2}
+
+
+def ramp_bump(supply):
+    return np.exp(-0.5 * ((supply - RAMP_BUMP["centre"]) / RAMP_BUMP["width"]) ** 2)
+
+
+def ramp_case(description, ramp, released=True, follows=True):
+    release = ramp + RAMP_HOLD
+    end = release + 50e-6
+    edges = [release, release + PD_EDGE]
+    time = on_grid(np.concatenate([np.arange(0, end, 2e-6), [ramp], edges, [end]]))
+    supply = RAMP_SUPPLY * np.clip(time / ramp, 0, 1)
+    slope = np.where(time < ramp, RAMP_SUPPLY / ramp, 0.0)
+    bump = ramp_bump(supply)
+    current = RAMP_FLOOR + RAMP_BUMP["peak"] * bump + RAMP_CAPACITANCE * slope
+    pd = supply.copy() if follows else np.where(time < ramp, 0.0, supply)
+    if released:
+        pd *= 1 - np.clip((time - release) / PD_EDGE, 0, 1)
+        # the falling edge couples into the supply, which must not count
+        current = current + np.where(time > release, 50e-6, 0.0)
+    names = ["time", "v(vdd)", "i(vidd)", "v(pd)", "v(rld)", "v(xdriver.vbn)"]
+    return table(description, names,
+                 [time, supply, current, pd, RAMP_BUMP["rld"] * bump, RAMP_BUMP["vbn"] * bump])
+
+
 def cases():
     files = {}
     grid = log_grid(*STANDARD_GRID)
@@ -819,6 +852,20 @@ def cases():
         "as wake_cold, the run ending 500 us after PD falls",
         [(0.0, 50e-6)], 550e-6, tau_up=60e-6, start=0.0)
     files["wake_garbled.txt"] = garble(files["wake_cold.txt"], 80, token="0.9O")
+
+    # power-down through a supply ramp
+    files["pd_ramp_fast.txt"] = ramp_case(
+        "1 ms ramp, 1.5 uA conduction bump at 0.6 V, 500 pF of displacement", 1e-3)
+    files["pd_ramp_slow.txt"] = ramp_case(
+        "as pd_ramp_fast, with a 2 ms ramp", 2e-3)
+    files["pd_ramp_rate.txt"] = ramp_case(
+        "as pd_ramp_fast, with a 1.5 ms ramp", 1.5e-3)
+    files["pd_ramp_held.txt"] = ramp_case(
+        "as pd_ramp_slow, PD never released", 2e-3, released=False)
+    files["pd_ramp_late.txt"] = ramp_case(
+        "as pd_ramp_slow, PD low through the ramp", 2e-3, follows=False)
+    files["pd_ramp_garbled.txt"] = garble(files["pd_ramp_slow.txt"], 300, token="0.9O")
+    files["pd_ramp_truncated.txt"] = files["pd_ramp_slow.txt"].rstrip("\n")[:-8]
 
     # bias start-up
     files["bias_start_normal.txt"] = bias_case(

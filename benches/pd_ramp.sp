@@ -1,0 +1,39 @@
+* Right-leg driver held in power-down through a supply ramp, with the body model
+.include $ROOT/ip/rld_driver.sp
+.include $ROOT/benches/body_model.sp
+.param ramp=1m hold=0.2m
+
+* Supply
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
+Vidd vdd vdd_driver 0
+
+* Power-down from the chip's logic, which follows the supply while its reset holds it and
+* releases PD 0.2 ms after the ramp
+Vpd pd_source 0 pwl(0 0 {ramp} {vdd} {ramp+hold} {vdd} {ramp+hold+5n} 0)
+Rpd pd_source pd 1k
+
+* Driver with the body and its electrodes
+Xdriver vdd_driver 0 ela era rld vmid pd loff rld_driver
+Xbody 0 ela era rld body body_model
+
+* Gear integration, because the trapezoidal rule leaves the supply current ringing by tens of
+* nA between alternate time points.
+.option method=gear
+
+.control
+save v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* The same ramp at two rates. The displacement current halves on the slower one and the
+* conduction current does not, which measure/pd_ramp.py uses to take the first out.
+tran 0.5u 1.25m 0 2u
+wrdata ramp_1ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+
+alterparam ramp=2m
+reset
+tran 0.5u 2.25m 0 2u
+wrdata ramp_2ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+.endc
+.end
