@@ -18,7 +18,7 @@ Cload_vbn vbn 0 0.1p
 * PMOS gate at 0 V would start the bias by itself, and a supply node at 0 V would kick
 * VBP above VDD through its load at the first step.
 .ic v(vdd)={vdd} v(vdd_bias)={vdd} v(vbp)={vdd} v(vbn)=0
-.ic v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0 v(xbias.nu)={vdd} v(xbias.pdb)={vdd}
+.ic v(xbias.vddb)={vdd} v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0 v(xbias.nu)={vdd} v(xbias.pdb)={vdd}
 .ic v(xbias.sp1)={vdd} v(xbias.sp2)={vdd} v(xbias.na1)=0 v(xbias.na2)=0 v(xbias.nb1)=0
 .ic v(xbias.nb2)=0 v(xbias.nc1)=0 v(xbias.nc2)=0
 

@@ -2,17 +2,25 @@
 
 .subckt rld_bias VDD VSS VBP VBN PD
 
+* Power-down switch
+* Both branches of the multiplier take their supply through it, so they share its drop and
+* their ratio is unchanged. Its gate is PD itself, which holds it at VSG = 0 at any supply,
+* during a ramp as well, while the switches on PDB below work only once the supply is above
+* about 1 V. W/L 8 keeps its drop to 2.4 mV at ss_1v60_m20c, where the bias has the least
+* headroom; L 0.5 keeps it out of short-channel leakage.
+xsw VDDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * PMOS reference pair, 1:4
 * Same device and current density as the input devices (W/L 109 for each uA), so their
 * gm follows 1/R at every corner. L 2 keeps drain-induced lowering out of the ratio.
-xpa G G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3 $ diode, 0.5 uA
+xpa G G VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3 $ diode, 0.5 uA
 xpb_1 VBN G S VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3 $ four units set the ratio 4
 xpb_2 VBN G S VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3
 xpb_3 VBN G S VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3
 xpb_4 VBN G S VDD sky130_fd_pr__pfet_01v8_lvt w=109 l=2 nf=10 ad=15.8 as=17.4 pd=114.8 ps=126.3
 
 * Degeneration resistor
-xr1 VDD S VSS sky130_fd_pr__res_high_po w=0.35 l=126
+xr1 VDDB S VSS sky130_fd_pr__res_high_po w=0.35 l=126
 
 * NMOS mirror
 * Each device is four 2/4 um units, two in series in each of two strings, so it keeps the
@@ -63,6 +71,7 @@ cw_vbp VBP VSS 10f
 cw_vbn VBN VSS 10f
 cw_g G VSS 10f
 cw_s S VSS 5f
+cw_vddb VDDB VSS 2f
 cw_ns NS VSS 2f
 cw_nu NU VSS 1f
 cw_pdb PDB VSS 2f
