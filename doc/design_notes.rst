@@ -110,6 +110,54 @@ Power-down
 
    564 nA stays inside the 1 uA budget for the RLD current in power-down, so no standard-threshold switch was put in M13's source, which leaves the saturation margin of the output side as it was. At ff_1v95_85c that leakage holds a released RLD near 0.5 V across the 1 MOhm cable load.
 
+   A chip's reset holds PD high while the supply ramps, so PD follows VDD up. The switches on PDB are pfet_01v8 behind an inverter and work only above about 1 V, and the LVT beta multiplier started below that, at 0.4 to 0.5 V of supply. The reference diode and the degeneration resistor therefore take their supply through a 4/0.5 um pfet_01v8 whose gate is PD itself, which sits at VSG = 0 at any supply while PD is high. Both branches carry the same current through it, so their ratio is kept, and its drop is 2.4 mV at ss_1v60_m20c (a scratch operating point of the bias alone). Releasing PD closes it and leaves the zero-current state, which the kick starts as before: bias_start moved from 4.07 to 4.08 us at ss_1v60_m20c and the supply current at tt from 113.50 to 113.47 uA. With the multiplier's leakage cut, the power-down current at ff_1v95_85c fell from 808 to 728 nA.
+
+   pd_ramp holds PD through 1 ms and 2 ms ramps and releases it 0.2 ms after each. The displacement current scales with the ramp's rate and the conduction current does not, so measure/pd_ramp.py takes 2 I(2 ms) - I(1 ms) at each supply on the ramp, and the current itself while the supply is held. Figures from ``signoff sim signoff/rld_driver.toml pd_ramp --samples 0``, extracted core with the other cells as schematics, before and after the switch:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tt_1v80_27c
+        - ss_1v60_m20c
+        - ss_1v60_85c
+        - ff_1v95_m20c
+        - ff_1v95_85c
+      * - Current above displacement before, nA
+        - 404
+        - 307
+        - 1260
+        - 420
+        - 3202
+      * - Current above displacement after, nA
+        - 399
+        - 307
+        - 407
+        - 420
+        - 1449
+      * - VBN peak before, mV
+        - 254
+        - 173
+        - 336
+        - 170
+        - 431
+      * - VBN peak after, mV
+        - 161
+        - 173
+        - 195
+        - 150
+        - 234
+      * - RLD peak after, mV
+        - 474
+        - 415
+        - 441
+        - 529
+        - 723
+
+   The remaining VBN peak comes below 0.3 V of supply, where every node drifts with its leakage and nothing conducts to speak of. The two-rate difference takes out whatever scales with the ramp's rate, which includes the cable charge that a conducting M13 delivers, and it is not a bound on the current either, because a slower ramp gives the circuit longer to move. Before the switch it read 3202 nA at ff_1v95_85c while the whole current of the 1 ms record peaked at 2839 nA, since the 2 ms ramp gave the bias longer to start. The bench prints that whole peak (idd_total_na) beside it.
+
+   RLD still rises while PD is held through the ramp, to 474 mV at tt and 723 mV at ff_1v95_85c, the same with or without the switch. It does not come from the bias. OUT1 starts at VSS with the supply and nothing drives it, because rld_cs's pull-up on OUT1 is a pfet_01v8 on its own PDB and works only from about 0.8 V of supply, so until then M13 conducts and RLD follows the supply through Cc. A fix belongs in rld_core, which is drawn, and it is not done yet. RLD falls back through its load once the pull-up works. The body reaches 1% of mid-rail 213 us after the release at tt, 227 us at ss_1v60_m20c and 176 us at ff_1v95_85c (a scratch copy of pd_ramp run on for 1.1 ms past the release), as before the switch.
+
 Lead-off flag
    rld_loff is a window comparator on SUM, the integrator's virtual ground, about VMID. Each side is a five-transistor NMOS pair with a PMOS mirror load, whose pair is four units against one. In weak inversion it trips where SUM has moved n UT ln 4 from VMID, and a unit switched onto the weak side while tripped moves its release point to n UT ln 2. The thresholds are therefore PTAT, like the bias. A pfet_01v8 stage with a pull-down limited to about 0.25 uA makes each side's output full swing with no crossover current, and a NOR gate and an inverter combine the two into LOFF. The tails and pull-downs are 2/8 um units off VBN, about 0.25 uA each, and the whole cell draws 0.55 uA at tt with SUM inside the window and 0.85 uA tripped.
 
@@ -436,3 +484,11 @@ Loop breaks inside the driver
 Model bench refusing the new network
    The model bench read Cf from the admittance that RLD sees with SUM held and refused it as not first order once Rz and Cs were in. It now fits Cs across Cf and Rz to that admittance over 100 Hz to 100 kHz, from a linear start and Gauss-Newton steps, and refuses a fit worse than 1%.
 
+Bias that started under a held power-down
+   With PD following the supply through a 1 ms ramp, the LVT beta multiplier started at 0.4 to 0.5 V of supply, below where the standard-threshold switches on PDB work. VBN reached 0.43 V and the driver drew 3.2 uA above the ramp's displacement current at ff_1v95_85c. The multiplier now takes its supply through a pfet_01v8 whose gate is PD.
+
+Release edge counted as supply current
+   pd_ramp's first measurement read 9867 nA at tt, from samples on PD's 5 ns falling edge, which couples microamperes into the supply. The powered-down interval now ends at PD's first step away from the supply.
+
+Planted fault that the row could not see
+   The first planted fault tied the new switch's gate to VSS. It read 1458 nA at ff_1v95_85c, about the repaired figure, because a standard-threshold device with its gate on VSS is nearly off by itself at the supply where the bias starts. The planted fault now bypasses the switch, and reads 3202 nA there.
