@@ -12,16 +12,17 @@ Vidd vdd vdd_driver 0
 Vpd pd_source 0 pwl(0 0 {ramp} {vdd} {ramp+hold} {vdd} {ramp+hold+5n} 0)
 Rpd pd_source pd 1k
 
-* Driver with the body and its electrodes
+* Driver with the body and its electrodes, RLD's current into them through Vrld
 Xdriver vdd_driver 0 ela era rld vmid pd loff rld_driver
-Xbody 0 ela era rld body body_model
+Vrld rld rld_load 0
+Xbody 0 ela era rld_load body body_model
 
 * Gear integration, because the trapezoidal rule leaves the supply current ringing by tens of
 * nA between alternate time points.
 .option method=gear
 
 .control
-save v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+save v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn) i(Vrld)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -29,11 +30,11 @@ set numdgt=12
 * The same ramp at two rates. The displacement current halves on the slower one and the
 * conduction current does not, which measure/pd_ramp.py uses to take the first out.
 tran 0.5u 1.25m 0 2u
-wrdata ramp_1ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+wrdata ramp_1ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn) i(Vrld)
 
 alterparam ramp=2m
 reset
 tran 0.5u 2.25m 0 2u
-wrdata ramp_2ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn)
+wrdata ramp_2ms.txt v(vdd) i(Vidd) v(pd) v(rld) v(xdriver.vbn) i(Vrld)
 .endc
 .end

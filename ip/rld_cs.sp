@@ -5,9 +5,11 @@
 * Power-down
 * OUT1 at VDD and NFF at VSS turn M13 and M14 off, so RLD floats. M13 then leaks about
 * 0.56 uA into RLD at 0 V at ff_1v95_85c, inside the 1 uA allowed, so it takes no source switch.
+* A standard-threshold pull-up on OUT1 let M13's gate lag the supply by 0.1 to 0.15 V while PD
+* followed a ramp, and RLD rose to 0.72 V at ff_1v95_85c.
 xinvp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for one gate
 xinvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdout1 OUT1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard threshold and L 0.5 for little leakage into OUT1
+xpdout1 OUT1 PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ LVT like M13, so it holds M13 off from the first few hundred mV of a supply ramp; L 1, because at L 0.5 its leakage into OUT1 cost 1.1 dB of gain at ff_1v95_85c
 xpdnff NFF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small beside the 36 gates on NFF
 
 xm13 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ moderate inversion, so its VSG leaves the load cascodes room at ff and hot

@@ -37,7 +37,7 @@ DEVICES = {
     "xm13":  ("plvt", 160,   0.7, 16, 1),
     "xinvp": ("pfet", 0.42,  0.15, 1, 1),
     "xinvn": ("nfet", 0.42,  0.15, 1, 1),
-    "xpdout1": ("pfet", 0.42, 0.5, 1, 1),
+    "xpdout1": ("plvt", 0.42, 1,   1, 1),
     "xpdnff": ("nfet", 0.42, 0.5,  1, 1),
 }
 CC_W, CC_L, CC_COUNT = 32, 32, 8   # xcc_*, cap_mim_m3_1
@@ -567,7 +567,7 @@ def build(canvas):
     load += units_of("xm9") + units_of("xm10")
     output = units_of("xm13")
     output = [dummy_like(output[0], "VDD")] + output + [dummy_like(output[0], "VDD")]
-    output += units_of("xinvp") + units_of("xpdout1")
+    output += units_of("xpdout1") + units_of("xinvp")
 
     # The quad sits on the mirror rows, so the first-stage nets stay short, and the
     # PMOS rows of the second stage go on top.

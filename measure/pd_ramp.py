@@ -10,7 +10,7 @@ import numpy as np
 from wrdata import MeasureError, read_table, run
 
 RAMP_END = 0.999
-COLUMNS = 6
+COLUMNS = 7
 
 
 def rise_time(time, values, threshold):
@@ -24,10 +24,11 @@ def rise_time(time, values, threshold):
 
 
 def powered_down(path):
-    """Return the record's time, supply, current, RLD and VBN up to PD's release, with the
-    ramp's end and the final supply, checking that PD is held through the ramp."""
+    """Return the record's time, supply, current, RLD, VBN and RLD's current into the body
+    up to PD's release, with the ramp's end and the final supply, checking that PD is held
+    through the ramp."""
     table = read_table(path, COLUMNS)
-    time, supply, current, pd, rld, vbn = table.T
+    time, supply, current, pd, rld, vbn, output = table.T
     final = supply[-1]
     if final <= 0:
         raise MeasureError(f"{path}: final supply is {final:g} V")
@@ -51,7 +52,8 @@ def powered_down(path):
     held = time < time[np.argmax(low)]
 
     return {"time": time[held], "supply": supply[held], "current": current[held],
-            "rld": rld[held], "vbn": vbn[held], "end": end, "final": final}
+            "rld": rld[held], "vbn": vbn[held], "output": output[held], "end": end,
+            "final": final}
 
 
 def conduction(fast, slow):
@@ -84,8 +86,13 @@ def measure_files(fast_path, slow_path):
     rld = max(np.max(fast["rld"]), np.max(slow["rld"]))
     vbn = max(np.max(fast["vbn"]), np.max(slow["vbn"]))
     total = np.max(fast["current"])
+
+    # RLD's current into the cable and the patient on the 1 ms ramp, as the row's ramp has it,
+    # displacement included, because the patient sees all of it
+    output = np.max(np.abs(fast["output"]))
     return [("idd_ramp_na", current[peak] * 1e9), ("idd_ramp_vdd_v", levels[peak]),
-            ("idd_total_na", total * 1e9), ("rld_peak_mv", rld * 1e3), ("vbn_peak_mv", vbn * 1e3)]
+            ("idd_total_na", total * 1e9), ("rld_peak_mv", rld * 1e3), ("vbn_peak_mv", vbn * 1e3),
+            ("rld_ramp_na", output * 1e9)]
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from conftest import assert_fails
@@ -8,7 +9,7 @@ def test_displacement_taken_out(script):
     run = script("pd_ramp.py", "pd_ramp_fast.txt", "pd_ramp_slow.txt")
     assert run.code == 0
     assert run.names() == ["idd_ramp_na", "idd_ramp_vdd_v", "idd_total_na",
-                           "rld_peak_mv", "vbn_peak_mv"]
+                           "rld_peak_mv", "vbn_peak_mv", "rld_ramp_na"]
     conduction = (RAMP_FLOOR + RAMP_BUMP["peak"]) * 1e9
     assert run.figures["idd_ramp_na"] == pytest.approx(conduction, abs=2)
     assert run.figures["idd_ramp_vdd_v"] == pytest.approx(RAMP_BUMP["centre"], abs=0.01)
@@ -17,6 +18,14 @@ def test_displacement_taken_out(script):
     assert run.figures["idd_total_na"] == pytest.approx(conduction + displacement, abs=2)
     assert run.figures["rld_peak_mv"] == pytest.approx(1e3 * RAMP_BUMP["rld"], abs=1)
     assert run.figures["vbn_peak_mv"] == pytest.approx(1e3 * RAMP_BUMP["vbn"], abs=1)
+    # RLD's bump into 1 MOhm and 120 pF, from its exact derivative on a dense grid
+    time = np.linspace(0, 1e-3, 200001)
+    shape = (RAMP_SUPPLY * time / 1e-3 - RAMP_BUMP["centre"]) / RAMP_BUMP["width"]
+    rld = RAMP_BUMP["rld"] * np.exp(-0.5 * shape ** 2)
+    slope = -rld * shape / RAMP_BUMP["width"] * RAMP_SUPPLY / 1e-3
+    output = np.max(np.abs(rld / 1e6 + 120e-12 * slope)) * 1e9
+    assert output > 1.5 * 1e3 * RAMP_BUMP["rld"]
+    assert run.figures["rld_ramp_na"] == pytest.approx(output, rel=0.01)
 
 
 @pytest.mark.parametrize("files", [

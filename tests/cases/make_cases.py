@@ -726,9 +726,12 @@ def ramp_case(description, ramp, released=True, follows=True):
         pd *= 1 - np.clip((time - release) / PD_EDGE, 0, 1)
         # the falling edge couples into the supply, which must not count
         current = current + np.where(time > release, 50e-6, 0.0)
-    names = ["time", "v(vdd)", "i(vidd)", "v(pd)", "v(rld)", "v(xdriver.vbn)"]
+    # RLD into its 1 MOhm load, with the 120 pF cable's charging current
+    rld = RAMP_BUMP["rld"] * bump
+    output = rld / 1e6 + 120e-12 * np.gradient(rld, time)
+    names = ["time", "v(vdd)", "i(vidd)", "v(pd)", "v(rld)", "v(xdriver.vbn)", "i(vrld)"]
     return table(description, names,
-                 [time, supply, current, pd, RAMP_BUMP["rld"] * bump, RAMP_BUMP["vbn"] * bump])
+                 [time, supply, current, pd, rld, RAMP_BUMP["vbn"] * bump, output])
 
 
 def cases():
