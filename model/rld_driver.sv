@@ -1,11 +1,12 @@
 // Real-number model of the right-leg driver for the chip's top-level simulations
 //
-// The electrode voltages are averaged through R_eq into SUM, and Cf in series with Rz closes
-// the integrator from SUM to RLD around the amplifier model. VMID is the supply divider seen
-// through its RC filter. RLD is a voltage: the 120 pF in parallel with 1 MOhm that the
-// amplifier was fitted with is inside its output pole, so the model does not load RLD again.
-// LOFF is the window comparator on SUM about VMID, and PD powers the whole driver down.
-// VSS is the reference of every node.
+// The electrode voltages are averaged through R_eq into SUM. Cf in series with Rz, with Cs
+// across both, closes the integrator from SUM to RLD around the amplifier model, and the two
+// capacitor voltages are the network's states. VMID is the supply divider seen through its RC
+// filter. RLD is a voltage: the 120 pF in parallel with 1 MOhm that the amplifier was fitted
+// with is inside its output pole, so the model does not load RLD again. LOFF is the window
+// comparator on SUM about VMID, and PD powers the whole driver down. VSS is the reference of
+// every node.
 
 `timescale 1ns / 1ps
 
@@ -28,9 +29,11 @@ module rld_driver #(
 
   import rld_params::*;
 
-  real r_eq, rz, cf, vmid_ratio, vmid_tau, trip, clear;
-  real cf_decay, vmid_decay, load_decay;
-  real sum, charge, mean, released, error;
+  real r_eq, rz, cf, cs, vmid_ratio, vmid_tau, trip, clear;
+  real vmid_decay, load_decay;
+  real phi[2][2];
+  real gamma[2];
+  real sum, across_cs, across_cf, mean, released, error, next_cs;
   real amplifier_out;
 
   rld_amp #(
@@ -44,6 +47,39 @@ module rld_driver #(
       .out (amplifier_out)
   );
 
+  // Exact steps of the network for an input held over each step. With vs across Cs, vf across
+  // Cf and u the electrodes' mean less RLD:
+  //   Cs dvs/dt = (u - vs)/R_eq - (vs - vf)/Rz
+  //   Cf dvf/dt = (vs - vf)/Rz
+  // The two eigenvalues are real, negative and distinct for any positive R and C, so
+  // exp(A h) = c0 I + c1 A, and the input's share is A^-1 (exp(A h) - I) B.
+  function automatic void network_steps(input real h);
+    real a[2][2];
+    real b0, trace, determinant, root, lambda1, lambda2, c0, c1, held0, held1;
+
+    a[0][0] = -(1.0 / r_eq + 1.0 / rz) / cs;
+    a[0][1] = 1.0 / (rz * cs);
+    a[1][0] = 1.0 / (rz * cf);
+    a[1][1] = -1.0 / (rz * cf);
+    b0 = 1.0 / (r_eq * cs);
+    trace = a[0][0] + a[1][1];
+    determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
+    root = $sqrt(trace * trace / 4.0 - determinant);
+    if (!(root > 0.0)) $fatal(1, "rld_driver: the network's eigenvalues are not distinct");
+    lambda1 = trace / 2.0 + root;
+    lambda2 = trace / 2.0 - root;
+    c1 = ($exp(lambda1 * h) - $exp(lambda2 * h)) / (lambda1 - lambda2);
+    c0 = (lambda1 * $exp(lambda2 * h) - lambda2 * $exp(lambda1 * h)) / (lambda1 - lambda2);
+    for (int i = 0; i < 2; i++)
+      for (int j = 0; j < 2; j++) phi[i][j] = (i == j ? c0 : 0.0) + c1 * a[i][j];
+
+    // (exp(A h) - I) B, then A^-1 of it
+    held0 = (phi[0][0] - 1.0) * b0;
+    held1 = phi[1][0] * b0;
+    gamma[0] = (a[1][1] * held0 - a[0][1] * held1) / determinant;
+    gamma[1] = (a[0][0] * held1 - a[1][0] * held0) / determinant;
+  endfunction
+
   // Parameters
   initial begin
     string path;
@@ -53,12 +89,13 @@ module rld_driver #(
     r_eq = param_value(path, "r_eq_ohm");
     rz = param_value(path, "rz_ohm");
     cf = param_value(path, "cf_f");
+    cs = param_value(path, "cs_f");
     vmid_ratio = param_value(path, "vmid_ratio");
     vmid_tau = param_value(path, "vmid_tau_s");
     trip = param_value(path, "loff_trip_v");
     clear = param_value(path, "loff_release_v");
-    if (!(r_eq > 0.0 && cf > 0.0 && vmid_tau > 0.0 && rz >= 0.0))
-      $fatal(1, "rld_driver: %s: r_eq_ohm, cf_f and vmid_tau_s must be positive, rz_ohm not negative",
+    if (!(r_eq > 0.0 && rz > 0.0 && cf > 0.0 && cs > 0.0 && vmid_tau > 0.0))
+      $fatal(1, "rld_driver: %s: r_eq_ohm, rz_ohm, cf_f, cs_f and vmid_tau_s must be positive",
              path);
     if (!(vmid_ratio > 0.0 && vmid_ratio < 1.0))
       $fatal(1, "rld_driver: %s: vmid_ratio must lie between 0 and 1", path);
@@ -66,11 +103,11 @@ module rld_driver #(
       $fatal(1, "rld_driver: %s: loff_trip_v must exceed loff_release_v, and both be positive", path);
     if (!(LOAD_TAU_NS > 0.0)) $fatal(1, "rld_driver: LOAD_TAU_NS must be positive");
 
-    // Cf charges through R_eq and Rz in series
-    cf_decay = $exp(-STEP_NS * 1e-9 / ((r_eq + rz) * cf));
+    network_steps(STEP_NS * 1e-9);
     vmid_decay = $exp(-STEP_NS * 1e-9 / vmid_tau);
     load_decay = $exp(-STEP_NS / LOAD_TAU_NS);
-    charge = 0.0;
+    across_cs = 0.0;
+    across_cf = 0.0;
     sum = 0.0;
     released = 0.0;
     VMID = 0.0;
@@ -78,17 +115,19 @@ module rld_driver #(
     LOFF = 1'b0;
   end
 
-  // Passives, stepped half a step after the amplifier so that neither races the other. Cf's
-  // voltage relaxes towards the electrodes' mean less RLD, and SUM divides what Cf leaves
-  // between R_eq and Rz.
+  // Passives, stepped half a step after the amplifier so that neither races the other. With RLD
+  // held over the step, the electrodes' mean less RLD drives the network's two states, and SUM
+  // sits on Cs above RLD.
   initial begin
     #(STEP_NS / 2);
     forever begin
       mean = (ELA + ERA) / 2;
       RLD = PD ? released : amplifier_out;
       released = PD ? VSS + load_decay * (released - VSS) : RLD;
-      charge = cf_decay * charge + (1.0 - cf_decay) * (mean - RLD);
-      sum = (r_eq * (RLD + charge) + rz * mean) / (r_eq + rz);
+      next_cs = phi[0][0] * across_cs + phi[0][1] * across_cf + gamma[0] * (mean - RLD);
+      across_cf = phi[1][0] * across_cs + phi[1][1] * across_cf + gamma[1] * (mean - RLD);
+      across_cs = next_cs;
+      sum = RLD + across_cs;
 
       // The divider's lower end opens in power-down, so the filter charges towards VDD
       VMID = vmid_decay * VMID

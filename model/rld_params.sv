@@ -3,10 +3,10 @@
 package rld_params;
 
   function automatic bit param_known(input string name);
-    string names[16] = '{"gain_db", "p1_hz", "p2_hz", "z1_hz",
+    string names[17] = '{"gain_db", "p1_hz", "p2_hz", "z1_hz",
                          "slew_rise_v_per_s", "slew_fall_v_per_s",
                          "swing_high_v", "swing_low_v", "offset_v",
-                         "r_eq_ohm", "rz_ohm", "cf_f", "vmid_ratio", "vmid_tau_s",
+                         "r_eq_ohm", "rz_ohm", "cf_f", "cs_f", "vmid_ratio", "vmid_tau_s",
                          "loff_trip_v", "loff_release_v"};
     foreach (names[i]) if (names[i] == name) return 1;
     return 0;

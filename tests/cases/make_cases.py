@@ -523,8 +523,26 @@ MODEL_ZERO = dict(MODEL_AMP, gain_db=0.0, p1_hz=1e6, p2_hz=1e7)
 MODEL_DRIVER = {"gain_db": 100.0, "p1_hz": 12.0, "p2_hz": 2e6, "z1_hz": 7e6,
                 "slew_rise_v_per_s": 1e6, "slew_fall_v_per_s": 1.2e6,
                 "swing_high_v": 1.79, "swing_low_v": 0.0, "offset_v": 0.5e-3,
-                "r_eq_ohm": 2.24e6, "rz_ohm": 12e6, "cf_f": 25.4e-12, "vmid_ratio": 0.5,
+                "r_eq_ohm": 2.24e6, "rz_ohm": 9.8e6, "cf_f": 22e-12, "cs_f": 3.75e-12,
+                "vmid_ratio": 0.5,
                 "vmid_tau_s": 16e-6, "loff_trip_v": 0.04, "loff_release_v": 0.025}
+
+
+# driver model against the body model: 1.3 mV on the driven body and 73 mV on the passive leg's
+MODEL_CM = {"driven_v": 1.3e-3, "passive_v": 73e-3, "hz": 50.0, "end_s": 40e-3,
+            "sample_s": 100e-6}
+
+
+def cm_record(description, end_s=MODEL_CM["end_s"], growth=0.0):
+    """Both bodies at 0.9 V with their 50 Hz tones and a start-up transient of 1 ms. A growth
+    below 1 leaves the driven body's tone still rising with 10 ms at the record's end."""
+    count = int(round(end_s / MODEL_CM["sample_s"]))
+    time = np.arange(count + 1) * MODEL_CM["sample_s"]
+    phase = 2 * math.pi * MODEL_CM["hz"] * time
+    driven = (0.9 + MODEL_CM["driven_v"] * (1 - growth * np.exp(-time / 10e-3)) * np.sin(phase + 0.3)
+              + 10e-3 * np.exp(-time / 1e-3))
+    passive = 0.9 + MODEL_CM["passive_v"] * np.sin(phase + 1.1)
+    return table(description, ["time", "v(body)", "v(body_passive)"], [time, driven, passive])
 
 
 def parameter_file(description, values, extra=()):
@@ -570,6 +588,14 @@ def model_cases():
         "lead-off window that clears above its trip point",
         {**MODEL_DRIVER, "loff_trip_v": 0.025, "loff_release_v": 0.04})
 
+    settled = cm_record("driven and passive bodies, settled, 40 ms")
+    files["model/cm_loop_settled.txt"] = settled
+    files["model/cm_loop_unsettled.txt"] = cm_record(
+        "the driven body's tone still rising at the end", growth=0.5)
+    files["model/cm_loop_short.txt"] = cm_record("the run ends at 30 ms", end_s=30e-3)
+    files["model/cm_loop_truncated.txt"] = settled.rstrip("\n")[:-8]
+    files["model/cm_loop_garbled.txt"] = garble(settled, 250)
+
     # parameter files that must stop the simulation
     files["model/missing_field.txt"] = parameter_file(
         "p2_hz left out", {k: v for k, v in MODEL_AMP.items() if k != "p2_hz"})
@@ -583,6 +609,8 @@ def model_cases():
     files["model/no_value.txt"] = parameter_file(
         "p1_hz has no value", {k: v for k, v in MODEL_AMP.items() if k != "p1_hz"},
         extra=["p1_hz"])
+    files["model/no_cs.txt"] = parameter_file(
+        "the driver's passives without Cs", {k: v for k, v in MODEL_DRIVER.items() if k != "cs_f"})
     files["model/equal_poles.txt"] = parameter_file(
         "p1_hz equal to p2_hz", dict(MODEL_AMP, p2_hz=1e6))
     return files
