@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: fits the real-number model to rld_core at one corner and compares 1% settling."""
+"""Model bench: fits the real-number model to the driver at one corner, and compares 1% settling
+and 50 Hz rejection."""
 
 import math
 import os
@@ -17,6 +18,9 @@ from wrdata import MeasureError, format_figures, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("model/rld_params.sv", "model/rld_amp.sv", "model/rld_follower_tb.sv")
+CM_SOURCES = ("model/rld_params.sv", "model/rld_amp.sv", "model/rld_driver.sv",
+              "model/rld_cm_loop_tb.sv")
+DRIVER = "ip/rld_driver.sp"
 PARAMS = "rld_model.params"
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa")
@@ -28,6 +32,16 @@ SLEW_TOLERANCE = 1e-3
 PASSIVE_BAND_HZ = 1e3
 PASSIVE_TOLERANCE = 0.01
 INTEGRATOR_STEPS = 50
+# The common-mode run steps the model every 20 ns, not 1 ns, to keep 40 ms of mains short. A
+# 10 ns step moved the rejection by less than 0.001 dB at tt_1v80_27c.
+CM_STEP_NS = 20
+CM_END_MS = 40
+CM_SAMPLE_US = 10
+MAINS_HZ = 50
+# A working driver holds the body near mid-rail and draws about 100 uA. An operating point in
+# the bias's zero-current state gives neither, and its rejection means nothing.
+CM_BODY_ERROR_MV = 50
+CM_LEAST_IDD_UA = 10
 
 
 class BenchError(Exception):
@@ -48,14 +62,34 @@ def environment():
 
 
 def write_deck(name, folder, header, netlist):
-    """The committed deck with the corner's header and the cells included after its title."""
+    """The committed deck with the corner's header and the cells included after its title, and
+    $ROOT resolved as signoff resolves it in a deck bench."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp"), encoding="ascii") as handle:
-        lines = handle.read().split("\n")
+        lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT.replace("\\", "/"), handle.read()).split("\n")
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w", encoding="ascii") as handle:
         handle.write(text)
     return path
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines."""
+    with open(path, encoding="ascii", errors="replace") as handle:
+        return {line.split()[1].lower() for line in handle
+                if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def check_driver_cells(netlist):
+    """Every cell that the driver instantiates must be in the netlist that signoff wrote from
+    the bench's cell list, so that a new leaf of the driver is named there before it is run."""
+    with open(os.path.join(ROOT, DRIVER), encoding="ascii") as handle:
+        used = {line.split()[-1].lower() for line in handle
+                if line[:1] in "xX" and len(line.split()) > 1}
+    missing = sorted(used - subcircuits(netlist))
+    if missing:
+        raise BenchError(f"{DRIVER} uses {', '.join(missing)}, which the bench's cell list "
+                         "does not name")
 
 
 def run(command, folder, log, what):
@@ -183,7 +217,8 @@ def write_parameters(path, amplifier, slews, passive):
             ("slew_rise_v_per_s", slews[0]), ("slew_fall_v_per_s", slews[1]),
             ("swing_high_v", amplifier["swing_high_v"]), ("swing_low_v", amplifier["swing_low_v"]),
             ("offset_v", amplifier["offset_v"]), ("r_eq_ohm", passive["r_eq_ohm"]),
-            ("rz_ohm", passive["rz_ohm"]), ("cf_f", passive["cf_f"]), ("vmid_ratio", passive["vmid_ratio"]),
+            ("rz_ohm", passive["rz_ohm"]), ("cf_f", passive["cf_f"]), ("cs_f", passive["cs_f"]),
+            ("vmid_ratio", passive["vmid_ratio"]),
             ("vmid_tau_s", passive["vmid_tau_s"]), ("loff_trip_v", passive["loff_trip_v"]),
             ("loff_release_v", passive["loff_release_v"])]
     lines = [f"# Written by measure/model_bench.py at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"]
@@ -200,6 +235,35 @@ def model_step(folder, vdd):
     run(["vvp", "-n", "follower.vvp", f"+rld_params={PARAMS}", f"+vdd={vdd:.6g}",
          "+record=step_model.txt"], folder, "model_follower.log", "vvp follower")
     return record
+
+
+def spice_rejection(values):
+    """The whole driver's 50 Hz rejection with the body model, from .ac at its operating point."""
+    figures = printed(simulate("model_cm_loop", values),
+                      ("body_error_mv", "idd_ua", "rejection_db"), "model_cm_loop")
+    if not (abs(figures["body_error_mv"]) <= CM_BODY_ERROR_MV
+            and figures["idd_ua"] >= CM_LEAST_IDD_UA):
+        raise BenchError(f"model_cm_loop: operating point with the body "
+                         f"{figures['body_error_mv']:.3g} mV from mid-rail and "
+                         f"{figures['idd_ua']:.3g} uA of supply current is not a working driver")
+    return figures["rejection_db"]
+
+
+def model_rejection(folder, vdd):
+    """The driver model's 50 Hz rejection with the body model, from a transient in Icarus."""
+    record = os.path.join(folder, "cm_loop_model.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    run(["iverilog", "-g2012", f"-Prld_cm_loop_tb.STEP_NS={CM_STEP_NS}", "-o",
+         os.path.join(folder, "cm_loop.vvp")] + [os.path.join(ROOT, source) for source in CM_SOURCES],
+        folder, "model_cm_build.log", "iverilog")
+    run(["vvp", "-n", "cm_loop.vvp", f"+rld_params={PARAMS}", f"+vdd={vdd:.6g}",
+         f"+end_ms={CM_END_MS}", f"+sample_us={CM_SAMPLE_US}", f"+mains_hz={MAINS_HZ}",
+         "+record=cm_loop_model.txt"], folder, "model_cm_loop.log", "vvp cm_loop")
+    table = read_table(record, 3)
+    rejection, _ = model_fit.mains_rejection(table[:, 0], table[:, 1], table[:, 2], MAINS_HZ,
+                                             CM_END_MS * 1e-3)
+    return rejection
 
 
 def step_figures(path):
@@ -221,6 +285,7 @@ def bench():
         handle.write("\n".join(SPICE_INIT) + "\n")
 
     # Transistor runs
+    check_driver_cells(values["SIGNOFF_NETLIST"])
     simulate("model_open_loop", values)
     dc = printed(simulate("model_dc", values), ("offset_v", "swing_high_v", "swing_low_v"),
                  "model_dc")
@@ -232,6 +297,7 @@ def bench():
         raise BenchError(f"loff_thresholds: {error}")
     passive.update(lead_off_window(trips))
     simulate("model_step", values)
+    rejection_spice = spice_rejection(values)
 
     # Amplifier fit
     loop = read_table(os.path.join(folder, "model_loop.txt"), 3)
@@ -243,7 +309,7 @@ def bench():
           ("p2_mhz", amplifier["p2_hz"] / 1e6), ("z1_mhz", amplifier["z1_hz"] / 1e6),
           ("fit_error_db", amplifier["error_db"]), ("fit_error_deg", amplifier["error_deg"]),
           ("swing_high_v", dc["swing_high_v"]), ("swing_low_v", dc["swing_low_v"]),
-          ("offset_mv", dc["offset_v"] * 1e3)])
+          ("offset_mv", dc["offset_v"] * 1e3), ("rejection_spice_db", rejection_spice)])
 
     # Without a transistor record that step.py accepts there is nothing to fit the slews to.
     try:
@@ -288,6 +354,11 @@ def bench():
     settle_model = model["settle_ns"]
     emit([("settle_spice_ns", settle_spice), ("settle_model_ns", settle_model),
           ("settle_error_pct", 100 * abs(settle_model - settle_spice) / settle_spice)])
+
+    # Common-mode loop comparison
+    rejection = model_rejection(folder, vdd)
+    emit([("rejection_model_db", rejection),
+          ("model_cm_rejection_error_db", abs(rejection - rejection_spice))])
 
 
 def main():

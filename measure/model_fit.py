@@ -1,4 +1,5 @@
-"""Fits of the amplifier model: two poles and a signed zero from the loop gain, and slew scaling."""
+"""Fits of the amplifier model (two poles and a signed zero, slew scaling) and the driver model's
+mains rejection."""
 
 import math
 
@@ -135,3 +136,45 @@ def scale_slews(parameters, target, measured):
 
 def converged(target, measured, tolerance):
     return all(abs(got / want - 1) <= tolerance for want, got in zip(target, measured))
+
+
+# The rejection over the record's last period must agree within this with the rejection over
+# the period that ends half a period earlier, or the record has not settled.
+SETTLED_DB = 0.01
+
+
+def tone(time, values, frequency):
+    """Peak amplitude of one frequency over samples that span whole periods."""
+    return 2 * abs(np.sum(values * np.exp(-2j * math.pi * frequency * time))) / len(time)
+
+
+def mains_rejection(time, driven, passive, frequency, end_s):
+    """Rejection in dB, the passive leg's body amplitude over the driven body's, at one frequency
+    over the last period of a record that must reach end_s on an even grid. Returns the
+    rejection and its change from the period that ends half a period earlier."""
+    time = np.asarray(time, dtype=float)
+    if abs(time[-1] - end_s) > 1e-9 * end_s:
+        raise MeasureError(f"record ends at {time[-1] * 1e3:.6g} ms, not at {end_s * 1e3:.6g} ms")
+    sample = (time[-1] - time[0]) / (len(time) - 1)
+    if np.max(np.abs(np.diff(time) - sample)) > 1e-6 * sample:
+        raise MeasureError("record's samples are not evenly spaced")
+    per_period = 1 / (frequency * sample)
+    count = int(round(per_period))
+    if abs(per_period - count) > 1e-6 * per_period or count % 2:
+        raise MeasureError(f"{frequency:g} Hz is not an even number of samples a period")
+    if len(time) < 3 * count // 2 + 1:
+        raise MeasureError(f"record shorter than one and a half periods of {frequency:g} Hz")
+
+    figures = []
+    for end in (len(time), len(time) - count // 2):
+        window = slice(end - count, end)
+        body = tone(time[window], driven[window], frequency)
+        reference = tone(time[window], passive[window], frequency)
+        if not body > 0 or not reference > 0:
+            raise MeasureError(f"no {frequency:g} Hz on a body in the record")
+        figures.append(20 * math.log10(reference / body))
+    change = figures[0] - figures[1]
+    if abs(change) > SETTLED_DB:
+        raise MeasureError(f"rejection moved {change:.3g} dB in the last half period, "
+                           f"not settled")
+    return figures[0], change

@@ -8,6 +8,8 @@ import pytest
 
 from conftest import CASES, ROOT
 import make_cases
+import model_bench
+import model_fit
 import step
 import wrdata
 
@@ -16,12 +18,12 @@ PARAMS = os.path.join(CASES, "model")
 TWO_PI = 2 * math.pi
 
 
-def compile_bench(folder, name, *sources):
+def compile_bench(folder, name, *sources, options=()):
     """Build a testbench with Icarus. A missing iverilog fails the test, never skips it."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"missing tool: {tool}"
     binary = os.path.join(folder, f"{name}.vvp")
-    completed = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
+    completed = subprocess.run(["iverilog", "-g2012", *options, "-o", binary, *sources],
                                capture_output=True, text=True, timeout=60)
     assert completed.returncode == 0, completed.stderr
     return binary
@@ -37,6 +39,9 @@ def benches(tmp_path_factory):
                                   os.path.join(MODEL, "rld_follower_tb.sv")),
         "driver": compile_bench(folder, "driver", *amp, os.path.join(MODEL, "rld_driver.sv"),
                                 os.path.join(ROOT, "tests", "rld_driver_tb.sv")),
+        "cm_loop": compile_bench(folder, "cm_loop", *amp, os.path.join(MODEL, "rld_driver.sv"),
+                                 os.path.join(MODEL, "rld_cm_loop_tb.sv"),
+                                 options=[f"-Prld_cm_loop_tb.STEP_NS={model_bench.CM_STEP_NS}"]),
     }
 
 
@@ -223,9 +228,10 @@ def test_power_down_releases_rld_and_wakes(benches, tmp_path):
 
 
 def test_open_lead_raises_the_flag(benches, tmp_path):
-    # mains at 5 kHz keeps the run short; the body no longer follows RLD from 300 us on
-    record = driver_record(benches, tmp_path, end_us=1300, open_from_us=300, mains_v=0.5,
-                           mains_hz=5000)
+    # Mains at 1 kHz keeps the run short; the body no longer follows RLD from 300 us on. Much
+    # higher, Cs and Rz pull SUM towards RLD and the flag drops for much of each period.
+    record = driver_record(benches, tmp_path, end_us=2500, open_from_us=300, mains_v=0.5,
+                           mains_hz=1000)
     time, loff = record["time"], record["loff"]
     assert not np.any(loff[(time > 100e-6) & (time < 300e-6)])
     open_share = np.mean(loff[time > 500e-6])
@@ -236,6 +242,41 @@ def test_open_lead_in_power_down_stays_low(benches, tmp_path):
     record = driver_record(benches, tmp_path, end_us=1300, open_from_us=300, mains_v=0.5,
                            mains_hz=5000, pd_from_us=250, pd_to_us=5000)
     assert not np.any(record["loff"][record["time"] > 251e-6])
+
+
+def closed_form_rejection(values, frequency, with_cs=True):
+    """50 Hz rejection of the driver model's loop with the body model, solved by hand: the
+    amplifier's own response, R_eq with the buffers' 10 kOhm, and Cs across Cf and Rz."""
+    s = 2j * math.pi * frequency
+    a0 = 10 ** (values["gain_db"] / 20)
+    amplifier = (a0 * (1 + s / (TWO_PI * values["z1_hz"]))
+                 / ((1 + s / (TWO_PI * values["p1_hz"])) * (1 + s / (TWO_PI * values["p2_hz"]))))
+    cf, rz = values["cf_f"], values["rz_ohm"]
+    feedback = (s * values["cs_f"] if with_cs else 0) + s * cf / (1 + s * rz * cf)
+    averaging = 1 / (values["r_eq_ohm"] + 10e3 / 2)
+    # RLD is -gain times the body, and the mains current through 200 pF meets the right leg's
+    # path of 200 kOhm and the electrode
+    gain = amplifier * averaging / (averaging + (1 + amplifier) * feedback)
+    path = 200e3 + 1 / (1 / 51e3 + s * 47e-9)
+    body = s * 200e-12 * path
+    return 20 * math.log10(abs(1 + body + gain) / abs(1 + body))
+
+
+def test_cm_loop_rejection_against_closed_form(benches, tmp_path):
+    record = tmp_path / "cm_loop.txt"
+    completed = simulate(benches["cm_loop"], os.path.join(PARAMS, "driver.txt"), record,
+                         vdd=1.8, end_ms=model_bench.CM_END_MS,
+                         sample_us=model_bench.CM_SAMPLE_US, mains_hz=50)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    table = wrdata.read_table(str(record), 3)
+    rejection, change = model_fit.mains_rejection(table[:, 0], table[:, 1], table[:, 2], 50.0,
+                                                  model_bench.CM_END_MS * 1e-3)
+    expected = closed_form_rejection(make_cases.MODEL_DRIVER, 50.0)
+    # Cs left out moves the answer by 1.3 dB, far outside the tolerance
+    assert abs(closed_form_rejection(make_cases.MODEL_DRIVER, 50.0, with_cs=False)
+               - expected) > 1.0
+    assert rejection == pytest.approx(expected, abs=0.02)
+    assert abs(change) < 0.005
 
 
 # parameter files that must stop the run
@@ -249,6 +290,7 @@ def test_open_lead_in_power_down_stays_low(benches, tmp_path):
     ("amp", "equal_poles.txt", "p1_hz and p2_hz must differ"),
     ("amp", "absent.txt", "cannot open"),
     ("driver", "one_pole.txt", "missing field r_eq_ohm"),
+    ("driver", "no_cs.txt", "missing field cs_f"),
     ("driver", "loff_inverted.txt", "loff_trip_v must exceed loff_release_v"),
 ])
 def test_bad_parameter_file_stops(benches, tmp_path, bench, name, reason):

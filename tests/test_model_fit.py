@@ -159,3 +159,37 @@ def test_lead_off_window_refuses_no_hysteresis():
              "lower_rising": -0.054}
     with pytest.raises(model_bench.BenchError, match="do not make a window"):
         model_bench.lead_off_window(trips)
+
+
+# mains rejection of the driver model's record
+
+def cm_record(name):
+    table = wrdata.read_table(os.path.join(CASES, "model", name), 3)
+    return model_fit.mains_rejection(table[:, 0], table[:, 1], table[:, 2],
+                                     make_cases.MODEL_CM["hz"], make_cases.MODEL_CM["end_s"])
+
+
+def test_mains_rejection_known_ratio():
+    rejection, change = cm_record("cm_loop_settled.txt")
+    known = 20 * np.log10(make_cases.MODEL_CM["passive_v"] / make_cases.MODEL_CM["driven_v"])
+    assert rejection == pytest.approx(known, abs=1e-4)
+    # the start-up transient still leaks 0.5 uV into the earlier window, at 10 ms
+    assert abs(change) < 1e-3
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("cm_loop_unsettled.txt", "not settled"),
+    ("cm_loop_short.txt", "record ends at 30 ms"),
+    ("cm_loop_truncated.txt", "truncated"),
+    ("cm_loop_garbled.txt", "not a number"),
+])
+def test_mains_rejection_refuses(name, reason):
+    with pytest.raises(wrdata.MeasureError, match=reason):
+        cm_record(name)
+
+
+def test_mains_rejection_needs_whole_periods():
+    time = np.arange(401) * 1.5e-4
+    tone = np.sin(2 * np.pi * 50 * time)
+    with pytest.raises(wrdata.MeasureError, match="even number of samples"):
+        model_fit.mains_rejection(time, tone, 2 * tone, 50.0, time[-1])
