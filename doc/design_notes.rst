@@ -436,3 +436,8 @@ Loop breaks inside the driver
 Model bench refusing the new network
    The model bench read Cf from the admittance that RLD sees with SUM held and refused it as not first order once Rz and Cs were in. It now fits Cs across Cf and Rz to that admittance over 100 Hz to 100 kHz, from a linear start and Gauss-Newton steps, and refuses a fit worse than 1%.
 
+Open-lead model test at 5 kHz
+   With Cs in the driver model, the model test of an open lead (0.5 V of mains on the body, which no longer follows RLD) saw LOFF high for only 40% of the time after 500 us at 5 kHz. The test had used 5 kHz to keep the run short, but at that frequency Cs and Rz carry RLD's clipped swing to SUM and pull SUM back inside the window for much of each period, which the earlier model, with SUM divided between R_eq and Rz, did not show. The test now uses 1 kHz over 2.5 ms, where the flag is high for 66% of the time after 500 us.
+
+Model fit on the current that RLD drives
+   The driver model reads 0.10 to 0.13 dB less 50 Hz rejection than the transistors at every corner. The model bench fits Cf, Rz and Cs from the admittance at RLD, which includes the poly strings' capacitance to the substrate, so at 50 Hz it overstates the feedback into SUM by 1.3% (7.965 nS into SUM against 8.072 nS at RLD in a scratch .ac at tt_1v80_27c). It was left in place because it is a tenth of model_cm_rejection's 1 dB. A fit to the transadmittance into SUM would remove it.

@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The chip's top-level simulations use a real-number SystemVerilog model of the driver instead of its transistors. model/rld_amp.sv models the amplifier (rld_core biased by rld_bias, with its 120 pF in parallel with 1 MOhm), and model/rld_driver.sv wraps it in the averaging resistors, the integrating capacitor and the VMID reference, with the ports of the rld_driver subcircuit as real-valued nets. Both read their parameters from one file of ``name value`` lines, which the model bench writes at each corner from simulations of the extracted core. The model runs in Icarus Verilog 13 (``iverilog -g2012``).
+The chip's top-level simulations use a real-number SystemVerilog model of the driver instead of its transistors. model/rld_amp.sv models the amplifier (rld_core biased by rld_bias, with its 120 pF in parallel with 1 MOhm), and model/rld_driver.sv wraps it in the common-mode network (the averaging resistors, Cf, Rz and Cs) and the VMID reference, with the ports of the rld_driver subcircuit as real-valued nets. Both read their parameters from one file of ``name value`` lines, which the model bench writes at each corner from simulations of the extracted core. The model runs in Icarus Verilog 13 (``iverilog -g2012``).
 
 Amplifier
 ---------
@@ -19,7 +19,13 @@ The output is a voltage. The load that the parameters were fitted with (120 pF i
 Driver
 ------
 
-The driver model averages ELA and ERA through R_eq into SUM, and closes the integrator from SUM to RLD through Cf and Rz in series around the amplifier model (INP on VMID, INN on SUM). Cf's voltage relaxes towards the electrodes' mean less RLD with (R_eq + Rz) Cf, and SUM divides what Cf leaves between R_eq and Rz. VMID comes from the supply through the divider ratio and the filter's time constant. Its passives step half a model step after the amplifier, so the two never race. For example, with the electrodes on a body node that follows RLD, RLD settles at VMID plus the amplifier's offset (tests/test_model.py). Cs, the small capacitor from SUM to RLD, is left out: it shapes the amplifier's own loop near its crossover, which the amplifier model already holds, and it changes nothing below a few kHz, where the driver model is used.
+The driver model averages ELA and ERA through R_eq into SUM. From SUM to RLD, Cf in series with Rz closes the integrator around the amplifier model (INP on VMID, INN on SUM), and Cs lies across both, as in rld_cmnet. The network has two states, the voltage vs across Cs and vf across Cf, and is driven by u, the electrodes' mean less RLD:
+
+   Cs dvs/dt = (u - vs)/R_eq - (vs - vf)/Rz
+
+   Cf dvf/dt = (vs - vf)/Rz
+
+SUM sits at RLD + vs. RLD is held over each model step, so the pair is stepped by the exact solution for a held input, x[k+1] = exp(A h) x[k] + A^-1 (exp(A h) - I) B u[k], computed once from the two real eigenvalues of A. Below Rz Cf's zero (about 730 Hz at tt) the feedback admittance from RLD to SUM is s (Cf + Cs), which sets the 50 Hz rejection, and above about 5 kHz Cs carries RLD to SUM nearly whole, where Rz alone would leave Rz/(R_eq + Rz). VMID comes from the supply through the divider ratio and the filter's time constant. The passives step half a model step after the amplifier, so the two never race. For example, with the electrodes on a body node that follows RLD, RLD settles at VMID plus the amplifier's offset (tests/test_model.py).
 
 PD and LOFF are logic ports. While PD is high the amplifier model is held with its output at RLD's present level, the divider's lower end is open so VMID charges towards VDD with the filter's time constant, and LOFF is low. A real-valued net can't float, so a released RLD is modelled as what the transistors show: the cable load of 120 pF in parallel with 1 MOhm discharges it towards VSS with a 120 us time constant (parameter LOAD_TAU_NS). At ff_1v95_85c the transistors' M13 leaks enough to hold a released RLD near 0.5 V, which the model does not show. When PD falls, the amplifier starts again from RLD's level, and the bias's own start-up of a few microseconds is not modelled. LOFF is the window on SUM about VMID: it rises when SUM is more than loff_trip_v from VMID on either side and falls when it comes back within loff_release_v. For example, with the lead open and the body carrying 0.5 V of mains the amplifier runs into its swing limits, SUM leaves the window and LOFF is high for most of the time, as in tests/test_model.py.
 
@@ -45,9 +51,9 @@ Parameters
    * - offset_v
      - V
      - the follower's output less its input at VDD/2 (benches/model_dc.sp)
-   * - r_eq_ohm, cf_f, rz_ohm
-     - Ohm, F, Ohm
-     - rld_cmnet with both electrodes 0.1 V above SUM for R_eq, and Cf and Rz from the admittance that an AC drive at RLD sees with SUM held, fitted as Cs across Cf and Rz in series within 1% from 100 Hz to 100 kHz (benches/model_passives.sp)
+   * - r_eq_ohm, cf_f, rz_ohm, cs_f
+     - Ohm, F, Ohm, F
+     - rld_cmnet with both electrodes 0.1 V above SUM for R_eq, and Cf, Rz and Cs from the admittance that an AC drive at RLD sees with SUM held, fitted as Cs across Cf and Rz in series within 1% from 100 Hz to 100 kHz (benches/model_passives.sp)
    * - vmid_ratio, vmid_tau_s
      - 1, s
      - rld_vref's VMID against an AC drive on the supply (benches/model_passives.sp)
@@ -62,7 +68,7 @@ The loop fit minimises the complex log ratio of model to loop gain, so gain and 
 Model bench
 -----------
 
-The command bench ``model`` (measure/model_bench.py) runs the four decks above and benches/loff_thresholds.sp at the corner, with the extracted core, fits the parameters, writes them to rld_model.params in the run's folder, runs the 100 mV and 0.4 V follower steps through the model (model/rld_follower_tb.sv) and measures both records with measure/step.py. Both records stay in the run's folder as step_spice.txt and step_model.txt, in the columns of follower_step. It prints the fitted parameters first, then settle_spice_ns, settle_model_ns and settle_error_pct. When step.py refuses either record, the reason goes to stderr, the settling figures are left out and the row fails with no figure. A failed simulation or fit stops the bench with an error.
+The command bench ``model`` (measure/model_bench.py) runs the four decks above, benches/loff_thresholds.sp and benches/model_cm_loop.sp at the corner, with the extracted core, fits the parameters, writes them to rld_model.params in the run's folder, runs the 100 mV and 0.4 V follower steps through the model (model/rld_follower_tb.sv) and measures both records with measure/step.py. Both records stay in the run's folder as step_spice.txt and step_model.txt, in the columns of follower_step. It prints the fitted parameters and the transistors' rejection first, then settle_spice_ns, settle_model_ns and settle_error_pct, and last the model's rejection and model_cm_rejection_error_db (section "Common-mode loop against the transistors"). When step.py refuses either record, the reason goes to stderr, the settling and model rejection figures are left out and both rows fail with no figure. A failed simulation or fit stops the bench with an error.
 
 The figures below come from the model bench of the whole sign-off run that ``.ci/run`` makes. The transistor figures are from the extracted core, and the model figures are from the model fitted at the same corner.
 
@@ -155,7 +161,53 @@ The figures below come from the model bench of the whole sign-off run that ``.ci
      - 49.4, 26.2
      - 65.1, 34.0
 
-The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Each corner's bench takes about 30 s of one thread, most of it the transistor step.
+The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Each corner's bench takes about 40 s of one thread, of which the model's 40 ms of mains in Icarus takes about 15 s.
+
+Common-mode loop against the transistors
+----------------------------------------
+
+The row model_cm_rejection holds the driver model's 50 Hz rejection within 1 dB of the transistors' at every corner. Both figures are made by the model bench at the corner, each against the same body on a passive right leg.
+
+The transistor figure comes from benches/model_cm_loop.sp. It is the whole driver (ip/rld_driver.sp with the cells that signoff writes from the bench's cell list) with the body model of benches/body_model.sp, in .ac at 50 Hz, as cm_loop does. The bench stops if ip/rld_driver.sp uses a cell that the list does not name, and it refuses the figure unless the operating point holds the body within 50 mV of mid-rail with at least 10 uA of supply current, so an operating point in the bias's zero-current state gives no figure.
+
+The model figure comes from model/rld_cm_loop_tb.sv, which runs model/rld_driver.sv with the fitted parameters and the same body written in SystemVerilog: 51 kOhm in parallel with 47 nF for each electrode, the 200 kOhm protection resistor, 5 V of 50 Hz mains through 200 pF, and the electrode buffers as 10 kOhm sources into the averaging strings. The right leg's path into the body is stepped exactly, as the network is. The cable load on RLD (120 pF in parallel with 1 MOhm) is not added, because the model's RLD is a voltage and the load is already inside the fitted output pole. The run lasts 40 ms, and measure/model_fit.py takes the 50 Hz component of both bodies over the last period. The rejection over the period that ends half a period earlier must agree within 0.01 dB, or the record is refused as unsettled. A record that ends early, has a line cut short or a field that is not a number is refused too (tests/test_model_fit.py).
+
+This run steps the model every 20 ns instead of 1 ns, to keep it near 15 s. Each section's step is exact at any step, and the step adds only the delay between the amplifier's and the passives' updates inside the amplifier's own loop. Halving it to 10 ns moved the rejection from 34.7956 to 34.7948 dB at tt_1v80_27c (scratch run of model/rld_cm_loop_tb.sv with the parameters fitted at tt_1v80_27c). tests/test_model.py runs the same testbench with a test parameter file and compares its rejection with the loop solved by hand (the amplifier's own response, R_eq with the buffers' 10 kOhm, Cs across Cf and Rz), within 0.02 dB. Leaving Cs out of that solution moves it by 1.3 dB.
+
+The figures below come from ``signoff sim signoff/rld_driver.toml model --samples 0 -j 2 --out build/sim/model`` on the tree that added the row. The transistor figures are from the whole driver with the extracted core and the other cells' schematics, and the model figures are from the model fitted at the same corner. The same run gave settling errors of 8.5 to 14.9% and z1 from 5.74 to 10.44 MHz, as in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - 50 Hz rejection, transistors, dB
+     - 34.91
+     - 33.27
+     - 32.81
+     - 37.24
+     - 36.77
+   * - 50 Hz rejection, model, dB
+     - 34.80
+     - 33.14
+     - 32.68
+     - 37.14
+     - 36.67
+   * - Difference, dB (at most 1)
+     - 0.114
+     - 0.125
+     - 0.125
+     - 0.101
+     - 0.101
+
+The model reads 0.10 to 0.13 dB low at every corner. The bench fits Cf, Rz and Cs from the current that RLD drives, which includes what the poly strings' capacitance to the substrate takes, so the current that reaches SUM is smaller. In a scratch .ac of model_passives at tt_1v80_27c at 50 Hz the transadmittance from RLD into SUM was 7.965 nS against 8.072 nS at RLD, 1.3% less, and an ideal amplifier around rld_cmnet gave 34.93 dB against 34.81 dB around ideal elements of the fitted values. A fit to the transadmittance would remove the offset, and was not made.
+
+With the earlier driver model, which integrated on Cf alone, the same bench read 36.16 dB against 34.91 dB at tt_1v80_27c, a difference of 1.25 dB, so the row fails a model that leaves Cs out (scratch copy with that model/rld_driver.sv, ``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c --samples 0``).
 
 Where the model falls short
 ---------------------------
@@ -202,4 +254,4 @@ tests/faults/m14_gate_on_m4n.patch puts M14's gates on the INN side's diode N4 i
      - 7.5
      - 9.3
 
-The transistor step rings far past its level there (at ss_1v60_85c the output moved 166 mV for a 100 mV step), so step.py refuses its record, the bench prints the fitted parameters and no settling figure, and model_zero fails at every corner. Note that the fit error at ff_1v95_85c comes within 1 deg of the 10 deg at which the fit refuses, and a refused fit would stop the bench with an error rather than fail the row. The open_loop bench on the same copy gave between -7.3 and -5.2 deg of phase margin at tt_1v80_27c over 60 to 150 pF.
+The transistor step rings far past its level there (at ss_1v60_85c the output moved 166 mV for a 100 mV step), so step.py refuses its record, the bench prints the fitted parameters and no settling figure, and model_zero fails at every corner. Note that the fit error at ff_1v95_85c comes within 1 deg of the 10 deg at which the fit refuses, and a refused fit would stop the bench with an error rather than fail the row. The open_loop bench on the same copy gave between -7.3 and -5.2 deg of phase margin at tt_1v80_27c over 60 to 150 pF. With the driver model that carries Cs, the same copy at tt_1v80_27c (``signoff sim signoff/rld_driver.toml model --corner tt_1v80_27c --samples 0``) again fitted z1 at -1.27 MHz and failed model_zero. It printed the transistors' rejection (34.91 dB) but no model rejection, because the refused step leaves no fitted slews, so model_cm_rejection had no figure there.
