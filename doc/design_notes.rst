@@ -492,3 +492,9 @@ Release edge counted as supply current
 
 Planted fault that the row could not see
    The first planted fault tied the new switch's gate to VSS. It read 1458 nA at ff_1v95_85c, about the repaired figure, because a standard-threshold device with its gate on VSS is nearly off by itself at the supply where the bias starts. The planted fault now bypasses the switch, and reads 3202 nA there.
+
+Open-lead model test at 5 kHz
+   With Cs in the driver model, the model test of an open lead (0.5 V of mains on the body, which no longer follows RLD) saw LOFF high for only 40% of the time after 500 us at 5 kHz. The test had used 5 kHz to keep the run short, but at that frequency Cs and Rz carry RLD's clipped swing to SUM and pull SUM back inside the window for much of each period, which the earlier model, with SUM divided between R_eq and Rz, did not show. The test now uses 1 kHz over 2.5 ms, where the flag is high for 66% of the time after 500 us.
+
+Model fit on the current that RLD drives
+   The driver model reads 0.10 to 0.13 dB less 50 Hz rejection than the transistors at every corner. The model bench fits Cf, Rz and Cs from the admittance at RLD, which includes the poly strings' capacitance to the substrate, so at 50 Hz it overstates the feedback into SUM by 1.3% (7.965 nS into SUM against 8.072 nS at RLD in a scratch .ac at tt_1v80_27c). It was left in place because it is a tenth of model_cm_rejection's 1 dB. A fit to the transadmittance into SUM would remove it.
