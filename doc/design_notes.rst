@@ -156,7 +156,7 @@ Power-down
 
    The remaining VBN peak comes below 0.3 V of supply, where every node drifts with its leakage and nothing conducts to speak of. The two-rate difference takes out whatever scales with the ramp's rate, which includes the cable charge that a conducting M13 delivers, and it is not a bound on the current either, because a slower ramp gives the circuit longer to move. Before the switch it read 3202 nA at ff_1v95_85c while the whole current of the 1 ms record peaked at 2839 nA, since the 2 ms ramp gave the bias longer to start. The bench prints that whole peak (idd_total_na) beside it.
 
-   RLD still rises while PD is held through the ramp, to 474 mV at tt and 723 mV at ff_1v95_85c, the same with or without the switch. It does not come from the bias. OUT1 starts at VSS with the supply and nothing drives it, because rld_cs's pull-up on OUT1 is a pfet_01v8 on its own PDB and works only from about 0.8 V of supply, so until then M13 conducts and RLD follows the supply through Cc. A fix belongs in rld_core, which is drawn, and it is not done yet. RLD falls back through its load once the pull-up works. The body reaches 1% of mid-rail 213 us after the release at tt, 227 us at ss_1v60_m20c and 176 us at ff_1v95_85c (a scratch copy of pd_ramp run on for 1.1 ms past the release), as before the switch.
+   RLD rose as well while PD was held through the ramp, to 474 mV at tt and 723 mV at ff_1v95_85c, with or without the bias switch, and drove 1747 nA into the cable and the body at ff_1v95_85c. It did not come from the bias. rld_cs's pull-up on OUT1 was a pfet_01v8 on its own PDB, and in a scratch run of the extracted core at ff_1v95_85c OUT1 lagged the supply by 0.1 to 0.15 V between 0.3 and 0.7 V of supply, which the LVT M13 (W/L 228) turns into microamperes. The pull-up is now a 0.42/1 um pfet_01v8_lvt, so it conducts from as low a supply as M13 does, and the core was drawn again with it. At L 0.5 um its leakage into OUT1 cost 1.1 dB of DC gain at ff_1v95_85c (95.0 against 96.2 dB, open_loop on the schematic), which L 1 um gives back (96.1 dB). The project row pd_ramp_rld_current holds RLD's current into its load and the body through the 1 ms ramp to the 1 uA of pd_rld_current, and reads 527 to 611 nA over the corners (``signoff sim signoff/rld_driver.toml pd_ramp --samples 0``, extracted core), most of it the cable's charging while the supply is still under 0.5 V, where no switch can be driven. With the new pull-up the current above the ramp's displacement fell to 182 to 235 nA, and to 819 nA at ff_1v95_85c, where it is now the current with the supply held and M13's leakage into RLD's 1 MOhm load. The body reaches 1% of mid-rail 213 us after the release at tt, 227 us at ss_1v60_m20c and 176 us at ff_1v95_85c (a scratch copy of pd_ramp run on for 1.1 ms past the release, before the new pull-up).
 
 Lead-off flag
    rld_loff is a window comparator on SUM, the integrator's virtual ground, about VMID. Each side is a five-transistor NMOS pair with a PMOS mirror load, whose pair is four units against one. In weak inversion it trips where SUM has moved n UT ln 4 from VMID, and a unit switched onto the weak side while tripped moves its release point to n UT ln 2. The thresholds are therefore PTAT, like the bias. A pfet_01v8 stage with a pull-down limited to about 0.25 uA makes each side's output full swing with no crossover current, and a NOR gate and an inverter combine the two into LOFF. The tails and pull-downs are 2/8 um units off VBN, about 0.25 uA each, and the whole cell draws 0.55 uA at tt with SUM inside the window and 0.85 uA tripped.
@@ -486,6 +486,9 @@ Model bench refusing the new network
 
 Bias that started under a held power-down
    With PD following the supply through a 1 ms ramp, the LVT beta multiplier started at 0.4 to 0.5 V of supply, below where the standard-threshold switches on PDB work. VBN reached 0.43 V and the driver drew 3.2 uA above the ramp's displacement current at ff_1v95_85c. The multiplier now takes its supply through a pfet_01v8 whose gate is PD.
+
+OUT1's pull-up too weak at a low supply
+   A pfet_01v8 pulling OUT1 up through PDB let M13's gate lag the supply by 0.1 to 0.15 V while PD followed a supply ramp, and RLD rose to 0.72 V at ff_1v95_85c. The pull-up is now a pfet_01v8_lvt of the same width at L 1 um, which holds RLD under 0.22 V through the ramp at every corner.
 
 Release edge counted as supply current
    pd_ramp's first measurement read 9867 nA at tt, from samples on PD's 5 ns falling edge, which couples microamperes into the supply. The powered-down interval now ends at PD's first step away from the supply.
