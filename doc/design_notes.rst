@@ -153,6 +153,18 @@ Power-down
         - 441
         - 529
         - 723
+      * - Current above displacement with OUT1's LVT pull-up, nA
+        - 194
+        - 182
+        - 235
+        - 197
+        - 819
+      * - RLD peak with OUT1's LVT pull-up, mV
+        - 171
+        - 158
+        - 212
+        - 163
+        - 486
 
    The remaining VBN peak comes below 0.3 V of supply, where every node drifts with its leakage and nothing conducts to speak of. The two-rate difference takes out whatever scales with the ramp's rate, which includes the cable charge that a conducting M13 delivers, and it is not a bound on the current either, because a slower ramp gives the circuit longer to move. Before the switch it read 3202 nA at ff_1v95_85c while the whole current of the 1 ms record peaked at 2839 nA, since the 2 ms ramp gave the bias longer to start. The bench prints that whole peak (idd_total_na) beside it.
 
