@@ -82,7 +82,7 @@ Common-mode network
    A larger Rz gains little with the dry electrode and costs the wet points with 400 pF, so 9.9 MOhm balances the two ends of the grid. More Cs takes back the zero's phase lead with dry electrodes (6 pF gave 55.8 deg there), and less leaves the wet points short (2.5 pF gave 53.2 deg). The zero leaves a slow tail of about Rz Cf in the body's settling, which raised the worst body error of cm_regulation from 0.66 to about 1 mV (ss_1v60_85c), still well inside 5 mV.
 
 Power-down
-   PD pulls VBP to VDD and VBN to VSS in rld_bias, holds the start-up node low and opens the start-up pull-up's source, and pulls the reference gates G up, so no branch of the beta multiplier conducts. Releasing PD leaves the bias in its zero-current state with the start-up node free, so it starts through the same kick as at power-on. In rld_core, rld_cs has its own inverter, a 0.42/0.5 um pfet_01v8 that pulls OUT1 to VDD and a 0.42/0.5 um nfet_01v8 that pulls NFF to VSS, so that M13 and M14 are both off and RLD floats. In rld_vref a 20/0.5 um nfet_01v8 under the lower resistor opens the divider, and VMID then rises to VDD through the upper half. Its on-resistance raises VMID by 0.05 mV at tt.
+   PD pulls VBP to VDD and VBN to VSS in rld_bias, holds the start-up node low and opens the start-up pull-up's source, and pulls the reference gates G up, so no branch of the beta multiplier conducts. Releasing PD leaves the bias in its zero-current state with the start-up node free, so it starts through the same kick as at power-on. In rld_core, rld_cs has its own inverter, a 0.42/1 um pfet_01v8_lvt that pulls OUT1 to VDD (see below for why it is LVT) and a 0.42/0.5 um nfet_01v8 that pulls NFF to VSS, so that M13 and M14 are both off and RLD floats. In rld_vref a 20/0.5 um nfet_01v8 under the lower resistor opens the divider, and VMID then rises to VDD through the upper half. Its on-resistance raises VMID by 0.05 mV at tt.
 
    M13 is a pfet_01v8_lvt of W/L 228, so its leakage at VSG = 0 was read first, with RLD held at 0 V (pd_leakage in ``make diagnostics``, schematic):
 
