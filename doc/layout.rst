@@ -32,7 +32,7 @@ Every transistor is built from units of two fingers that share a drain, or one f
      - M7 and M8 interdigitated ABBA between dummies, then M9 and M10 side by side. If the load and tail devices ever fit in the length of the output row, they share one row.
    * - output
      - VDD
-     - M13 (8 units of 2 x 10/0.7 um) between two dummies, then the switch that pulls OUT1 to VDD, a pfet_01v8_lvt inside M13's LVTN, and the power-down inverter's pfet_01v8 on an island of its own, 1 um from the LVTN edge.
+     - M13 (8 units of 2 x 10/0.7 um) between two dummies, then the switch that pulls OUT1 to VDD, a pfet_01v8_lvt under LVTN beside M13's last dummy, and the power-down inverter's pfet_01v8 on an island of its own, 1 um from the LVTN edge.
 
 Each row has a tap stripe above and one below, so that every p-diffusion lies within the 15 um of an n-tap that Magic's LU.3 rule allows. The taps of the two quad rows tie their own n-well to TAIL. The PMOS rows above them share one n-well on VDD, and the substrate taps are on VSS.
 
