@@ -34,6 +34,7 @@ SOURCES = {
     "pd_rld": "extracted",
     "pd_wake": "extracted",
     "pd_toggle": "extracted",
+    "pd_ramp": "extracted",
     "cm_margin": "extracted",
     "inner_loop": "extracted",
 }
