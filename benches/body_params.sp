@@ -10,9 +10,13 @@ C1 SKIN LEAD {celec}
 .ends electrode_sized
 
 * Right-leg path from its driving point into the body
-.subckt right_leg_sized DRIVE BODY relec=51k celec=47n
+* Voffset is the right-leg electrode's half-cell offset against the arms' electrodes. A positive
+* offset holds the body above the skin side of the electrode, so with the body at mid-rail RLD
+* sits lower by the offset.
+.subckt right_leg_sized DRIVE BODY relec=51k celec=47n offset=0
 Rprotect DRIVE SKIN 200k
-Xelectrode SKIN BODY electrode_sized relec={relec} celec={celec}
+Voffset HALF SKIN dc {offset}
+Xelectrode HALF BODY electrode_sized relec={relec} celec={celec}
 .ends right_leg_sized
 
 * Mains coupling, as an AC magnitude for .ac and a sine for the transient
@@ -24,10 +28,10 @@ Cbody SOURCE BODY {cbody}
 
 * Body with the driven right leg
 .subckt body_sized VSS ELA ERA RLD BODY relec=51k celec=47n cbody=200p ac_volts=5
-+ peak_volts=0 frequency=50
++ peak_volts=0 frequency=50 offset=0
 Ccable RLD VSS 120p
 Rcable RLD VSS 1meg
-Xright RLD BODY right_leg_sized relec={relec} celec={celec}
+Xright RLD BODY right_leg_sized relec={relec} celec={celec} offset={offset}
 Xleft_arm BODY LEAD_LA electrode_sized relec={relec} celec={celec}
 Xright_arm BODY LEAD_RA electrode_sized relec={relec} celec={celec}
 Xbuffer_la LEAD_LA ELA VSS electrode_buffer
@@ -38,9 +42,9 @@ Xmains BODY VSS mains_sized cbody={cbody} ac_volts={ac_volts} peak_volts={peak_v
 
 * Body with a passive right leg tied to VDD/2
 .subckt passive_sized VDD VSS BODY relec=51k celec=47n cbody=200p ac_volts=5 peak_volts=0
-+ frequency=50
++ frequency=50 offset=0
 Emid MID VSS VDD VSS 0.5
-Xright MID BODY right_leg_sized relec={relec} celec={celec}
+Xright MID BODY right_leg_sized relec={relec} celec={celec} offset={offset}
 Xmains BODY VSS mains_sized cbody={cbody} ac_volts={ac_volts} peak_volts={peak_volts}
 + frequency={frequency}
 .ends passive_sized

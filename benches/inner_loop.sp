@@ -17,7 +17,8 @@ VDD vdd 0 {vdd}
 Xbias vdd 0 vbp vbn 0 rld_bias
 Xvref vdd 0 vmid 0 rld_vref
 Xcore vdd 0 vmid sum rld_out vbp vbn 0 rld_core
-Xcmnet ela era sum rld 0 rld_cmnet
+Xcmnet ela era sum cf rld 0 rld_cmnet
+Xfreeze vdd 0 sum cf vmid vbn 0 rld_freeze
 Xloff vdd 0 sum vmid vbn 0 loff rld_loff
 Cwire_sum sum 0 20f
 Cwire_vmid vmid 0 20f

@@ -5,10 +5,11 @@ vdd vdd 0 dc {vdd} ac 1
 xvref vdd 0 vmid 0 rld_vref
 
 * Averaging resistors with both electrodes 0.1 V above SUM, and Cf driven from RLD
+* Cf's top plate sits on SUM, as rld_freeze's closed switch leaves it in operation.
 vcm cm 0 {vdd/2+0.1}
 vsum sum 0 {vdd/2}
 vrld rld 0 dc {vdd/2} ac 1
-xcmnet cm cm sum rld 0 rld_cmnet
+xcmnet cm cm sum sum rld 0 rld_cmnet
 
 .control
 set num_threads=1

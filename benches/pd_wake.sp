@@ -1,6 +1,8 @@
 * Right-leg driver wake-up with the body model: supply up, PD falls
 .include $ROOT/ip/rld_driver.sp
 .include $ROOT/benches/body_model.sp
+.include $ROOT/benches/body_params.sp
+.param relec=51k celec=47n cbody=200p
 
 * Supply, already up
 VDD vdd 0 {vdd}
@@ -10,9 +12,9 @@ VDD vdd 0 {vdd}
 Vpd pd_source 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)
 Rpd pd_source pd 1k
 
-* Driver with the body and its electrodes
+* Driver with the body and its electrodes, by default the body model's values
 Xdriver vdd 0 ela era rld vmid pd loff rld_driver
-Xbody 0 ela era rld body body_model
+Xbody 0 ela era rld body body_sized relec={relec} celec={celec} cbody={cbody}
 
 .control
 save v(vdd) v(body) v(pd)

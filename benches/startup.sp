@@ -1,14 +1,16 @@
 * Right-leg driver start-up with the body model, 1 us and 1 ms supply ramps
 .include $ROOT/ip/rld_driver.sp
 .include $ROOT/benches/body_model.sp
+.include $ROOT/benches/body_params.sp
+.param relec=51k celec=47n cbody=200p
 .param ramp=1u
 
 * Supply
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 
-* Driver with the body and its electrodes
+* Driver with the body and its electrodes, by default the body model's values
 Xdriver vdd 0 ela era rld vmid 0 loff rld_driver
-Xbody 0 ela era rld body body_model
+Xbody 0 ela era rld body body_sized relec={relec} celec={celec} cbody={cbody}
 
 .control
 save v(vdd) v(body)

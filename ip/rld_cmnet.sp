@@ -1,5 +1,5 @@
 * Common-mode sense network: averaging resistors, integrator with its zero, and the SUM to RLD capacitor
-.subckt rld_cmnet ELA ERA SUM RLD VSS
+.subckt rld_cmnet ELA ERA SUM CF RLD VSS
 
 * Averaging resistors
 * Each side is five 0.9 MOhm units (w 0.35 um, l 900 um) in series, 4.5 MOhm, so R_eq = 2.25 MOhm.
@@ -21,19 +21,19 @@ XavgB5 RB4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=900
 * Integrating capacitor Cf
 * Twelve 30 x 30 um MIM units, 21.9 pF at typical. Cf and Cs together keep the 25.5 pF that sets
 * the 50 Hz rejection. The bottom plate (c1) sits on the node between Cf and Rz, to keep its
-* substrate capacitance off SUM.
-Xcf1 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf2 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf3 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf4 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf5 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf6 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf7 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf8 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf9 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf10 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf11 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcf12 SUM ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* substrate capacitance off SUM. The top plate (CF) reaches SUM through rld_freeze's switch.
+Xcf1 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf2 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf3 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf4 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf5 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf6 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf7 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf8 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf9 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf10 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf11 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcf12 CF ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Zero resistor Rz
 * Eleven units of the averaging strings' unit (w 0.35 um, l 900 um) in series, 9.9 MOhm at

@@ -673,6 +673,45 @@ def mains_ladder(rungs, **options):
     return files
 
 
+
+# mains transients with an electrode offset: time, supply, driven body, RLD, passive body, LOFF
+
+OFFSET = {"hz": 50.0, "start": 19e-3, "settle": 20e-3, "end": 80e-3, "supply": 1.6,
+          "passive_mv": 150.0, "body_mv": 3.0, "rld_mv": 380.0, "centre": 0.5,
+          "loff_v": 1e-3, "clip_ratio": 0.5}
+
+
+def clipped_fundamental(peak, ratio):
+    """Fundamental of a sine of this peak clipped at ratio times it."""
+    angle = math.asin(ratio)
+    return peak * 2 / math.pi * (angle + math.sin(angle) * math.cos(angle))
+
+
+def offset_record(description, clipped=False, end=None):
+    """The solver's time points as the bench leaves them, 100 us apart before the window and
+    10 us within it. A clipped record flattens the body's residue at half its peak, as a
+    railed RLD does, and pulses LOFF high at each flat top."""
+    end = OFFSET["end"] if end is None else end
+    time = on_grid(np.concatenate([
+        np.arange(OFFSET["start"], OFFSET["settle"], 100e-6),
+        np.arange(OFFSET["settle"], end + 5e-6, 10e-6)]))
+    angle = 2 * np.pi * OFFSET["hz"] * time
+    middle = OFFSET["supply"] / 2
+    residue = OFFSET["body_mv"] * 1e-3 * np.sin(angle + 0.6)
+    loff = np.full_like(time, OFFSET["loff_v"])
+    if clipped:
+        residue = np.clip(20 * residue, -20 * OFFSET["clip_ratio"] * OFFSET["body_mv"] * 1e-3,
+                          20 * OFFSET["clip_ratio"] * OFFSET["body_mv"] * 1e-3)
+        flat = np.abs(residue) >= 20 * OFFSET["clip_ratio"] * OFFSET["body_mv"] * 1e-3 * 0.999
+        loff[flat] = OFFSET["supply"]
+    body = middle + residue
+    passive = middle + 0.3 + OFFSET["passive_mv"] * 1e-3 * np.sin(angle)
+    rld = OFFSET["centre"] - OFFSET["rld_mv"] * 1e-3 * np.sin(angle + 0.1)
+    supply = np.full_like(time, OFFSET["supply"])
+    return table(description, ["time", "v(vdd)", "v(body)", "v(rld)", "v(body_passive)",
+                               "v(loff)"], [time, supply, body, rld, passive, loff])
+
+
 # run logs of mismatch samples as signoff sim leaves them
 
 def sample_log(description, lines):
@@ -955,6 +994,15 @@ def cases():
     for folder, ladder in ladders.items():
         for name, text in ladder.items():
             files[f"{folder}/{name}"] = text
+
+    # mains transients with an electrode offset
+    files["offset_sine.txt"] = offset_record("linear loop, body residue 3 mV peak")
+    files["offset_clipped.txt"] = offset_record(
+        "RLD railed: body residue 60 mV peak clipped at half, LOFF high on each flat top",
+        clipped=True)
+    files["offset_short.txt"] = offset_record("run that ends a period early", end=60e-3)
+    files["offset_truncated.txt"] = files["offset_sine.txt"].rstrip("\n")[:-30]
+    files["offset_no_flag.txt"] = mains_record("mains rung with no LOFF column", 5)
 
     # common-mode loop gain grids: two-pole loops with the margin falling with R and C
     for celec, relec, cbody, p2 in (("47n", "10k", "100p", 8e3), ("47n", "10k", "400p", 3e3),
