@@ -81,6 +81,15 @@ Common-mode network
 
    A larger Rz gains little with the dry electrode and costs the wet points with 400 pF, so 9.9 MOhm balances the two ends of the grid. More Cs takes back the zero's phase lead with dry electrodes (6 pF gave 55.8 deg there), and less leaves the wet points short (2.5 pF gave 53.2 deg). The zero leaves a slow tail of about Rz Cf in the body's settling, which raised the worst body error of cm_regulation from 0.66 to about 1 mV (ss_1v60_85c), still well inside 5 mV.
 
+Anti-windup
+   With resistive 1 MOhm electrodes and 400 pF of body, the body starts near VSS at wake-up and at power-on, RLD sits at VDD for about 250 us against the body's 480 us time constant, and Cf integrates the whole error meanwhile. The body then overshot mid-rail by 110 to 121 mV and took 1115 us to settle at ss_1v60_m20c and 1158 us at ss_1v60_85c (the design review, section "Review of the modes"). rld_freeze now opens Cf's path while SUM is far outside the lead-off window, so Cf keeps the state it had before RLD railed. SUM leaves VMID by more than a few millivolts only while RLD is railed (13 mV at most in normal operation with dry electrodes, 400 pF and mains), so SUM itself serves as the rail detector.
+
+   The cell has two comparators of the lead-off flag's kind, with a 16:1 input ratio in place of 4:1, so they trip at n UT ln 16 from VMID, about twice the flag's window at every corner and far inside an open lead's excursion. Their NOR drives an nfet_01v8 switch (4/0.5 um) between SUM and Cf's top plate, which is now a port of rld_cmnet (CF). An NMOS alone is used because a PMOS would forward-bias its drain into the n-well once RLD railed high lifts CF above VDD. Only gates sit on VMID and the comparators draw from the supplies, about 0.3 uA in all. In power-down the comparator outputs are held low, so the switch stays closed and Cf is held as before. The comparators have no hysteresis, so the switch's gate passes slowly through mid-supply and eases Cf back in as SUM returns.
+
+   Three ways were compared first in a small Python model of the loop (scratch, not kept) with the ss_1v60_m20c values (ideal amplifier of 0.9 MHz with rails, Cf, Rz, Cs, R_eq and the body path), which reproduced the overshoot (1105 us without anti-windup). A clamp on SUM at 80 to 300 mV from VMID gave 1074 to 1097 us, because Cf still charges through Rz from the railed RLD to the clamped SUM. A switch that shorts Cf while RLD is railed gave 835 to 867 us: the loop then leaves the rail on Rz's proportional path with the body still about 170 mV low, and settles on the slow Rz Cf tail. Opening Cf's path while SUM is beyond 80 to 130 mV gave 718 to 820 us. On the extracted core the dry wake-up now takes 620 to 846 us and the dry start-up 765 to 918 us over the corners. The wet wake-up also became faster (216 us at worst, from 327 us), and no small-signal row moved by more than 0.2 deg or 0.3 uA (supply current 113.8 uA at tt).
+
+   An offset source in the right-leg electrode (benches/body_params.sp, parameter offset, 0 by default) moves RLD's average by the offset. cm_offset judges +300 and -300 mV with wet 10 kOhm electrodes and 400 pF, and with dry 1 MOhm electrodes and 200 pF, where 0.38 V of mains swing and 0.3 V of offset leave about 0.12 V to the rail at 1.6 V. The rejection comes from the transient, because RLD may clip: measure/cm_offset.py projects the driven and passive bodies on 50 Hz over the last three periods after 20 ms of settling, as measure/mains.py does for the ladder, and also takes LOFF's peak. At the dry point with 400 pF and +300 mV, where the supply leaves no room, the bench reads 19.1 dB and LOFF at 100% of VDD (ss_1v60_m20c), so it fails a clipped loop.
+
 Power-down
    PD pulls VBP to VDD and VBN to VSS in rld_bias, holds the start-up node low and opens the start-up pull-up's source, and pulls the reference gates G up, so no branch of the beta multiplier conducts. Releasing PD leaves the bias in its zero-current state with the start-up node free, so it starts through the same kick as at power-on. In rld_core, rld_cs has its own inverter, a 0.42/0.5 um pfet_01v8 that pulls OUT1 to VDD and a 0.42/0.5 um nfet_01v8 that pulls NFF to VSS, so that M13 and M14 are both off and RLD floats. In rld_vref a 20/0.5 um nfet_01v8 under the lower resistor opens the divider, and VMID then rises to VDD through the upper half. Its on-resistance raises VMID by 0.05 mV at tt.
 
@@ -436,3 +445,9 @@ Loop breaks inside the driver
 Model bench refusing the new network
    The model bench read Cf from the admittance that RLD sees with SUM held and refused it as not first order once Rz and Cs were in. It now fits Cs across Cf and Rz to that admittance over 100 Hz to 100 kHz, from a linear start and Gauss-Newton steps, and refuses a fit worse than 1%.
 
+
+A clamp on SUM that left the windup
+   The first anti-windup considered was a clamp on SUM about VMID, outside the lead-off window. In the scratch loop model it shortened the dry wake-up only from 1105 to 1084 us with a 150 mV clamp, because Cf charges through Rz from the railed RLD whatever SUM does. Opening Cf's path while SUM is outside the comparators' window stops the charge itself (section "Design changes", "Anti-windup").
+
+Offset records that had not settled
+   cm_offset first set its fine time step with a pulse source whose corners are breakpoints. A triangle with no flat top set none, the solver stayed at 100 us steps in the measurement window, and the driven body's 50 Hz residue moved by 3% between periods (10.3 against 8.2 mV at ss_1v60_m20c with dry electrodes and +300 mV), so measure/cm_offset.py refused the record. A pulse with 1 us edges gave 0.3 us steps and 119 000 points. The bench now repeats a PWL triangle from the window's start, whose corners every 10 us hold the step to 10 us. Halving it to 5 us left the rejection at 33.247 dB (signoff sim of cm_offset at ss_1v60_m20c, dry, +300 mV, --at window_step=5u).
