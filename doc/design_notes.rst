@@ -84,7 +84,7 @@ Common-mode network
 Anti-windup
    With resistive 1 MOhm electrodes and 400 pF of body, the body starts near VSS at wake-up and at power-on, RLD sits at VDD for about 250 us against the body's 480 us time constant, and Cf integrates the whole error meanwhile. The body then overshot mid-rail by 110 to 121 mV and took 1115 us to settle at ss_1v60_m20c and 1158 us at ss_1v60_85c (the design review, section "Review of the modes"). rld_freeze now opens Cf's path while SUM is far outside the lead-off window, so Cf keeps the state it had before RLD railed. SUM leaves VMID by more than a few millivolts only while RLD is railed (13 mV at most in normal operation with dry electrodes, 400 pF and mains), so SUM itself serves as the rail detector.
 
-   The cell has two comparators of the lead-off flag's kind, with a 16:1 input ratio in place of 4:1, so they trip at n UT ln 16 from VMID, about twice the flag's window at every corner and far inside an open lead's excursion. Their NOR drives an nfet_01v8 switch (4/0.5 um) between SUM and Cf's top plate, which is now a port of rld_cmnet (CF). An NMOS alone is used because a PMOS would forward-bias its drain into the n-well once RLD railed high lifts CF above VDD. Only gates sit on VMID and the comparators draw from the supplies, about 0.3 uA in all. In power-down the comparator outputs are held low, so the switch stays closed and Cf is held as before. The comparators have no hysteresis, so the switch's gate passes slowly through mid-supply and eases Cf back in as SUM returns.
+   The cell has two comparators of the lead-off flag's kind, with a 16:1 input ratio in place of 4:1, so they trip at n UT ln 16 from VMID, about twice the flag's window at every corner and far inside an open lead's excursion. A scratch sweep of SUM through the cell (schematic, with rld_bias and rld_vref) put the thresholds 98 to 118 mV from VMID over the five corners, against the flag's 49 to 65 mV. Their NOR drives an nfet_01v8 switch (4/0.5 um) between SUM and Cf's top plate, which is now a port of rld_cmnet (CF). An NMOS alone is used because a PMOS would forward-bias its drain into the n-well once RLD railed high lifts CF above VDD. Only gates sit on VMID and the comparators draw from the supplies, 0.29 uA at tt (0.45 uA with SUM outside the window). In power-down the comparator outputs are held low, so the switch stays closed and Cf is held as before. The comparators have no hysteresis, so the switch's gate passes slowly through mid-supply and eases Cf back in as SUM returns.
 
    Three ways were compared first in a small Python model of the loop (scratch, not kept) with the ss_1v60_m20c values (ideal amplifier of 0.9 MHz with rails, Cf, Rz, Cs, R_eq and the body path), which reproduced the overshoot (1105 us without anti-windup). A clamp on SUM at 80 to 300 mV from VMID gave 1074 to 1097 us, because Cf still charges through Rz from the railed RLD to the clamped SUM. A switch that shorts Cf while RLD is railed gave 835 to 867 us: the loop then leaves the rail on Rz's proportional path with the body still about 170 mV low, and settles on the slow Rz Cf tail. Opening Cf's path while SUM is beyond 80 to 130 mV gave 718 to 820 us. On the extracted core the dry wake-up now takes 620 to 846 us and the dry start-up 765 to 918 us over the corners. The wet wake-up also became faster (216 us at worst, from 327 us), and no small-signal row moved by more than 0.2 deg or 0.3 uA (supply current 113.8 uA at tt).
 
