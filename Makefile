@@ -100,6 +100,10 @@ CHARACTERISE_RUNS := \
 CHARACTERISE_RUNS += \
 	"$(SIGNOFF) sim $(CHARACTERISE) body_step --samples 0 -j 2 --out $(CHARACTERISE_OUT)/body_step" \
 	"$(SIGNOFF) sim $(CHARACTERISE) body_step --at relec=10k --at cbody=200p --samples 0 -j 2 --out $(CHARACTERISE_OUT)/body_step_least"
+# Electrode offset: the largest offset held at the dry point with 400 pF, at 50 and 60 Hz and at
+# 1.6 and 1.8 V over the corners' process and temperature
+CHARACTERISE_RUNS += \
+	"$(SIGNOFF) sim $(CHARACTERISE) cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8 --samples 0 -j 2 --out $(CHARACTERISE_OUT)/cm_offset_envelope"
 
 characterise: $(VENV_READY) gds
 	@mkdir -p $(CHARACTERISE_OUT); : > $(CHARACTERISE_OUT)/commands.txt; status=0; \

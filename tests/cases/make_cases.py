@@ -1003,6 +1003,17 @@ def cases():
     files["offset_short.txt"] = offset_record("run that ends a period early", end=60e-3)
     files["offset_truncated.txt"] = files["offset_sine.txt"].rstrip("\n")[:-30]
     files["offset_no_flag.txt"] = mains_record("mains rung with no LOFF column", 5)
+    # a ladder of offsets that holds to +50 and -25 mV
+    for text, clipped in (("0", False), ("0.025", False), ("0.05", False), ("0.075", True),
+                          ("-0.025", False), ("-0.05", True)):
+        state = "clipped" if clipped else "linear"
+        files[f"offset_ladder/offset_{text}v.txt"] = offset_record(
+            f"offset {text} V, {state}", clipped=clipped)
+    for text in ("0", "0.025", "-0.025"):
+        files[f"offset_ladder_clipped/offset_{text}v.txt"] = files["offset_clipped.txt"]
+    files["offset_ladder_truncated/offset_0v.txt"] = files["offset_ladder/offset_0v.txt"]
+    files["offset_ladder_truncated/offset_0.025v.txt"] = files["offset_truncated.txt"]
+    files["offset_ladder_truncated/offset_-0.025v.txt"] = files["offset_clipped.txt"]
 
     # common-mode loop gain grids: two-pole loops with the margin falling with R and C
     for celec, relec, cbody, p2 in (("47n", "10k", "100p", 8e3), ("47n", "10k", "400p", 3e3),
