@@ -35,6 +35,7 @@ SOURCES = {
     "pd_wake": "extracted",
     "pd_toggle": "extracted",
     "pd_ramp": "extracted",
+    "cm_offset": "extracted",
     "cm_margin": "extracted",
     "inner_loop": "extracted",
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. Two more tables below keep the findings of the review of the first cut, and of the review of the drawn core together with the plan for the modes.
+The plan of the right-leg driver was reviewed before any circuit was built, by reading and hand calculation with small Python models of the small-signal equations; no circuit was simulated for it. Each finding below is a failing case worked through the first plan. The table keeps the fix that the plan took and the test or run that covers it. Three more tables below keep the findings of the review of the first cut, of the review of the drawn core together with the plan for the modes, and of the review of the modes once they were built.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,41 @@ The drawn core and the model were read with a nodal model built from each device
      - moderate
      - The area aim is 0.12 mm2, reported and not a row. Only rld_core is drawn so far; the other cells and the top level stand in signoff/pending until they are drawn.
      - rld_core.area_um2 in signoff/rld_core.toml; the row drawn_cells in signoff/pending.
+
+Review of the modes
+-------------------
+
+The power-down, the lead-off flag and the dry-electrode network were read at their netlists, with scratch simulations of the extracted core and the schematic cells at the five sign-off corners (nominal, no seeds), and the measurement scripts that came with the modes were run on records built from analytic models that their tests had not seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A DC offset between the right-leg electrode and the arms' mean moves RLD's average by the offset. At the dry point (1 MOhm, 5 V of mains through 400 pF) RLD already swings 0.046 to 1.556 V at ss_1v60_m20c, so +100 mV clips it, the body carries 67 mV p-p of mains and LOFF is high 4.7% of the time. No bench had an offset, and the datasheet said that SUM stays within a millivolt of VMID whatever the electrodes do.
+     - serious
+     - The body model has an offset source in the right-leg electrode. The offset rows are judged where the supply leaves room for 300 mV (wet 10 kOhm electrodes with 400 pF, dry 1 MOhm electrodes with 200 pF), and the datasheet gives the envelope at the dry point with 400 pF and no longer makes the claim about SUM.
+     - Project rows offset_rejection_wet, offset_rejection_dry, offset_loff_wet and offset_loff_dry (cm_offset at +300 and -300 mV, every corner); tests/test_cm_offset.py. At the dry point with 400 pF and +300 mV the bench reads 19.1 dB and LOFF high at ss_1v60_m20c. The envelope comes from cm_offset_envelope in signoff/characterise/rld_characterise.toml (tests/test_cm_offset_envelope.py).
+   * - Wake-up and power-on at the dry point (resistive 1 MOhm electrodes, 400 pF) miss 1 ms: RLD sits at VDD for about 250 us, Cf winds up, and the body overshoots by 110 to 121 mV (1115 us at ss_1v60_m20c, 1158 us at ss_1v60_85c). The wake-up and start-up rows used the wet body model only.
+     - serious
+     - rld_freeze opens Cf's path while SUM is 98 to 118 mV or more from VMID, about twice the lead-off window, so Cf keeps its state while RLD is railed. A clamp on SUM was tried first in a loop model and left the windup, because Cf still charges through Rz.
+     - Project rows wake_up_dry and startup_dry (at most 1000 us at every corner, 1 us and 1 ms ramps for start-up); the planted fault freeze_switch_never_opens, caught by wake_up_dry.
+   * - PD held high through a 1 ms supply ramp does not hold the driver off. The LVT beta multiplier starts below the supply at which the standard-threshold PD switches work, and RLD rises to 0.47 V at tt and 0.73 V at ff_1v95_85c.
+     - moderate
+     - A pfet_01v8 with PD on its gate in series with the beta multiplier's branches. The rise of RLD turned out to come from the core: OUT1's pull-up was a standard-threshold device and let M13's gate lag the supply, so it is now a pfet_01v8_lvt, and the core was drawn again.
+     - Project rows pd_ramp_current (supply current above the ramp's displacement current, at most 2 uA) and pd_ramp_rld_current (RLD's current into its load and the body, at most 1 uA), both on pd_ramp at every corner; tests/test_pd_ramp.py; the planted fault bias_switch_bypassed, caught by pd_ramp_current (3202 nA at ff_1v95_85c).
+   * - The driver model integrates on Cf alone, so its 50 Hz loop gain is 1.3 dB high, and no row compares its common-mode loop with the transistors.
+     - moderate
+     - Cs is in the parameter file and the model, which steps the voltages across Cs and Cf as two states.
+     - Project row model_cm_rejection (the model's 50 Hz rejection within 1 dB of the whole driver's, every corner, model bench); tests/test_model.py against the loop solved in closed form, where leaving Cs out moves the answer by 1.3 dB.
+   * - loop_gain.py accepts an injection record whose sign is flipped; loff_open.py counts only the high time, so a flag that chatters still reads above 0.75; loff_thresholds.py reads a window from a hysteresis loop that runs backwards; body_step.py has no least run length.
+     - moderate
+     - Each injection record must be positive real at DC on its own; loff_open.py counts LOFF's falling edges away from the mains' zero crossings; loff_thresholds.py refuses a loop that runs backwards; body_step.py takes a least run length.
+     - tests/test_loop_gain.py (a flipped record at a break whose loading falls above 1 MHz, in both orders), tests/test_loff.py (chatter, a double dip, a backwards loop), tests/test_body_step.py (a run cut as the ring passes through the band); the project row loff_open_clean.
+   * - A stray 707-line copy of the layout script was committed.
+     - minor
+     - Removed.
+     - None needed.
