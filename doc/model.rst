@@ -216,7 +216,7 @@ The model settles faster than the transistors at every corner, and the worse edg
 
 In scratch Python runs of the model's equations, an exponential feedforward with a 25 mV scale brought ss_1v60_m20c from 15.4% to 9.6% on the core as it was then, but that scale was not fitted from any bench, so it was not put into the model. A clamp shaped as tanh instead of a hard limit moved the error by about 2% at most and was also left out.
 
-The driver model has no anti-windup. rld_freeze opens Cf's path while SUM is about 100 mV or more from VMID, and the model keeps integrating on Cf there, so a top-level run of wake-up or power-on with dry electrodes (1 MOhm, 400 pF) overshoots mid-rail as the circuit did before rld_freeze, by about 0.1 V, and settles several hundred microseconds later than the transistors. Its small-signal loop, the 50 Hz rejection and LOFF are not affected, because SUM stays well inside the freeze thresholds there.
+The driver model has no anti-windup. rld_freeze opens Cf's path while SUM is about 100 mV or more from VMID, and the model keeps integrating on Cf there, so a top-level run of wake-up or power-on with dry electrodes (1 MOhm, 400 pF) should wind up as the transistors did before rld_freeze, which overshot mid-rail by 110 to 121 mV and took about 1.1 ms to settle at the slow corners. No such run of the model was made. Its small-signal loop, the 50 Hz rejection and LOFF are not affected, because SUM stays well inside the freeze thresholds there.
 
 What the agreement row does not see
 -----------------------------------
