@@ -1,6 +1,6 @@
 # Right-leg drive for an ECG patch
 
-This is the right-leg bias-electrode driver of a wearable ECG patch chip in SKY130. It senses the common mode of the two electrode buffers, integrates its error against a mid-rail reference, and drives the right-leg electrode through 120 pF of cable, which holds the wearer's body at mid-rail and rejects 50 Hz pickup. It runs from 1.6 to 1.95 V over -20 to 85 C. A power-down input turns every branch off and releases the right-leg electrode, and a lead-off flag rises when the loop loses regulation, as it does when the right-leg lead comes off. The common-mode loop keeps its margin with gel electrodes from wet (10 kOhm) to dry (1 MOhm).
+This is the right-leg bias-electrode driver of a wearable ECG patch chip in SKY130. It senses the common mode of the two electrode buffers, integrates its error against a mid-rail reference, and drives the right-leg electrode through 120 pF of cable, which holds the wearer's body at mid-rail and rejects 50 Hz pickup. It runs from 1.6 to 1.95 V over -20 to 85 C. A power-down input turns every branch off and releases the right-leg electrode, from the first few hundred millivolts of a supply ramp, and a lead-off flag rises when the loop loses regulation, as it does when the right-leg lead comes off. The common-mode loop keeps its margin with gel electrodes from wet (10 kOhm) to dry (1 MOhm), tolerates 300 mV of electrode offset, and stops its integrator while the output is railed, so that wake-up and power-on with dry electrodes do not wind up.
 
 The amplifier is a two-stage design with inner feedforward path compensation (IFPC). Its recycling folded cascode first stage feeds the tail of the common-source second stage through a current mirror, which puts a left-half-plane zero near the output pole with no nulling resistor and no extra branch current. Every device is a 1.8 V device of the PDK (nfet_01v8, pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1 and res_high_po).
 
@@ -12,6 +12,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
                             │   rld_core ───────┴── RLD ──▶ 120 pF ‖ 1 MΩ, 200 kΩ, electrode, body
    rld_vref ── VMID ────────┼─ INP
    rld_bias ── VBP, VBN ────┼──▶ rld_core, rld_loff
+                            ├─ rld_freeze, opens Cf's path while SUM is far from VMID
                             └─ rld_loff ── LOFF        PD ──▶ every cell
 ```
 
@@ -20,7 +21,8 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 | rld_bias | ip/rld_bias.sp | VDD VSS VBP VBN PD | constant-gm beta multiplier with its start-up branch and power-down switches |
 | rld_core | ip/rld_core.sp | VDD VSS INP INN OUT VBP VBN PD | both amplifier stages (ip/rld_rfc.sp and ip/rld_cs.sp), with the switches that turn M13 and M14 off |
 | rld_vref | ip/rld_vref.sp | VDD VSS VMID PD | res_high_po divider with an RC filter and a switch that opens it |
-| rld_cmnet | ip/rld_cmnet.sp | ELA ERA SUM RLD VSS | averaging resistors, Cf with Rz on the RLD side, and Cs from SUM to RLD |
+| rld_cmnet | ip/rld_cmnet.sp | ELA ERA SUM CF RLD VSS | averaging resistors, Cf with Rz on the RLD side (its top plate is CF), and Cs from SUM to RLD |
+| rld_freeze | ip/rld_freeze.sp | VDD VSS SUM CF VMID VBN PD | anti-windup: two comparators on SUM about VMID, at about twice the lead-off window, and the switch between SUM and CF that they open |
 | rld_loff | ip/rld_loff.sp | VDD VSS SUM VMID VBN PD LOFF | window comparator on SUM about VMID, with hysteresis |
 | rld_driver | ip/rld_driver.sp | VDD VSS ELA ERA RLD VMID PD LOFF | the whole driver, the level above the five cells |
 
