@@ -718,13 +718,14 @@ def clipped_fundamental(peak, ratio):
 
 
 def offset_record(description, clipped=False, end=None):
-    """The solver's time points as the bench leaves them, 100 us apart before the window and
-    10 us within it. A clipped record flattens the body's residue at half its peak, as a
-    railed RLD does, and pulses LOFF high at each flat top."""
+    """Time points 100 us apart before the window and 50 us within it, coarser than the
+    bench's 10 us to keep the files small, which the projection on the mains does not need.
+    A clipped record flattens the body's residue at half its peak, as a railed RLD does, and
+    pulses LOFF high at each flat top."""
     end = OFFSET["end"] if end is None else end
     time = on_grid(np.concatenate([
         np.arange(OFFSET["start"], OFFSET["settle"], 100e-6),
-        np.arange(OFFSET["settle"], end + 5e-6, 10e-6)]))
+        np.arange(OFFSET["settle"], end + 25e-6, 50e-6)]))
     angle = 2 * np.pi * OFFSET["hz"] * time
     middle = OFFSET["supply"] / 2
     residue = OFFSET["body_mv"] * 1e-3 * np.sin(angle + 0.6)
