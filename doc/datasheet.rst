@@ -173,7 +173,7 @@ At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate 
 Lead-off flag
 -------------
 
-LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within a millivolt of VMID whatever the electrodes do, and with a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
+LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within about a millivolt of VMID as long as RLD stays off its rails. With a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
 
 LOFF is the raw comparator output. With the lead open it toggles with the mains (high for 97% of each 20 ms period, loff_open), and it can pulse while the loop settles after power-on or after PD falls. With the body model it last fell 19 to 23 us after the 20 us supply ramp began, and with dry 1 MOhm electrodes and 400 pF 0.19 to 0.22 ms after (scratch reruns of the sign-off run's loff_steady and loff_dry decks with a meas of LOFF's last fall through 0.8 V added; with the body model at ss_1v60_85c the meas found no such fall, and the run was not examined further). The chip's digital is expected to blank LOFF for about 1 ms after power-on and wake-up and to filter it over a few mains periods. With no mains pickup and no leakage an open lead does not move SUM at all, because the loop has already nulled its error and the lead carries no DC current, so detection then waits for the body's own drift (tens of ms at 10 pA into 200 pF). The flag is therefore specified with the mains on only.
 

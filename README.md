@@ -86,7 +86,7 @@ The project adds its own rows, every one at every corner unless it says otherwis
 
 The model's settling agrees with the transistors within 8.5 to 14.9% over the corners, inside the specification's 20% but above the 10% aimed for at some corners. doc/model.rst explains why (the transistors' rising 100 mV edge is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out).
 
-Five faults are planted as patches on a copy, in six fault entries, and signoff's faults check passes when each entry fails its row: a start-up kick that never fires (bias_start), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), M14's gates on the INN side's diode N4 in both the schematic and the drawn core, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero), the divider's power-down switch left on (pd_supply_current_tt), and the lead-off flag's upper comparator with its inputs swapped (loff_open_high).
+Seven faults are planted as patches on a copy, in eight fault entries, and signoff's faults check passes when each entry fails its row: a start-up kick that never fires (bias_start), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), M14's gates on the INN side's diode N4 in both the schematic and the drawn core, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero), the divider's power-down switch left on (pd_supply_current_tt), the lead-off flag's upper comparator with its inputs swapped (loff_open_high), the bias's power-down switch bypassed (pd_ramp_current), and the anti-windup switch that never opens (wake_up_dry).
 
 The cm_regulation and supply_current rows are nominal, with no mismatch. The body's error from mid-rail follows the untrimmed offset, so over 40 seeds at ss_1v60_m20c some seeds leave it more than 5 mV from mid-rail (`make characterise`, extracted core, doc/characterisation.rst). Over 40 seeds at tt the supply current has a sigma of 5.1 uA and spreads from 103.3 to 124.3 uA, so 5 of 40 seeds draw more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, the design notes, section "Supply current with mismatch"). Neither gates sign-off, and both are stated in the datasheet. The lead-off flag is held with the mains pickup on: with no mains and no leakage an open lead leaves SUM where it was, so detection relies on the body's drift (doc/datasheet.rst).
 
