@@ -6,6 +6,8 @@ module rld_cm_loop_tb #(
     parameter real STEP_NS = 20.0
 );
 
+  import rld_params::*;
+
   // Body model
   localparam real R_ELECTRODE = 51e3;
   localparam real C_ELECTRODE = 47e-9;
@@ -46,33 +48,14 @@ module rld_cm_loop_tb #(
   // driving point less the mains source:
   //   Ce dve/dt = (u + vb - ve)/Rp - ve/Re
   //   Cb dvb/dt = -(u + vb - ve)/Rp
-  function automatic void path_steps(input real h);
-    real a[2][2];
-    real b[2];
-    real trace, determinant, root, lambda1, lambda2, c0, c1, held0, held1;
-
-    a[0][0] = -(1.0 / R_PROTECT + 1.0 / R_ELECTRODE) / C_ELECTRODE;
-    a[0][1] = 1.0 / (R_PROTECT * C_ELECTRODE);
-    a[1][0] = 1.0 / (R_PROTECT * C_BODY);
-    a[1][1] = -1.0 / (R_PROTECT * C_BODY);
-    b[0] = 1.0 / (R_PROTECT * C_ELECTRODE);
-    b[1] = -1.0 / (R_PROTECT * C_BODY);
-    trace = a[0][0] + a[1][1];
-    determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
-    root = $sqrt(trace * trace / 4.0 - determinant);
-    lambda1 = trace / 2.0 + root;
-    lambda2 = trace / 2.0 - root;
-    c1 = ($exp(lambda1 * h) - $exp(lambda2 * h)) / (lambda1 - lambda2);
-    c0 = (lambda1 * $exp(lambda2 * h) - lambda2 * $exp(lambda1 * h)) / (lambda1 - lambda2);
-    for (int i = 0; i < 2; i++)
-      for (int j = 0; j < 2; j++) phi[i][j] = (i == j ? c0 : 0.0) + c1 * a[i][j];
-
-    // (exp(A h) - I) B, then A^-1 of it
-    held0 = (phi[0][0] - 1.0) * b[0] + phi[0][1] * b[1];
-    held1 = phi[1][0] * b[0] + (phi[1][1] - 1.0) * b[1];
-    gamma[0] = (a[1][1] * held0 - a[0][1] * held1) / determinant;
-    gamma[1] = (a[0][0] * held1 - a[1][0] * held0) / determinant;
-  endfunction
+  task automatic path_steps(input real h);
+    held_step("rld_cm_loop_tb: right-leg path",
+              -(1.0 / R_PROTECT + 1.0 / R_ELECTRODE) / C_ELECTRODE,
+              1.0 / (R_PROTECT * C_ELECTRODE), 1.0 / (R_PROTECT * C_BODY),
+              -1.0 / (R_PROTECT * C_BODY), 1.0 / (R_PROTECT * C_ELECTRODE),
+              -1.0 / (R_PROTECT * C_BODY), h,
+              phi[0][0], phi[0][1], phi[1][0], phi[1][1], gamma[0], gamma[1]);
+  endtask
 
   task automatic path_step(inout real ve, inout real vb, input real drive);
     real next;

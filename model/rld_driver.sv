@@ -51,34 +51,11 @@ module rld_driver #(
   // Cf and u the electrodes' mean less RLD:
   //   Cs dvs/dt = (u - vs)/R_eq - (vs - vf)/Rz
   //   Cf dvf/dt = (vs - vf)/Rz
-  // The two eigenvalues are real, negative and distinct for any positive R and C, so
-  // exp(A h) = c0 I + c1 A, and the input's share is A^-1 (exp(A h) - I) B.
-  function automatic void network_steps(input real h);
-    real a[2][2];
-    real b0, trace, determinant, root, lambda1, lambda2, c0, c1, held0, held1;
-
-    a[0][0] = -(1.0 / r_eq + 1.0 / rz) / cs;
-    a[0][1] = 1.0 / (rz * cs);
-    a[1][0] = 1.0 / (rz * cf);
-    a[1][1] = -1.0 / (rz * cf);
-    b0 = 1.0 / (r_eq * cs);
-    trace = a[0][0] + a[1][1];
-    determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
-    root = $sqrt(trace * trace / 4.0 - determinant);
-    if (!(root > 0.0)) $fatal(1, "rld_driver: the network's eigenvalues are not distinct");
-    lambda1 = trace / 2.0 + root;
-    lambda2 = trace / 2.0 - root;
-    c1 = ($exp(lambda1 * h) - $exp(lambda2 * h)) / (lambda1 - lambda2);
-    c0 = (lambda1 * $exp(lambda2 * h) - lambda2 * $exp(lambda1 * h)) / (lambda1 - lambda2);
-    for (int i = 0; i < 2; i++)
-      for (int j = 0; j < 2; j++) phi[i][j] = (i == j ? c0 : 0.0) + c1 * a[i][j];
-
-    // (exp(A h) - I) B, then A^-1 of it
-    held0 = (phi[0][0] - 1.0) * b0;
-    held1 = phi[1][0] * b0;
-    gamma[0] = (a[1][1] * held0 - a[0][1] * held1) / determinant;
-    gamma[1] = (a[0][0] * held1 - a[1][0] * held0) / determinant;
-  endfunction
+  task automatic network_steps(input real h);
+    held_step("rld_driver: network", -(1.0 / r_eq + 1.0 / rz) / cs, 1.0 / (rz * cs),
+              1.0 / (rz * cf), -1.0 / (rz * cf), 1.0 / (r_eq * cs), 0.0, h,
+              phi[0][0], phi[0][1], phi[1][0], phi[1][1], gamma[0], gamma[1]);
+  endtask
 
   // Parameters
   initial begin

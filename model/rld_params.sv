@@ -82,4 +82,31 @@ package rld_params;
     return 0;
   endfunction
 
+  // Exact step of dx/dt = A x + B u over h for u held over the step, with A 2 by 2 and its
+  // eigenvalues real and distinct, as for any network of two capacitors and positive resistors.
+  // Then exp(A h) = c0 I + c1 A, and the input's share is A^-1 (exp(A h) - I) B.
+  task automatic held_step(input string who, input real a00, a01, a10, a11, b0, b1, h,
+                           output real p00, p01, p10, p11, g0, g1);
+    real trace, determinant, root, lambda1, lambda2, c0, c1, held0, held1;
+
+    trace = a00 + a11;
+    determinant = a00 * a11 - a01 * a10;
+    root = $sqrt(trace * trace / 4.0 - determinant);
+    if (!(root > 0.0)) $fatal(1, "%s: the eigenvalues are not real and distinct", who);
+    lambda1 = trace / 2.0 + root;
+    lambda2 = trace / 2.0 - root;
+    c1 = ($exp(lambda1 * h) - $exp(lambda2 * h)) / (lambda1 - lambda2);
+    c0 = (lambda1 * $exp(lambda2 * h) - lambda2 * $exp(lambda1 * h)) / (lambda1 - lambda2);
+    p00 = c0 + c1 * a00;
+    p01 = c1 * a01;
+    p10 = c1 * a10;
+    p11 = c0 + c1 * a11;
+
+    // (exp(A h) - I) B, then A^-1 of it
+    held0 = (p00 - 1.0) * b0 + p01 * b1;
+    held1 = p10 * b0 + (p11 - 1.0) * b1;
+    g0 = (a11 * held0 - a01 * held1) / determinant;
+    g1 = (a00 * held1 - a10 * held0) / determinant;
+  endtask
+
 endpackage
