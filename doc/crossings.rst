@@ -45,11 +45,12 @@ Crossings
      - 85 C
      - high
 
-Each block is covered by its shortest bench: rld_core by open_loop and follower_step, rld_bias by bias_start, rld_loff by loff_thresholds, and rld_vref and rld_cmnet by cm_loop, cm_margin and inner_loop, which run the whole driver with the body model. The power-down of every cell is covered by pd_current and pd_wake. Mismatch rows are left out.
+Each block is covered by its shortest bench: rld_core by open_loop and follower_step, rld_bias by bias_start, rld_loff by loff_thresholds, and rld_vref and rld_cmnet by cm_loop, cm_margin and inner_loop, which run the whole driver with the body model. The power-down of every cell is covered by pd_current and pd_wake, and the bias's power-down switch by pd_ramp. rld_freeze, the anti-windup, is covered by pd_wake at the dry point (resistive 1 MOhm electrodes, 400 pF), in a second command. Mismatch rows are left out.
 
 The run is made with ``make crossings``, which calls::
 
-   signoff sim signoff/crossings/rld_crossings.toml open_loop follower_step bias_start cm_loop pd_current pd_wake loff_thresholds cm_margin inner_loop --corner ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high --samples 0 -j 2 --out build/signoff/rld_crossings
+   signoff sim signoff/crossings/rld_crossings.toml open_loop follower_step bias_start cm_loop pd_current pd_wake pd_ramp loff_thresholds cm_margin inner_loop --corner ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high --samples 0 -j 2 --out build/signoff/rld_crossings
+   signoff sim signoff/crossings/rld_crossings.toml pd_wake --at relec=1meg --at celec=1p --at cbody=400p --corner ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high --samples 0 -j 2 --out build/signoff/rld_crossings_wake_dry
 
 The run is named rld_crossings and leaves its table in build/signoff/rld_crossings/spec/. ``--corner`` takes the place of each row's own corners, so supply_current and cm_rejection, which the specification states at the typical corner only, are held to their limits at every crossing too. The command exits non-zero when any row is missed.
 
@@ -213,6 +214,44 @@ The figures below come from one run of rld_crossings (``make crossings``) on thi
      - 0.005
      - 0.008
      - 0.001
+
+The power-down ramp and the dry wake-up were run afterwards, with rld_freeze and the bias's power-down switch in and OUT1's pull-up an LVT device, by ``signoff sim signoff/crossings/rld_crossings.toml pd_ramp`` and by the second command above, at the same crossings (extracted core, the other cells as schematics). The other rows above were not run again on that tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_1v60_85c
+     - ss_1v95_m20c
+     - sf_1v80_27c
+     - fs_1v80_27c
+     - ss_1v60_m20c_rc_low
+     - ff_1v95_85c_rc_high
+   * - pd_ramp_current (nA)
+     - at most 2000
+     - 731
+     - 203
+     - 137
+     - 365
+     - 180
+     - 828
+   * - pd_ramp_rld_current (nA)
+     - at most 1000
+     - 517
+     - 596
+     - 446
+     - 858
+     - 520
+     - 615
+   * - wake_up_dry (us)
+     - at most 1000
+     - 660
+     - 759
+     - 788
+     - 767
+     - 779
+     - 620
 
 Every block works at every crossing except in one case. At ff_1v60_85c and fs_1v80_27c follower_step gives no value, because the follower cannot follow the slew step down to its bottom (VDD/2 - 0.35 V). There the output stays 14.3 mV and 11.9 mV above the input, so the step's move misses its 1% check and the script refuses the record. At the bottom of the step the input devices run at a source-gate voltage of only 0.21 V and 0.23 V, with their drains at the NMOS diode level (NFF at 0.65 V and 0.74 V), so they are left with less source-drain voltage than VDSAT (scratch operating points of the schematic at those levels). The 100 mV settling steps about VDD/2 stay well in range there, but the settling row has no figure at these two crossings while its bench refuses the record, so the case is listed in signoff/pending. A scratch sweep of the follower at ss_1v60_85c puts the lower input limit (5 mV of error) at 0.44 V on the schematic.
 
