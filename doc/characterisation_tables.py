@@ -36,6 +36,10 @@ STEP_FIGURES = [("Body jump, mV", "jump_mv", 2),
                 ("Settling within 5% of the jump, us", "settle_us", 0)]
 
 
+# the offset envelope at the dry point with 400 pF, as (frequency, supply) pairs
+ENVELOPE = [(50.0, 1.6), (50.0, 1.8), (60.0, 1.6), (60.0, 1.8)]
+
+
 class Runs:
     """Figures of every corner of every run, with the reason wherever a run left none."""
 
@@ -199,6 +203,27 @@ def step_table(runs, run, suffix, title):
     return table([title] + CORNERS, rows)
 
 
+def envelope_table(runs):
+    """Largest offset held on each side, or the rejection and LOFF where none is held."""
+    rows = []
+    for frequency, supply in ENVELOPE:
+        cells = []
+        for corner in CORNERS:
+            where = f"{corner}_frequency_{frequency:.1f}_vdd_{supply:g}"
+            names = ["zero_held", "held_positive_mv", "held_negative_mv", "rejection_db",
+                     "loff_peak_pct"]
+            values = [runs.value("cm_offset_envelope", "cm_offset_envelope", where, name)
+                      for name in names]
+            if None in values:
+                cells.append("failed")
+            elif values[0] == 0:
+                cells.append(f"none ({values[3]:.1f} dB, LOFF {values[4]:.0f}% at 0 mV)")
+            else:
+                cells.append(f"+{values[1]:.0f} / -{values[2]:.0f}")
+        rows.append([f"{frequency:g} Hz, {supply:g} V"] + cells)
+    return table(["Offset held, mV, dry 1 MOhm electrodes and 400 pF"] + CORNERS, rows)
+
+
 def seed_table(runs):
     rows = []
     try:
@@ -268,6 +293,7 @@ def write(folder, output):
     lines += block("body_step_least", step_table(
         runs, "body_step_least", STEP_LEAST, "20 mV step behind 200 pF, 10 kOhm electrodes"))
     lines += block("seeds", seed_table(runs))
+    lines += block("offset_envelope", envelope_table(runs))
     failures = sorted(set(runs.failures))
     if failures:
         lines += block("failures", ["Runs that left no figure:", ""]

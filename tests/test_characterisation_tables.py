@@ -61,3 +61,19 @@ def test_body_step_figures_and_failures(tmp_path):
     assert rows[rows.index("* - Overshoot past the starting level, %"):][1:6] == [
         "- 27.0", "- 27.1", "- 27.2", "- 27.3", "- 27.4"]
     assert "exit 1" in text
+
+
+def test_offset_envelope_cells(tmp_path):
+    output = tmp_path / "tables.rst"
+    completed = tables("characterise_envelope", output)
+    assert completed.returncode == 1
+    text = output.read_text()
+    envelope = text.split(".. begin offset_envelope")[1].split(".. end offset_envelope")[0]
+    rows = [line.strip() for line in envelope.splitlines() if line.strip().startswith(("*", "-"))]
+    # corners in the tables' order: tt, ss cold, ss hot, ff cold, ff hot
+    for label in ("50 Hz, 1.6 V", "50 Hz, 1.8 V", "60 Hz, 1.6 V", "60 Hz, 1.8 V"):
+        assert rows[rows.index(f"* - {label}"):][1:6] == [
+            "- +100 / -75", "- none (26.1 dB, LOFF 100% at 0 mV)", "- failed", "- failed",
+            "- failed"]
+    assert ("cm_offset_envelope at ss_1v60_85c_frequency_50.0_vdd_1.6: error: every rung holds"
+            in text)

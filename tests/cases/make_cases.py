@@ -1175,6 +1175,24 @@ def cases():
             f"{MARK}\njump_mv = {19.9 + number / 100:.6g}\novershoot_pct = {20 + number:.6g}\n"
             f"ring_pct = {0.5 + number / 10:.6g}\nsettle_us = {600 + 10 * number:.6g}\n")
 
+    # the offset envelope: held at tt, none held at ss_1v60_m20c, a ladder that does not
+    # reach the envelope at ss_1v60_85c, and no run at the fast corners
+    envelope = "characterise_envelope/cm_offset_envelope/spec/cm_offset_envelope"
+    files["characterise_envelope/commands.txt"] = (
+        f"{MARK}\n0 600 signoff sim signoff/characterise/rld_characterise.toml "
+        "cm_offset_envelope --samples 0\n")
+    for frequency, supply in ((50.0, 1.6), (50.0, 1.8), (60.0, 1.6), (60.0, 1.8)):
+        for corner, post in (
+                ("tt_1v80_27c", "rejection_db = 34.8\nloff_peak_pct = 0.001\nzero_held = 1\n"
+                                "held_positive_mv = 100\nheld_negative_mv = 75\nheld_mv = 75\n"),
+                ("ss_1v60_m20c", "rejection_db = 26.1\nloff_peak_pct = 100.04\nzero_held = 0\n"
+                                 "held_positive_mv = 0\nheld_negative_mv = 0\nheld_mv = 0\n"),
+                ("ss_1v60_85c", "error: every rung holds up to 300 mV, the ladder does not reach "
+                                "the envelope\n")):
+            where = f"{envelope}/{corner}_frequency_{frequency:.1f}_vdd_{supply:g}"
+            files[f"{where}/run.log"] = f"{MARK}\n\nNo. of Data Rows : 6014\n"
+            files[f"{where}/post.log"] = f"{MARK}\n{post}"
+
     files.update(model_cases())
     return files
 
