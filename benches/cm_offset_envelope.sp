@@ -34,7 +34,7 @@ set wr_vecnames
 set numdgt=12
 
 * Offsets in volts, outward on each side; measure/cm_offset_envelope.py takes the same list.
-foreach offset 0 0.025 0.05 0.075 0.1 0.125 0.15 -0.025 -0.05 -0.075 -0.1 -0.125 -0.15
+foreach offset 0 0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3 -0.025 -0.05 -0.075 -0.1 -0.15 -0.2 -0.25 -0.3
   alterparam offset=$offset
   reset
   save v(vdd) v(body) v(rld) v(body_passive) v(loff)

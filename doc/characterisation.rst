@@ -86,7 +86,7 @@ The body overshoots once, by 22 to 28% of the jump, and swings back by no more t
 Electrode offset at the dry point
 ---------------------------------
 
-cm_offset_envelope runs benches/cm_offset_envelope.sp, the whole driver with resistive 1 MOhm electrodes, 400 pF of body and 5 V of mains, with a ladder of right-leg electrode offsets from 0 to +150 mV and to -150 mV in 25 mV steps. measure/cm_offset_envelope.py judges each rung as the cm_offset rows do (50 Hz or 60 Hz rejection of at least 30 dB against the passive leg, LOFF's peak under 10% of VDD) and prints the largest offset held on each side, counting outward from zero until the first rung that fails. The ladder must reach a failing rung on each side, or the run fails. If the point already fails with no offset, it prints zero_held = 0 and no offset is held. ``make characterise`` runs it at the five corners with VDD at 1.6 and 1.8 V and the mains at 50 and 60 Hz, which takes about 7 minutes for each of the 20 runs.
+cm_offset_envelope runs benches/cm_offset_envelope.sp, the whole driver with resistive 1 MOhm electrodes, 400 pF of body and 5 V of mains, with a ladder of right-leg electrode offsets from 0 to +300 mV and to -300 mV, in 25 mV steps up to 100 mV and 50 mV steps beyond. measure/cm_offset_envelope.py judges each rung as the cm_offset rows do (50 Hz or 60 Hz rejection of at least 30 dB against the passive leg, LOFF's peak under 10% of VDD) and prints the largest offset held on each side, counting outward from zero until the first rung that fails. The ladder must reach a failing rung on each side, or the run fails. If the point already fails with no offset, it prints zero_held = 0 and no offset is held. ``make characterise`` runs it at the five corners with VDD at 1.6 and 1.8 V and the mains at 50 and 60 Hz, which takes about 20 minutes for each of the 20 runs when six run at once.
 
 The mains swing at this point is about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz, whatever the corner, because it is the mains current through the right-leg path. So at 1.6 V the 60 Hz case clips with no offset at all. Two scratch runs of the bench at ss_1v60_m20c (extracted core, ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --corner ss_1v60_m20c --at frequency=50 --at vdd=1.6``, and the same at 60 Hz) gave:
 
