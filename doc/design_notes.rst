@@ -508,6 +508,9 @@ Model bench refusing the new network
 Bias that started under a held power-down
    With PD following the supply through a 1 ms ramp, the LVT beta multiplier started at 0.4 to 0.5 V of supply, below where the standard-threshold switches on PDB work. VBN reached 0.43 V and the driver drew 3.2 uA above the ramp's displacement current at ff_1v95_85c. The multiplier now takes its supply through a pfet_01v8 whose gate is PD.
 
+Planted fault hidden by the output stage's repair
+   With OUT1's LVT pull-up in, the bypassed bias switch read 1204 nA on pd_ramp_current at ff_1v95_85c, inside its 2 uA, so signoff's faults check found the fault uncaught. The started bias was still there, but the whole driver's current no longer showed it once the output stage stayed off. pd_ramp now places the cells as rld_driver does, with the bias on its own supply ammeter, and the row pd_ramp_bias_current holds the bias's own current above its displacement to 100 nA: 0.4 to 26 nA over the corners with the switch, and 183 nA at ff_1v95_85c with it bypassed (``signoff sim signoff/rld_driver.toml pd_ramp --samples 0``, extracted core, on the tree and on a patched copy).
+
 OUT1's pull-up too weak at a low supply
    A pfet_01v8 pulling OUT1 up through PDB let M13's gate lag the supply by 0.1 to 0.15 V while PD followed a supply ramp, and RLD rose to 0.72 V at ff_1v95_85c. The pull-up is now a pfet_01v8_lvt of the same width at L 1 um, which holds RLD under 0.22 V through the ramp at every corner.
 

@@ -176,7 +176,7 @@ The power-down, the lead-off flag and the dry-electrode network were read at the
    * - PD held high through a 1 ms supply ramp does not hold the driver off. The LVT beta multiplier starts below the supply at which the standard-threshold PD switches work, and RLD rises to 0.47 V at tt and 0.73 V at ff_1v95_85c.
      - moderate
      - A pfet_01v8 with PD on its gate in series with the beta multiplier's branches. The rise of RLD turned out to come from the core: OUT1's pull-up was a standard-threshold device and let M13's gate lag the supply, so it is now a pfet_01v8_lvt, and the core was drawn again.
-     - Project rows pd_ramp_current (supply current above the ramp's displacement current, at most 2 uA) and pd_ramp_rld_current (RLD's current into its load and the body, at most 1 uA), both on pd_ramp at every corner; tests/test_pd_ramp.py; the planted fault bias_switch_bypassed, caught by pd_ramp_current (3202 nA at ff_1v95_85c).
+     - Project rows pd_ramp_current (supply current above the ramp's displacement current, at most 2 uA), pd_ramp_bias_current (the bias's own current, at most 100 nA) and pd_ramp_rld_current (RLD's current into its load and the body, at most 1 uA), all on pd_ramp at every corner; tests/test_pd_ramp.py; the planted fault bias_switch_bypassed, caught by pd_ramp_bias_current (183 nA at ff_1v95_85c).
    * - The driver model integrates on Cf alone, so its 50 Hz loop gain is 1.3 dB high, and no row compares its common-mode loop with the transistors.
      - moderate
      - Cs is in the parameter file and the model, which steps the voltages across Cs and Cf as two states.

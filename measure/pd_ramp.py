@@ -10,7 +10,7 @@ import numpy as np
 from wrdata import MeasureError, read_table, run
 
 RAMP_END = 0.999
-COLUMNS = 7
+COLUMNS = 8
 
 
 def rise_time(time, values, threshold):
@@ -24,11 +24,11 @@ def rise_time(time, values, threshold):
 
 
 def powered_down(path):
-    """Return the record's time, supply, current, RLD, VBN and RLD's current into the body
-    up to PD's release, with the ramp's end and the final supply, checking that PD is held
-    through the ramp."""
+    """Return the record's time, supply, current, RLD, VBN, RLD's current into the body and
+    the bias's own supply current up to PD's release, with the ramp's end and the final
+    supply, checking that PD is held through the ramp."""
     table = read_table(path, COLUMNS)
-    time, supply, current, pd, rld, vbn, output = table.T
+    time, supply, current, pd, rld, vbn, output, bias = table.T
     final = supply[-1]
     if final <= 0:
         raise MeasureError(f"{path}: final supply is {final:g} V")
@@ -52,13 +52,14 @@ def powered_down(path):
     held = time < time[np.argmax(low)]
 
     return {"time": time[held], "supply": supply[held], "current": current[held],
-            "rld": rld[held], "vbn": vbn[held], "output": output[held], "end": end,
-            "final": final}
+            "rld": rld[held], "vbn": vbn[held], "output": output[held], "bias": bias[held],
+            "end": end, "final": final}
 
 
-def conduction(fast, slow):
-    """Conduction current through the ramp, taken at the fast record's supply levels, and
-    the current of both records while the supply is held, where none is displacement."""
+def conduction(fast, slow, name="current"):
+    """Conduction part of the named current through the ramp, taken at the fast record's
+    supply levels, and that current in both records while the supply is held, where none is
+    displacement."""
     if abs(slow["end"] / fast["end"] - 2) > 0.01:
         raise MeasureError(f"the slow ramp takes {slow['end'] / fast['end']:.3g} times as long "
                            "as the fast one, not 2")
@@ -68,10 +69,10 @@ def conduction(fast, slow):
     fast_ramp = fast["time"] < fast["end"]
     slow_ramp = slow["time"] < slow["end"]
     levels = fast["supply"][fast_ramp]
-    slow_current = np.interp(levels, slow["supply"][slow_ramp], slow["current"][slow_ramp])
-    ramp_current = 2 * slow_current - fast["current"][fast_ramp]
+    slow_current = np.interp(levels, slow["supply"][slow_ramp], slow[name][slow_ramp])
+    ramp_current = 2 * slow_current - fast[name][fast_ramp]
 
-    held = [record["current"][record["time"] >= record["end"]] for record in (fast, slow)]
+    held = [record[name][record["time"] >= record["end"]] for record in (fast, slow)]
     if min(len(part) for part in held) == 0:
         raise MeasureError("a record has no point between the ramp's end and PD's release")
     levels = np.concatenate([levels, np.full(sum(len(part) for part in held), fast["final"])])
@@ -90,9 +91,12 @@ def measure_files(fast_path, slow_path):
     # RLD's current into the cable and the patient on the 1 ms ramp, as the row's ramp has it,
     # displacement included, because the patient sees all of it
     output = np.max(np.abs(fast["output"]))
+
+    # the bias's own branches, through its supply pin
+    _, bias = conduction(fast, slow, "bias")
     return [("idd_ramp_na", current[peak] * 1e9), ("idd_ramp_vdd_v", levels[peak]),
             ("idd_total_na", total * 1e9), ("rld_peak_mv", rld * 1e3), ("vbn_peak_mv", vbn * 1e3),
-            ("rld_ramp_na", output * 1e9)]
+            ("rld_ramp_na", output * 1e9), ("idd_bias_ramp_na", np.max(bias) * 1e9)]
 
 
 def main(argv=None):

@@ -2,14 +2,14 @@ import numpy as np
 import pytest
 
 from conftest import assert_fails
-from make_cases import RAMP_BUMP, RAMP_CAPACITANCE, RAMP_FLOOR, RAMP_SUPPLY
+from make_cases import RAMP_BIAS, RAMP_BUMP, RAMP_CAPACITANCE, RAMP_FLOOR, RAMP_SUPPLY
 
 
 def test_displacement_taken_out(script):
     run = script("pd_ramp.py", "pd_ramp_fast.txt", "pd_ramp_slow.txt")
     assert run.code == 0
     assert run.names() == ["idd_ramp_na", "idd_ramp_vdd_v", "idd_total_na",
-                           "rld_peak_mv", "vbn_peak_mv", "rld_ramp_na"]
+                           "rld_peak_mv", "vbn_peak_mv", "rld_ramp_na", "idd_bias_ramp_na"]
     conduction = (RAMP_FLOOR + RAMP_BUMP["peak"]) * 1e9
     assert run.figures["idd_ramp_na"] == pytest.approx(conduction, abs=2)
     assert run.figures["idd_ramp_vdd_v"] == pytest.approx(RAMP_BUMP["centre"], abs=0.01)
@@ -26,6 +26,9 @@ def test_displacement_taken_out(script):
     output = np.max(np.abs(rld / 1e6 + 120e-12 * slope)) * 1e9
     assert output > 1.5 * 1e3 * RAMP_BUMP["rld"]
     assert run.figures["rld_ramp_na"] == pytest.approx(output, rel=0.01)
+    # the bias's 36 nA of displacement on the 1 ms ramp is taken out as well
+    assert run.figures["idd_bias_ramp_na"] == pytest.approx(
+        (RAMP_BIAS["floor"] + RAMP_BIAS["peak"]) * 1e9, abs=1)
 
 
 @pytest.mark.parametrize("files", [

@@ -774,6 +774,7 @@ RAMP_HOLD = 0.2e-3
 RAMP_CAPACITANCE = 500e-12
 RAMP_FLOOR = 5e-9
 RAMP_BUMP = {"peak": 1.5e-6, "centre": 0.6, "width": 0.1, "rld": 0.4, "vbn": 0.2}
+RAMP_BIAS = {"floor": 2e-9, "peak": 0.3e-6, "capacitance": 20e-12}
 
 
 def ramp_bump(supply):
@@ -797,9 +798,12 @@ def ramp_case(description, ramp, released=True, follows=True):
     # RLD into its 1 MOhm load, with the 120 pF cable's charging current
     rld = RAMP_BUMP["rld"] * bump
     output = rld / 1e6 + 120e-12 * np.gradient(rld, time)
-    names = ["time", "v(vdd)", "i(vidd)", "v(pd)", "v(rld)", "v(xdriver.vbn)", "i(vrld)"]
+    # the bias's share, with displacement of its own
+    bias = (RAMP_BIAS["floor"] + RAMP_BIAS["peak"] * bump + RAMP_BIAS["capacitance"] * slope
+            + np.where(time > release, 5e-6, 0.0) * released)
+    names = ["time", "v(vdd)", "i(vidd)", "v(pd)", "v(rld)", "v(vbn)", "i(vrld)", "i(vbias)"]
     return table(description, names,
-                 [time, supply, current, pd, rld, RAMP_BUMP["vbn"] * bump, output])
+                 [time, supply, current, pd, rld, RAMP_BUMP["vbn"] * bump, output, bias])
 
 
 def cases():
