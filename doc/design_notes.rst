@@ -8,7 +8,7 @@ Unless a figure says otherwise, it comes from one whole ``signoff run signoff/rl
 Margins reached
 ---------------
 
-Against the worst corner on the extracted core, the met rows keep these margins in the sign-off run of ``.ci/run``: phase margin 57.7 deg against 55 (5%, ff_1v95_85c with 150 pF), settling 825 ns against 1000 (18%), offset 9.7 mV against 12 (19%), all 40 seeds against 38, supply current 113.5 uA against 120 (5%), DC gain 96.0 dB against 85 and rejection 32.8 dB against 30 at every corner. The 10% aimed for is reached by settling, offset and the seeds, and not by phase margin or supply current, because the two trade against the unity-gain frequency, which is still missed.
+Against the worst corner on the extracted core, the met rows keep these margins in the sign-off run of ``.ci/run`` on commit bf7e4d0: phase margin 57.7 deg against 55 (5%, ff_1v95_85c with 150 pF), settling 825 ns against 1000 (18%), offset 10.8 mV against 12 (10%), all 40 seeds against 38, supply current 113.8 uA against 120 (5%), DC gain 95.9 dB against 85, rejection 32.8 dB against 30 at every corner, and the dry start-up 922 us against 1000 (8%, ss_1v60_85c). The 10% aimed for is reached by settling, offset and the seeds, and not by phase margin or supply current, because the two trade against the unity-gain frequency, which is still missed.
 
 Design changes
 --------------
@@ -240,7 +240,9 @@ The table gives each device group's share of the input-referred offset sigma at 
      -
      - 2.13
 
-Over the 40 seeds the extracted core gives a mean of about 1.0 mV and a 3 sigma bound of 9.7 mV (limit 12 mV, sign-off run of ``.ci/run``), a sigma about 1.4 times the threshold-only figure, because the kit's mismatch also moves the current factor. The NFF mirror units dominate. A mirror device in weak inversion at the input devices' current refers almost all of its threshold error to the input, and NFF caps their area, because the NFF pole is about the unit's transit frequency over the 36 gates on that node. In scratch runs on the schematic, taking every mirror unit from 2/0.5 um (1 um2, W/L 4) to 1/1 um cut the 3 sigma bound from 16.6 to 12.2 mV, and 2/2 um units on the N4 side took it to 10.8 mV, at no cost in the NFF pole. The units then grew to 1.4/1 and 2.8/2 um to lower NFF and N4 for the input range.
+Over the 40 seeds the extracted core gave a mean of about 1.0 mV and a 3 sigma bound of 9.7 mV (limit 12 mV, sign-off run of ``.ci/run`` before the modes' repairs), a sigma about 1.4 times the threshold-only figure, because the kit's mismatch also moves the current factor. The NFF mirror units dominate. A mirror device in weak inversion at the input devices' current refers almost all of its threshold error to the input, and NFF caps their area, because the NFF pole is about the unit's transit frequency over the 36 gates on that node. In scratch runs on the schematic, taking every mirror unit from 2/0.5 um (1 um2, W/L 4) to 1/1 um cut the 3 sigma bound from 16.6 to 12.2 mV, and 2/2 um units on the N4 side took it to 10.8 mV, at no cost in the NFF pole. The units then grew to 1.4/1 and 2.8/2 um to lower NFF and N4 for the input range.
+
+With OUT1's LVT pull-up and the bias's power-down switch the same 40 seeds give a 3 sigma bound of 10.8 mV (-8.3 to 10.8 mV, sign-off run of ``.ci/run`` on commit bf7e4d0). In scratch copies of that tree, ``signoff sim signoff/rld_driver.toml offset --corner ss_1v60_m20c --samples 40`` read 10.16 mV with the bias switch taken out and 9.66 mV with the core's pull-up put back as well. Neither device is in the signal path at DC (the pull-up is off and leaks picoamperes into OUT1 at that corner, and both branches of the multiplier share the switch), and the 3 sigma bound of 40 seeds has a statistical spread of about 11%, so we take the move to be the seeds' draws falling differently once devices were added and changed. That was not checked further, for example with more seeds.
 
 All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield), with the slowest seed at 989 ns against the nominal 825 ns and the least phase margin at 65.8 deg. The slowest seed leaves only 1% of margin, so the settling of single parts at the cold slow corner is close to its limit.
 

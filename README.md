@@ -37,26 +37,26 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
+rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
-The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. `make release` runs the release bars, and in the clean clone of `.ci/run` its run of signoff/rld_driver.toml also ended SIGNOFF OPEN (exit 0), with that row as the only open item, while signoff/rld_core.toml ended SIGNOFF PASS. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
+The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and signoff/rld_core.toml ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` on this tree (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit bf7e4d0. The commits after it change only the documents.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| DC open-loop gain | at least 85 dB | 96.0 dB | ff_1v95_85c | met | extracted core |
+| DC open-loop gain | at least 85 dB | 95.9 dB | ff_1v95_85c | met | extracted core |
 | Unity-gain frequency, 120 pF | at least 1.5 MHz | 0.91 MHz (1.20 MHz at tt) | ss_1v60_m20c | missed, out of reach, pending | extracted core |
 | Phase margin, 60 to 150 pF | at least 55 deg | 57.7 deg | ff_1v95_85c, 150 pF | met | extracted core |
 | 1% settling of a 100 mV follower step | at most 1000 ns | 825 ns | ss_1v60_m20c | met | extracted core |
-| Untrimmed input offset, mean and 3 sigma of 40 seeds | within 12 mV | 9.7 mV | ss_1v60_m20c | met | extracted core |
+| Untrimmed input offset, mean and 3 sigma of 40 seeds | within 12 mV | 10.8 mV | ss_1v60_m20c | met | extracted core |
 | Seeds meeting phase margin and settling | at least 38 of 40 | 40 of 40 | ss_1v60_m20c | met | extracted core |
-| Supply current | at most 120 uA | 113.5 uA | tt_1v80_27c | met | extracted core |
+| Supply current | at most 120 uA | 113.8 uA | tt_1v80_27c | met | extracted core |
 | 50 Hz common-mode rejection | at least 30 dB | 34.9 dB | tt_1v80_27c | met | extracted core |
-| Body held at mid-rail after settling | at most 5 mV | 1.15 mV | ss_1v60_85c | met | extracted core |
-| Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 314 us | tt_1v80_27c | met | extracted core |
+| Body held at mid-rail after settling | at most 5 mV | 1.14 mV | ss_1v60_85c | met | extracted core |
+| Start-up from 1 us and 1 ms supply ramps | at most 1000 us | 307 us | tt_1v80_27c | met | extracted core |
 | Model settling against the transistors | within 20% | 14.9% | ss_1v60_m20c | met | model against extracted core |
-| DC gain, stretch | at least 110 dB | 96.0 dB | ff_1v95_85c | missed, gates nothing | extracted core |
+| DC gain, stretch | at least 110 dB | 95.9 dB | ff_1v95_85c | missed, gates nothing | extracted core |
 | Slew rate into 120 pF, stretch | at least 0.5 V/us | 0.65 V/us | ss_1v60_m20c | met | extracted core |
 
 The project adds its own rows, every one at every corner unless it says otherwise:
@@ -68,27 +68,37 @@ The project adds its own rows, every one at every corner unless it says otherwis
 | cm_rejection_corners, 50 Hz rejection | at least 30 dB | 32.8 dB | ss_1v60_85c | extracted core |
 | saturation_margin, least VDS - VDSAT in the core | at least 50 mV | 51.8 mV | ss_1v60_m20c | extracted core |
 | model_zero, the model's IFPC zero in the left half plane | above 0 MHz | 5.74 MHz | ss_1v60_85c | model fitted to the extracted core |
-| pd_supply_current_tt, supply current in power-down, tt only | at most 100 nA | 3.6 nA | tt_1v80_27c | extracted core |
-| pd_supply_current, supply current in power-down | at most 2 uA | 808 nA | ff_1v95_85c | extracted core |
-| pd_rld_current, RLD current in power-down, RLD at VSS and at VDD | at most 1 uA | 599 nA | ff_1v95_85c | extracted core |
-| wake_up, PD falling to the body within 1% of mid-rail | at most 1000 us | 327 us | ss_1v60_85c | extracted core |
-| pd_toggle_wake, the same after 1 ms of power-down from operation | at most 1000 us | 263 us | ff_1v95_m20c | extracted core |
+| model_cm_rejection, the driver model's 50 Hz rejection against the transistors' | within 1 dB | 0.13 dB | ss_1v60_85c | model against extracted core |
+| pd_supply_current_tt, supply current in power-down, tt only | at most 100 nA | 3.3 nA | tt_1v80_27c | extracted core |
+| pd_supply_current, supply current in power-down | at most 2 uA | 732 nA | ff_1v95_85c | extracted core |
+| pd_rld_current, RLD current in power-down, RLD at VSS and at VDD | at most 1 uA | 605 nA | ff_1v95_85c | extracted core |
+| pd_ramp_current, supply current above the displacement current, PD held through a 1 ms ramp | at most 2 uA | 819 nA | ff_1v95_85c | extracted core |
+| pd_ramp_bias_current, the bias's own current through the same ramp | at most 100 nA | 26 nA | ff_1v95_85c | extracted core |
+| pd_ramp_rld_current, RLD's current into its load and the body through the same ramp | at most 1 uA | 611 nA | ss_1v60_85c | extracted core |
+| wake_up, PD falling to the body within 1% of mid-rail | at most 1000 us | 216 us | ss_1v60_85c | extracted core |
+| wake_up_dry, the same with resistive 1 MOhm electrodes and 400 pF | at most 1000 us | 842 us | ss_1v60_85c | extracted core |
+| startup_dry, start-up from 1 us and 1 ms ramps with the same electrodes | at most 1000 us | 922 us | ss_1v60_85c | extracted core |
+| pd_toggle_wake, wake-up after 1 ms of power-down from operation | at most 1000 us | 212 us | ss_1v60_85c | extracted core |
 | cm_margin_dry, common-mode loop, resistive 1 MOhm electrodes, 400 pF | at least 45 deg | 57.5 deg | ff_1v95_m20c | extracted core |
 | cm_margin_wet, common-mode loop, wet 10 kOhm electrodes, 100 pF | at least 45 deg | 56.7 deg | ff_1v95_m20c | extracted core |
-| inner_loop_margin, the amplifier's loop inside the driver, 60 and 150 pF | at least 45 deg | 67.2 deg | ff_1v95_85c, 150 pF | extracted core |
-| loff_window, smaller trip point of SUM from VMID | 25 to 100 mV | 48.9 mV | ss_1v60_m20c | schematic flag and bias |
+| inner_loop_margin, the amplifier's loop inside the driver, 60 and 150 pF | at least 45 deg | 67.4 deg | ff_1v95_85c, 150 pF | extracted core |
+| offset_rejection_wet, 50 Hz rejection with +300 and -300 mV of electrode offset, wet 10 kOhm, 400 pF | at least 30 dB | 32.8 dB | ss_1v60_85c, -300 mV | extracted core |
+| offset_rejection_dry, the same with resistive 1 MOhm electrodes and 200 pF | at least 30 dB | 32.8 dB | ss_1v60_85c, -300 mV | extracted core |
+| offset_loff_wet and offset_loff_dry, peak LOFF at the same points | at most 10% of VDD | 0.024% | tt_1v80_27c, dry, -300 mV | extracted core |
+| loff_window, smaller trip point of SUM from VMID | 25 to 100 mV | 48.9 to 64.9 mV | ss_1v60_m20c to ff_1v95_85c | schematic flag and bias |
 | loff_hysteresis | at least 10 mV | 23.2 mV | ff_1v95_m20c | schematic flag and bias |
 | loff_current, lead-off comparator, tt only | at most 1 uA | 0.88 uA | tt_1v80_27c | schematic flag and bias |
-| loff_steady, peak LOFF with the body model and mains | at most 10% of VDD | 0.10% | ff_1v95_85c | extracted core |
-| loff_dry, peak LOFF with dry 1 MOhm electrodes, 400 pF and mains | at most 10% of VDD | 0.013% | ss_1v60_85c | extracted core |
-| loff_open_high, share of each mains period with LOFF high, lead open | at least 0.75 | 0.974 | ff_1v95_85c | extracted core |
-| loff_powerdown, peak LOFF in power-down with SUM outside the window | at most 10% of VDD | 0.010% | tt_1v80_27c | schematic flag and bias |
+| loff_steady, peak LOFF with the body model and mains | at most 10% of VDD | 0.088% | ff_1v95_85c | extracted core |
+| loff_dry, peak LOFF with dry 1 MOhm electrodes, 400 pF and mains | at most 10% of VDD | 0.021% | ff_1v95_m20c | extracted core |
+| loff_open_high, share of each mains period with LOFF high, lead open | at least 0.75 | 0.972 | ff_1v95_85c | extracted core |
+| loff_open_clean, LOFF's falling edges away from the mains' zero crossings, lead open | none | 0 | every corner | extracted core |
+| loff_powerdown, peak LOFF in power-down with SUM outside the window | at most 10% of VDD | 0.009% | tt_1v80_27c | schematic flag and bias |
 
 The model's settling agrees with the transistors within 8.5 to 14.9% over the corners, inside the specification's 20% but above the 10% aimed for at some corners. doc/model.rst explains why (the transistors' rising 100 mV edge is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out).
 
 Seven faults are planted as patches on a copy, in eight fault entries, and signoff's faults check passes when each entry fails its row: a start-up kick that never fires (bias_start), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), M14's gates on the INN side's diode N4 in both the schematic and the drawn core, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero), the divider's power-down switch left on (pd_supply_current_tt), the lead-off flag's upper comparator with its inputs swapped (loff_open_high), the bias's power-down switch bypassed (pd_ramp_current), and the anti-windup switch that never opens (wake_up_dry).
 
-The cm_regulation and supply_current rows are nominal, with no mismatch. The body's error from mid-rail follows the untrimmed offset, so over 40 seeds at ss_1v60_m20c some seeds leave it more than 5 mV from mid-rail (`make characterise`, extracted core, doc/characterisation.rst). Over 40 seeds at tt the supply current has a sigma of 5.1 uA and spreads from 103.3 to 124.3 uA, so 5 of 40 seeds draw more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, the design notes, section "Supply current with mismatch"). Neither gates sign-off, and both are stated in the datasheet. The lead-off flag is held with the mains pickup on: with no mains and no leakage an open lead leaves SUM where it was, so detection relies on the body's drift (doc/datasheet.rst).
+The cm_regulation and supply_current rows are nominal, with no mismatch. The body's error from mid-rail follows the untrimmed offset, so over 40 seeds at ss_1v60_m20c some seeds leave it more than 5 mV from mid-rail (`make characterise`, extracted core, doc/characterisation.rst). Over 40 seeds at tt the supply current had a sigma of 5.1 uA and spread from 103.3 to 124.3 uA, so 5 of 40 seeds drew more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, on commit 11fcbed, before the anti-windup added 0.3 uA; the design notes, section "Supply current with mismatch"). Neither gates sign-off, and both are stated in the datasheet. The lead-off flag is held with the mains pickup on: with no mains and no leakage an open lead leaves SUM where it was, so detection relies on the body's drift (doc/datasheet.rst).
 
 doc/datasheet.rst is the datasheet, with the electrical characteristics over the five corners, the modes and its curves. doc/design_notes.rst has the design changes, the offset and supply-current budgets and the design failures, doc/design_review.rst the findings of every review, doc/attempts/ the records of the unity-gain attempts, doc/layout.rst the floorplan, doc/crossings.rst the runs at the crossings of the specification's ranges, doc/model.rst the real-number model and doc/characterisation.rst the longer runs of the whole driver (rejection against frequency, the 50 Hz transient up to clipping, the common-mode loop's stability over electrode and body values, the body's recovery from a step with a dry electrode, and the spread over 40 seeds).
 
@@ -96,7 +106,7 @@ doc/datasheet.rst is the datasheet, with the electrical characteristics over the
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, xschem for the symbol's test, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt, which include the klayout module that draws the core. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
-The driver is not signed off: in both `make signoff` and `make release` the run of signoff/rld_driver.toml ends SIGNOFF OPEN, with the unity-gain frequency as the only open item, and the run of signoff/rld_core.toml ends SIGNOFF PASS.
+The driver is not signed off: in `make signoff` the run of signoff/rld_driver.toml ends SIGNOFF OPEN, with the unity-gain frequency as the only open item, and the run of signoff/rld_core.toml ends SIGNOFF PASS. `make release` was not run on this tree.
 
 ```
 make signoff    # prints signoff/pending, draws the core, then signoff run, whole, on every configuration in signoff/
