@@ -100,9 +100,9 @@ The crossings of these ranges outside the five corners are in the crossings note
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on this tree, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
+Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on commit bf7e4d0, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
 
-- extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet and rld_loff as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
+- extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
 - schematic: bias_start runs rld_bias alone, and loff_thresholds rld_loff with rld_bias and rld_vref, on their schematics.
 - model: the real-number model.
 
@@ -113,7 +113,7 @@ The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset
 Power-down
 ----------
 
-With PD high the bias, the divider, the amplifier and the lead-off flag draw no branch current. RLD is released and falls towards VSS through the cable's 1 MOhm, VMID rises to VDD through the divider's upper half, and LOFF is low. When PD falls the bias starts through its start-up kick, as at power-on, and the loop brings the body back to mid-rail. The figures come from the same sign-off run as the table above, on the extracted core:
+With PD high the bias, the divider, the amplifier, the anti-windup and the lead-off flag draw no branch current. RLD is released and falls towards VSS through the cable's 1 MOhm, VMID rises to VDD through the divider's upper half, and LOFF is low. PD holds the driver off from the first few hundred millivolts of a supply ramp, so a chip's reset can hold it high while the supply comes up. When PD falls the bias starts through its start-up kick, as at power-on, and the loop brings the body back to mid-rail. The figures come from the same sign-off run as the table above, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -127,18 +127,18 @@ With PD high the bias, the divider, the amplifier and the lead-off flag draw no 
      - ff_1v95_85c
    * - Supply current in power-down, with the body model (pd_current), nA
      - 100 at tt, 2000
-     - 3.6
-     - 0.92
-     - 16.9
+     - 3.3
+     - 0.97
+     - 14.6
      - 1.5
-     - 808
+     - 732
    * - Current into RLD in power-down, RLD at VSS (pd_rld), nA
      - 1000
      - 1.95
-     - 0.067
+     - 0.066
      - 9.2
      - 0.59
-     - 599
+     - 605
    * - Current into RLD in power-down, RLD at VDD (pd_rld), nA
      - 1000
      - -0.08
@@ -147,33 +147,70 @@ With PD high the bias, the divider, the amplifier and the lead-off flag draw no 
      - -0.10
      - -0.27
    * - RLD 2 ms into power-down, with the body model (pd_current), mV
-     -
+     - 
      - 9.8
      - 7.4
      - 16.2
      - 8.8
-     - 498
+     - 503
+   * - Supply current above the displacement current, PD held through a 1 ms supply ramp (pd_ramp), nA
+     - 2000
+     - 194
+     - 182
+     - 235
+     - 196
+     - 819
+   * - The bias's own current through the same ramp (pd_ramp), nA
+     - 100
+     - 0.50
+     - 0.41
+     - 0.88
+     - 0.46
+     - 25.9
+   * - RLD's current into its load and the body through the same ramp (pd_ramp), nA
+     - 1000
+     - 589
+     - 528
+     - 611
+     - 608
+     - 585
+   * - RLD's peak through the same ramp (pd_ramp), mV
+     - 
+     - 172
+     - 158
+     - 213
+     - 163
+     - 486
    * - Wake-up, PD falling to the body within 1% of mid-rail (pd_wake), us
      - 1000
-     - 309
-     - 322
-     - 327
-     - 287
-     - 176
+     - 191
+     - 212
+     - 216
+     - 166
+     - 159
+   * - The same with resistive 1 MOhm electrodes and 400 pF of body (pd_wake), us
+     - 1000
+     - 779
+     - 811
+     - 842
+     - 739
+     - 618
    * - Wake-up after 1 ms of power-down from operation (pd_toggle), us
      - 1000
-     - 213
-     - 228
-     - 231
-     - 263
-     - 173
+     - 186
+     - 206
+     - 212
+     - 161
+     - 157
 
-At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 0.35 ms of PD falling at every corner.
+Through the PD-held ramp, RLD's current is mostly the cable's charging while the supply is still under about 0.5 V, where no switch can be driven yet, and at ff_1v95_85c it is M13's leakage once the supply is up. The ramp's current figures take out the displacement current by running the same ramp at 1 and 2 ms (2 I(2 ms) - I(1 ms) at each supply), while RLD's current is taken as it is on the 1 ms ramp, because the patient sees all of it.
+
+At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 0.22 ms of PD falling at every corner with the body model, and within 0.85 ms with dry 1 MOhm electrodes and 400 pF.
 
 Lead-off flag
 -------------
 
-LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within about a millivolt of VMID as long as RLD stays off its rails. With a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
+LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within about a millivolt of VMID as long as RLD stays off its rails. With a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). RLD then comes within about 45 mV of a rail at 1.6 V, so an electrode offset there clips it, SUM leaves VMID and LOFF can pulse (section "Electrode offset" below). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
 
 LOFF is the raw comparator output. With the lead open it toggles with the mains (high for 97% of each 20 ms period, loff_open), and it can pulse while the loop settles after power-on or after PD falls. With the body model it last fell 19 to 23 us after the 20 us supply ramp began, and with dry 1 MOhm electrodes and 400 pF 0.19 to 0.22 ms after (scratch reruns of the sign-off run's loff_steady and loff_dry decks with a meas of LOFF's last fall through 0.8 V added; with the body model at ss_1v60_85c the meas found no such fall, and the run was not examined further). The chip's digital is expected to blank LOFF for about 1 ms after power-on and wake-up and to filter it over a few mains periods. With no mains pickup and no leakage an open lead does not move SUM at all, because the loop has already nulled its error and the lead carries no DC current, so detection then waits for the body's own drift (tens of ms at 10 pA into 200 pF). The flag is therefore specified with the mains on only.
 
@@ -264,7 +301,7 @@ The smallest window over the 40 seeds, 43.5 mV, sits well outside the amplifier'
 Real-number model
 -----------------
 
-model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf and Rz, VMID, power-down and the lead-off window. Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
+model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf with Rz and Cs across both as two states, VMID, power-down and the lead-off window. It has no anti-windup (doc/model.rst). Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
 
 .. list-table::
    :header-rows: 1
@@ -280,13 +317,13 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 97.9
      - 101.8
      - 101.9
-     - 96.0
+     - 95.9
    * - p1, Hz
      - 10.6
      - 12.6
      - 8.5
      - 15.4
-     - 30.5
+     - 30.7
    * - p2, MHz
      - 1.97
      - 1.91
@@ -304,7 +341,7 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 0.67, 0.74
      - 0.81, 0.74
      - 1.38, 1.63
-     - 1.60, 1.73
+     - 1.59, 1.72
    * - Swing, V
      - 0 to 1.797
      - 0 to 1.598
@@ -316,30 +353,30 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 0.54
      - 0.64
      - 0.35
-     - 0.40
+     - 0.39
    * - Averaging resistance R_avg/2 and Rz, MOhm
      - 2.24, 9.80
      - 2.42, 10.56
      - 2.55, 11.15
-     - 1.93, 8.47
+     - 1.94, 8.47
      - 2.04, 8.95
    * - Cf and Cs, pF
-     - 22.0, 3.75
+     - 22.1, 3.75
      - 24.8, 4.22
      - 24.8, 4.22
-     - 19.5, 3.30
-     - 19.5, 3.30
+     - 19.5, 3.31
+     - 19.5, 3.31
    * - Lead-off trip and release, mV
-     - 56.1, 29.2
-     - 49.0, 25.7
-     - 64.8, 33.6
-     - 49.4, 26.2
+     - 55.7, 29.2
+     - 48.9, 25.7
+     - 64.8, 33.4
+     - 49.4, 26.1
      - 65.1, 34.0
    * - 1% settling, extracted core and model, ns
      - 676, 613
      - 825, 702
      - 817, 723
-     - 517, 473
+     - 518, 473
      - 551, 494
    * - Settling error (model_agreement), %
      - 9.3
@@ -347,8 +384,20 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 11.5
      - 8.5
      - 10.3
+   * - 50 Hz rejection, extracted core and model, dB
+     - 34.91, 34.80
+     - 33.27, 33.14
+     - 32.81, 32.68
+     - 37.24, 37.14
+     - 36.77, 36.67
+   * - Rejection difference (model_cm_rejection), dB
+     - 0.11
+     - 0.13
+     - 0.13
+     - 0.10
+     - 0.10
 
-The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
+The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). With the body model the driver model's 50 Hz rejection is 0.10 to 0.13 dB under the transistors' (model_cm_rejection, within 1 dB), because the fitted Cf, Rz and Cs also take in what the poly strings' capacitance to the substrate draws (doc/model.rst). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
 
 The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.20 MHz) and at both slow corners (0.91 MHz at ss_1v60_m20c). The locked limits record it as out of reach for this output stage within 120 uA, with four attempts (the design notes, section "Unity-gain frequency at the slow corners", and doc/attempts/). The DC gain misses only its stretch limit of 110 dB.
 
