@@ -468,10 +468,10 @@ The current of each block at tt_1v80_27c comes from the diagnostic bench block_c
      - Current at tt_1v80_27c, uA
    * - First stage: tail, mirrors, load and cascode bias branches
      - rld_rfc (in rld_core)
-     - 17.78
+     - 17.77
    * - Second stage: M13 and the IFPC tail M14
      - rld_cs (in rld_core)
-     - 91.78
+     - 91.75
    * - Output into the cable's 1 MOhm at 0.90 V
      - rld_cs (in rld_core)
      - 0.90
@@ -484,25 +484,28 @@ The current of each block at tt_1v80_27c comes from the diagnostic bench block_c
    * - Lead-off flag, SUM inside the window
      - rld_loff
      - 0.57
+   * - Anti-windup comparators, SUM inside their window
+     - rld_freeze
+     - 0.29
    * - Averaging resistors, Cf, Rz and Cs
      - rld_cmnet
      - none, no supply pin
    * - Whole driver
      -
-     - 113.50
+     - 113.76
 
-The blocks add up to the driver's supply current within 0.1 nA, and the schematic's total equals the 113.50 uA of the supply_current row on the extracted core. At the other corners the driver draws 83.2 uA (ss_1v60_m20c), 101.6 uA (ss_1v60_85c), 136.4 uA (ff_1v95_m20c) and 155.5 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the sign-off run.
+The blocks add up to the driver's supply current within 0.1 nA, and the schematic's total equals the 113.76 uA of the supply_current row on the extracted core. At the other corners the driver draws 83.4 uA (ss_1v60_m20c), 101.8 uA (ss_1v60_85c), 136.7 uA (ff_1v95_m20c) and 155.8 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the sign-off run.
 
 Area
 ----
 
-rld_core is drawn: 197.3 x 164.4 um, 32427 um2 (rld_core.area_um2 of ``signoff run signoff/rld_core.toml``). The other four cells are not drawn yet, so their area is an estimate from their devices. Each device's drawn footprint is taken as follows:
+rld_core is drawn: 197.3 x 164.4 um, 32427 um2 (rld_core.area_um2 of ``signoff run signoff/rld_core.toml``). The other five cells are not drawn yet, so their area is an estimate from their devices. Each device's drawn footprint is taken as follows:
 
 - MOSFET: (nf (L + 0.5 um) + 0.5 um) x (W/nf + 0.5 um), which allows a contacted source or drain strip between fingers and a diffusion edge around them.
 - res_high_po, 0.35 um wide: 1.1 times its length on a 1.0 um pitch, the 10% for heads and folds.
 - cap_mim_m3_1: (w + 1.34 um) x (l + 1.34 um), the spacing that other met3 keeps from capm.
 
-The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, for wells, taps, dummies, guard spacing and wiring. rld_bias and rld_loff take a factor of 2.4. rld_vref and rld_cmnet are regular arrays of equal resistor and MIM units with little wiring, and take a factor of 1.2.
+The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, for wells, taps, dummies, guard spacing and wiring. rld_bias, rld_loff and rld_freeze take a factor of 2.4. rld_vref and rld_cmnet are regular arrays of equal resistor and MIM units with little wiring, and take a factor of 1.2.
 
 .. list-table::
    :header-rows: 1
@@ -513,8 +516,8 @@ The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, 
      - Allowance
      - Estimate, um2
    * - rld_bias
-     - five 109/2 um pfet_01v8_lvt (nf 10), twelve 2/4 um nfet_01v8 and four 10/2 um pfet_01v8_lvt units, eleven small MOSFETs, 126 um of res_high_po
-     - 1913
+     - five 109/2 um pfet_01v8_lvt (nf 10), twelve 2/4 um nfet_01v8 and four 10/2 um pfet_01v8_lvt units, the 4/0.5 um power-down switch, eleven small MOSFETs, 126 um of res_high_po
+     - 1920
      - 2.4
      - 4600
    * - rld_vref
@@ -532,11 +535,16 @@ The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, 
      - 408
      - 2.4
      - 1000
+   * - rld_freeze
+     - 37 small MOSFETs
+     - 346
+     - 2.4
+     - 800
    * - Not drawn, estimated
      -
      -
      -
-     - 56500
+     - 57300
    * - rld_core, drawn
      -
      -
@@ -546,9 +554,9 @@ The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, 
      -
      -
      -
-     - about 89000
+     - about 90000
 
-That is 0.089 mm2 before the straps between the cells, against the 0.12 mm2 aimed for. The MIM units sit on met3 and met4, so drawing them over the poly resistors would save up to the 24750 um2 of resistor footprint in rld_vref and rld_cmnet. The estimate does not assume it.
+That is 0.090 mm2 before the straps between the cells, against the 0.12 mm2 aimed for. The MIM units sit on met3 and met4, so drawing them over the poly resistors would save up to the 24750 um2 of resistor footprint in rld_vref and rld_cmnet. The estimate does not assume it.
 
 Curves
 ------
