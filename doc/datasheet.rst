@@ -207,6 +207,72 @@ Through the PD-held ramp, RLD's current is mostly the cable's charging while the
 
 At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 0.22 ms of PD falling at every corner with the body model, and within 0.85 ms with dry 1 MOhm electrodes and 400 pF.
 
+Electrode offset and dry electrodes
+-----------------------------------
+
+A DC half-cell offset between the right-leg electrode and the arms' electrodes moves RLD's average by the offset, because the loop holds the arms' mean, and so the body, at VMID. RLD also carries the mains current through the right-leg path, so its swing is that current times the protection resistor and the electrode. The two together must stay off the rails, or the loop clips, the body carries the mains and LOFF can pulse. With wet 10 kOhm electrodes and with dry 1 MOhm electrodes at 200 pF of body, 300 mV of offset fits at every corner (cm_offset, same sign-off run, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worse of +300 and -300 mV
+     - Limit
+     - tt_1v80_27c
+     - ss_1v60_m20c
+     - ss_1v60_85c
+     - ff_1v95_m20c
+     - ff_1v95_85c
+   * - 50 Hz rejection, wet 10 kOhm electrodes, 5 V through 400 pF, dB
+     - 30
+     - 34.9
+     - 33.3
+     - 32.8
+     - 37.2
+     - 36.8
+   * - Peak LOFF at the same point, % of VDD
+     - 10
+     - 0.0001
+     - 0.0000
+     - 0.012
+     - 0.0000
+     - 0.0000
+   * - RLD's least distance to a rail at the same point, mV
+     - 
+     - 468
+     - 368
+     - 368
+     - 543
+     - 543
+   * - 50 Hz rejection, dry 1 MOhm electrodes, 5 V through 200 pF, dB
+     - 30
+     - 34.9
+     - 33.2
+     - 32.8
+     - 37.2
+     - 36.8
+   * - Peak LOFF at the same point, % of VDD
+     - 10
+     - 0.024
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - RLD's least distance to a rail at the same point, mV
+     - 
+     - 222
+     - 123
+     - 122
+     - 298
+     - 297
+
+With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
+
+ENVELOPE
+
+At 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only about 26 dB with LOFF toggling. A patch that must work with dry electrodes near 60 Hz mains needs 1.8 V or more.
+
+Wake-up and power-on with dry electrodes start with the body far from mid-rail, RLD at a rail for a few hundred microseconds, and SUM far outside LOFF's window. rld_freeze then opens Cf's path, so that the integrator keeps its state instead of winding up, and closes it again as SUM returns within about 100 mV of VMID. With resistive 1 MOhm electrodes and 400 pF the body is within 1% of mid-rail 618 to 842 us after PD falls and 768 to 922 us after a 1 us or 1 ms supply ramp (wake_up_dry and startup_dry, same sign-off run, worst at ss_1v60_85c). Before rld_freeze the same wake-up took 1115 us at ss_1v60_m20c and 1158 us at ss_1v60_85c, with the body overshooting mid-rail by 110 to 121 mV. rld_freeze draws 0.29 uA at tt and nothing in power-down, and its thresholds (98 to 118 mV from VMID over the corners, from a scratch sweep of SUM on the schematic) sit outside LOFF's, so an open lead still trips LOFF first.
+
 Lead-off flag
 -------------
 
