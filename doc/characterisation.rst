@@ -10,7 +10,7 @@ Running it
 
 ``make characterise`` draws the core, runs the commands below with ``-j 2``, carries on past a failed command, and then writes doc/characterisation_tables.rst with doc/characterisation_tables.py. Every table in this document comes from that generated file. A cell whose run left no figure reads "failed", and such runs are listed under "Failures" below. The target exits non-zero when a command or a figure failed. It is not part of CI or ``make signoff``, and it has no row of its own, so it judges nothing. Its records stay in build/characterise/.
 
-The figures in this document come from one whole run of ``make characterise`` on this tree, which took 18.1 minutes of wall-clock time with ``-j 2`` while other runs shared the machine, including the draw of the core. The commands, with their exit status and minutes:
+The figures in this document come from the commands of ``make characterise``, run on this tree's code (commit bf7e4d0 with the offset ladder reaching 300 mV) side by side rather than one after the other, with the offset envelope at ``-j 6``, while other runs shared the machine. Each was recorded as the Makefile records it, except the envelope's exit status, which was not captured. signoff sim exits 1 when a bench's post fails (checked on a bench whose post fails), and two of the envelope's posts failed, so its status reads exit 1. The commands, with their exit status and minutes:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin commands
@@ -88,25 +88,13 @@ Electrode offset at the dry point
 
 cm_offset_envelope runs benches/cm_offset_envelope.sp, the whole driver with resistive 1 MOhm electrodes, 400 pF of body and 5 V of mains, with a ladder of right-leg electrode offsets from 0 to +300 mV and to -300 mV, in 25 mV steps up to 100 mV and 50 mV steps beyond. measure/cm_offset_envelope.py judges each rung as the cm_offset rows do (50 Hz or 60 Hz rejection of at least 30 dB against the passive leg, LOFF's peak under 10% of VDD) and prints the largest offset held on each side, counting outward from zero until the first rung that fails. The ladder must reach a failing rung on each side, or the run fails. If the point already fails with no offset, it prints zero_held = 0 and no offset is held. ``make characterise`` runs it at the five corners with VDD at 1.6 and 1.8 V and the mains at 50 and 60 Hz, which takes about 20 minutes for each of the 20 runs when six run at once.
 
-The mains swing at this point is about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz, whatever the corner, because it is the mains current through the right-leg path. So at 1.6 V the 60 Hz case clips with no offset at all. Two scratch runs of the bench at ss_1v60_m20c (extracted core, ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --corner ss_1v60_m20c --at frequency=50 --at vdd=1.6``, and the same at 60 Hz) gave:
+The mains swing at this point is about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz, whatever the corner, because it is the mains current through the right-leg path. Each cell below gives the largest offset held on the positive and on the negative side, or, where no offset is held, the rejection and LOFF's peak with none. VDD is set by ``--at`` at every corner, so the fast corners run at 1.6 V and the slow ones at 1.8 V as well. Extracted core.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characterisation_tables.rst
+   :start-after: .. begin offset_envelope
+   :end-before: .. end offset_envelope
 
-   * - Mains
-     - Rejection with no offset
-     - Held, positive
-     - Held, negative
-   * - 50 Hz, 1.6 V
-     - 33.2 dB
-     - 100 mV
-     - 75 mV
-   * - 60 Hz, 1.6 V
-     - 25.8 dB, LOFF high
-     - none
-     - none
-
-The whole run of ``make characterise`` with this bench has not been made yet, so doc/characterisation_tables.rst has no table for it.
+At 1.6 V and 60 Hz the point clips with no offset at every corner, with 25.6 to 26.5 dB of rejection and LOFF high. At 1.8 V, 50 mV is held at 60 Hz at three corners. At both fast corners the 60 Hz, 1.8 V run gave no figure: at +75 mV the driven body's residue still moved by 0.41 and 0.45 mV between the last two periods, so measure/cm_offset.py refused the record as unsettled (listed under "Failures" below). That rung sits just past where RLD starts to clip, and the record was not examined further.
 
 Mismatch at ss_1v60_m20c
 ------------------------
@@ -117,7 +105,7 @@ Two runs use the 40 fixed seeds of signoff at ss_1v60_m20c. mirror_ratio runs in
    :start-after: .. begin seeds
    :end-before: .. end seeds
 
-The IFPC mirror ratio has a sigma of 6.2% about its mean of 33.20 (N is 33 by design). The body error has a sigma of 2.45 mV, which is the amplifier's untrimmed offset carried to the body by the integrator. 38 of the 40 seeds stay within the 5 mV of cm_regulation, and the worst reaches 7.67 mV. cm_regulation judges the circuit without mismatch, which gives 0.96 mV at this corner in the sign-off run, so the figure over seeds belongs to the datasheet and gates nothing. This is the body error with mismatch that the design review raised, and trimming the offset is its remedy.
+The IFPC mirror ratio has a sigma of 5.9% about its mean of 33.23 (N is 33 by design). The body error has a sigma of 3.37 mV, which is the amplifier's untrimmed offset carried to the body by the integrator. 33 of the 40 seeds stay within the 5 mV of cm_regulation, and the worst reaches 6.79 mV. The run before the anti-windup, the bias's power-down switch and OUT1's LVT pull-up gave 2.45 mV of sigma and 38 of 40 seeds within 5 mV. The offset row's 3 sigma bound over the same seeds moved with those devices from 9.7 to 10.8 mV as well, and the design notes (section "Offset and the IFPC mirror") take that for the seeds' draws falling differently. cm_regulation judges the circuit without mismatch, which gives 0.96 mV at this corner in the sign-off run, so the figure over seeds belongs to the datasheet and gates nothing. This is the body error with mismatch that the design review raised, and trimming the offset is its remedy.
 
 Records for plots
 -----------------

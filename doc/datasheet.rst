@@ -627,7 +627,7 @@ That is 0.090 mm2 before the straps between the cells, against the 0.12 mm2 aime
 Curves
 ------
 
-Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up and model curves come from the records of the same ``signoff run signoff/rld_driver.toml``, read from the run's folder build/signoff/rld_driver/spec/, and the rejection and mains curves from the records of ``make characterise`` in build/characterise/.
+Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up and model curves come from the records of the same ``signoff run signoff/rld_driver.toml`` (commit bf7e4d0), read from the run's folder build/signoff/rld_driver/spec/, and the rejection and mains curves from the records of the characterisation runs in build/characterise/ (the characterisation, section "Running it").
 
 .. figure:: plots/open_loop_120p.png
 
@@ -643,7 +643,7 @@ Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up
 
 .. figure:: plots/startup_slow.png
 
-   Start-up of the whole driver with the body model from a 1 ms supply ramp. The dotted lines mark where the body stays within 1% of mid-rail. Extracted core with the other cells as schematics. Records: startup/tt_1v80_27c and startup/ss_1v60_m20c (startup_slow.txt). The startup row's figure is the worse of the 1 us and 1 ms ramps, which is the 1 us ramp at every corner.
+   Start-up of the whole driver with the body model from a 1 ms supply ramp. The dotted lines mark where the body stays within 1% of mid-rail. Extracted core with the other cells as schematics. Records: startup/tt_1v80_27c and startup/ss_1v60_m20c (startup_slow.txt). The startup row's figure is the worse of the 1 us and 1 ms ramps, which is the 1 us ramp at every corner. At tt_1v80_27c the body runs ahead of VDD/2 during the ramp, by up to about 0.27 V near 780 us, and drops back before the ramp ends.
 
 .. figure:: plots/rld_core_layout.png
 
