@@ -10,7 +10,7 @@ Running it
 
 ``make characterise`` draws the core, runs the commands below with ``-j 2``, carries on past a failed command, and then writes doc/characterisation_tables.rst with doc/characterisation_tables.py. Every table in this document comes from that generated file. A cell whose run left no figure reads "failed", and such runs are listed under "Failures" below. The target exits non-zero when a command or a figure failed. It is not part of CI or ``make signoff``, and it has no row of its own, so it judges nothing. Its records stay in build/characterise/.
 
-The figures in this document come from the commands of ``make characterise``, run on this tree's code (commit bf7e4d0 with the offset ladder reaching 300 mV) side by side rather than one after the other, with the offset envelope at ``-j 6``, while other runs shared the machine. Each was recorded as the Makefile records it, except the envelope's exit status, which was not captured. signoff sim exits 1 when a bench's post fails (checked on a bench whose post fails), and two of the envelope's posts failed, so its status reads exit 1. The commands, with their exit status and minutes:
+The figures in this document come from the commands of ``make characterise``, run on the circuits of commit bf7e4d0 side by side rather than one after the other, with the offset envelope at ``-j 6``, while other runs shared the machine. Each was recorded as the Makefile records it, except the envelope's exit status, which was not captured. signoff sim exits 1 when a bench's post fails (checked on a bench whose post fails), and two of the envelope's posts failed, so its status reads exit 1. The commands, with their exit status and minutes:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin commands

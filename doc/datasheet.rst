@@ -267,9 +267,13 @@ A DC half-cell offset between the right-leg electrode and the arms' electrodes m
 
 With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
 
-ENVELOPE
+.. include:: characterisation_tables.rst
+   :start-after: .. begin offset_envelope
+   :end-before: .. end offset_envelope
 
-At 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only about 26 dB with LOFF toggling. A patch that must work with dry electrodes near 60 Hz mains needs 1.8 V or more.
+Each cell gives the largest offset held on the positive and on the negative side, on a ladder of 25 mV steps up to 100 mV and 50 mV beyond, from ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8`` on the extracted core (the characterisation, section "Electrode offset at the dry point"). At both fast corners the 60 Hz, 1.8 V run gave no figure, because at +75 mV the body's residue had not settled by the end of the run.
+
+At 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only 25.6 to 26.5 dB with LOFF toggling. A patch that must work with dry electrodes and 400 pF of body near 60 Hz mains needs 1.8 V, and even then holds about 50 mV of offset.
 
 Wake-up and power-on with dry electrodes start with the body far from mid-rail, RLD at a rail for a few hundred microseconds, and SUM far outside LOFF's window. rld_freeze then opens Cf's path, so that the integrator keeps its state instead of winding up, and closes it again as SUM returns within about 100 mV of VMID. With resistive 1 MOhm electrodes and 400 pF the body is within 1% of mid-rail 618 to 842 us after PD falls and 768 to 922 us after a 1 us or 1 ms supply ramp (wake_up_dry and startup_dry, same sign-off run, worst at ss_1v60_85c). Before rld_freeze the same wake-up took 1115 us at ss_1v60_m20c and 1158 us at ss_1v60_85c, with the body overshooting mid-rail by 110 to 121 mV. rld_freeze draws 0.29 uA at tt and nothing in power-down, and its thresholds (98 to 118 mV from VMID over the corners, from a scratch sweep of SUM on the schematic) sit outside LOFF's, so an open lead still trips LOFF first.
 
@@ -477,7 +481,7 @@ The body error (cm_regulation) and the supply current are judged without mismatc
    signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40
    signoff sim signoff/characterise/rld_characterise.toml cm_loop --corner ss_1v60_m20c --samples 40 -j 2
 
-The second is part of ``make characterise`` (the characterisation, section "Mismatch at ss_1v60_m20c").
+The second is part of ``make characterise`` (the characterisation, section "Mismatch at ss_1v60_m20c") and comes from this tree's run. The tt column comes from commit 11fcbed, before the anti-windup, the bias's power-down switch and OUT1's LVT pull-up, and was not run again. With those devices the same 40 seeds at ss_1v60_m20c give a wider spread than before (2.45 mV of sigma and 2 of 40 over 5 mV then), which the design notes take for the seeds' draws falling differently.
 
 .. list-table::
    :header-rows: 1
@@ -487,13 +491,13 @@ The second is part of ``make characterise`` (the characterisation, section "Mism
      - ss_1v60_m20c
    * - Body error, largest deviation from VDD/2, worst seed
      - 6.85 mV
-     - 7.67 mV
+     - 6.79 mV
    * - Body error, mean and sigma (signed)
      - 0.46 and 2.27 mV
-     - 0.61 and 2.45 mV
+     - 0.61 and 3.37 mV
    * - Seeds with a body error over 5 mV
      - 2 of 40
-     - 2 of 40
+     - 7 of 40
    * - Supply current, mean and sigma
      - 113.6 and 5.1 uA
      - not read
