@@ -297,42 +297,42 @@ The trip points, from the slow sweep of SUM about VMID through 2.25 MOhm (loff_t
      - Hysteresis, mV
      - Supply current, tripped, uA
    * - tt_1v80_27c
-     - 56.2
+     - 55.6
      - 29.1
      - -55.9
      - -29.4
-     - 26.6
+     - 26.5
      - 0.88
    * - ss_1v60_m20c
      - 48.9
      - 25.7
-     - -49.0
+     - -48.9
      - -25.7
      - 23.2
      - 0.72
    * - ss_1v60_85c
      - 64.6
-     - 33.4
+     - 33.0
      - -64.9
      - -33.8
-     - 31.2
+     - 31.1
      - 0.78
    * - ff_1v95_m20c
      - 49.3
      - 26.2
-     - -49.6
+     - -49.5
      - -26.1
      - 23.2
      - 1.03
    * - ff_1v95_85c
      - 64.9
-     - 33.8
+     - 33.9
      - -65.3
      - -34.2
-     - 31.1
+     - 31.0
      - 1.10
 
-The thresholds are PTAT, like the bias, because each comparator's pair is four units against one in weak inversion. The 1 uA budget of the comparator is stated at tt, where it draws 0.88 uA tripped and 0.57 uA with SUM inside the window (block_current). Over 40 seeds at ss_1v60_m20c the trip points spread as follows (``signoff sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40``, then measure/seeds.py on each figure, as ``make loff_seeds`` does; schematic flag and bias):
+The thresholds are PTAT, like the bias, because each comparator's pair is four units against one in weak inversion. The 1 uA budget of the comparator is stated at tt, where it draws 0.88 uA tripped and 0.57 uA with SUM inside the window (block_current). Over 40 seeds at ss_1v60_m20c the trip points spread as follows (``signoff sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40``, then measure/seeds.py on each figure, as ``make loff_seeds`` does; schematic flag and bias, run before the bias's power-down switch and not run again):
 
 .. list-table::
    :header-rows: 1
