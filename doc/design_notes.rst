@@ -86,7 +86,7 @@ Anti-windup
 
    The cell has two comparators of the lead-off flag's kind, with a 16:1 input ratio in place of 4:1, so they trip at n UT ln 16 from VMID, about twice the flag's window at every corner and far inside an open lead's excursion. A scratch sweep of SUM through the cell (schematic, with rld_bias and rld_vref) put the thresholds 98 to 118 mV from VMID over the five corners, against the flag's 49 to 65 mV. Their NOR drives an nfet_01v8 switch (4/0.5 um) between SUM and Cf's top plate, which is now a port of rld_cmnet (CF). An NMOS alone is used because a PMOS would forward-bias its drain into the n-well once RLD railed high lifts CF above VDD. Only gates sit on VMID and the comparators draw from the supplies, 0.29 uA at tt (0.45 uA with SUM outside the window). In power-down the comparator outputs are held low, so the switch stays closed and Cf is held as before. The comparators have no hysteresis, so the switch's gate passes slowly through mid-supply and eases Cf back in as SUM returns.
 
-   Three ways were compared first in a small Python model of the loop (scratch, not kept) with the ss_1v60_m20c values (ideal amplifier of 0.9 MHz with rails, Cf, Rz, Cs, R_eq and the body path), which reproduced the overshoot (1105 us without anti-windup). A clamp on SUM at 80 to 300 mV from VMID gave 1074 to 1097 us, because Cf still charges through Rz from the railed RLD to the clamped SUM. A switch that shorts Cf while RLD is railed gave 835 to 867 us: the loop then leaves the rail on Rz's proportional path with the body still about 170 mV low, and settles on the slow Rz Cf tail. Opening Cf's path while SUM is beyond 80 to 130 mV gave 718 to 820 us. On the extracted core the dry wake-up now takes 620 to 846 us and the dry start-up 765 to 918 us over the corners (``signoff sim signoff/rld_driver.toml pd_wake --samples 0`` and the same for startup, worst at ss_1v60_85c). With the switch's gate tied to VDD in a scratch copy, the dry wake-up had not settled 1100 us after PD fell at either slow corner. The wet wake-up also became faster (216 us at worst, from 327 us), and no small-signal row moved by more than 0.2 deg or 0.3 uA (supply current 113.8 uA at tt).
+   Three ways were compared first in a small Python model of the loop (scratch, not kept) with the ss_1v60_m20c values (ideal amplifier of 0.9 MHz with rails, Cf, Rz, Cs, R_eq and the body path), which reproduced the overshoot (1105 us without anti-windup). A clamp on SUM at 80 to 300 mV from VMID gave 1074 to 1097 us, because Cf still charges through Rz from the railed RLD to the clamped SUM. A switch that shorts Cf while RLD is railed gave 835 to 867 us: the loop then leaves the rail on Rz's proportional path with the body still about 170 mV low, and settles on the slow Rz Cf tail. Opening Cf's path while SUM is beyond 80 to 130 mV gave 718 to 820 us. On the extracted core the dry wake-up now takes 618 to 842 us and the dry start-up 768 to 922 us over the corners (wake_up_dry and startup_dry in the sign-off run of ``.ci/run`` on commit bf7e4d0, worst at ss_1v60_85c, with OUT1's LVT pull-up in). With the switch's gate tied to VDD in a scratch copy, the dry wake-up had not settled 1100 us after PD fell at either slow corner. The wet wake-up also became faster (216 us at worst, from 327 us), and no small-signal row moved by more than 0.2 deg or 0.3 uA (supply current 113.8 uA at tt).
 
    An offset source in the right-leg electrode (benches/body_params.sp, parameter offset, 0 by default) moves RLD's average by the offset. cm_offset judges +300 and -300 mV with wet 10 kOhm electrodes and 400 pF, and with dry 1 MOhm electrodes and 200 pF, where 0.38 V of mains swing and 0.3 V of offset leave about 0.12 V to the rail at 1.6 V. The rejection comes from the transient, because RLD may clip: measure/cm_offset.py projects the driven and passive bodies on 50 Hz over the last three periods after 20 ms of settling, as measure/mains.py does for the ladder, and also takes LOFF's peak. At the dry point with 400 pF and +300 mV, where the supply leaves no room, the bench reads 19.1 dB and LOFF at 100% of VDD (ss_1v60_m20c), so it fails a clipped loop.
 
