@@ -44,11 +44,20 @@ def sweep_offset(time):
     return np.interp(time, knots, levels)
 
 
+def place_edge(flag, j, rising, fraction):
+    """One edge across samples j - 1 and j, crossing half the supply at the given fraction of
+    the step between them."""
+    half = SUPPLY / 2
+    if rising:
+        flag[j - 1], flag[j] = half * (1 - fraction), half * (2 - fraction)
+    else:
+        flag[j - 1], flag[j] = half * (1 + fraction), half * fraction
+
+
 def flag_of(offset, trips):
     """LOFF of a window comparator with hysteresis. Each edge takes one sample, placed so that
     LOFF crosses half the supply exactly where SUM crosses the threshold."""
     upper_rise, upper_fall, lower_fall, lower_rise = trips
-    half = SUPPLY / 2
     state = False
     flag = np.zeros_like(offset)
     for j, value in enumerate(offset):
@@ -60,11 +69,7 @@ def flag_of(offset, trips):
             changed = value >= upper_rise or value <= lower_fall
         if changed:
             state = not state
-            fraction = (threshold - offset[j - 1]) / (value - offset[j - 1])
-            if state:
-                flag[j - 1], flag[j] = half * (1 - fraction), half * (2 - fraction)
-            else:
-                flag[j - 1], flag[j] = half * (1 + fraction), half * fraction
+            place_edge(flag, j, state, (threshold - offset[j - 1]) / (value - offset[j - 1]))
             continue
         flag[j] = SUPPLY if state else 0.0
     return flag
@@ -74,7 +79,6 @@ def flag_by_direction(offset, trips):
     """LOFF that rises when SUM crosses a trip point outwards and falls when it crosses a
     release point inwards, whichever is nearer VMID, with edges placed as in flag_of."""
     upper_rise, upper_fall, lower_fall, lower_rise = trips
-    half = SUPPLY / 2
     state = False
     flag = np.zeros_like(offset)
     for j in range(1, len(offset)):
@@ -87,11 +91,7 @@ def flag_by_direction(offset, trips):
             points += [lower_fall] if before > lower_fall >= value else []
         if points:
             state = not state
-            fraction = (points[0] - before) / (value - before)
-            if state:
-                flag[j - 1], flag[j] = half * (1 - fraction), half * (2 - fraction)
-            else:
-                flag[j - 1], flag[j] = half * (1 + fraction), half * fraction
+            place_edge(flag, j, state, (points[0] - before) / (value - before))
             continue
         flag[j] = SUPPLY if state else 0.0
     return flag
