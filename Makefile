@@ -30,10 +30,16 @@ test: $(VENV_READY)
 	$(VENV)/bin/python -m pytest -q tests
 
 # Drawn cells, into build/gds/, with $PYTHON_EXE where it has the klayout module and the
-# project's venv, whose requirements carry klayout, everywhere else
+# project's venv, whose requirements carry klayout, everywhere else. The leaves come first,
+# because the top level reads their GDS.
 KLAYOUT_PYTHON = $(if $(PYTHON_EXE),$(shell "$(PYTHON_EXE)" -c "import klayout.db" >/dev/null 2>&1 && echo "$(PYTHON_EXE)"))
+LEAF_LAYOUTS := $(filter-out layout/rld_driver.py,$(wildcard layout/rld_*.py))
+TOP_LAYOUT := $(wildcard layout/rld_driver.py)
 gds: $(VENV_READY)
-	$(or $(KLAYOUT_PYTHON),$(VENV)/bin/python) layout/rld_core.py
+	@set -e; for script in $(LEAF_LAYOUTS) $(TOP_LAYOUT); do \
+		echo "$(or $(KLAYOUT_PYTHON),$(VENV)/bin/python) $$script"; \
+		$(or $(KLAYOUT_PYTHON),$(VENV)/bin/python) $$script; \
+	done
 
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
 signoff: $(VENV_READY) gds
