@@ -13,7 +13,7 @@ VENV_READY := $(VENV)/.installed
 BASE_PYTHON := $(shell command -v $(PYTHON))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test gds signoff release diagnostics sim crossings characterise datasheet venv clean
+.PHONY: all test gds lef signoff release diagnostics sim crossings characterise datasheet venv clean
 
 all: test signoff
 
@@ -41,8 +41,15 @@ gds: $(VENV_READY)
 		$(or $(KLAYOUT_PYTHON),$(VENV)/bin/python) $$script; \
 	done
 
+# LEF of the drawn driver, by Magic from its GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: gds
+	@mkdir -p build/lef; rm -f build/lef/rld_driver.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/magic.log 2>&1 </dev/null
+	@test -s build/lef/rld_driver.lef || { echo "Magic wrote no LEF, see build/lef/magic.log" >&2; exit 1; }
+
 # Every configuration in signoff/, whole. The verdict is the last line of each run.
-signoff: $(VENV_READY) gds
+signoff: $(VENV_READY) gds lef
 	@echo "== signoff/pending, what is not met or not built yet"
 	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
@@ -52,7 +59,7 @@ signoff: $(VENV_READY) gds
 
 # The release bars on every configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # (exit 0) means that every open item is an out-of-reach row that may stand at a release.
-release: $(VENV_READY) gds
+release: $(VENV_READY) gds lef
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config --release"; \
 		$(SIGNOFF) run $$config --release -j $(JOBS); \
@@ -89,7 +96,7 @@ RUN ?= build/signoff/rld_driver
 DATASHEET_WITHOUT ?=
 datasheet: $(VENV_READY)
 	$(VENV)/bin/python doc/datasheet_table.py $(RUN)/spec/values.csv signoff/rld_driver.toml doc/datasheet_table.rst $(DATASHEET_WITHOUT)
-	$(VENV)/bin/python doc/plots.py --run $(RUN) --characterise $(CHARACTERISE_OUT) --gds build/gds/rld_core.gds --out doc/plots
+	$(VENV)/bin/python doc/plots.py --run $(RUN) --characterise $(CHARACTERISE_OUT) --gds build/gds --out doc/plots
 # Characterisation of the whole driver, outside CI. Every run goes on after a failure, and
 # doc/characterisation_tables.rst records the figures, the failures, and each command with its
 # exit status and time.

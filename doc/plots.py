@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet curves from the records of a sign-off run of rld_driver, the characterisation runs
-and the drawn core."""
+and the drawn core and driver."""
 
 import argparse
 import os
@@ -57,7 +57,7 @@ LAYERS = [
     ("capm", (89, 44), "#7a4a2a"),
     ("met4", (71, 20), "#9a9a9a"),
 ]
-TOP_CELL = "rld_core"
+LAYOUT_CELLS = ["rld_core", "rld_driver"]
 
 
 def record(path):
@@ -199,8 +199,9 @@ def mains_curves(path):
 
 # layout
 
-def layout_shapes(path):
-    """Merged polygons of each drawn layer of the top cell, in um, and the cell's box."""
+def layout_shapes(path, top_cell):
+    """Merged polygons of each drawn layer of the top cell and its subcells, in um, and the
+    cell's box."""
     try:
         import klayout.db as db
     except ImportError:
@@ -214,9 +215,9 @@ def layout_shapes(path):
     except RuntimeError as error:
         raise MeasureError(f"{path}: cannot read ({str(error).splitlines()[0]})")
     tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != TOP_CELL:
+    if len(tops) != 1 or tops[0].name != top_cell:
         names = ", ".join(cell.name for cell in tops) or "none"
-        raise MeasureError(f"{path}: top cell is {names}, expected {TOP_CELL}")
+        raise MeasureError(f"{path}: top cell is {names}, expected {top_cell}")
     top = tops[0]
 
     shapes = {}
@@ -224,7 +225,7 @@ def layout_shapes(path):
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         if region.is_empty():
-            raise MeasureError(f"{path}: no {name} ({number}/{datatype}) in {TOP_CELL}")
+            raise MeasureError(f"{path}: no {name} ({number}/{datatype}) in {top_cell}")
         polygons = []
         for polygon in region.merged().each():
             points = [(point.x * layout.dbu, point.y * layout.dbu)
@@ -365,26 +366,27 @@ def draw_mains(corner, curve, path):
                     f"(record cm_mains/{corner}/mains_5v.txt)")
 
 
-def draw_layout(shapes, box, path):
+def draw_layout(name, shapes, box, path):
     left, bottom, right, top = box
     fig, axis = figure(height=4.4)
     handles = []
-    for name, _, colour in LAYERS:
-        axis.add_collection(PolyCollection(shapes[name], facecolors=colour, edgecolors="none",
+    for layer, _, colour in LAYERS:
+        axis.add_collection(PolyCollection(shapes[layer], facecolors=colour, edgecolors="none",
                                            alpha=0.55))
-        handles.append(Patch(color=colour, alpha=0.55, label=name))
+        handles.append(Patch(color=colour, alpha=0.55, label=layer))
     axis.set_xlim(left, right)
     axis.set_ylim(bottom, top)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")
-    axis.set_title(f"rld_core, {right - left:.0f} x {top - bottom:.0f} um", fontsize=10)
+    axis.set_title(f"{name}, {right - left:.0f} x {top - bottom:.0f} um", fontsize=10)
     axis.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(fig, path)
 
 
 def make_plots(run, gds, out, characterise):
-    """Read every record first, so that a missing one writes no plot at all."""
+    """Read every record first, so that a missing one writes no plot at all. gds is the folder
+    of the drawn cells."""
     loops = {corner: loop_curve(os.path.join(loop_folder(run, corner), "loop.txt"))
              for corner in LOOP_CORNERS}
     steps = {}
@@ -405,13 +407,14 @@ def make_plots(run, gds, out, characterise):
                   for corner in REJECTION_CORNERS}
     mains = mains_curves(os.path.join(characterise, "cm_mains", "spec", "cm_mains", MAINS_CORNER,
                                       "mains_5v.txt"))
-    shapes, box = layout_shapes(gds)
+    layouts = {cell: layout_shapes(os.path.join(gds, f"{cell}.gds"), cell) for cell in LAYOUT_CELLS}
 
     plots = [("open_loop_120p.png", draw_loop, (loops,))]
     plots += [(f"step_{corner}.png", draw_step, (corner, edges, extra))
               for corner, (edges, extra) in steps.items()]
     plots += [("startup_slow.png", draw_startup, (startups,)),
-              ("rld_core_layout.png", draw_layout, (shapes, box)),
+              ("rld_core_layout.png", draw_layout, ("rld_core", *layouts["rld_core"])),
+              ("rld_driver_layout.png", draw_layout, ("rld_driver", *layouts["rld_driver"])),
               ("rejection_frequency.png", draw_rejection, (rejections,)),
               ("mains_50hz.png", draw_mains, (MAINS_CORNER, mains))]
 
@@ -430,7 +433,7 @@ def main(argv=None):
                         help="folder of a run of signoff/rld_driver.toml")
     parser.add_argument("--characterise", default="build/characterise",
                         help="folder of the runs of make characterise")
-    parser.add_argument("--gds", default="build/gds/rld_core.gds")
+    parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     try:

@@ -8,9 +8,4 @@ Xcmnet ELA ERA SUM CF RLD VSS rld_cmnet
 Xfreeze VDD VSS SUM CF VMID VBN PD rld_freeze
 Xloff VDD VSS SUM VMID VBN PD LOFF rld_loff
 
-* Wire load estimates
-Cwire_sum SUM VSS 20f
-Cwire_vmid VMID VSS 20f
-Cwire_rld RLD VSS 50f
-
 .ends rld_driver

@@ -71,7 +71,10 @@ def make_run(root, loop="loop_two_pole.txt", step="step_settle_slow_rise.txt",
     folder = characterise / "cm_mains" / "spec" / "cm_mains" / plots.MAINS_CORNER
     folder.mkdir(parents=True)
     (folder / "mains_5v.txt").write_text(mains_text())
-    return str(root / "run"), make_gds(root / "rld_core.gds"), str(characterise)
+    (root / "gds").mkdir()
+    make_gds(root / "gds" / "rld_core.gds")
+    make_gds(root / "gds" / "rld_driver.gds", top="rld_driver")
+    return str(root / "run"), str(root / "gds"), str(characterise)
 
 
 def run_script(run, gds, characterise, out):
@@ -245,7 +248,7 @@ def test_missing_mains_fails(tmp_path):
 # layout
 
 def test_layout_shapes(tmp_path):
-    shapes, box = plots.layout_shapes(make_gds(tmp_path / "core.gds"))
+    shapes, box = plots.layout_shapes(make_gds(tmp_path / "core.gds"), "rld_core")
     assert box == pytest.approx((0, 0, 10, 5))
     assert shapes["met1"] == [[(0, 0), (0, 5), (10, 5), (10, 0)]]
     assert len(shapes) == len(plots.LAYERS)
@@ -257,18 +260,19 @@ def test_layout_shapes(tmp_path):
 ])
 def test_bad_layout_fails(tmp_path, options, reason):
     with pytest.raises(MeasureError, match=reason):
-        plots.layout_shapes(make_gds(tmp_path / "core.gds", **options))
+        plots.layout_shapes(make_gds(tmp_path / "core.gds", **options), "rld_core")
 
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(MeasureError, match="GDS not found"):
-        plots.layout_shapes(str(tmp_path / "none.gds"))
+        plots.layout_shapes(str(tmp_path / "none.gds"), "rld_core")
 
 
 # whole script
 
 PLOTS = ["open_loop_120p.png", "step_tt_1v80_27c.png", "step_ss_1v60_m20c.png",
-         "startup_slow.png", "rld_core_layout.png", "rejection_frequency.png", "mains_50hz.png"]
+         "startup_slow.png", "rld_core_layout.png", "rld_driver_layout.png",
+         "rejection_frequency.png", "mains_50hz.png"]
 
 
 def test_every_plot_written(tmp_path):
