@@ -62,9 +62,4 @@ xin_n2 CLOSE LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * threshold at ss_1v60_m20c, and W/L 8 keeps it far below Rz there.
 xswitch SUM CLOSE CF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Wire estimates
-cw_ou OU VSS 2f
-cw_ol OL VSS 2f
-cw_nb NB VSS 5f
-
 .ends rld_freeze

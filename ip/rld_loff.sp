@@ -62,9 +62,4 @@ xin_n2 INSIDE LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xout_p LOFF INSIDE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a digital input and its wire
 xout_n LOFF INSIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Wire estimates
-cw_ou OU VSS 2f
-cw_ol OL VSS 2f
-cw_nb NB VSS 5f
-
 .ends rld_loff

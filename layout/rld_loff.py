@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Layout of rld_loff, the lead-off window comparator, on sky130A."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rld_core as core  # noqa: E402
+
+PORTS = ["VDD", "VSS", "SUM", "VMID", "VBN", "PD", "LOFF"]
+
+TRACK = 600
+TRACK_PITCH = 1000
+POWER_TRACK = 2000
+PAD = 1000
+PAD_GAP = 3000          # the top level reaches each pad from below on met3
+PAD_TOP = -1000
+WELL_STEP = 1500        # between substrate rows and an n-well row
+
+
+def mos(kind, width, length, fingers, drain, gate, source, name="device"):
+    return core.Unit(name, kind, core.um(width), core.um(length), fingers, drain, gate, source)
+
+
+def dummy(unit, net):
+    return core.Unit("dummy", unit.kind, unit.width, unit.length, unit.fingers, net, net, net)
+
+
+def small(kind, drain, gate, source, width=0.42, length=0.5):
+    return mos(kind, width, length, 1, drain, gate, source)
+
+
+# Placement
+
+def input_row():
+    """Both input pairs, 8/1 um units of two 4/1 fingers sharing their tail strips.
+
+    Upper comparator, left half: dummy, ref, ref, SUM, hys, ref, ref, dummy. The weak unit and
+    its switched hysteresis unit sit in the middle with two reference units on each side, so
+    the four VMID units and the SUM pair share one centroid. The lower comparator on the right
+    half is its mirror image about the cell's axis, with the roles of SUM and VMID exchanged.
+    """
+    def unit(drain, gate, tail):
+        return mos("nfet", 4, 1, 2, drain, gate, tail)
+
+    upper_ref = unit("DU", "VMID", "TU")
+    upper = [dummy(upper_ref, "TU"), upper_ref, unit("DU", "VMID", "TU"),
+             unit("OU", "SUM", "TU"), unit("XU", "SUM", "TU"),
+             unit("DU", "VMID", "TU"), unit("DU", "VMID", "TU"), dummy(upper_ref, "TU")]
+    lower_ref = unit("DL", "SUM", "TL")
+    lower = [dummy(lower_ref, "TL"), lower_ref, unit("DL", "SUM", "TL"),
+             unit("XL", "VMID", "TL"), unit("OL", "VMID", "TL"),
+             unit("DL", "SUM", "TL"), unit("DL", "SUM", "TL"), dummy(lower_ref, "TL")]
+    return core.Row("input", upper + lower, "VSS", None)
+
+
+def bias_row():
+    """Tails and output pull-downs off NB, 2/8 um, mirror images about the axis, with the
+    power-down control and the NOR's NMOS between them."""
+    def long(drain, source):
+        return mos("nfet", 2, 8, 1, drain, "NB", source)
+
+    # Drain and source are written the other way round where that lets neighbours share a strip.
+    units = [small("nfet", "XU", "UP", "OU"), small("nfet", "UP", "PD", "VSS"),
+             long("VSS", "UP"), long("TU", "VSS"),
+             small("nfet", "VSS", "PD", "PDB"), small("nfet", "NB", "PD", "VSS"),
+             small("nfet", "VBN", "PDB", "NB"),
+             small("nfet", "VSS", "UP", "INSIDE"), small("nfet", "INSIDE", "LO", "VSS"),
+             small("nfet", "LOFF", "INSIDE", "VSS", width=0.5),
+             long("VSS", "TL"), long("LO", "VSS"),
+             small("nfet", "LO", "PD", "VSS"), small("nfet", "OL", "LO", "XL")]
+    return core.Row("bias", units, "VSS", None)
+
+
+def load_row():
+    """PMOS loads, 2/8 um LVT: dummy, diode, mirror on the left for the upper comparator and
+    the mirror image on the right for the lower, each pair sharing its VDD strip."""
+    upper_diode = mos("plvt", 2, 8, 1, "VDD", "DU", "DU")
+    lower_diode = mos("plvt", 2, 8, 1, "DL", "DL", "VDD")
+    units = [dummy(upper_diode, "DU"), upper_diode, mos("plvt", 2, 8, 1, "OU", "DU", "VDD"),
+             mos("plvt", 2, 8, 1, "VDD", "DL", "OL"), lower_diode, dummy(lower_diode, "DL")]
+    return core.Row("load", units, "VDD", "VDD")
+
+
+def logic_row():
+    """Standard-threshold PMOS: power-down holds in pairs on one VDD strip, output stages,
+    NOR, inverter and PDB."""
+    def pmos(drain, gate, source, width=0.42, length=0.5):
+        return small("pfet", drain, gate, source, width, length)
+
+    units = [pmos("VDD", "PDB", "TU"), pmos("DU", "PDB", "VDD"),
+             pmos("VDD", "PDB", "OU"), pmos("XU", "PDB", "VDD"),
+             pmos("VDD", "OU", "UP", 1, 1), pmos("LO", "OL", "VDD", 1, 1),
+             pmos("LOFF", "INSIDE", "VDD", 1),
+             pmos("VDD", "PD", "PDB", 0.84), pmos("NOR", "UP", "VDD", 0.84),
+             pmos("INSIDE", "LO", "NOR", 0.84),
+             pmos("VDD", "PDB", "TL"), pmos("DL", "PDB", "VDD"),
+             pmos("VDD", "PDB", "OL"), pmos("XL", "PDB", "VDD")]
+    return core.Row("logic", units, "VDD", "VDD")
+
+
+# Wiring
+
+def stack(canvas, rows):
+    """Rows bottom to top from y = 0, one n-well over each run of rows on the same well net."""
+    buses = []
+    wells = []
+    y = 0
+    previous = None
+    for row in rows:
+        if previous is not None and row.well != previous:
+            y += WELL_STEP
+        top, well = core.draw_row(canvas, row, y, buses)
+        if well and row.well == previous:
+            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
+                         max(wells[-1][2], well[2]), well[3])
+        elif well:
+            wells.append(well)
+        previous = row.well
+        y = top + core.ROW_GAP
+    for well in wells:
+        canvas.box("nwell", *well)
+    return buses
+
+
+def track_slots(buses, ports):
+    """x of each net's met3 track over the rows, ports first and spread over the width."""
+    left = min(bus[3] for bus in buses)
+    right = max(bus[4] for bus in buses)
+    nets = []
+    for net, *_ in buses:
+        if net not in nets:
+            nets.append(net)
+
+    def preferred(net):
+        spans = [(bus[3] + bus[4]) / 2 for bus in buses if bus[0] == net]
+        return sum(spans) / len(spans)
+
+    def width(net):
+        return POWER_TRACK if net in core.POWER else TRACK
+
+    # port tracks, in the order of their buses, at least PAD_GAP apart
+    placed = {}
+    order = sorted(ports, key=preferred)
+    widths = [max(width(net), PAD) for net in order]
+    needed = sum(widths) + PAD_GAP * (len(order) - 1)
+    spare = max(0, (right - left) - needed) // (len(order) - 1)
+    x = left + ((right - left) - needed - spare * (len(order) - 1)) // 2
+    for net, size in zip(order, widths):
+        placed[net] = (core.snap(x), core.snap(x + width(net)))
+        x += size + PAD_GAP + spare
+
+    # other nets on the nearest free slot
+    for net in sorted(nets, key=preferred):
+        if net in placed:
+            continue
+        if sum(bus[0] == net for bus in buses) < 2:
+            continue
+        best = None
+        x = left
+        while x + TRACK <= right:
+            free = all(x + TRACK + TRACK_PITCH - TRACK <= a or b + TRACK_PITCH - TRACK <= x
+                       for a, b in placed.values())
+            if free and (best is None or abs(x - preferred(net)) < abs(best - preferred(net))):
+                best = x
+            x += core.GRID * 20
+        if best is None:
+            raise RuntimeError(f"no track left for {net}")
+        placed[net] = (best, best + TRACK)
+    return placed
+
+
+def wire(canvas, buses, ports):
+    """Each net's buses joined by its met3 track; each port's track runs down to its pad."""
+    tracks = track_slots(buses, ports)
+    pad_bottom = PAD_TOP - PAD
+    for _, b, t, left, right in buses:
+        canvas.box("m2", left, b, right, t)
+    for net, (x1, x2) in tracks.items():
+        spans = [bus[1:] for bus in buses if bus[0] == net]
+        bottom = min(span[0] for span in spans) - core.TRACK_END
+        top = max(span[1] for span in spans) + core.TRACK_END
+        if net in ports:
+            bottom = pad_bottom
+        canvas.box("m3", x1, bottom, x2, top)
+        for b, t, left, right in spans:
+            canvas.box("m2", min(left, x1), b, max(right, x2), t)
+            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+
+    # pads, met1 to met3, labelled on met1
+    for net in ports:
+        x1, x2 = tracks[net]
+        if x2 - x1 < PAD:
+            middle = (x1 + x2) // 2
+            x1, x2 = middle - PAD // 2, middle + PAD // 2
+        b, t = pad_bottom, PAD_TOP
+        canvas.box("m3", x1, b, x2, t)
+        canvas.box("m2", x1, b, x2, t)
+        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
+        canvas.box("m1", x1, b, x2, t)
+        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+    return tracks
+
+
+def draw(name, rows, ports):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    output = os.path.join(root, "build", "gds", f"{name}.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas = core.Canvas(name)
+    buses = stack(canvas, rows)
+    tracks = wire(canvas, buses, ports)
+    canvas.layout.write(output)
+    box = canvas.cell.bbox()
+    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    for net in ports:
+        x1, x2 = tracks[net]
+        print(f"  pad {net}: x {(x1 + x2) / 2000 - box.left / 1000:.2f} um")
+    return 0
+
+
+def main():
+    return draw("rld_loff", [input_row(), bias_row(), load_row(), logic_row()], PORTS)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
