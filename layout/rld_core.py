@@ -370,7 +370,23 @@ def bus_width(net):
     return LOCAL_BUS if net in LOCAL else BUS
 
 
-def draw_row(canvas, row, y0, buses):
+def place_buses(bus_y, kind, nets, y, lines=None):
+    """Stack the buses of one kind from y upward, one line a net, or the nets that lines maps
+    to one line index side by side on that line; return the y above them."""
+    if lines is None:
+        groups = [[net] for net in nets]
+    else:
+        groups = [[net for net in nets if lines[(kind, net)] == index]
+                  for index in sorted({lines[(kind, net)] for net in nets})]
+    for group in groups:
+        width = max(bus_width(net) for net in group)
+        for net in group:
+            bus_y[(kind, net)] = (y + width // 2, bus_width(net))
+        y += width + BUS_SPACE
+    return y
+
+
+def draw_row(canvas, row, y0, buses, lines=None):
     """Draw one row from y0 upward, centred on x = 0; record its buses, return its top and well."""
     gate_nets = []
     sd_nets = []
@@ -386,20 +402,14 @@ def draw_row(canvas, row, y0, buses):
     lower_tap = (y, y + TAP_HEIGHT)
     y += TAP_HEIGHT + 400
     bus_y = {}
-    for net in gate_nets:
-        width = bus_width(net)
-        bus_y[("gate", net)] = (y + width // 2, width)
-        y += width + BUS_SPACE
+    y = place_buses(bus_y, "gate", gate_nets, y, lines)
     bar_bottom = y + 200
     diff_bottom = bar_bottom + BAR + GATE_GAP
     tallest = max(unit.width for unit in row.units)
 
     # drain and source buses
     y = diff_bottom + tallest + ENDCAP + 450
-    for net in sd_nets:
-        width = bus_width(net)
-        bus_y[("sd", net)] = (y + width // 2, width)
-        y += width + BUS_SPACE
+    y = place_buses(bus_y, "sd", sd_nets, y, lines)
     tap_bottom = y + 100
     tap_top = tap_bottom + TAP_HEIGHT
 

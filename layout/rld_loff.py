@@ -16,6 +16,7 @@ PAD = 1000
 PAD_GAP = 3000          # the top level reaches each pad from below on met3
 PAD_TOP = -1000
 WELL_STEP = 1500        # between substrate rows and an n-well row
+LINE_GAP = 500          # between two buses on one line
 
 
 def mos(kind, width, length, fingers, drain, gate, source, name="device"):
@@ -101,7 +102,7 @@ def logic_row():
 
 # Wiring
 
-def stack(canvas, rows):
+def stack(canvas, rows, lines):
     """Rows bottom to top from y = 0, one n-well over each run of rows on the same well net."""
     buses = []
     wells = []
@@ -110,7 +111,7 @@ def stack(canvas, rows):
     for row in rows:
         if previous is not None and row.well != previous:
             y += WELL_STEP
-        top, well = core.draw_row(canvas, row, y, buses)
+        top, well = core.draw_row(canvas, row, y, buses, lines[row.name])
         if well and row.well == previous:
             wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
                          max(wells[-1][2], well[2]), well[3])
@@ -170,9 +171,58 @@ def track_slots(buses, ports):
     return placed
 
 
-def wire(canvas, buses, ports):
+def bus_nets(row):
+    """Gate and source/drain nets of a row, in the order draw_row gives them buses."""
+    gates, strips = [], []
+    for unit in row.units:
+        if unit.gate not in gates:
+            gates.append(unit.gate)
+        for net in (unit.source, unit.drain):
+            if net not in strips:
+                strips.append(net)
+    return gates, strips
+
+
+def pack(rows, ports):
+    """Tracks, and each row's bus lines: buses that do not overlap, once stretched to their
+    net's track, share a line."""
+    scratch = core.Canvas("scratch")
+    found = []
+    for row in rows:
+        buses = []
+        core.draw_row(scratch, row, 0, buses)
+        found.append(buses)
+    tracks = track_slots([bus for buses in found for bus in buses], ports)
+
+    lines = {}
+    for row, buses in zip(rows, found):
+        gates, strips = bus_nets(row)
+        keys = [("gate", net) for net in gates] + [("sd", net) for net in strips]
+        lines[row.name] = {}
+        for kind in ("gate", "sd"):
+            spans = []
+            for key, bus in zip(keys, buses):
+                if key[0] != kind:
+                    continue
+                left, right = bus[3], bus[4]
+                if key[1] in tracks:
+                    left, right = min(left, tracks[key[1]][0]), max(right, tracks[key[1]][1])
+                spans.append((left, right, key))
+            ends = []
+            for left, right, key in sorted(spans):
+                for index, end in enumerate(ends):
+                    if end + LINE_GAP <= left:
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(None)
+                ends[index] = right
+                lines[row.name][key] = index
+    return tracks, lines
+
+
+def wire(canvas, buses, ports, tracks):
     """Each net's buses joined by its met3 track; each port's track runs down to its pad."""
-    tracks = track_slots(buses, ports)
     pad_bottom = PAD_TOP - PAD
     for _, b, t, left, right in buses:
         canvas.box("m2", left, b, right, t)
@@ -200,7 +250,6 @@ def wire(canvas, buses, ports):
         canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
         canvas.box("m1", x1, b, x2, t)
         canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
-    return tracks
 
 
 def draw(name, rows, ports):
@@ -208,8 +257,9 @@ def draw(name, rows, ports):
     output = os.path.join(root, "build", "gds", f"{name}.gds")
     os.makedirs(os.path.dirname(output), exist_ok=True)
     canvas = core.Canvas(name)
-    buses = stack(canvas, rows)
-    tracks = wire(canvas, buses, ports)
+    tracks, lines = pack(rows, ports)
+    buses = stack(canvas, rows, lines)
+    wire(canvas, buses, ports, tracks)
     canvas.layout.write(output)
     box = canvas.cell.bbox()
     print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
