@@ -533,3 +533,9 @@ A clamp on SUM that left the windup
 
 Offset records that had not settled
    cm_offset first set its fine time step with a pulse source whose corners are breakpoints. A triangle with no flat top set none, the solver stayed at 100 us steps in the measurement window, and the driven body's 50 Hz residue moved by 3% between periods (10.3 against 8.2 mV at ss_1v60_m20c with dry electrodes and +300 mV), so measure/cm_offset.py refused the record. A pulse with 1 us edges gave 0.3 us steps and 119 000 points. The bench now repeats a PWL triangle from the window's start, whose corners every 10 us hold the step to 10 us. Halving it to 5 us left the rejection at 33.247 dB (signoff sim of cm_offset at ss_1v60_m20c, dry, +300 mV, --at window_step=5u).
+
+Buses that were never drawn
+   The first drawing of the lead-off flag drew a met2 bus only where a met3 track joined it to another row. A net whose buses all lay in one row got no track, so its contact strips ended in via1 on no met2, which KLayout (m2.4_a) and Magic (met2.5) both flagged. The flag's script now draws every bus before it places the tracks.
+
+Planted faults that missed the drawn cells
+   Once rld_loff and rld_freeze had their layout keys, loff_inputs_swapped still patched only ip/rld_loff.sp, which no driver bench simulates any more. On a patched copy loff_open_high read 0.973 at tt_1v80_27c, the same as the unbroken driver (``signoff sim signoff/rld_driver.toml loff_open --corner tt_1v80_27c --samples 0``). Both the flag's and the anti-windup's planted faults now make the same slip in the layout script as in the schematic, and their entries draw the copy's GDS again. With the drawn cells loff_open_high then reads 0.490 at tt_1v80_27c and 0.490 at ff_1v95_85c, and wake_up_dry reads 1100 us, the end of the run, at ss_1v60_85c (980 us at tt).

@@ -176,3 +176,209 @@ Most of what remains is inside the rows. The NFF gate buses must reach all 33 M1
 To see what is left to gain, we deleted groups of extracted capacitors from a copy of the ff_1v95_85c deck with 150 pF and ran it again with plain ngspice. With every wiring capacitor removed, the phase margin is 55.6 deg, about the schematic's. Removing only the wiring of NFF, XA, XB and N4 gives 54.9 deg, against 53.6 deg with it. NFF alone is worth 0.7 deg, and TAIL, with all its wiring, 0.7 deg.
 
 Two further changes were tried and not kept. Gaps of 1 um beside the first-stage buses, instead of 0.3 um, gained 0.08 deg for 12.6 um of height. Drawing the 1/1 um mirror units as one finger instead of two halved the mirror rows and took NFF down to 69 fF, but gained only 0.11 deg, and single-finger units alternate in orientation along the row.
+
+Layout of the lead-off flag
+===========================
+
+rld_loff is drawn by ``layout/rld_loff.py`` into ``build/gds/rld_loff.gds``. It builds its units directly from ip/rld_loff.sp and places them with the core's unit, row and tap functions (``core.Unit``, ``core.Row``, ``core.draw_row``), so the devices, contacts, buses and taps are drawn exactly as in the core. The schematic's wire estimates (cw_ou, cw_ol and cw_nb) were removed once the cell was drawn, as they were from the core, because LVS would otherwise look for three capacitors that the layout does not have.
+
+Floorplan
+---------
+
+Four rows are stacked from the bottom up, every row centred on the cell's vertical axis. The upper comparator takes the left half of each row and the lower comparator the right half, drawn as its mirror image about the axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Row
+     - Well
+     - Contents
+   * - input
+     - substrate
+     - Both input pairs, eight 8/1 um units of two 4/1 um fingers on each side, with a dummy at each end.
+   * - bias
+     - substrate
+     - The 2/8 um tails and output pull-downs off NB, the hysteresis switches at the two ends, and the power-down control and the NOR's NMOS in the middle.
+   * - load
+     - VDD
+     - The 2/8 um LVT loads, with a dummy at each end of the row.
+   * - logic
+     - VDD
+     - The standard-threshold PMOS: power-down holds, output stages, NOR, output inverter and the PDB inverter.
+
+Every net that appears in more than one row has one 0.6 um met3 track running over the rows, placed near the middle of its buses, and each of its met2 buses is stretched to reach that track. A bus spans only its own contacts and the stretch to its track, so two nets whose buses do not overlap share one bus line, which took the cell from 74.6 to 51.4 um in height. For this, ``core.draw_row`` takes an optional map from each bus to its line. Without the map each net has a line of its own as before, and ``build/gds/rld_core.gds`` drawn with the changed function has no difference from the previous one on any layer (XOR in klayout.db), with ``signoff run signoff/rld_core.toml -j 2`` still ending SIGNOFF PASS.
+
+The seven port pads sit along the bottom edge, 1 x 1 um (2 um wide for VDD and VSS) on met1, met2 and met3, each under the bottom end of its own met3 track and at least 3 um from the next. Nothing of the cell lies below them, and met4 and met5 are not used. In the cell's own coordinates (um, pad centres, all at y = -1.5):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - x
+     - Pad
+   * - VMID
+     - -25.30
+     - 1 x 1 um
+   * - VBN
+     - -17.27
+     - 1 x 1 um
+   * - VSS
+     - -8.54
+     - 2 x 1 um
+   * - VDD
+     - 0.50
+     - 2 x 1 um
+   * - PD
+     - 8.83
+     - 1 x 1 um
+   * - LOFF
+     - 16.87
+     - 1 x 1 um
+   * - SUM
+     - 24.90
+     - 1 x 1 um
+
+Matching
+--------
+
+Each comparator's input row reads dummy, VMID, VMID, SUM, hysteresis, VMID, VMID, dummy for the upper comparator. The weak-side unit and its switched hysteresis unit sit in the middle with two reference units on each side, so the four reference units and the pair on the weak side share one centroid, and the weak unit alone sits half a unit from it. The lower comparator is the same pattern mirrored, with SUM on the four reference units and VMID on the weak side. All units of one comparator share one diffusion through their tail strips, and the dummies have every terminal on the tail. The diode and mirror of each PMOS load sit side by side on one island with a shared VDD strip, and the two pairs mirror each other about the axis.
+
+Results
+-------
+
+From ``signoff run signoff/rld_loff.toml -j 2`` on the extracted cell (Magic, capacitance only), with rld_bias as a schematic and VMID from an ideal source at VDD/2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS, netgen
+     - 44 devices and 7 ports match
+   * - Extraction
+     - 400 fF of wiring
+   * - Area (rld_loff.area_um2)
+     - 2649 um2, 51.6 x 51.4 um
+   * - loff_cell_window, smaller rising trip point (25 to 100 mV)
+     - 55.9 mV at tt_1v80_27c, 49.0 mV at ss_1v60_m20c, 65.1 mV at ff_1v95_85c
+
+Layout of the anti-windup
+=========================
+
+rld_freeze is drawn by ``layout/rld_freeze.py`` with the same functions, and its rows, tracks and pads are placed by the flag's script. Its wire estimates were removed from ip/rld_freeze.sp for the same reason.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Row
+     - Well
+     - Contents
+   * - input
+     - substrate
+     - Both input groups, each of four 2/1 um reference units and one 1/2 um weak unit with a dummy at each end, and between them Cf's switch (4/0.5 um) and the small NMOS of the power-down control and the NOR.
+   * - bias
+     - substrate
+     - The four 2/16 um tails and pull-downs off NB, in one row that sets the cell's width.
+   * - load
+     - VDD
+     - The 2/8 um LVT loads in the middle with a dummy at each end, and each comparator's standard-threshold PMOS at its own end of the row.
+
+The cell is 68.3 x 44.4 um. Pad centres in the cell's own coordinates, all at y = -1.5 um: PD at -33.66, CF at -22.84, VMID at -12.02, SUM at -1.20, VDD at 10.32, VSS at 22.14 and VBN at 33.26 um. VDD and VSS are 2 um wide and the others 1 um.
+
+Matching
+--------
+
+Each input group reads dummy, reference, reference, weak unit, reference, reference, dummy. The weak unit is narrower than the reference units, so it sits on a diffusion of its own in the middle, and the two reference units on each side share their drain strip. The four reference units and the weak unit therefore share one centroid. The lower comparator mirrors the upper one about the cell's axis, as do the two PMOS load pairs, each a diode and mirror side by side on one VDD strip.
+
+Results
+-------
+
+From ``signoff run signoff/rld_freeze.toml -j 2`` on the extracted cell, with rld_bias as a schematic and VMID from an ideal source at VDD/2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS, netgen
+     - 37 devices and 7 ports match
+   * - Extraction
+     - 384 fF of wiring
+   * - Area (rld_freeze.area_um2)
+     - 3029 um2, 68.3 x 44.4 um
+   * - freeze_open, SUM's offset from VMID where Cf's switch opens, above and below (80 to 130 mV)
+     - 105.5 and 105.5 mV at tt_1v80_27c, 99.4 and 99.0 mV at ss_1v60_m20c, 112.5 and 112.5 mV at ff_1v95_85c
+
+The bench (benches/freeze_cell.sp) sweeps SUM over 300 mV each side of VMID with CF held 10 mV below it, and measure/freeze_threshold.py takes the offset where the switch's conductance falls below 1% of its value at VMID (217 uS at tt, 41 uS at ss_1v60_m20c). Beyond that point the conductance drops to the junctions' leakage within the next 20 mV step of the sweep.
+
+The driver with the drawn cells
+===============================
+
+signoff/rld_driver.toml gives both cells their layout keys, so every bench of the driver simulates their extracted netlists beside the extracted core. Each bench that touches them was run with ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2`` at tt_1v80_27c and at the corner where its row has least margin, and against the same run of the tree before the cells were drawn (schematic flag and anti-windup with their wire estimates, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 25 25
+
+   * - Row
+     - Corner
+     - Schematic cells
+     - Drawn cells
+   * - loff_window, mV
+     - tt_1v80_27c
+     - 55.56
+     - 55.98
+   * - loff_window, mV
+     - ss_1v60_m20c
+     - 48.87
+     - 48.93
+   * - loff_hysteresis, mV
+     - ff_1v95_m20c
+     - 23.17
+     - 23.10
+   * - loff_current, uA
+     - tt_1v80_27c
+     - 0.877
+     - 0.877
+   * - loff_powerdown, % of VDD
+     - ss_1v60_m20c
+     - 0.006
+     - 0.057
+   * - loff_steady, % of VDD
+     - ff_1v95_85c
+     - 0.088
+     - 0.087
+   * - loff_dry, % of VDD
+     - ff_1v95_m20c
+     - 0.021
+     - 0.036
+   * - loff_open_high
+     - ff_1v95_85c
+     - 0.972
+     - 0.972
+   * - loff_open_clean, stray edges
+     - tt_1v80_27c and ff_1v95_85c
+     - 0
+     - 0
+   * - wake_up, us
+     - ss_1v60_85c
+     - 216.0
+     - 217.4
+   * - wake_up_dry, us
+     - ss_1v60_85c
+     - 842.1
+     - 841.4
+
+No row moved by more than 1% of its limit. The flag's supply current in power-down, which has no row of its own, rose from 0.06 to 0.14 nA at tt (pd_idd_na of loff_thresholds). That was not traced further.

@@ -19,8 +19,8 @@ WELL_STEP = 1500        # between substrate rows and an n-well row
 LINE_GAP = 500          # between two buses on one line
 
 
-def mos(kind, width, length, fingers, drain, gate, source, name="device"):
-    return core.Unit(name, kind, core.um(width), core.um(length), fingers, drain, gate, source)
+def mos(kind, width, length, fingers, drain, gate, source):
+    return core.Unit("device", kind, core.um(width), core.um(length), fingers, drain, gate, source)
 
 
 def dummy(unit, net):
