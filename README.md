@@ -37,7 +37,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
+rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). The lead-off flag and the anti-windup are drawn too (layout/rld_loff.py, 51.6 x 51.4 um, and layout/rld_freeze.py, 68.3 x 44.4 um), and signoff/rld_loff.toml and signoff/rld_freeze.toml both end SIGNOFF PASS. Every row of signoff/rld_driver.toml simulates the extracted core, flag and anti-windup (Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the drawn cells in each deck are the extracted ones. The figures in the tables below come from the run of bf7e4d0, before the flag and the anti-windup were drawn (doc/layout.rst compares the rows that touch them). The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
 The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and signoff/rld_core.toml ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
@@ -116,7 +116,7 @@ make test       # the measurement scripts' tests (pytest)
 
 Both build the project's venv in build/venv from requirements.txt when it is missing or older than that file, and run the scripts with it. `.ci/run` installs the system packages and runs both. While designing, one bench at one corner runs with `make sim BENCH=open_loop CORNER=tt_1v80_27c`.
 
-`make gds` draws the core into build/gds/rld_core.gds with the klayout module of `$PYTHON_EXE` where it has one, and of the project's venv everywhere else. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, the IFPC mirror ratio over 40 seeds and the output devices' leakage in power-down) on the schematic, outside sign-off. `make loff_seeds` runs the lead-off thresholds over 40 seeds at ss_1v60_m20c. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run. `make characterise` runs the longer sweeps of the whole driver, also outside CI, and writes its results, failures included, into doc/characterisation_tables.rst, which doc/characterisation.rst includes. `make datasheet` writes the datasheet's table (doc/datasheet_table.rst) and curves (doc/plots/) from the records of a whole sign-off run in build/signoff/rld_driver and of `make characterise` in build/characterise.
+`make gds` draws every cell of layout/ into build/gds/ (rld_core.gds, rld_loff.gds and rld_freeze.gds) with the klayout module of `$PYTHON_EXE` where it has one, and of the project's venv everywhere else. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, the IFPC mirror ratio over 40 seeds and the output devices' leakage in power-down) on the schematic, outside sign-off. `make loff_seeds` runs the lead-off thresholds over 40 seeds at ss_1v60_m20c. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run. `make characterise` runs the longer sweeps of the whole driver, also outside CI, and writes its results, failures included, into doc/characterisation_tables.rst, which doc/characterisation.rst includes. `make datasheet` writes the datasheet's table (doc/datasheet_table.rst) and curves (doc/plots/) from the records of a whole sign-off run in build/signoff/rld_driver and of `make characterise` in build/characterise.
 
 The specification has no logic, so the project has no RTL, no logic bench and no OpenROAD flow. The SystemVerilog in model/ is the real-number model, which runs in simulation only.
 
@@ -149,7 +149,7 @@ ip/rld_core.sp includes rld_rfc.sp and rld_cs.sp from its own folder. To simulat
 | measure/ | scripts that measure loop gain (also from a voltage and a current injection), settling and slew, start-up and wake-up, saturation margin, rejection against frequency, mains residue, the body's recovery from a step, the lead-off thresholds and the open-lead flag from the benches' records, statistics over seeds, and the model bench with its fit |
 | model/ | the real-number SystemVerilog model of the amplifier and the driver, with its follower testbench |
 | xschem/ | the symbol of the whole driver |
-| layout/ | the klayout.db script that draws rld_core |
+| layout/ | the klayout.db scripts that draw rld_core, rld_loff and rld_freeze |
 | signoff/ | the sign-off configurations (rld_driver.toml, with the locked limits, and rld_core.toml for the drawn core), the pending list, and in signoff/crossings/, signoff/diagnostics/ and signoff/characterise/ the configurations of the crossings, the diagnostic benches and the characterisation |
 | tests/ | pytest tests of the scripts, the model and the symbol, with their inputs in tests/cases/ |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
