@@ -266,6 +266,8 @@ From ``signoff run signoff/rld_loff.toml -j 2`` on the extracted cell (Magic, ca
      - 2649 um2, 51.6 x 51.4 um
    * - loff_cell_window, smaller rising trip point (25 to 100 mV)
      - 55.9 mV at tt_1v80_27c, 49.0 mV at ss_1v60_m20c, 65.1 mV at ff_1v95_85c
+   * - Scratch copy with both hysteresis switches' gates on VDD, in the schematic and the layout
+     - LOFF rises 29.8 mV above VMID at tt and chatters at the lower trip point, so measure/loff_thresholds.py refuses the record and the row fails at every corner
 
 Layout of the anti-windup
 =========================
@@ -320,6 +322,12 @@ From ``signoff run signoff/rld_freeze.toml -j 2`` on the extracted cell, with rl
      - 3029 um2, 68.3 x 44.4 um
    * - freeze_open, SUM's offset from VMID where Cf's switch opens, above and below (80 to 130 mV)
      - 105.5 and 105.5 mV at tt_1v80_27c, 99.4 and 99.0 mV at ss_1v60_m20c, 112.5 and 112.5 mV at ff_1v95_85c
+   * - Scratch copy with each weak unit at 2/1 um, the flag's 4:1 ratio, in the schematic and the layout
+     - 51.5 to 66.5 mV, so the row fails at every corner
+   * - Scratch copy with each weak unit at 1/1 um, a ratio of 8:1
+     - 86.0 to 93.0 mV, inside the row's limits
+   * - Scratch copy of the planted fault, the switch's gate on VDD
+     - the switch never opens, measure/freeze_threshold.py refuses the record and the row fails
 
 The bench (benches/freeze_cell.sp) sweeps SUM over 300 mV each side of VMID with CF held 10 mV below it, and measure/freeze_threshold.py takes the offset where the switch's conductance falls below 1% of its value at VMID (217 uS at tt, 41 uS at ss_1v60_m20c). Beyond that point the conductance drops to the junctions' leakage within the next 20 mV step of the sweep.
 

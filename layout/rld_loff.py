@@ -265,7 +265,7 @@ def draw(name, rows, ports):
     print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
     for net in ports:
         x1, x2 = tracks[net]
-        print(f"  pad {net}: x {(x1 + x2) / 2000 - box.left / 1000:.2f} um")
+        print(f"  pad {net}: ({(x1 + x2) / 2000:.3f}, {(2 * PAD_TOP - PAD) / 2000:.3f}) um")
     return 0
 
 
