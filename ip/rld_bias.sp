@@ -66,14 +66,4 @@ xpdg G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 xpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outdrives the four xpb units' 2 uA when PD rises on a running bias
 xpdns NS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire estimates
-cw_vbp VBP VSS 10f
-cw_vbn VBN VSS 10f
-cw_g G VSS 10f
-cw_s S VSS 5f
-cw_vddb VDDB VSS 2f
-cw_ns NS VSS 2f
-cw_nu NU VSS 1f
-cw_pdb PDB VSS 2f
-
 .ends rld_bias

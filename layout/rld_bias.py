@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""Layout of rld_bias, the constant-gm beta multiplier with its start-up and power-down, on sky130A."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rld_core as core  # noqa: E402
+from rld_core import Row, Unit, um  # noqa: E402
+
+PORTS = ["VSS", "VDD", "VBN", "VBP", "PD"]
+PORT_GAP = 3000        # between port pads, for the level above's met3
+PORT_TRACK = 1000
+PAD_HEIGHT = 1200
+PORT_Y = -3000
+# The series nodes of the mirror and xpd strings come in symmetric pairs that LVS can't tell
+# apart, so they are labelled to keep the schematic's names in the extracted netlist.
+NAMED = ["NA1", "NA2", "NB1", "NB2", "NC1", "NC2", "SP1", "SP2"]
+RES_LENGTH = 126       # xr1
+RES_SEGMENTS = 3
+RES_WELL_GAP = 2000    # RPM to the n-well
+
+
+def chain(kind, width, length, nets, devices):
+    """Single-finger units in a line of diffusion whose strips carry nets in order.
+    devices gives (name, gate) for each finger; MOS source and drain are interchangeable."""
+    return [Unit(name, kind, um(width), um(length), 1, nets[k + 1], gate, nets[k])
+            for k, (name, gate) in enumerate(devices)]
+
+
+def dummy(kind, width, length, net, fingers=1):
+    return Unit("dummy", kind, um(width), um(length), fingers, net, net, net)
+
+
+# Rows
+
+def pair_rows():
+    """Reference pair, 5 units of xpa and 20 of xpb (2 x 10.9/2 um each), on three rows.
+    Rows 0 and 2 are mirror images and row 1 is symmetric, so xpa and xpb share the centroid
+    of the array in both axes (A is xpa, B is xpb):
+        row 2   B B B A B B A B
+        row 1  B B B B A B B B B
+        row 0   B A B B A B B B
+    Each row has a dummy at both ends."""
+    def unit(letter):
+        if letter == "A":
+            return Unit("xpa", "plvt", um(10.9), um(2), 2, "G", "G", "VDDB")
+        return Unit("xpb", "plvt", um(10.9), um(2), 2, "VBN", "G", "S")
+
+    first = "BABBABBB"
+    patterns = [first, "BBBBABBBB", first[::-1]]
+    rows = []
+    for index, pattern in enumerate(patterns):
+        line = [unit(letter) for letter in pattern]
+        end = dummy("plvt", 10.9, 2, "VDD", 2)
+        rows.append(Row(f"pair{index}", [end] + line + [end], "VDD", "VDD"))
+    return rows
+
+
+def mirror_row():
+    """NMOS mirror strings of two 2/4 um units in series, in the order A B C C B A with a
+    dummy at each end (A xna, B xnb, C xnc); each pair of strings shares its VSS strip.
+    The start-up and power-down nfets follow on the right."""
+    mirror = chain("nfet", 2, 4, ["G", "NA1", "VSS", "NB1", "VBN"],
+                   [("xna_1", "VBN"), ("xna_2", "VBN"), ("xnb_2", "VBN"), ("xnb_1", "VBN")])
+    mirror += chain("nfet", 2, 4, ["VBP", "NC1", "VSS", "NC2", "VBP"],
+                    [("xnc_1", "VBN"), ("xnc_2", "VBN"), ("xnc_4", "VBN"), ("xnc_3", "VBN")])
+    mirror += chain("nfet", 2, 4, ["VBN", "NB2", "VSS", "NA2", "G"],
+                    [("xnb_3", "VBN"), ("xnb_4", "VBN"), ("xna_4", "VBN"), ("xna_3", "VBN")])
+    end = dummy("nfet", 2, 4, "VSS")
+
+    # xms3 as two 2/2 um fingers, so the row keeps the mirror's height
+    misc = [Unit("xms3", "nfet", um(2), um(2), 2, "NS", "VBN", "VSS")]
+    misc += chain("nfet", 1, 1, ["VSS", "G"], [("xms1", "NS")])
+    misc += chain("nfet", 0.42, 0.5, ["VBN", "VSS", "NS"], [("xpdn", "PD"), ("xpdns", "PD")])
+    misc += chain("nfet", 0.42, 0.15, ["VSS", "PDB"], [("xinvn", "PD")])
+    return Row("mirror", [end] + mirror + [end] + misc, "VSS", None)
+
+
+def pmos_row():
+    """xpd's two strings (VDD to SP1 or SP2 to VBP) as 5/2 um fingers, two for each unit,
+    between dummies, then the supply switch and the start-up and power-down pfets."""
+    strings = chain("plvt", 5, 2, ["VBP", "SP1", "VDD", "SP1", "VBP", "SP2", "VDD", "SP2", "VBP"],
+                    [("xpd_2", "VBP"), ("xpd_1", "VBP"), ("xpd_1", "VBP"), ("xpd_2", "VBP"),
+                     ("xpd_4", "VBP"), ("xpd_3", "VBP"), ("xpd_3", "VBP"), ("xpd_4", "VBP")])
+    end = dummy("plvt", 5, 2, "VDD")
+    switches = chain("pfet", 4, 0.5, ["VDD", "VDDB"], [("xsw", "PD")])
+    switches += chain("pfet", 0.42, 0.5, ["G", "VDD", "VBP"], [("xpdg", "PDB"), ("xpdp", "PDB")])
+    # The two 0.15 um gates get islands of their own, because their contact pads would
+    # sit closer than the poly spacing on one island.
+    switches += chain("pfet", 0.42, 0.15, ["VDD", "PDB"], [("xinvp", "PD")])
+    switches += chain("pfet", 0.42, 0.15, ["VDD", "NU"], [("xms4", "PD")])
+    switches += chain("pfet", 0.42, 20, ["NU", "NS"], [("xms2", "VBN")])
+    return Row("pmos", [end] + strings + [end] + switches, "VDD", "VDD")
+
+
+# Floorplan
+
+def stack(canvas, rows, buses):
+    """Rows bottom to top, one n-well over each run of rows on the same well net.
+    Returns the buses of each row and the n-well boxes."""
+    wells = []
+    row_buses = {}
+    y = 0
+    previous = None
+    for row in rows:
+        if previous is not None and row.well != previous:
+            y += 1500
+        first = len(buses)
+        top, well = core.draw_row(canvas, row, y, buses)
+        row_buses[row.name] = buses[first:]
+        if well and row.well == previous:
+            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
+                         max(wells[-1][2], well[2]), well[3])
+        elif well:
+            wells.append(well)
+        previous = row.well
+        y = top + core.ROW_GAP
+    for well in wells:
+        canvas.box("nwell", *well)
+    return row_buses, wells
+
+
+def lane(row_buses, row, net):
+    """Centre y of a net's met2 bus in a row."""
+    for name, bottom, top, _, _ in row_buses[row]:
+        if name == net:
+            return (bottom + top) // 2, (bottom, top)
+    raise KeyError(f"{net} has no bus in row {row}")
+
+
+def via_on_head(canvas, x, y):
+    """Met1 pad and via1 where a resistor head meets a met2 bus."""
+    half = core.STRIP_M1 // 2
+    canvas.box("m1", x - half, y - core.VIA1 // 2 - 85, x + half, y + core.VIA1 // 2 + 85)
+    canvas.box("via1", x - core.VIA1 // 2, y - core.VIA1 // 2, x + core.VIA1 // 2,
+               y + core.VIA1 // 2)
+
+
+def resistor(canvas, row_buses, buses, well_left):
+    """xr1 as RES_SEGMENTS straight segments in series on the substrate left of the n-well,
+    joined head to head in met1. The first segment's lower head sits on the VDDB bus of the
+    PMOS row, and the last segment's upper head rises in met1 to the S bus of the lowest pair
+    row above it."""
+    length = RES_LENGTH / RES_SEGMENTS
+    pitch = core.RES_W + core.RES_SPACE
+    x_last = well_left - RES_WELL_GAP - core.RES_RPM[1] - core.RES_W
+    x_first = x_last - (RES_SEGMENTS - 1) * pitch
+    vddb_y, vddb_bus = lane(row_buses, "pmos", "VDDB")
+    y = vddb_y + 1000
+    heads = [core.res_high_po(canvas, x_first + k * pitch, y, length, implants=False)
+             for k in range(RES_SEGMENTS)]
+    core.res_high_po_implants(canvas, x_first, y, x_last + core.RES_W, y + um(length))
+
+    # series joints, alternately at the top and the bottom
+    for k in range(RES_SEGMENTS - 1):
+        end = 1 if k % 2 == 0 else 0
+        left, right = heads[k][end], heads[k + 1][end]
+        canvas.box("m1", left[0], left[1], right[2], right[3])
+
+    # VDDB end, on the PMOS row's bus carried left to the head
+    centre = x_first + core.RES_W // 2
+    via_on_head(canvas, centre, vddb_y)
+    buses.append(("VDDB", vddb_bus[0], vddb_bus[1], centre - core.BUS_END, centre))
+
+    # S end, up in met1 to the bus of the next pair row
+    centre = x_last + core.RES_W // 2
+    head = heads[-1][1 if RES_SEGMENTS % 2 else 0]
+    above = [lane(row_buses, row, "S") for row in ("pair0", "pair1", "pair2")]
+    s_y, s_bus = min(entry for entry in above if entry[0] > head[3])
+    canvas.box("m1", head[0], head[1], head[2], s_y)
+    via_on_head(canvas, centre, s_y)
+    buses.append(("S", s_bus[0], s_bus[1], centre - core.BUS_END, centre))
+
+
+def track_plan(nets, x):
+    """Met3 tracks right of the rows. Port tracks sit PORT_GAP apart so that their pads do,
+    and up to two other tracks fill each gap."""
+    others = [net for net in nets if net not in PORTS]
+    track = {}
+    for index, port in enumerate(PORTS):
+        width = core.POWER_TRACK if port in core.POWER else PORT_TRACK
+        track[port] = (x, x + width)
+        x += width
+        if index + 1 < len(PORTS):
+            gap_end = x + PORT_GAP
+            slot = x + core.TRACK_SPACE + 100
+            for _ in range(2):
+                if others and slot + core.TRACK + core.TRACK_SPACE + 100 <= gap_end:
+                    track[others.pop(0)] = (slot, slot + core.TRACK)
+                    slot += core.TRACK + core.TRACK_SPACE
+            x = gap_end
+    for net in others:
+        x += core.TRACK_SPACE
+        track[net] = (x, x + core.TRACK)
+        x += core.TRACK
+    return track
+
+
+def wire(canvas, buses, track):
+    """Each bus runs right on met2 to its net's track; every port track runs down to its pad."""
+    for net, b, t, left, right in buses:
+        if net not in track:
+            canvas.box("m2", left, b, right, t)
+
+    for net, (x1, x2) in track.items():
+        spans = [bus[1:] for bus in buses if bus[0] == net]
+        bottom = min(span[0] for span in spans) - core.TRACK_END
+        top = max(span[1] for span in spans) + core.TRACK_END
+        if net in PORTS:
+            bottom = PORT_Y
+        canvas.box("m3", x1, bottom, x2, top)
+        for b, t, left, right in spans:
+            canvas.box("m2", min(left, x1), b, max(right, x2), t)
+            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+
+    # on the met1 strip under the bus's first via
+    for net, b, t, left, _ in buses:
+        if net in NAMED:
+            canvas.label(net, left + core.BUS_END, (b + t) // 2)
+
+    for net in PORTS:
+        x1, x2 = track[net]
+        b, t = PORT_Y, PORT_Y + PAD_HEIGHT
+        canvas.box("m2", x1, b, x2, t)
+        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
+        canvas.box("m1", x1, b, x2, t)
+        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+
+
+def build(canvas):
+    rows = [mirror_row(), pmos_row()] + pair_rows()
+    buses = []
+    row_buses, wells = stack(canvas, rows, buses)
+    resistor(canvas, row_buses, buses, wells[0][0])
+    right = max(bus[4] for bus in buses)
+
+    # a track for every net that leaves its row, and for every port
+    rows_of = {}
+    for row in rows:
+        for unit in row.units:
+            for net in (unit.drain, unit.gate, unit.source):
+                rows_of.setdefault(net, set()).add(row.name)
+    nets = [net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS]
+    track = track_plan(nets, right + 1500)
+    wire(canvas, buses, track)
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    output = os.path.join(root, "build", "gds", "rld_bias.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas = core.Canvas("rld_bias")
+    build(canvas)
+    canvas.layout.write(output)
+    box = canvas.cell.bbox()
+    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
