@@ -12,20 +12,20 @@ Cload_vbn vbn 0 0.1p
 
 * Zero-current state
 * An operating point can land in the zero-current state of a beta multiplier, so the current
-* is taken from a transient that the start-up kick must bring up. Every node of rld_bias is
-* named, because uic starts any other node at 0 V.
+* is taken from a transient that the start-up kick must bring up. Its initial operating point
+* holds every named node in that state, as the start-up bench does.
 .ic v(vdd)={vdd} v(vdd_bias)={vdd} v(vbp)={vdd} v(vbn)=0
 .ic v(xbias.vddb)={vdd} v(xbias.g)={vdd} v(xbias.s)={vdd} v(xbias.ns)=0 v(xbias.nu)={vdd} v(xbias.pdb)={vdd}
 .ic v(xbias.sp1)={vdd} v(xbias.sp2)={vdd} v(xbias.na1)=0 v(xbias.na2)=0 v(xbias.nb1)=0
 .ic v(xbias.nb2)=0 v(xbias.nc1)=0 v(xbias.nc2)=0
 
 * Gear integration, because the trapezoidal rule leaves the supply current ringing
-* between alternate time points after the uic start.
+* between alternate time points after the start.
 .option method=gear
 
 .control
 save vidd#branch v(vbp) v(vbn)
-tran 20n 60u 0 20n uic
+tran 20n 60u 0 20n
 
 * The bias is up within 5 us at every corner, so both windows sit on the settled current.
 meas tran idd avg vidd#branch from=50u to=60u

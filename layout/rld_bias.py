@@ -69,8 +69,7 @@ def mirror_row():
                     [("xnb_3", "VBN"), ("xnb_4", "VBN"), ("xna_4", "VBN"), ("xna_3", "VBN")])
     end = dummy("nfet", 2, 4, "VSS")
 
-    # xms3 as two 2/2 um fingers, so the row keeps the mirror's height
-    misc = [Unit("xms3", "nfet", um(2), um(2), 2, "NS", "VBN", "VSS")]
+    misc = chain("nfet", 4, 2, ["VSS", "NS"], [("xms3", "VBN")])
     misc += chain("nfet", 1, 1, ["VSS", "G"], [("xms1", "NS")])
     misc += chain("nfet", 0.42, 0.5, ["VBN", "VSS", "NS"], [("xpdn", "PD"), ("xpdns", "PD")])
     misc += chain("nfet", 0.42, 0.15, ["VSS", "PDB"], [("xinvn", "PD")])
@@ -78,12 +77,12 @@ def mirror_row():
 
 
 def pmos_row():
-    """xpd's two strings (VDD to SP1 or SP2 to VBP) as 5/2 um fingers, two for each unit,
-    between dummies, then the supply switch and the start-up and power-down pfets."""
-    strings = chain("plvt", 5, 2, ["VBP", "SP1", "VDD", "SP1", "VBP", "SP2", "VDD", "SP2", "VBP"],
-                    [("xpd_2", "VBP"), ("xpd_1", "VBP"), ("xpd_1", "VBP"), ("xpd_2", "VBP"),
-                     ("xpd_4", "VBP"), ("xpd_3", "VBP"), ("xpd_3", "VBP"), ("xpd_4", "VBP")])
-    end = dummy("plvt", 5, 2, "VDD")
+    """xpd's two strings, VDD to SP1 or SP2 to VBP, sharing their VDD strip between dummies,
+    then the supply switch and the start-up and power-down pfets. xpd keeps the 10 um finger
+    of the core's tail units that copy it."""
+    strings = chain("plvt", 10, 2, ["VBP", "SP1", "VDD", "SP2", "VBP"],
+                    [("xpd_2", "VBP"), ("xpd_1", "VBP"), ("xpd_3", "VBP"), ("xpd_4", "VBP")])
+    end = dummy("plvt", 10, 2, "VDD")
     switches = chain("pfet", 4, 0.5, ["VDD", "VDDB"], [("xsw", "PD")])
     switches += chain("pfet", 0.42, 0.5, ["G", "VDD", "VBP"], [("xpdg", "PDB"), ("xpdp", "PDB")])
     # The two 0.15 um gates get islands of their own, because their contact pads would
