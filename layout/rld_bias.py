@@ -17,7 +17,7 @@ PORT_Y = -3000
 # apart, so they are labelled to keep the schematic's names in the extracted netlist.
 NAMED = ["NA1", "NA2", "NB1", "NB2", "NC1", "NC2", "SP1", "SP2"]
 RES_LENGTH = 126       # xr1
-RES_SEGMENTS = 3
+RES_SEGMENTS = 2
 RES_WELL_GAP = 2000    # RPM to the n-well
 
 
@@ -128,48 +128,43 @@ def lane(row_buses, row, net):
     raise KeyError(f"{net} has no bus in row {row}")
 
 
-def via_on_head(canvas, x, y):
-    """Met1 pad and via1 where a resistor head meets a met2 bus."""
+def via_on_head(canvas, head, y):
+    """Via1 from a resistor head to the met2 bus at y, on a met1 pad joined to the head."""
+    x = (head[0] + head[2]) // 2
     half = core.STRIP_M1 // 2
-    canvas.box("m1", x - half, y - core.VIA1 // 2 - 85, x + half, y + core.VIA1 // 2 + 85)
+    bottom = y - core.VIA1 // 2 - 85
+    top = y + core.VIA1 // 2 + 85
+    canvas.box("m1", x - half, bottom, x + half, top)
+    canvas.box("m1", head[0], min(head[1], bottom), head[2], max(head[3], top))
     canvas.box("via1", x - core.VIA1 // 2, y - core.VIA1 // 2, x + core.VIA1 // 2,
                y + core.VIA1 // 2)
+    return x
 
 
 def resistor(canvas, row_buses, buses, well_left):
-    """xr1 as RES_SEGMENTS straight segments in series on the substrate left of the n-well,
-    joined head to head in met1. The first segment's lower head sits on the VDDB bus of the
-    PMOS row, and the last segment's upper head rises in met1 to the S bus of the lowest pair
-    row above it."""
+    """xr1 as two straight segments hanging from the top pair row, on the substrate left of
+    the n-well and joined in met1 at the bottom. Each extra segment adds a contact head to the
+    model's resistance (about 1 um of body), so the fewest that fit the cell's height are used.
+    The upper heads sit on that row's S and VDDB buses, which run left to them."""
     length = RES_LENGTH / RES_SEGMENTS
     pitch = core.RES_W + core.RES_SPACE
-    x_last = well_left - RES_WELL_GAP - core.RES_RPM[1] - core.RES_W
-    x_first = x_last - (RES_SEGMENTS - 1) * pitch
-    vddb_y, vddb_bus = lane(row_buses, "pmos", "VDDB")
-    y = vddb_y + 1000
-    heads = [core.res_high_po(canvas, x_first + k * pitch, y, length, implants=False)
-             for k in range(RES_SEGMENTS)]
-    core.res_high_po_implants(canvas, x_first, y, x_last + core.RES_W, y + um(length))
+    x_inner = well_left - RES_WELL_GAP - core.RES_RPM[1] - core.RES_W
+    x_outer = x_inner - pitch
+    s_y, s_bus = lane(row_buses, "pair2", "S")
+    vddb_y, vddb_bus = lane(row_buses, "pair2", "VDDB")
 
-    # series joints, alternately at the top and the bottom
-    for k in range(RES_SEGMENTS - 1):
-        end = 1 if k % 2 == 0 else 0
-        left, right = heads[k][end], heads[k + 1][end]
-        canvas.box("m1", left[0], left[1], right[2], right[3])
+    # the upper heads' met1 reaches both buses
+    top = s_y - 215
+    y = top - um(length)
+    inner = core.res_high_po(canvas, x_inner, y, length, implants=False)
+    outer = core.res_high_po(canvas, x_outer, y, length, implants=False)
+    core.res_high_po_implants(canvas, x_outer, y, x_inner + core.RES_W, top)
+    canvas.box("m1", outer[0][0], outer[0][1], inner[0][2], inner[0][3])
 
-    # VDDB end, on the PMOS row's bus carried left to the head
-    centre = x_first + core.RES_W // 2
-    via_on_head(canvas, centre, vddb_y)
-    buses.append(("VDDB", vddb_bus[0], vddb_bus[1], centre - core.BUS_END, centre))
-
-    # S end, up in met1 to the bus of the next pair row
-    centre = x_last + core.RES_W // 2
-    head = heads[-1][1 if RES_SEGMENTS % 2 else 0]
-    above = [lane(row_buses, row, "S") for row in ("pair0", "pair1", "pair2")]
-    s_y, s_bus = min(entry for entry in above if entry[0] > head[3])
-    canvas.box("m1", head[0], head[1], head[2], s_y)
-    via_on_head(canvas, centre, s_y)
-    buses.append(("S", s_bus[0], s_bus[1], centre - core.BUS_END, centre))
+    x = via_on_head(canvas, inner[1], s_y)
+    buses.append(("S", s_bus[0], s_bus[1], x - core.BUS_END, x))
+    x = via_on_head(canvas, outer[1], vddb_y)
+    buses.append(("VDDB", vddb_bus[0], vddb_bus[1], x - core.BUS_END, x))
 
 
 def track_plan(nets, x):
