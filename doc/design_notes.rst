@@ -533,3 +533,21 @@ A clamp on SUM that left the windup
 
 Offset records that had not settled
    cm_offset first set its fine time step with a pulse source whose corners are breakpoints. A triangle with no flat top set none, the solver stayed at 100 us steps in the measurement window, and the driven body's 50 Hz residue moved by 3% between periods (10.3 against 8.2 mV at ss_1v60_m20c with dry electrodes and +300 mV), so measure/cm_offset.py refused the record. A pulse with 1 us edges gave 0.3 us steps and 119 000 points. The bench now repeats a PWL triangle from the window's start, whose corners every 10 us hold the step to 10 us. Halving it to 5 us left the rejection at 33.247 dB (signoff sim of cm_offset at ss_1v60_m20c, dry, +300 mV, --at window_step=5u).
+
+Two short gates on one island
+   The first drawn bias put xinvp and xms4, both 0.42/0.15 um, on one island of the PMOS row. Their gate contact pads were 0.16 um apart, and both DRC decks flagged poly, li and NPC spacing. Each now has an island of its own.
+
+Buses of single-row nets left out
+   The bias script first drew met2 only for the buses that run to a met3 track, as the core's wiring loop does. The nets that stay in one row (NU, SP1, the mirror's series nodes) had via1 with no met2 over them, which both decks flagged. Every bus is now drawn.
+
+Wire estimates in the drawn bias
+   LVS refused ip/rld_bias.sp while it held its estimated wire capacitors, since an ideal element can't be drawn. They are removed now that the extracted cell carries its own wiring.
+
+Series nodes without their names
+   LVS matched the drawn bias, but the extracted netlist named NA1 to NC2, SP1 and SP2 net_..., because each pair of parallel strings can be swapped without changing the circuit. bias_start's initial conditions name these nodes, and ngspice stopped on them. Each node now carries a met1 label with its schematic name.
+
+Resistor joints that started the bias
+   bias_start's uic start put the joints between xr1's drawn segments at 0 V, because the schematic has no such node to name. Current flowed into them from VDDB and S at the first step, the record began at 20.9 uA and measure/bias_start.py refused it. bias_start and bias_current now start from the transient's initial operating point with the named nodes held by .ic, which gives every other node a consistent voltage.
+
+Resistor heads that lowered the bias
+   Each res_high_po segment brings its own contact head into the model. Drawn as three segments, xr1 lowered the bias current at tt from 1.464 to 1.443 uA and the amplifier's current from 110.97 to 109.24 uA (open_loop, extracted against schematic bias). xr1 is now two segments, which gives 1.453 and 110.10 uA.

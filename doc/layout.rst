@@ -176,3 +176,215 @@ Most of what remains is inside the rows. The NFF gate buses must reach all 33 M1
 To see what is left to gain, we deleted groups of extracted capacitors from a copy of the ff_1v95_85c deck with 150 pF and ran it again with plain ngspice. With every wiring capacitor removed, the phase margin is 55.6 deg, about the schematic's. Removing only the wiring of NFF, XA, XB and N4 gives 54.9 deg, against 53.6 deg with it. NFF alone is worth 0.7 deg, and TAIL, with all its wiring, 0.7 deg.
 
 Two further changes were tried and not kept. Gaps of 1 um beside the first-stage buses, instead of 0.3 um, gained 0.08 deg for 12.6 um of height. Drawing the 1/1 um mirror units as one finger instead of two halved the mirror rows and took NFF down to 69 fF, but gained only 0.11 deg, and single-finger units alternate in orientation along the row.
+
+Layout of the bias
+==================
+
+rld_bias, the beta multiplier with its start-up and power-down devices, is drawn by ``layout/rld_bias.py`` into ``build/gds/rld_bias.gds`` (``make gds``). The script builds its own units from ip/rld_bias.sp and draws them with the core script's row, island, tap and resistor functions, so it holds only the placement and the wiring. The cell is 93.8 x 111.0 um (10404 um2, rld_bias.area_um2).
+
+Floorplan
+---------
+
+Five rows are stacked from the bottom up, each centred on one vertical axis, with a tap stripe above and below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Row
+     - Well
+     - Contents
+   * - mirror
+     - substrate
+     - The NMOS mirror strings between two dummies, then xms3, xms1, xpdn, xpdns and the inverter's nfet.
+   * - pmos
+     - VDD
+     - xpd's two strings between two dummies, then the supply switch xsw, xpdg and xpdp, the inverter's pfet and the start-up pull-up xms4 and xms2 (0.42/20 um).
+   * - pair0 to pair2
+     - VDD
+     - The reference pair, xpa and xpb_1 to xpb_4, with a dummy at each end of each row.
+
+The three pair rows and the PMOS row share one n-well on VDD, and the substrate taps are on VSS. xr1 hangs from the top pair row on the substrate left of the n-well, as two straight res_high_po segments of 63 um joined in met1 at the bottom. Their upper heads sit on that row's S and VDDB buses.
+
+Wiring follows the core: gate buses on met2 below each row, drain and source buses on met2 above it, and a met3 track right of the rows for every net that leaves its row. The five ports have pads at the bottom edge under their tracks, 3 um apart, with the other tracks in the gaps between them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Port
+     - Pad centre x, um
+     - Pad, um
+     - Layers
+   * - VSS
+     - 39.045
+     - 2.0 x 1.2
+     - met1, met2, met3
+   * - VDD
+     - 44.045
+     - 2.0 x 1.2
+     - met1, met2, met3
+   * - VBN
+     - 48.545
+     - 1.0 x 1.2
+     - met1, met2, met3
+   * - VBP
+     - 52.545
+     - 1.0 x 1.2
+     - met1, met2, met3
+   * - PD
+     - 56.545
+     - 1.0 x 1.2
+     - met1, met2, met3
+
+Every pad runs from y = -3.0 to -1.8 um, the bottom of the cell, whose box is (-36.725, -3.0) to (57.045, 107.955) um in its own coordinates. Nothing is drawn on met4 or met5.
+
+Matching
+--------
+
+Each nf=10 device of the reference pair is split into five units of two 10.9/2 um fingers, 25 units in all, which sit on three rows:
+
+.. code-block:: text
+
+   pair2    B B B A B B A B
+   pair1   B B B B A B B B B
+   pair0    B A B B A B B B
+
+A is xpa and B is xpb. pair2 is pair0 reversed and pair1 is symmetric, so both devices share the array's centroid in both directions. Units of xpb that meet share their S strip. The NMOS mirror strings (two 2/4 um units in series, two strings a device) run in the order xna, xnb, xnc, xnc, xnb, xna, so all three devices share the row's centre. Each pair of strings shares one VSS strip. xpd's two strings sit beside them in the PMOS row and keep the 10 um finger of the core's tail units, which copy VBP. The series nodes of the strings (NA1 to NC2, SP1 and SP2) come in pairs that LVS can't tell apart, so each carries a met1 label with its schematic name.
+
+Drawing it
+----------
+
+DRC needed the two 0.15 um gates (xinvp and xms4) on islands of their own, because their contact pads closed to 0.16 um on one island, and a met2 bus for every net, the single-row nets included. LVS needed the wire estimates taken out of ip/rld_bias.sp, since an ideal capacitor can't be drawn. The design notes have both under "Design failures".
+
+The model gives each res_high_po segment its own contact head and 0.25 um of extra body, so every joint adds about 1 um of body to xr1. Three segments of 42 um lowered the bias current by 1.5% against the schematic at tt, and two segments by 0.7%. A single segment would be taller than the cell.
+
+Results
+-------
+
+From ``signoff run signoff/rld_bias.toml -j 2`` on the extracted cell (Magic, capacitance only), whose verdict is SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Result
+     - Note
+   * - DRC, KLayout and Magic
+     - no violation
+     - Antenna and density rules are not run.
+   * - LVS, netgen
+     - 33 devices and 5 ports match
+     -
+   * - Extraction
+     - 1096 fF of wiring
+     -
+   * - Area (rld_bias.area_um2)
+     - 10404 um2
+     - 93.8 x 111.0 um
+   * - Start-up kick on VSS fault
+     - caught by bias_current
+     - 0.27 nA at tt_1v80_27c, 0.05 nA at ss_1v60_m20c
+
+The row bias_current is the bias's own supply current, averaged from 50 to 60 us of a transient that starts the cell from its zero-current state with the supply up, as bias_start does. Its limits are 0.2 uA, the least current of a running bias in bias_start, and 4 uA, the share of the design point's 5 uA budget for the bias that the core's two cascode bias branches leave. The schematic figures come from ``signoff sim signoff/rld_bias.toml bias_current --corner CORNER --samples 0 --schematic``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Extracted, uA
+     - Schematic, uA
+   * - tt_1v80_27c
+     - 1.453
+     - 1.464
+   * - ss_1v60_m20c
+     - 1.116
+     - 1.125
+   * - ff_1v95_85c
+     - 1.994
+     - 2.007
+
+Every bench of signoff/rld_driver.toml now simulates the extracted bias beside the extracted core. The figures below come from ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2``, once on this tree and once on its parent, where the bias is the schematic with its wire estimates and the core is extracted. No row crosses its limit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Corner
+     - Extracted bias
+     - Schematic bias
+   * - bias_start, start_us
+     - tt_1v80_27c
+     - 2.54
+     - 2.47
+   * - bias_start, start_us
+     - ss_1v60_m20c
+     - 4.26
+     - 4.08
+   * - open_loop, amplifier and bias current, uA
+     - tt_1v80_27c
+     - 110.10
+     - 110.97
+   * - open_loop, crossover at 120 pF, MHz
+     - tt_1v80_27c
+     - 1.191
+     - 1.199
+   * - open_loop, crossover at 120 pF, MHz
+     - ss_1v60_m20c
+     - 0.900
+     - 0.907
+   * - open_loop, phase margin at 150 pF, deg
+     - ff_1v95_85c
+     - 57.77
+     - 57.72
+   * - follower_step, settle_ns
+     - ss_1v60_m20c
+     - 831.4
+     - 825.0
+   * - input_range, headroom_mv
+     - ss_1v60_m20c
+     - 161.8
+     - 161.4
+   * - saturation, saturation_margin_mv
+     - ss_1v60_m20c
+     - 51.78
+     - 51.78
+   * - cm_loop, supply current, uA
+     - tt_1v80_27c
+     - 112.89
+     - 113.76
+   * - cm_loop, rejection_db
+     - ss_1v60_85c
+     - 32.81
+     - 32.81
+   * - pd_current, idd_pd_na
+     - tt_1v80_27c
+     - 3.34
+     - 3.28
+   * - pd_ramp, idd_bias_ramp_na
+     - ff_1v95_85c
+     - 27.5
+     - 25.9
+   * - loff_thresholds, loff comparator current, uA
+     - tt_1v80_27c
+     - 0.870
+     - 0.877
+   * - pd_wake, dry, start_us
+     - ss_1v60_85c
+     - 841.5
+     - 842.1
+   * - startup, dry, start_us
+     - ss_1v60_85c
+     - 919.0
+     - 921.9
+   * - model, settle_error_pct
+     - ss_1v60_m20c
+     - 15.1
+     - 15.0
+
+The currents fall by 0.7 to 0.8% with the resistor's extra head, which moves the crossover by the same share and eases the supply current. bias_start is 0.1 to 0.2 us slower with the cell's 1.1 pF of wiring. On this tree bias_start and bias_current start from an initial operating point that holds the named nodes, not from uic (design notes, "Resistor joints that started the bias"). On the schematic that change moved bias_start from 2.4554 to 2.4575 us at tt_1v80_27c and from 4.0603 to 4.0570 us at ss_1v60_m20c.
+
+The planted faults of the bias (the kick that never fires and the bypassed power-down switch) now make their slip in layout/rld_bias.py as well as in the schematic, since the benches no longer simulate the schematic. In scratch copies both still pass LVS, and they read 200 us on bias_start at tt_1v80_27c and ss_1v60_m20c and 183 nA on pd_ramp_bias_current at ff_1v95_85c.

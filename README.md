@@ -37,7 +37,7 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
+rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). rld_bias is drawn as well, by layout/rld_bias.py, and signoff/rld_bias.toml ends SIGNOFF PASS on it (93.8 x 111.0 um, 10404 um2). Every row of signoff/rld_driver.toml simulates the extracted core and the extracted bias (Magic, capacitance only) with rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. The figures below come from the run before the bias was drawn, and doc/layout.rst compares the benches that it moved. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core and the bias in each deck are the extracted ones. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
 The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and signoff/rld_core.toml ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
