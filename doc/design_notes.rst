@@ -539,3 +539,21 @@ Buses that were never drawn
 
 Planted faults that missed the drawn cells
    Once rld_loff and rld_freeze had their layout keys, loff_inputs_swapped still patched only ip/rld_loff.sp, which no driver bench simulates any more. On a patched copy loff_open_high read 0.973 at tt_1v80_27c, the same as the unbroken driver (``signoff sim signoff/rld_driver.toml loff_open --corner tt_1v80_27c --samples 0``). Both the flag's and the anti-windup's planted faults now make the same slip in the layout script as in the schematic, and their entries draw the copy's GDS again. With the drawn cells loff_open_high then reads 0.490 at tt_1v80_27c and 0.490 at ff_1v95_85c, and wake_up_dry reads 1100 us, the end of the run, at ss_1v60_85c (980 us at tt).
+
+Two short gates on one island
+   The first drawn bias put xinvp and xms4, both 0.42/0.15 um, on one island of the PMOS row. Their gate contact pads were 0.16 um apart, and both DRC decks flagged poly, li and NPC spacing. Each now has an island of its own.
+
+Buses of single-row nets left out
+   The bias script first drew met2 only for the buses that run to a met3 track, as the core's wiring loop does. The nets that stay in one row (NU, SP1, the mirror's series nodes) had via1 with no met2 over them, which both decks flagged. Every bus is now drawn.
+
+Wire estimates in the drawn bias
+   LVS refused ip/rld_bias.sp while it held its estimated wire capacitors, since an ideal element can't be drawn. They are removed now that the extracted cell carries its own wiring.
+
+Series nodes without their names
+   LVS matched the drawn bias, but the extracted netlist named NA1 to NC2, SP1 and SP2 net_..., because each pair of parallel strings can be swapped without changing the circuit. bias_start's initial conditions name these nodes, and ngspice stopped on them. Each node now carries a met1 label with its schematic name.
+
+Resistor joints that started the bias
+   bias_start's uic start put the joints between xr1's drawn segments at 0 V, because the schematic has no such node to name. Current flowed into them from VDDB and S at the first step, the record began at 20.9 uA and measure/bias_start.py refused it. bias_start and bias_current now start from the transient's initial operating point with the named nodes held by .ic, which gives every other node a consistent voltage.
+
+Resistor heads that lowered the bias
+   Each res_high_po segment brings its own contact head into the model. Drawn as three segments, xr1 lowered the bias current at tt from 1.464 to 1.443 uA and the amplifier's current from 110.97 to 109.24 uA (open_loop, extracted against schematic bias). xr1 is now two segments, which gives 1.453 and 110.10 uA.
