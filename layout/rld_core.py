@@ -81,6 +81,7 @@ LAYERS = {
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
     "m1_label": (68, 5),
 }
 
@@ -122,6 +123,18 @@ LOCAL = ("NFF", "XA", "XB", "N4")   # first-stage nets, on short straps over the
 STRAP = 400
 BUS_END = 200       # met2 past the outermost via1 of a bus
 TRACK_END = 100     # met3 past the outermost via2 of a track
+
+# res_high_po of w 0.35 um, as the kit's res_high_po_0p35 draws it
+RES_W = 350
+RES_HEAD = 2100     # poly past the body at each end
+RES_SLOT = (20, 2000, 190)   # licon slot: start past the body, length, width
+RES_LI = (-60, 2100)         # li from and to, past the body
+RES_M1 = (-35, 2070, 250)    # met1 from, to and width
+RES_MCON_START = 35
+RES_RPM = (2300, 460)        # RPM past the body's end and past its side
+RES_PSDM = (2210, 110)
+RES_NPC = (2195, 95)
+RES_SPACE = 210     # poly to poly between segments
 
 
 def um(value):
@@ -288,9 +301,47 @@ def pfet_01v8_lvt(canvas, island, x, frame):
     return right
 
 
-def cap_mim_m3_1(canvas, x, y):
-    """One Cc unit: capm on the shared met3 plate, via3 down its middle to the met4 spine."""
-    side_x, side_y = um(CC_W), um(CC_L)
+def res_high_po(canvas, x, y, length, implants=True):
+    """One straight res_high_po body of w 0.35 um and the given length in um, running up from
+    (x, y) at its lower left, with a slotted contact head at each end. Returns the met1 of the
+    lower and the upper head as boxes. LVS reads l as the length of the body (POLYRES)."""
+    top = y + um(length)
+    centre = x + RES_W // 2
+    canvas.box("poly", x, y - RES_HEAD, x + RES_W, top + RES_HEAD)
+    canvas.box("polyres", x, y, x + RES_W, top)
+
+    # heads, measured outward from each end of the body
+    heads = []
+    for sign, end in ((-1, y), (1, top)):
+        def box(layer, start, stop, width):
+            canvas.box(layer, centre - width // 2, end + sign * start,
+                       centre + width // 2, end + sign * stop)
+
+        start, slot, width = RES_SLOT
+        box("licon", start, start + slot, width)
+        box("li", RES_LI[0], RES_LI[1], RES_W)
+        for k in range(6):
+            offset = RES_MCON_START + k * MCON_PITCH
+            box("mcon", offset, offset + CUT, CUT)
+        begin, stop, width = RES_M1
+        box("m1", begin, stop, width)
+        low, high = sorted((end + sign * begin, end + sign * stop))
+        heads.append((centre - width // 2, low, centre + width // 2, high))
+    if implants:
+        res_high_po_implants(canvas, x, y, x + RES_W, top)
+    return heads
+
+
+def res_high_po_implants(canvas, x1, y1, x2, y2):
+    """RPM, PSDM and NPC over resistor bodies that span x1 to x2 and y1 to y2."""
+    for layer, (along, across) in (("rpm", RES_RPM), ("psdm", RES_PSDM), ("npc", RES_NPC)):
+        canvas.box(layer, x1 - across, y1 - along, x2 + across, y2 + along)
+
+
+def cap_mim_m3_1(canvas, x, y, width=CC_W, length=CC_L):
+    """One MIM unit of width x length um: capm on a met3 plate, via3 down its middle to a
+    met4 spine."""
+    side_x, side_y = um(width), um(length)
     canvas.box("capm", x, y, x + side_x, y + side_y)
     middle = x + side_x // 2
     canvas.cuts("via3", middle - VIA3 // 2, y + CAPM_TOP_INSET + 200, middle + VIA3 // 2,
