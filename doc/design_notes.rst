@@ -353,6 +353,11 @@ The drawn core
 
 Drawing cost about 3 deg of phase margin at the fast corners with 150 pF against the schematic, most of it in the wiring of NFF, XA, XB and N4 and in TAIL's n-well. The floorplan was changed to put the quad on the mirror rows with short straps for those nets (the layout notes have the figures). The schematic's finger counts now follow the layout, because the layout draws a 1 um unit as two 0.5 um fingers, whose narrow-width threshold shift moved the bias points by tens of millivolts (xmbp read 14 mV of margin on the extracted core against more than 50 mV on the schematic before that).
 
+The drawn passives
+------------------
+
+rld_vref and rld_cmnet draw every 900 um res_high_po unit as 18 straight segments of 50 um. The kit's model gives each device a head of about 685 Ohm and 0.247 um more body length, so a drawn unit is 854.6 kOhm at tt against 839.0 kOhm for the schematic's single device (1.9% more). The divider's two halves and the averaging strings and Rz all rise alike, so VMID and Rz/R_eq are unchanged, but the integrator's time constant reads 58.4 us on the extracted rld_cmnet against 57.0 us on the schematic (cmnet_integrator, tt_1v80_27c), and the 50 Hz rejection 0.2 dB less at each corner run (the layout notes have the driver benches). Fewer, longer segments would take back part of it at the cost of a taller row.
+
 First cut against the budgets
 -----------------------------
 

@@ -176,3 +176,208 @@ Most of what remains is inside the rows. The NFF gate buses must reach all 33 M1
 To see what is left to gain, we deleted groups of extracted capacitors from a copy of the ff_1v95_85c deck with 150 pF and ran it again with plain ngspice. With every wiring capacitor removed, the phase margin is 55.6 deg, about the schematic's. Removing only the wiring of NFF, XA, XB and N4 gives 54.9 deg, against 53.6 deg with it. NFF alone is worth 0.7 deg, and TAIL, with all its wiring, 0.7 deg.
 
 Two further changes were tried and not kept. Gaps of 1 um beside the first-stage buses, instead of 0.3 um, gained 0.08 deg for 12.6 um of height. Drawing the 1/1 um mirror units as one finger instead of two halved the mirror rows and took NFF down to 69 fF, but gained only 0.11 deg, and single-finger units alternate in orientation along the row.
+
+Layout of the mid-rail reference
+================================
+
+rld_vref is drawn by ``layout/rld_vref.py`` into ``build/gds/rld_vref.gds`` (``make gds``) from ip/rld_vref.sp. It uses the unit devices of ``layout/rld_core.py``: the res_high_po segment, the MIM unit and the MOSFET rows.
+
+Floorplan
+---------
+
+From left to right the cell holds the four 30 x 30 um MIM units two by two on one met3 plate (VSS), the VMID track, the resistor row, the met3 tracks of BOT and PDB, the two transistor rows, and the tracks of the three other ports. The NMOS row carries the power-down switch (two units of two 5/0.5 um fingers, 20 um in all) and the inverter's nfet, and the PMOS row above it carries the inverter's pfet in an n-well on VDD. Each row has its own tap stripes, as in the core.
+
+Every 900 um resistor is 18 straight segments of 50 um (w 0.35 um) in series, joined head to head on met1 in turn at the bottom and at the top. The row holds, from the left, two dummy segments, the filter's two units (36 segments), two dummies, the divider and two more dummies. The divider is placed T B B T: the upper unit is split into two halves of nine segments on either side of the lower unit, so the two halves of the divider share one centroid, and their link runs on met2 over the lower unit. A dummy has both heads joined by met1 over its body and tied to the VSS tap under the row, so LVS drops it. The ends of the strings drop on met1 to four met2 lines under the row (VDD, BOT, DIV and VMID), which run out to their tracks. The MIM plate and the row share one substrate tap stripe, which is joined to the plate and the VSS track.
+
+The cell is 131.6 x 67.2 um (8843 um2). Its port pads, in the cell's own coordinates (the pad's centre, 1 um tall, with its bottom edge on the cell's least y of -4.5 um), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - x, um
+     - Width, um
+   * - VMID
+     - -51.975
+     - 1.0
+   * - VSS
+     - 4.505
+     - 2.0
+   * - VDD
+     - 9.505
+     - 2.0
+   * - PD
+     - 14.005
+     - 1.0
+
+Results
+-------
+
+The cell passed DRC (KLayout and Magic) and LVS at the first run. The segment draws its heads as the kit's res_high_po_0p35 does: a slotted 0.19 x 2.0 um licon at each end, POLYRES (66/13) over the body alone, and RPM, PSDM and NPC drawn once over the whole row, because segments at a pitch of 0.56 um (0.21 um of poly between them) would leave PSDM and NPC gaps narrower than their spacing rules. LVS reads each segment as a res_high_po of l 50 um and merges the series segments back into the schematic's units.
+
+From ``signoff run signoff/rld_vref.toml -j 2`` on the extracted cell, with capacitance only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS, netgen
+     - match, with 6 dummy segments dropped
+   * - Wiring capacitance (rld_vref.wiring_fF)
+     - 141 fF
+   * - Area (rld_vref.area_um2)
+     - 8843 um2
+   * - vmid_error, VMID from VDD/2 (vref_mid)
+     - 0.050 mV at tt_1v80_27c, 0.039 mV at ss_1v60_m20c, 0.066 mV at ff_1v95_85c
+
+The same bench on the schematic reads 0.051 mV at tt_1v80_27c (``signoff sim signoff/rld_vref.toml vref_mid --corner tt_1v80_27c --schematic``). Almost all of it is the switch's on-resistance under the lower unit. The row's limit of 1 mV is VMID's share of the 5 mV that cm_regulation allows the body, beside the amplifier's own nominal 1.2 mV. With the lower unit shortened to 850 um in a scratch copy of the schematic, the row read 25.6 mV and failed.
+
+Layout of the common-mode network
+=================================
+
+rld_cmnet is drawn by ``layout/rld_cmnet.py`` into ``build/gds/rld_cmnet.gds`` from ip/rld_cmnet.sp, with the same resistor segment and MIM unit.
+
+Floorplan
+---------
+
+The resistors form one row of 386 segments of 50 um at the bottom of the cell, and the fourteen MIM units form two rows of seven above it. The row holds, from the left, two dummy segments, the two averaging strings, four dummies, Rz (198 segments in one meander) and two dummies. The strings are interleaved unit by unit, A1 B1 A2 B2 ... A5 B5, so that a gradient along the row moves both strings alike, and the end dummies give A1 and B5 the same neighbours as the inner units. Each A unit starts and ends at the bottom of the row and each B unit at the top, so the links from one unit of a string to the next run on met2 along the bottom for ELA's string and along the top for ERA's, each over the other string's unit. ELA and ERA drop on met3 from the first unit of their string to their pads, and both strings end on SUM's met3 drop over the middle dummies.
+
+Cs takes the middle two units of the lower MIM row, and Cf the other twelve. Cs's met3 plate (RLD) sits in a notch of Cf's plate (ZERO), so that Rz's left end rises straight into Cs's plate and its right end straight into Cf's. Cs's top plate (SUM) comes down on met4 to SUM's drop, a few um from the ends of both strings, and Cf's top plate (CF) is joined by a met4 strap along the upper MIM row to a met3 track at the cell's right edge. The resistor bodies take the substrate as their third terminal, so a VSS tap stripe runs under the whole row, and every dummy is tied to it.
+
+The cell is 225.5 x 126.0 um (28416 um2). Its port pads, in the cell's own coordinates (1 um tall, bottom edge on the cell's least y of -7.0 um), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - x, um
+     - Width, um
+   * - ELA
+     - 1.295
+     - 1.0
+   * - ERA
+     - 11.375
+     - 1.0
+   * - SUM
+     - 102.375
+     - 1.0
+   * - RLD
+     - 107.535
+     - 1.0
+   * - VSS
+     - 213.950
+     - 2.0
+   * - CF
+     - 223.900
+     - 1.0
+
+Matching of the averaging strings
+---------------------------------
+
+A mismatch ε = (R_A - R_B)/R between the two strings turns the differential ECG signal v_d into a common mode of v_d ε/4 at SUM, which the loop then drives into the body. The kit's res_high_po model varies each device's sheet resistance with a sigma of 2.06% / sqrt(w l) (w and l in um, its mismatch term sw_mm_sky130_fd_pr__res_high_po) and each contact head's resistance, about 685 Ohm, with 6.3% / sqrt(w + 0.156 um) (sw_mm_sky130_fd_pr__res_generic_po_head). A 50 um segment then has a body sigma of 0.49%, and a string of 90 segments, 4.27 MOhm, a sigma of 0.053% (2.19 kOhm from the bodies and 0.58 kOhm from the heads). The ratio of the two strings has a sigma of 0.075%, so the conversion v_d ε/4 has a sigma of 1.9e-4 (-75 dB), or 0.19 uV of common mode for 1 mV of ECG. Five undivided 900 um units give the same figure, because the body's term goes with the area.
+
+Results
+-------
+
+The cell passed DRC (KLayout and Magic) and LVS at the first run. LVS merges the 90 segments of each string and the 198 of Rz into one resistor each and compares their total length, 4500 and 9900 um, with the schematic's series units.
+
+From ``signoff run signoff/rld_cmnet.toml -j 2`` on the extracted cell, with capacitance only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS, netgen
+     - match, with 8 dummy segments dropped
+   * - Wiring capacitance (rld_cmnet.wiring_fF)
+     - 714 fF
+   * - Area (rld_cmnet.area_um2)
+     - 28416 um2
+   * - integrator_tau, R_eq (Cf + Cs) (cmnet_integrator)
+     - 58.4 us at tt_1v80_27c, 70.6 us at ss_1v60_m20c, 47.1 us at ff_1v95_85c
+   * - Strapped averaging unit fault (averaging_unit_strapped)
+     - caught by LVS
+
+cmnet_integrator drives ELA and ERA together about VDD/2, holds SUM with an inverting bench amplifier of gain 1e6 whose output is RLD, ties CF to SUM as rld_freeze does in the loop, and reads tau = 1/(2 pi f |RLD/ELA|) at 10 Hz, where Rz's zero and the amplifier's finite gain move the figure by less than 0.1%. The schematic reads 57.0 us at tt_1v80_27c. The drawn cell reads 2.4% more, and 1.9% of that is the resistor model itself: it adds 0.247 um to each device's length and one 685 Ohm head to each device, so a unit drawn as 18 segments is 854.6 kOhm against 839.0 kOhm for one 900 um device. The rest is wiring capacitance in parallel with Cf and Cs, mostly the met4 straps over the plates. Rz and the averaging strings rise alike, so Rz/R_eq is unchanged. The row's limit of 100 us comes from the 50 Hz rejection, which is about 1/(2 pi 50 Hz tau), so the 30 dB of cm_rejection_corners needs tau within 100 us. With the last unit of ERA's string left open in a scratch copy of the schematic, the row read 114.1 us and failed.
+
+The planted fault (tests/faults/averaging_unit_strapped.patch) adds a met1 strap from the lower head of A1's last segment (RA1) to the lower head of B1's first segment, inside ERA's string. LVS reports five res_high_po in the layout against three and an extra net. A swap of two whole units would not be seen, since LVS merges series resistors and compares no bodies.
+
+Driver benches with the drawn passives
+======================================
+
+signoff/rld_driver.toml gives rld_vref and rld_cmnet their layout keys, so every driver bench now simulates their extracted netlists beside the extracted core. We ran the benches that touch the two cells with ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2``, and again with a scratch copy of the configuration without the two keys (extracted core, rld_vref and rld_cmnet as schematics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench, figure
+     - Corner
+     - Drawn passives
+     - Schematic passives
+   * - cm_loop, rejection_db
+     - tt_1v80_27c
+     - 34.70
+     - 34.91
+   * - cm_loop, rejection_db
+     - ss_1v60_85c
+     - 32.61
+     - 32.81
+   * - cm_loop, error_mv
+     - tt_1v80_27c
+     - 0.773
+     - 0.747
+   * - cm_loop, error_mv
+     - ss_1v60_85c
+     - 1.161
+     - 1.141
+   * - cm_loop, idd_ua
+     - tt_1v80_27c
+     - 113.74
+     - 113.76
+   * - startup, start_us
+     - tt_1v80_27c
+     - 232.1
+     - 307.3
+   * - startup, start_us, dry 1 MOhm and 400 pF
+     - ss_1v60_85c
+     - 927.9
+     - 921.9
+   * - pd_wake, start_us, dry 1 MOhm and 400 pF
+     - ss_1v60_85c
+     - 839.0
+     - 842.1
+   * - cm_margin, pm_deg, dry 1 MOhm and 400 pF
+     - ff_1v95_m20c
+     - 57.97
+     - 57.46
+   * - cm_margin, pm_deg, wet 10 kOhm and 100 pF
+     - ff_1v95_m20c
+     - 56.40
+     - 56.69
+   * - inner_loop, pm_deg, 150 pF
+     - ff_1v95_m20c
+     - 69.50
+     - 68.80
+   * - cm_offset, rejection_db, dry, +300 mV
+     - ss_1v60_m20c
+     - 33.05
+     - 33.25
+   * - pd_current, idd_pd_na
+     - ff_1v95_85c
+     - 731.99
+     - 731.98
+   * - loff_dry, sum_residue_mv
+     - tt_1v80_27c
+     - 0.503
+     - 0.483
+
+Every row stays met. The rejection falls by 0.2 dB at each corner run, in cm_loop and cm_offset alike, as the 2.4% longer integrator time constant predicts (20 log 1.024). The start-up time at tt_1v80_27c moves by 75 us because the body settles on a slow tail that runs 8 to 10 mV above mid-rail, right at the 1% band of 9 mV, so 1 mV less of tail with the drawn cells brings the last crossing of the band forward. Each cell drawn alone moved it by less than 4 us. Every other figure moved by less than 1 deg or 9 us, and the millivolt residues (error_mv, sum_residue_mv) by at most 0.03 mV.
+
+The extracted rld_cmnet carries 386 resistor segments and 14 MIM units with their wiring capacitors, which slows the transient benches. The wall time of ``signoff sim`` for cm_loop at tt_1v80_27c was 7.5 s against 6.0 s with the schematic, for cm_offset at tt_1v80_27c 120 s against 84 s, and for loff_dry 31 s against 16 s.

@@ -94,7 +94,7 @@ def build(canvas):
         x -= TRACK + TRACK_SPACE
     internal_left = x + TRACK_SPACE
     x = rows_right + 1000
-    for net, width in (("VSS", PORT_TRACK), ("VDD", PORT_TRACK), ("PD", TRACK)):
+    for net, width in (("VSS", PORT_TRACK), ("VDD", PORT_TRACK), ("PD", PAD)):
         track[net] = (x, x + width)
         x += width + PAD_SPACE
 
@@ -165,7 +165,7 @@ def build(canvas):
     side = core.um(MIM_SIDE)
     pitch = side + core.CAPM_GAP
     vmid_x2 = row_left - 1000
-    vmid_x1 = vmid_x2 - TRACK
+    vmid_x1 = vmid_x2 - PAD
     block = MIM_GRID * pitch - core.CAPM_GAP
     mim_left = vmid_x1 - 500 - core.CAPM_M3_MARGIN - block
     tap_bottom = TAP_TOP - core.TAP_HEIGHT

@@ -37,11 +37,11 @@ The amplifier is a two-stage design with inner feedforward path compensation (IF
 
 ## Results
 
-rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). Every row of signoff/rld_driver.toml simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
+rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (KLayout and Magic), LVS (netgen, 78 devices and 8 ports) and extraction in signoff/rld_core.toml, whose verdict is SIGNOFF PASS. The drawn core is 197.3 x 164.4 um (32427 um2, rld_core.area_um2). rld_vref (131.6 x 67.2 um) and rld_cmnet (225.5 x 126.0 um) are drawn by layout/rld_vref.py and layout/rld_cmnet.py and pass their own configurations, signoff/rld_vref.toml and signoff/rld_cmnet.toml, with SIGNOFF PASS (doc/layout.rst). Every row of signoff/rld_driver.toml now simulates the extracted core, rld_vref and rld_cmnet (Magic, capacitance only) with rld_bias, rld_freeze and rld_loff as schematics. signoff's table calls these rows "on the schematic" because the other cells stay schematic, but the drawn cells in each deck are the extracted ones. The model rows come from the model bench, which fits the real-number model to the extracted core at each corner and runs it in Icarus.
 
 The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and signoff/rld_core.toml ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit bf7e4d0. The commits after it change only the documents.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit bf7e4d0, when only the core was extracted. Later commits drew rld_vref and rld_cmnet, and doc/layout.rst compares the driver benches that they touch with and without their extracted netlists.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
