@@ -377,7 +377,15 @@ signoff/rld_driver.toml gives rld_vref and rld_cmnet their layout keys, so every
      - tt_1v80_27c
      - 0.503
      - 0.483
+   * - model, model_cm_rejection_error_db
+     - tt_1v80_27c
+     - 0.204
+     - 0.114
+   * - model, r_eq_mohm and cf_pf (fitted)
+     - tt_1v80_27c
+     - 2.282 and 22.39
+     - 2.241 and 22.05
 
-Every row stays met. The rejection falls by 0.2 dB at each corner run, in cm_loop and cm_offset alike, as the 2.4% longer integrator time constant predicts (20 log 1.024). The start-up time at tt_1v80_27c moves by 75 us because the body settles on a slow tail that runs 8 to 10 mV above mid-rail, right at the 1% band of 9 mV, so 1 mV less of tail with the drawn cells brings the last crossing of the band forward. Each cell drawn alone moved it by less than 4 us. Every other figure moved by less than 1 deg or 9 us, and the millivolt residues (error_mv, sum_residue_mv) by at most 0.03 mV.
+Every row stays met. The rejection falls by 0.2 dB at each corner run, in cm_loop and cm_offset alike, as the 2.4% longer integrator time constant predicts (20 log 1.024). The start-up time at tt_1v80_27c moves by 75 us because the body settles on a slow tail that runs 8 to 10 mV above mid-rail, right at the 1% band of 9 mV, so 1 mV less of tail with the drawn cells brings the last crossing of the band forward. Each cell drawn alone moved it by less than 4 us. Every other figure moved by less than 1 deg or 9 us, and the millivolt residues (error_mv, sum_residue_mv) by at most 0.03 mV. The model bench fits 1.8% more R_eq and 1.5% more Cf to the drawn cell, and its rejection error against the transistors grows from 0.11 to 0.20 dB, against the 1 dB of model_cm_rejection.
 
 The extracted rld_cmnet carries 386 resistor segments and 14 MIM units with their wiring capacitors, which slows the transient benches. The wall time of ``signoff sim`` for cm_loop at tt_1v80_27c was 7.5 s against 6.0 s with the schematic, for cm_offset at tt_1v80_27c 120 s against 84 s, and for loff_dry 31 s against 16 s.
