@@ -503,6 +503,9 @@ LVT and standard-threshold devices side by side
 Lead-off gates that leaked in power-down
    The lead-off cell's gates were first drawn at L 0.15 um and drew 112 nA in power-down at ff_1v95_85c, most of it in the LOFF output's PMOS and the PDB inverter. Every gate of the cell is at L 0.5 um now, which brought the cell to 0.17 nA.
 
+Divider fault that the drawn cell hid
+   vref_switch_never_opens ties the power-down switch's gate to VDD in ip/rld_vref.sp. Once the driver's benches simulated the extracted rld_vref, the schematic no longer reached the simulation, and pd_current read 3.28 nA with the fault planted (tt_1v80_27c), so the fault would have gone uncaught. The patch now makes the same change in layout/rld_vref.py too, and its entry rebuilds the GDS, after which pd_current reads 989 nA against the 100 nA row.
+
 A swapped comparator that no row could see
    Swapping SUM and VMID where rld_driver places rld_loff changes nothing, because the window is symmetric about VMID. The planted fault therefore swaps the inputs of the upper comparator alone, which flags only one side and is caught by loff_open_high.
 
