@@ -41,7 +41,7 @@ rld_core, both amplifier stages, is drawn by layout/rld_core.py and passes DRC (
 
 The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and signoff/rld_core.toml ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst) and the cells that are not drawn yet.
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit bf7e4d0. The commits after it change only the documents.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit bf7e4d0, when only the core was extracted. Later commits drew rld_vref and rld_cmnet, and doc/layout.rst compares the driver benches that they touch with and without their extracted netlists.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
