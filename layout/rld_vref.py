@@ -27,6 +27,7 @@ PORT_TRACK = 2000
 TRACK_SPACE = 400
 PAD_SPACE = 3000
 ROW_BOTTOM = 3000
+PLATE_SPACE = 500
 
 # met2 lines under the resistor row, one a net
 CHANNEL = {"VDD": 2200, "BOT": 1400, "DIV": 600, "VMID": -200}
@@ -98,9 +99,15 @@ def build(canvas):
         track[net] = (x, x + width)
         x += width + PAD_SPACE
 
+    # The MIM plate starts where the row's RPM ends, and the VSS track rises into it
+    body_top = BODY_BOTTOM + core.um(SEGMENT_L)
+    plate_bottom = body_top + core.RES_RPM[0]
+
     for net, (x1, x2) in track.items():
         spans = [bus[1:] for bus in buses if bus[0] == net]
         top = max(span[1] for span in spans) + core.TRACK_END
+        if net == "VSS":
+            top = plate_bottom + core.CAPM_M3_MARGIN // 2
         bottom = PAD_BOTTOM if net in ("VSS", "VDD", "PD") else CHANNEL["BOT"] - 300
         canvas.box("m3", x1, bottom, x2, top)
         for b, t, left, right in spans:
@@ -119,7 +126,6 @@ def build(canvas):
     def seg_x(index):
         return row_left + index * PITCH
 
-    body_top = BODY_BOTTOM + core.um(SEGMENT_L)
     heads = [core.res_high_po(canvas, seg_x(i), BODY_BOTTOM, SEGMENT_L, implants=False)
              for i in range(len(order))]
     core.res_high_po_implants(canvas, row_left, BODY_BOTTOM, row_left + row_width, body_top)
@@ -161,22 +167,23 @@ def build(canvas):
             low, high = heads[index]
             canvas.box("m1", low[0], TAP_TOP - 100, low[2], high[3])
 
-    # MIM units left of the row, on one VSS plate
+    # MIM units above the row, two by two on one VSS plate, with the VMID track beside it
     side = core.um(MIM_SIDE)
     pitch = side + core.CAPM_GAP
+    block = MIM_GRID * pitch - core.CAPM_GAP
     vmid_x2 = row_left - 1000
     vmid_x1 = vmid_x2 - PAD
-    block = MIM_GRID * pitch - core.CAPM_GAP
-    mim_left = vmid_x1 - 500 - core.CAPM_M3_MARGIN - block
-    tap_bottom = TAP_TOP - core.TAP_HEIGHT
-    mim_bottom = tap_bottom + core.CAPM_M3_MARGIN
+    mim_left = vmid_x2 + PLATE_SPACE + core.CAPM_M3_MARGIN
+    mim_bottom = plate_bottom + core.CAPM_M3_MARGIN
     for column in range(MIM_GRID):
         for row in range(MIM_GRID):
             core.cap_mim_m3_1(canvas, mim_left + column * pitch, mim_bottom + row * pitch,
                               MIM_SIDE, MIM_SIDE)
-    plate = (mim_left - core.CAPM_M3_MARGIN, tap_bottom,
+    plate = (mim_left - core.CAPM_M3_MARGIN, plate_bottom,
              mim_left + block + core.CAPM_M3_MARGIN, mim_bottom + block + core.CAPM_M3_MARGIN)
     canvas.box("m3", *plate)
+    if plate[2] < track["VSS"][1]:
+        raise SystemExit("the MIM plate does not reach the VSS track")
 
     # VMID: a met4 spine down each column, a strap to the VMID track, and the track down
     spine = core.MIM_SPINE
@@ -185,7 +192,8 @@ def build(canvas):
         middle = mim_left + column * pitch + side // 2
         canvas.box("m4", middle - spine // 2, mim_bottom + core.CAPM_TOP_INSET,
                    middle + spine // 2, mim_bottom + block - core.CAPM_TOP_INSET)
-    canvas.box("m4", mim_left + side // 2, strap_y - spine // 2, vmid_x2, strap_y + spine // 2)
+    last = mim_left + (MIM_GRID - 1) * pitch + side // 2
+    canvas.box("m4", vmid_x1, strap_y - spine // 2, last + spine // 2, strap_y + spine // 2)
     canvas.cuts("via3", vmid_x1 + 90, strap_y - spine // 2 + 90, vmid_x2 - 90,
                 strap_y + spine // 2 - 90, core.VIA3, 2 * core.VIA3)
     canvas.box("m3", vmid_x1, PAD_BOTTOM, vmid_x2, strap_y + spine // 2)
@@ -201,13 +209,12 @@ def build(canvas):
                         core.VIA2, 2 * core.VIA2)
         canvas.box("m2", left, y - 200, right, y + 200)
 
-    # substrate tap under the row and the plate, joined to the plate and the VSS track
+    # substrate tap under the row, joined to the VSS track
     vss_x1, vss_x2 = track["VSS"]
-    canvas.box("psdm", plate[0] - core.IMPLANT_ENCLOSURE, tap_bottom - core.IMPLANT_ENCLOSURE,
+    tap_bottom = TAP_TOP - core.TAP_HEIGHT
+    canvas.box("psdm", row_left - core.IMPLANT_ENCLOSURE, tap_bottom - core.IMPLANT_ENCLOSURE,
                vss_x2 + core.IMPLANT_ENCLOSURE, TAP_TOP + core.IMPLANT_ENCLOSURE)
-    core.draw_tap(canvas, plate[0], tap_bottom, vss_x2, TAP_TOP)
-    canvas.cuts("via2", plate[0] + 65, tap_bottom + 85, vmid_x1 - 1400, TAP_TOP - 85,
-                core.VIA2, 2 * core.VIA2)
+    core.draw_tap(canvas, row_left, tap_bottom, vss_x2, TAP_TOP)
     canvas.cuts("via2", vss_x1 + 65, tap_bottom + 85, vss_x2 - 65, TAP_TOP - 85,
                 core.VIA2, 2 * core.VIA2)
 
