@@ -565,3 +565,6 @@ Resistor joints that started the bias
 
 Resistor heads that lowered the bias
    Each res_high_po segment brings its own contact head into the model. Drawn as three segments, xr1 lowered the bias current at tt from 1.464 to 1.443 uA and the amplifier's current from 110.97 to 109.24 uA (open_loop, extracted against schematic bias). xr1 is now two segments, which gives 1.453 and 110.10 uA.
+
+A MIM unit left off VMID
+   When rld_vref's MIM block moved above the resistor row, its VMID track moved to the block's left, and the met4 strap from the track was drawn only as far as the first column's spine. The second column's two units were left on a net of their own, which lvs reported as an unmatched top plate, and vref_mid read 226 to 302 mV from an operating point that converged only by ngspice's transient fallback. The strap now runs across both spines.

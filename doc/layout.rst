@@ -551,11 +551,13 @@ rld_vref is drawn by ``layout/rld_vref.py`` into ``build/gds/rld_vref.gds`` (``m
 Floorplan
 ---------
 
-From left to right the cell holds the four 30 x 30 um MIM units two by two on one met3 plate (VSS), the VMID track, the resistor row, the met3 tracks of BOT and PDB, the two transistor rows, and the tracks of the three other ports. The NMOS row carries the power-down switch (two units of two 5/0.5 um fingers, 20 um in all) and the inverter's nfet, and the PMOS row above it carries the inverter's pfet in an n-well on VDD. Each row has its own tap stripes, as in the core.
+The lower part of the cell holds, from left to right, the VMID track, the resistor row, the met3 tracks of BOT and PDB, the two transistor rows, and the tracks of the three other ports. The four 30 x 30 um MIM units sit above the resistor row, two by two on one met3 plate (VSS), which covers the whole width of the lower part. The NMOS row carries the power-down switch (two units of two 5/0.5 um fingers, 20 um in all) and the inverter's nfet, and the PMOS row above it carries the inverter's pfet in an n-well on VDD. Each row has its own tap stripes, as in the core.
 
-Every 900 um resistor is 18 straight segments of 50 um (w 0.35 um) in series, joined head to head on met1 in turn at the bottom and at the top. The row holds, from the left, two dummy segments, the filter's two units (36 segments), two dummies, the divider and two more dummies. The divider is placed T B B T: the upper unit is split into two halves of nine segments on either side of the lower unit, so the two halves of the divider share one centroid, and their link runs on met2 over the lower unit. A dummy has both heads joined by met1 over its body and tied to the VSS tap under the row, so LVS drops it. The ends of the strings drop on met1 to four met2 lines under the row (VDD, BOT, DIV and VMID), which run out to their tracks. The MIM plate and the row share one substrate tap stripe, which is joined to the plate and the VSS track.
+Every 900 um resistor is 18 straight segments of 50 um (w 0.35 um) in series, joined head to head on met1 in turn at the bottom and at the top. The row holds, from the left, two dummy segments, the filter's two units (36 segments), two dummies, the divider and two more dummies. The divider is placed T B B T: the upper unit is split into two halves of nine segments on either side of the lower unit, so the two halves of the divider share one centroid, and their link runs on met2 over the lower unit. A dummy has both heads joined by met1 over its body and tied to the VSS tap under the row, so LVS drops it. The ends of the strings drop on met1 to four met2 lines under the row (VDD, BOT, DIV and VMID), which run out to their tracks. A substrate tap stripe under the row is joined to the VSS track, and the VSS track rises past the transistor rows into the MIM plate.
 
-The cell is 131.6 x 67.2 um (8843 um2). Its port pads, in the cell's own coordinates (the pad's centre, 1 um tall, with its bottom edge on the cell's least y of -4.5 um), are:
+The plate starts at the top edge of the resistors' RPM, so no resistor lies under it. The VMID track runs up the cell's left edge, 0.5 um from the plate and 1.5 um from the nearest capm, and a met4 strap across the lower MIM row joins it to the spine of each column. Drawing the plate over the resistor row would save about 30 um of the cell's height, but not any of the driver's area, so it was not done.
+
+The cell is 67.0 x 125.8 um (8426 um2), with its box from (-52.475, -4.5) to (14.505, 121.3) um in its own coordinates. Its port pads (met1, met2 and met3, labelled on met1, 1 um tall, with their bottom edge on the cell's least y of -4.5 um) are:
 
 .. list-table::
    :header-rows: 1
@@ -579,7 +581,7 @@ The cell is 131.6 x 67.2 um (8843 um2). Its port pads, in the cell's own coordin
 Results
 -------
 
-The cell passed DRC (KLayout and Magic) and LVS at the first run. The segment draws its heads as the kit's res_high_po_0p35 does: a slotted 0.19 x 2.0 um licon at each end, POLYRES (66/13) over the body alone, and RPM, PSDM and NPC drawn once over the whole row, because segments at a pitch of 0.56 um (0.21 um of poly between them) would leave PSDM and NPC gaps narrower than their spacing rules. LVS reads each segment as a res_high_po of l 50 um and merges the series segments back into the schematic's units.
+The first drawing passed DRC (KLayout and Magic) and LVS at its first run. The redrawn cell failed LVS once, with one column of MIM units left off VMID (design notes, "A MIM unit left off VMID"). The segment draws its heads as the kit's res_high_po_0p35 does: a slotted 0.19 x 2.0 um licon at each end, POLYRES (66/13) over the body alone, and RPM, PSDM and NPC drawn once over the whole row, because segments at a pitch of 0.56 um (0.21 um of poly between them) would leave PSDM and NPC gaps narrower than their spacing rules. LVS reads each segment as a res_high_po of l 50 um and merges the series segments back into the schematic's units.
 
 From ``signoff run signoff/rld_vref.toml -j 2`` on the extracted cell, with capacitance only:
 
@@ -593,13 +595,45 @@ From ``signoff run signoff/rld_vref.toml -j 2`` on the extracted cell, with capa
    * - LVS, netgen
      - match, with 6 dummy segments dropped
    * - Wiring capacitance (rld_vref.wiring_fF)
-     - 141 fF
+     - 150 fF
    * - Area (rld_vref.area_um2)
-     - 8843 um2
+     - 8426 um2
    * - vmid_error, VMID from VDD/2 (vref_mid)
      - 0.050 mV at tt_1v80_27c, 0.039 mV at ss_1v60_m20c, 0.066 mV at ff_1v95_85c
 
-The same bench on the schematic reads 0.051 mV at tt_1v80_27c (``signoff sim signoff/rld_vref.toml vref_mid --corner tt_1v80_27c --schematic``). Almost all of it is the switch's on-resistance under the lower unit. The row's limit of 1 mV is VMID's share of the 5 mV that cm_regulation allows the body, beside the amplifier's own nominal 1.2 mV. With the lower unit shortened to 850 um in a scratch copy of the schematic, the row read 25.6 mV and failed.
+The first drawing had the MIM block beside the resistor row, in a cell of 131.6 x 67.2 um with 141 fF of wiring, and gave the same vmid_error to within 1e-8 mV at each corner. The row is a DC figure, and the new floorplan moved only the capacitors and VMID's track. The same bench on the schematic reads 0.051 mV at tt_1v80_27c (``signoff sim signoff/rld_vref.toml vref_mid --corner tt_1v80_27c --schematic``). Almost all of it is the switch's on-resistance under the lower unit. The row's limit of 1 mV is VMID's share of the 5 mV that cm_regulation allows the body, beside the amplifier's own nominal 1.2 mV. With the lower unit shortened to 850 um in a scratch copy of the schematic, the row read 25.6 mV and failed.
+
+The cell sits in the driver's upper row between the core and the anti-windup. With the MIM block beside the resistor row that row was the wider one, and ``layout/rld_driver.py`` drew the driver at 406.7 x 312.0 um (0.1269 mm2). With the block above the row the upper row is 338.6 um long, the lower row (rld_cmnet, rld_bias, rld_loff) now sets the width, and the driver comes to 380.4 x 312.0 um (0.1187 mm2). The height is unchanged, because the core is still the tallest cell of the upper row. ``signoff run signoff/rld_driver_drawn.toml -j 2 --only drc,lvs,pex,lef`` passes on the new driver, with 5411 fF of wiring against 5421 fF before.
+
+The driver benches that depend on VMID's filter hardly moved. From ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2``, on this tree and on its parent, with every cell extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - MIM block above
+     - MIM block beside
+   * - cm_loop, rejection_db
+     - tt_1v80_27c
+     - 34.704
+     - 34.704
+   * - cm_loop, error_mv
+     - tt_1v80_27c
+     - 0.761
+     - 0.763
+   * - startup, start_us
+     - tt_1v80_27c
+     - 300.94
+     - 300.96
+   * - startup, start_us, dry 1 MOhm and 400 pF
+     - tt_1v80_27c
+     - 833.46
+     - 833.28
+   * - startup, start_us, dry 1 MOhm and 400 pF
+     - ss_1v60_85c
+     - 927.81
+     - 925.29
 
 Layout of the common-mode network
 =================================
