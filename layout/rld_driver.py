@@ -30,6 +30,11 @@ PORTS = ["VDD", "VSS", "ELA", "ERA", "RLD", "VMID", "PD", "LOFF"]
 UPPER = ["xcore", "xvref", "xfreeze"]
 LOWER = ["xcmnet", "xbias", "xloff"]
 
+# Preferred track order, top to bottom: the logic nets first, then the supplies between them
+# and the high-impedance nets SUM, VMID and CF, which Cf and the averaging network leave
+# open to coupling.
+TRACKS = ["LOFF", "PD", "VDD", "VBP", "VBN", "VSS", "VMID", "SUM", "CF", "RLD", "ELA", "ERA"]
+
 CELL_GAP = 3000       # between neighbouring cells of a row
 EDGE_GAP = 1500       # from a row's pads to the nearest track
 TRACK = 800
@@ -104,7 +109,8 @@ def place(canvas, cells, channel):
 
 
 def track_order(pads, nets):
-    """Tracks top to bottom, so that no upper drop meets a lower drop of another net."""
+    """Tracks top to bottom, so that no upper drop meets a lower drop of another net. Where the
+    drops leave a choice, the nets follow TRACKS."""
     below = {net: set() for net in nets}
     uppers = [(net, box) for net, upper, box in pads if upper]
     lowers = [(net, box) for net, upper, box in pads if not upper]
@@ -120,8 +126,9 @@ def track_order(pads, nets):
         free = [net for net in left if not any(net in below[other] for other in left)]
         if not free:
             raise SystemExit(f"drops cross in the channel for nets {left}: move a cell")
-        order.append(free[0])
-        left.remove(free[0])
+        chosen = min(free, key=TRACKS.index)
+        order.append(chosen)
+        left.remove(chosen)
     return order
 
 
