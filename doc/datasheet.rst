@@ -12,6 +12,7 @@ rld_driver is the right-leg bias-electrode driver of a wearable ECG patch chip i
                                │   rld_core ───────┴── RLD ──▶ 120 pF ‖ 1 MΩ, 200 kΩ, electrode, body
       rld_vref ── VMID ────────┼─ INP
       rld_bias ── VBP, VBN ────┼──▶ rld_core, rld_loff
+                               ├─ rld_freeze, opens Cf's path while SUM is far from VMID
                                └─ rld_loff ── LOFF        PD ──▶ every cell
 
 .. list-table:: Cells
@@ -25,16 +26,22 @@ rld_driver is the right-leg bias-electrode driver of a wearable ECG patch chip i
      - drawn, DRC and LVS clean, extracted
    * - rld_bias
      - constant-gm beta multiplier with its start-up branch and power-down switches
-     - schematic
+     - drawn, DRC and LVS clean, extracted
    * - rld_vref
      - res_high_po divider with an RC filter, opened in power-down
-     - schematic
+     - drawn, DRC and LVS clean, extracted
    * - rld_cmnet
      - averaging resistors, Cf with Rz on the RLD side, and Cs from SUM to RLD
-     - schematic
+     - drawn, DRC and LVS clean, extracted
+   * - rld_freeze
+     - anti-windup, two comparators that open Cf's path while SUM is far from VMID
+     - drawn, DRC and LVS clean, extracted
    * - rld_loff
      - window comparator on SUM about VMID, with hysteresis
-     - schematic
+     - drawn, DRC and LVS clean, extracted
+   * - rld_driver
+     - the six cells and the straps between them
+     - drawn, DRC and LVS clean, extracted, with a LEF
 
 Pins
 ----
@@ -569,64 +576,37 @@ The blocks add up to the driver's supply current within 0.1 nA, and the schemati
 Area
 ----
 
-rld_core is drawn: 197.3 x 164.4 um, 32427 um2 (rld_core.area_um2 of ``signoff run signoff/rld_core.toml``). The other five cells are not drawn yet, so their area is an estimate from their devices. Each device's drawn footprint is taken as follows:
-
-- MOSFET: (nf (L + 0.5 um) + 0.5 um) x (W/nf + 0.5 um), which allows a contacted source or drain strip between fingers and a diffusion edge around them.
-- res_high_po, 0.35 um wide: 1.1 times its length on a 1.0 um pitch, the 10% for heads and folds.
-- cap_mim_m3_1: (w + 1.34 um) x (l + 1.34 um), the spacing that other met3 keeps from capm.
-
-The same rule gives 13077 um2 for rld_core, whose drawn area is 2.5 times that, for wells, taps, dummies, guard spacing and wiring. rld_bias, rld_loff and rld_freeze take a factor of 2.4. rld_vref and rld_cmnet are regular arrays of equal resistor and MIM units with little wiring, and take a factor of 1.2.
+Every cell is drawn, and the driver places them in two rows about one routing channel (doc/layout.rst, "Layout of the driver"). The areas are the CELL.area_um2 figures of the lvs check of each cell's own configuration and of signoff/rld_driver_drawn.toml, from the ``.ci/run`` sign-off run named under the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Devices
-     - Footprints, um2
-     - Allowance
-     - Estimate, um2
-   * - rld_bias
-     - five 109/2 um pfet_01v8_lvt (nf 10), twelve 2/4 um nfet_01v8 and four 10/2 um pfet_01v8_lvt units, the 4/0.5 um power-down switch, eleven small MOSFETs, 126 um of res_high_po
-     - 1920
-     - 2.4
-     - 4600
-   * - rld_vref
-     - four 900 um res_high_po units, four 30 x 30 um MIM units, the divider's switch and its inverter
-     - 7916
-     - 1.2
-     - 9500
-   * - rld_cmnet
-     - twenty-one 900 um res_high_po units (ten averaging, eleven Rz), fourteen 30 x 30 um MIM units (twelve Cf, two Cs)
-     - 34541
-     - 1.2
-     - 41400
-   * - rld_loff
-     - 44 small MOSFETs
-     - 408
-     - 2.4
-     - 1000
-   * - rld_freeze
-     - 37 small MOSFETs
-     - 346
-     - 2.4
-     - 800
-   * - Not drawn, estimated
-     -
-     -
-     -
-     - 57300
-   * - rld_core, drawn
-     -
-     -
-     -
+     - Size, um
+     - Area, um2
+   * - rld_core
+     - 197.3 x 164.4
      - 32427
-   * - Whole driver
-     -
-     -
-     -
-     - about 90000
+   * - rld_cmnet
+     - 225.5 x 126.0
+     - 28416
+   * - rld_bias
+     - 93.8 x 111.0
+     - 10404
+   * - rld_vref
+     - 67.0 x 125.8
+     - 8426
+   * - rld_freeze
+     - 68.3 x 44.4
+     - 3029
+   * - rld_loff
+     - 51.6 x 51.4
+     - 2649
+   * - rld_driver, drawn whole
+     - 380.4 x 312.0
+     - 118660
 
-That is 0.090 mm2 before the straps between the cells, against the 0.12 mm2 aimed for. The MIM units sit on met3 and met4, so drawing them over the poly resistors would save up to the 24750 um2 of resistor footprint in rld_vref and rld_cmnet. The estimate does not assume it.
+The driver takes 0.119 mm2, inside the 0.12 mm2 aimed for. The cells fill 72% of it, and the channel and the unequal rows the rest. The MIM units of rld_vref and rld_cmnet are not drawn over their resistors: in rld_cmnet that keeps the averaging strings free of coupling to the plates, and in rld_vref it would shorten the cell but not the driver, whose width the lower row sets.
 
 Curves
 ------

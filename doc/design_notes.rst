@@ -1,14 +1,14 @@
 Design notes
 ============
 
-These notes keep what the right-leg driver taught us while its corners were closed and its core was drawn: the design changes and the numbers that chose them, the offset budget, the rows that are still missed with their attempts, and each design failure met, with its cause and fix. The first cut's own figures are kept further down for comparison.
+These notes keep what the right-leg driver taught us while its corners were closed and its cells were drawn: the design changes and the numbers that chose them, the offset budget, the rows that are still missed with their attempts, and each design failure met, with its cause and fix. The first cut's own figures are kept further down for comparison.
 
-Unless a figure says otherwise, it comes from one whole ``signoff run signoff/rld_driver.toml`` of this tree (five corners, 40 seeds for offset and mismatch_yield), in which every bench simulates the extracted core (rld_core, Magic, capacitance only) with rld_bias, rld_vref and rld_cmnet as schematics. signoff's table labels these rows "on the schematic" because the other cells stay schematic, but the core in every deck is the extracted one. Figures marked scratch come from single ngspice or ``signoff sim`` runs of intermediate versions whose decks were not kept.
+Unless a figure says otherwise, it comes from one whole ``signoff run signoff/rld_driver.toml`` (five corners, 40 seeds for offset and mismatch_yield), named with its commit. Since commit 3352451 every bench simulates the six extracted cells (Magic, capacitance only). Earlier runs simulated the extracted core with the other cells as schematics, and their figures say "extracted core". Figures marked scratch come from single ngspice or ``signoff sim`` runs of intermediate versions whose decks were not kept.
 
 Margins reached
 ---------------
 
-Against the worst corner on the extracted core, the met rows keep these margins in the sign-off run of ``.ci/run`` on commit bf7e4d0: phase margin 57.7 deg against 55 (5%, ff_1v95_85c with 150 pF), settling 825 ns against 1000 (18%), offset 10.8 mV against 12 (10%), all 40 seeds against 38, supply current 113.8 uA against 120 (5%), DC gain 95.9 dB against 85, rejection 32.8 dB against 30 at every corner, and the dry start-up 922 us against 1000 (8%, ss_1v60_85c). The 10% aimed for is reached by settling, offset and the seeds, and not by phase margin or supply current, because the two trade against the unity-gain frequency, which is still missed.
+Against the worst corner with every cell extracted, the met rows keep these margins in the sign-off run of ``.ci/run`` on commit 3352451: phase margin 57.8 deg against 55 (5%, ff_1v95_85c with 150 pF), settling 831 ns against 1000 (17%), offset 7.3 mV against 12 (39%; 9.1 mV over 200 seeds, section "The drawn driver"), all 40 seeds against 38, supply current 112.9 uA against 120 (6%), DC gain 95.9 dB against 85, rejection 32.6 dB against 30 at every corner, and the dry start-up 928 us against 1000 (7%, ss_1v60_85c). The 10% aimed for is reached by settling, offset and the seeds, and not by phase margin, supply current or the dry start-up. The first two trade against the unity-gain frequency, which is still missed.
 
 Design changes
 --------------
@@ -242,9 +242,9 @@ The table gives each device group's share of the input-referred offset sigma at 
 
 Over the 40 seeds the extracted core gave a mean of about 1.0 mV and a 3 sigma bound of 9.7 mV (limit 12 mV, sign-off run of ``.ci/run`` before the modes' repairs), a sigma about 1.4 times the threshold-only figure, because the kit's mismatch also moves the current factor. The NFF mirror units dominate. A mirror device in weak inversion at the input devices' current refers almost all of its threshold error to the input, and NFF caps their area, because the NFF pole is about the unit's transit frequency over the 36 gates on that node. In scratch runs on the schematic, taking every mirror unit from 2/0.5 um (1 um2, W/L 4) to 1/1 um cut the 3 sigma bound from 16.6 to 12.2 mV, and 2/2 um units on the N4 side took it to 10.8 mV, at no cost in the NFF pole. The units then grew to 1.4/1 and 2.8/2 um to lower NFF and N4 for the input range.
 
-With OUT1's LVT pull-up and the bias's power-down switch the same 40 seeds give a 3 sigma bound of 10.8 mV (-8.3 to 10.8 mV, sign-off run of ``.ci/run`` on commit bf7e4d0). In scratch copies of that tree, ``signoff sim signoff/rld_driver.toml offset --corner ss_1v60_m20c --samples 40`` read 10.16 mV with the bias switch taken out and 9.66 mV with the core's pull-up put back as well. Neither device is in the signal path at DC (the pull-up is off and leaks picoamperes into OUT1 at that corner, and both branches of the multiplier share the switch), and the 3 sigma bound of 40 seeds has a statistical spread of about 11%, so we take the move to be the seeds' draws falling differently once devices were added and changed. That was not checked further, for example with more seeds.
+With OUT1's LVT pull-up and the bias's power-down switch the same 40 seeds give a 3 sigma bound of 10.8 mV (-8.3 to 10.8 mV, sign-off run of ``.ci/run`` on commit bf7e4d0). In scratch copies of that tree, ``signoff sim signoff/rld_driver.toml offset --corner ss_1v60_m20c --samples 40`` read 10.16 mV with the bias switch taken out and 9.66 mV with the core's pull-up put back as well. Neither device is in the signal path at DC (the pull-up is off and leaks picoamperes into OUT1 at that corner, and both branches of the multiplier share the switch), and the 3 sigma bound of 40 seeds has a statistical spread of about 11%, so we take the move to be the seeds' draws falling differently once devices were added and changed. That was not checked further on that tree. With every cell drawn the 40 seeds moved again, to 7.1 mV, and 200 seeds on that tree put the bound at 9.1 mV (section "The drawn driver").
 
-All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield), with the slowest seed at 989 ns against the nominal 825 ns and the least phase margin at 65.8 deg. The slowest seed leaves only 1% of margin, so the settling of single parts at the cold slow corner is close to its limit.
+All 40 seeds meet phase margin and settling at ss_1v60_m20c (mismatch_yield). In the run of bf7e4d0 the slowest seed took 989 ns against the nominal 825 ns, and the least phase margin was 65.8 deg. With every cell extracted (run of 3352451) the slowest seed takes 943 ns against the nominal 831 ns, with the same least margin of 65.9 deg, because the seeds' draws fall differently on the extracted netlist. The slowest seed leaves 1 to 6% of margin, so the settling of single parts at the cold slow corner is close to its limit.
 
 Supply current with mismatch
 ----------------------------
@@ -357,6 +357,19 @@ The drawn passives
 ------------------
 
 rld_vref and rld_cmnet draw every 900 um res_high_po unit as 18 straight segments of 50 um. The kit's model gives each device a head of about 685 Ohm and 0.247 um more body length, so a drawn unit is 854.6 kOhm at tt against 839.0 kOhm for the schematic's single device (1.9% more). The divider's two halves and the averaging strings and Rz all rise alike, so VMID and Rz/R_eq are unchanged, but the integrator's time constant reads 58.4 us on the extracted rld_cmnet against 57.0 us on the schematic (cmnet_integrator, tt_1v80_27c), and the 50 Hz rejection 0.2 dB less at each corner run (the layout notes have the driver benches). Fewer, longer segments would take back part of it at the cost of a taller row.
+
+The drawn driver
+----------------
+
+With every cell drawn, every row of signoff/rld_driver.toml simulates the six extracted cells. The figures here come from the ``.ci/run`` sign-off run of commit 3352451, and the earlier ones from the run of bf7e4d0, where only the core was extracted and the other cells were schematics with estimated wire loads. Every row still holds, and most moved by under 2% (the datasheet's table has them all). These moved more:
+
+- offset: mean and 3 sigma over the 40 seeds at ss_1v60_m20c went from -8.34 and +10.79 mV to -7.28 and +7.05 mV. The core did not change, but the extracted cells bring many new devices into the netlist (the split units of the bias, 18 segments for each resistor unit), so a seed no longer hands the core's devices the same draws. On this tree 200 seeds give -8.16 and +9.06 mV with a sigma of 2.87 mV (``signoff sim signoff/rld_driver.toml offset --corner ss_1v60_m20c --samples 200``, extracted), between the two 40-seed figures, so we read the move as the spread of a 40-seed estimate. The 12 mV limit holds with 3 mV to spare on the 200-seed figure.
+- model_cm_rejection: the driver model now reads 0.20 to 0.21 dB less 50 Hz rejection than the transistors at every corner, against 0.10 to 0.13 dB (34.50 against 34.70 dB at tt_1v80_27c, limit 1 dB). The model bench fits R_eq 2.28 MOhm, Rz 9.98 MOhm, Cf 22.39 pF and Cs 3.83 pF from the extracted network at tt. The extra 0.1 dB was not traced further.
+- bias_start: 4.26 us at ss_1v60_m20c against 4.08 us, from the drawn bias's 1.1 pF of wiring (the layout notes, section on the bias).
+- LOFF's peak level while the loop regulates (loff_steady, loff_dry, offset_loff_wet and offset_loff_dry) reaches 0.11% of VDD (ss_1v60_85c, wet, +300 mV), about 1.8 mV, against 0.09% before and 10% allowed. loff_powerdown reaches 0.059% against 0.009%. We expect the extracted flag's wiring to couple SUM's mains ripple onto LOFF, but that was not traced.
+- Start-up at tt_1v80_27c is 301 us against 307 us, and the two wake-up rows at ss_1v60_85c are 221 and 216 us against 216 and 212 us. The power-down currents moved by under 0.2 nA at tt (pd_supply_current_tt 3.44 against 3.28 nA).
+
+The straps between the cells change nothing that a row sees. drawn_cm_rejection, on the flat extraction of the whole driver with its channel, reads 34.705, 33.068 and 36.561 dB at tt_1v80_27c, ss_1v60_m20c and ff_1v95_85c, and cm_rejection_corners, on the six extracted cells without the channel, 34.704, 33.067 and 36.559 dB. The channel adds about 263 fF of wiring (5413 fF for the whole driver against 5150 fF in the six cells, the wiring figures of the same run).
 
 First cut against the budgets
 -----------------------------

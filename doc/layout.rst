@@ -1,3 +1,73 @@
+Layout of the driver
+====================
+
+The whole driver is drawn by ``layout/rld_driver.py`` into ``build/gds/rld_driver.gds``. ``make gds`` runs it last, because it reads the six cells' GDS files and places them as instances, so the top cell holds only the straps between them and the driver's port pads. Each cell's own notes follow this section.
+
+Floorplan
+---------
+
+Every cell has its port pads along its bottom edge, so the driver is two rows of cells facing one routing channel. The upper row (rld_core, rld_vref, rld_freeze) faces down into the channel, and the lower row (rld_cmnet, rld_bias, rld_loff) is mirrored about the x axis so that it faces up. rld_cmnet sits under the core, so SUM and RLD cross the channel almost straight from the network's pads to the core's INN and OUT pads. Neighbouring cells are 3 um apart, more than any well, implant or MIM spacing, and the whole driver's DRC checks the gaps.
+
+.. list-table:: Cells of the drawn driver
+   :header-rows: 1
+   :widths: 20 14 30 36
+
+   * - Cell
+     - Row
+     - Size, um
+     - Area, um2
+   * - rld_core
+     - upper
+     - 197.3 x 164.4
+     - 32427
+   * - rld_vref
+     - upper
+     - 67.0 x 125.8
+     - 8426
+   * - rld_freeze
+     - upper
+     - 68.3 x 44.4
+     - 3029
+   * - rld_cmnet
+     - lower
+     - 225.5 x 126.0
+     - 28416
+   * - rld_bias
+     - lower
+     - 93.8 x 111.0
+     - 10404
+   * - rld_loff
+     - lower
+     - 51.6 x 51.4
+     - 2649
+   * - rld_driver
+     -
+     - 380.4 x 312.0
+     - 118660
+
+The areas are the CELL.area_um2 figures of each configuration's lvs check. The cells take 85351 um2, 72% of the driver. The rest is the channel and the ends of the rows, which differ in length by 38 um, because the lower row sets the width and the upper row the height. The driver comes to 0.119 mm2 against the 0.12 mm2 aimed for.
+
+.. figure:: plots/rld_driver_layout.png
+
+   The drawn driver, from build/gds/rld_driver.gds (``make gds``), with its main layers. The core is at the upper left, rld_vref and rld_freeze to its right, and rld_cmnet, rld_bias and rld_loff below the channel, from left to right. Layout.
+
+Channel
+-------
+
+Each of the 12 nets between the cells has one horizontal met2 track in the channel, 2 um wide for VDD and VSS and 0.8 um for the others, 0.6 um apart. Every pad reaches its track by a met3 drop as wide as the pad, with via2 where the drop crosses the track. The drops of both rows are on met3, so an upper drop and a lower drop at the same x must end on tracks in the right order: the upper drop's track must lie above the lower drop's. The script collects these constraints from the pads and orders the tracks to meet all of them, and it stops with an error where they form a cycle, which would call for moving a cell. Where the constraints leave a choice, the logic nets go to the top of the channel and the high-impedance nets SUM, VMID and CF away from them. The order from the top is LOFF, PD, VDD, VBP, VBN, SUM, VSS, VMID, CF, RLD, ELA, ERA. In the first placement, with the wider rld_vref drawn first, the anti-windup's SUM pad faced the flag's LOFF pad across the channel, which forced LOFF onto the track just below SUM. The narrower rld_vref moved the anti-windup to the left, and LOFF now takes the top track, five tracks from SUM.
+
+Ports and LEF
+-------------
+
+The eight ports of rld_driver leave at the left edge. Each is a 2 um pad of met1, met2 and met3 at the left end of its track, labelled on met1 in the top cell. ELA and ERA are the two lowest tracks, next to rld_cmnet's ELA and ERA pads at the left end of the lower row.
+
+``make lef`` writes build/lef/rld_driver.lef with Magic (layout/lef.tcl): it reads the GDS, turns every label of the top cell into a port and writes the LEF with ``-hide``, so the macro is CLASS BLOCK with one PIN for each port on met1 and met2 at the left edge and one OBS a layer over the whole cell. Nothing is drawn on met5, so a chip's router can cross the driver on met5. met4 carries only the MIM top plates' wiring inside rld_core, rld_vref and rld_cmnet.
+
+Sign-off
+--------
+
+signoff/rld_driver_drawn.toml lists the level above alone, so its DRC, LVS and extraction take in every strap of the channel, and its schematic is ip/rld_driver.sp with the six cells' netlists. Its one row, drawn_cm_rejection, runs cm_loop on that flat extraction at tt_1v80_27c and the two extreme corners and holds the 50 Hz rejection at 30 dB. Every leaf keeps its own configuration with its own row, and signoff/rld_driver.toml simulates the six extracted leaves in every bench. It does not see the channel's wiring, which only the drawn driver's row does.
+
 Layout of the amplifier core
 ============================
 
@@ -708,8 +778,8 @@ cmnet_integrator drives ELA and ERA together about VDD/2, holds SUM with an inve
 
 The planted fault (tests/faults/averaging_unit_strapped.patch) adds a met1 strap from the lower head of A1's last segment (RA1) to the lower head of B1's first segment, inside ERA's string. LVS reports five res_high_po in the layout against three and an extra net. A swap of two whole units would not be seen, since LVS merges series resistors and compares no bodies.
 
-The driver with the drawn cells
-===============================
+Flag and anti-windup in the driver's benches
+============================================
 
 signoff/rld_driver.toml gives both cells their layout keys, so every bench of the driver simulates their extracted netlists beside the extracted core. Each bench that touches them was run with ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2`` at tt_1v80_27c and at the corner where its row has least margin, and against the same run of the tree before the cells were drawn (schematic flag and anti-windup with their wire estimates, extracted core):
 
@@ -768,8 +838,8 @@ signoff/rld_driver.toml gives both cells their layout keys, so every bench of th
 
 No row moved by more than 1% of its limit. The flag's supply current in power-down, which has no row of its own, rose from 0.06 to 0.14 nA at tt (pd_idd_na of loff_thresholds). That was not traced further.
 
-Driver benches with the drawn passives
-======================================
+Mid-rail reference and common-mode network in the driver's benches
+===================================================================
 
 signoff/rld_driver.toml gives rld_vref and rld_cmnet their layout keys, so every driver bench now simulates their extracted netlists beside the extracted core. We ran the benches that touch the two cells with ``signoff sim signoff/rld_driver.toml BENCH --corner CORNER --samples 0 -j 2``, and again with a scratch copy of the configuration without the two keys (extracted core, rld_vref and rld_cmnet as schematics):
 
