@@ -107,11 +107,11 @@ The crossings of these ranges outside the five corners are in the crossings note
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on commit bf7e4d0, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. The Source column says what was simulated:
+Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on commit 3352451, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. Every cell is drawn, and every deck of this run simulates the extracted netlist (Magic, capacitance only) of each cell that its bench places. The Source column says:
 
-- extracted: the bench places rld_core, and every such deck simulates the extracted core (Magic, capacitance only) with rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff as schematics. signoff's own table labels these rows "on the schematic" because the other cells stay schematic, but the core in each deck is the extracted one.
-- schematic: bias_start runs rld_bias alone, and loff_thresholds rld_loff with rld_bias and rld_vref, on their schematics.
-- model: the real-number model.
+- extracted: the bench places rld_core, with rld_bias alone or with the whole driver around it.
+- schematic: bias_start, which runs rld_bias alone, and loff_thresholds, which runs rld_loff with rld_bias and rld_vref. doc/datasheet_table.py gives these two benches this label from a fixed list that predates the drawn cells. In this run they too simulate the extracted cells, so the label is out of date.
+- model: the real-number model, fitted at each corner to the extracted cells.
 
 The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset's Min and Max are the mean minus and plus 3 sigma, and mismatch_yield is the share of seeds that meet both phase margin (60 to 150 pF) and settling (40 of 40). A row that misses the specification's limit at any corner is marked missed, with its limit beside it. Stretch rows gate nothing.
 
@@ -120,7 +120,7 @@ The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset
 Power-down
 ----------
 
-With PD high the bias, the divider, the amplifier, the anti-windup and the lead-off flag draw no branch current. RLD is released and falls towards VSS through the cable's 1 MOhm, VMID rises to VDD through the divider's upper half, and LOFF is low. PD holds the driver off from the first few hundred millivolts of a supply ramp, so a chip's reset can hold it high while the supply comes up. When PD falls the bias starts through its start-up kick, as at power-on, and the loop brings the body back to mid-rail. The figures come from the same sign-off run as the table above, on the extracted core:
+With PD high the bias, the divider, the amplifier, the anti-windup and the lead-off flag draw no branch current. RLD is released and falls towards VSS through the cable's 1 MOhm, VMID rises to VDD through the divider's upper half, and LOFF is low. PD holds the driver off from the first few hundred millivolts of a supply ramp, so a chip's reset can hold it high while the supply comes up. When PD falls the bias starts through its start-up kick, as at power-on, and the loop brings the body back to mid-rail. The figures come from the same sign-off run as the table above, with every cell extracted:
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +134,15 @@ With PD high the bias, the divider, the amplifier, the anti-windup and the lead-
      - ff_1v95_85c
    * - Supply current in power-down, with the body model (pd_current), nA
      - 100 at tt, 2000
-     - 3.3
-     - 0.97
-     - 14.6
-     - 1.5
+     - 3.4
+     - 1.1
+     - 14.8
+     - 1.6
      - 732
    * - Current into RLD in power-down, RLD at VSS (pd_rld), nA
      - 1000
      - 1.95
-     - 0.066
+     - 0.064
      - 9.2
      - 0.59
      - 605
@@ -159,65 +159,65 @@ With PD high the bias, the divider, the amplifier, the anti-windup and the lead-
      - 7.4
      - 16.2
      - 8.8
-     - 503
+     - 502
    * - Supply current above the displacement current, PD held through a 1 ms supply ramp (pd_ramp), nA
      - 2000
      - 194
-     - 182
-     - 235
+     - 179
+     - 237
      - 196
-     - 819
+     - 822
    * - The bias's own current through the same ramp (pd_ramp), nA
      - 100
-     - 0.50
-     - 0.41
-     - 0.88
-     - 0.46
-     - 25.9
+     - 1.78
+     - 1.57
+     - 2.05
+     - 1.88
+     - 27.5
    * - RLD's current into its load and the body through the same ramp (pd_ramp), nA
      - 1000
      - 589
-     - 528
+     - 527
      - 611
      - 608
      - 585
    * - RLD's peak through the same ramp (pd_ramp), mV
      - 
-     - 172
+     - 171
      - 158
      - 213
      - 163
      - 486
    * - Wake-up, PD falling to the body within 1% of mid-rail (pd_wake), us
      - 1000
-     - 191
-     - 212
-     - 216
-     - 166
-     - 159
+     - 195
+     - 215
+     - 221
+     - 170
+     - 161
    * - The same with resistive 1 MOhm electrodes and 400 pF of body (pd_wake), us
      - 1000
-     - 779
-     - 811
-     - 842
-     - 739
+     - 785
+     - 816
+     - 849
+     - 746
      - 618
    * - Wake-up after 1 ms of power-down from operation (pd_toggle), us
      - 1000
-     - 186
-     - 206
-     - 212
-     - 161
-     - 157
+     - 189
+     - 211
+     - 216
+     - 163
+     - 160
 
-Through the PD-held ramp, RLD's current is mostly the cable's charging while the supply is still under about 0.5 V, where no switch can be driven yet, and at ff_1v95_85c it is M13's leakage once the supply is up. The ramp's current figures take out the displacement current by running the same ramp at 1 and 2 ms (2 I(2 ms) - I(1 ms) at each supply), while RLD's current is taken as it is on the 1 ms ramp, because the patient sees all of it.
+Through the PD-held ramp, RLD's current is mostly the cable's charging while the supply is still under about 0.6 V, where no switch can be driven yet, and at ff_1v95_85c it is M13's leakage once the supply is up. The ramp's current figures take out the displacement current by running the same ramp at 1 and 2 ms (2 I(2 ms) - I(1 ms) at each supply), while RLD's current is taken as it is on the 1 ms ramp, because the patient sees all of it.
 
-At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 0.22 ms of PD falling at every corner with the body model, and within 0.85 ms with dry 1 MOhm electrodes and 400 pF.
+At ff_1v95_85c M13 (pfet_01v8_lvt, W/L 228) leaks about 0.6 uA at a source-gate voltage of zero. That current flows into RLD and holds a released RLD near 0.5 V across the cable's 1 MOhm, and it is most of the supply current in power-down there. It stays inside the 1 uA budget for the RLD current, which is a tenth of the 10 uA of DC patient auxiliary current that IEC 60601-1 allows. Power-down does not need a running clock or a settled loop: PD can rise at any time, and the body is back within 1% of mid-rail within 221 us of PD falling at every corner with the body model, and within 849 us with dry 1 MOhm electrodes and 400 pF.
 
 Electrode offset and dry electrodes
 -----------------------------------
 
-A DC half-cell offset between the right-leg electrode and the arms' electrodes moves RLD's average by the offset, because the loop holds the arms' mean, and so the body, at VMID. RLD also carries the mains current through the right-leg path, so its swing is that current times the protection resistor and the electrode. The two together must stay off the rails, or the loop clips, the body carries the mains and LOFF can pulse. With wet 10 kOhm electrodes and with dry 1 MOhm electrodes at 200 pF of body, 300 mV of offset fits at every corner (cm_offset, same sign-off run, extracted core):
+A DC half-cell offset between the right-leg electrode and the arms' electrodes moves RLD's average by the offset, because the loop holds the arms' mean, and so the body, at VMID. RLD also carries the mains current through the right-leg path, so its swing is that current times the protection resistor and the electrode. The two together must stay off the rails, or the loop clips, the body carries the mains and LOFF can pulse. With wet 10 kOhm electrodes and with dry 1 MOhm electrodes at 200 pF of body, 300 mV of offset fits at every corner (cm_offset, same sign-off run, every cell extracted):
 
 .. list-table::
    :header-rows: 1
@@ -231,17 +231,17 @@ A DC half-cell offset between the right-leg electrode and the arms' electrodes m
      - ff_1v95_85c
    * - 50 Hz rejection, wet 10 kOhm electrodes, 5 V through 400 pF, dB
      - 30
-     - 34.9
-     - 33.3
-     - 32.8
-     - 37.2
-     - 36.8
+     - 34.7
+     - 33.1
+     - 32.6
+     - 37.0
+     - 36.6
    * - Peak LOFF at the same point, % of VDD
      - 10
-     - 0.0001
-     - 0.0000
-     - 0.012
-     - 0.0000
+     - 0.091
+     - 0.0003
+     - 0.106
+     - 0.0009
      - 0.0000
    * - RLD's least distance to a rail at the same point, mV
      - 
@@ -252,46 +252,46 @@ A DC half-cell offset between the right-leg electrode and the arms' electrodes m
      - 543
    * - 50 Hz rejection, dry 1 MOhm electrodes, 5 V through 200 pF, dB
      - 30
-     - 34.9
-     - 33.2
-     - 32.8
-     - 37.2
-     - 36.8
+     - 34.7
+     - 33.0
+     - 32.6
+     - 37.0
+     - 36.5
    * - Peak LOFF at the same point, % of VDD
      - 10
-     - 0.024
-     - 0.0000
-     - 0.0000
-     - 0.0000
+     - 0.044
+     - 0.092
+     - 0.089
+     - 0.045
      - 0.0000
    * - RLD's least distance to a rail at the same point, mV
      - 
      - 222
      - 123
      - 122
-     - 298
+     - 297
      - 297
 
-With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
+With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz (755 mV in loff_dry of this run) and 0.9 V at 60 Hz (the characterisation) at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin offset_envelope
    :end-before: .. end offset_envelope
 
-Each cell gives the largest offset held on the positive and on the negative side, on a ladder of 25 mV steps up to 100 mV and 50 mV beyond, from ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8`` on the extracted core (the characterisation, section "Electrode offset at the dry point"). At both fast corners the 60 Hz, 1.8 V run gave no figure, because at +75 mV the body's residue had not settled by the end of the run.
+Each cell gives the largest offset held on the positive and on the negative side, on a ladder of 25 mV steps up to 100 mV and 50 mV beyond, from ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8`` (the characterisation, section "Electrode offset at the dry point"). That run is part of ``make characterise`` on the circuits of commit bf7e4d0, with the extracted core and the other cells as schematics, and not of the sign-off run. At both fast corners the 60 Hz, 1.8 V run gave no figure, because at +75 mV the body's residue had not settled by the end of the run.
 
-At 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only 25.6 to 26.5 dB with LOFF toggling. A patch that must work with dry electrodes and 400 pF of body near 60 Hz mains needs 1.8 V, and even then holds about 50 mV of offset.
+In the same characterisation, at 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only 25.6 to 26.5 dB with LOFF toggling. A patch that must work with dry electrodes and 400 pF of body near 60 Hz mains needs 1.8 V, and even then holds about 50 mV of offset.
 
-Wake-up and power-on with dry electrodes start with the body far from mid-rail, RLD at a rail for a few hundred microseconds, and SUM far outside LOFF's window. rld_freeze then opens Cf's path, so that the integrator keeps its state instead of winding up, and closes it again as SUM returns within about 100 mV of VMID. With resistive 1 MOhm electrodes and 400 pF the body is within 1% of mid-rail 618 to 842 us after PD falls and 768 to 922 us after a 1 us or 1 ms supply ramp (wake_up_dry and startup_dry, same sign-off run, worst at ss_1v60_85c). Before rld_freeze the same wake-up took 1115 us at ss_1v60_m20c and 1158 us at ss_1v60_85c, with the body overshooting mid-rail by 110 to 121 mV. rld_freeze draws 0.29 uA at tt and nothing in power-down, and its thresholds (98 to 118 mV from VMID over the corners, from a scratch sweep of SUM on the schematic) sit outside LOFF's, so an open lead still trips LOFF first.
+Wake-up and power-on with dry electrodes start with the body far from mid-rail, RLD at a rail for a few hundred microseconds, and SUM far outside LOFF's window. rld_freeze then opens Cf's path, so that the integrator keeps its state instead of winding up, and closes it again as SUM returns within about 100 mV of VMID. With resistive 1 MOhm electrodes and 400 pF the body is within 1% of mid-rail 618 to 849 us after PD falls and 764 to 928 us after a 1 us or 1 ms supply ramp (wake_up_dry and startup_dry, same sign-off run, worst at ss_1v60_85c). Before rld_freeze the same wake-up took 1115 us at ss_1v60_m20c and 1158 us at ss_1v60_85c, with the body overshooting mid-rail by 110 to 121 mV (the design review, section "Review of the modes"). rld_freeze draws 0.29 uA at tt (block_current, on the schematic) and nothing in power-down, and its thresholds (98 to 118 mV from VMID over the corners, from a scratch sweep of SUM on the schematic) sit outside LOFF's, so an open lead still trips LOFF first.
 
 Lead-off flag
 -------------
 
-LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within about a millivolt of VMID as long as RLD stays off its rails. With a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). RLD then comes within about 45 mV of a rail at 1.6 V, so an electrode offset there clips it, SUM leaves VMID and LOFF can pulse (section "Electrode offset" below). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises within 0.16 ms (loff_open, with the body model's 5 V of mains).
+LOFF watches SUM, the integrator's virtual ground, through a window about VMID. A working loop holds SUM within about a millivolt of VMID as long as RLD stays off its rails. With a dry 1 MOhm electrode, 400 pF of body and 5 V of mains, RLD swings 755 mV peak while SUM stays within 0.68 mV of VMID (loff_dry). RLD then comes within about 45 mV of a rail at 1.6 V, so an electrode offset there clips it, SUM leaves VMID and LOFF can pulse (section "Electrode offset and dry electrodes" above). A flag on RLD's own level would trip on such a working loop, so the window is on SUM. When the right-leg lead comes off, the amplifier can no longer hold SUM, the mains pickup on the floating body takes it out of the window, and LOFF rises 151 to 161 us later (loff_open, with the body model's 5 V of mains).
 
-LOFF is the raw comparator output. With the lead open it toggles with the mains (high for 97% of each 20 ms period, loff_open), and it can pulse while the loop settles after power-on or after PD falls. With the body model it last fell 19 to 23 us after the 20 us supply ramp began, and with dry 1 MOhm electrodes and 400 pF 0.19 to 0.22 ms after (scratch reruns of the sign-off run's loff_steady and loff_dry decks with a meas of LOFF's last fall through 0.8 V added; with the body model at ss_1v60_85c the meas found no such fall, and the run was not examined further). The chip's digital is expected to blank LOFF for about 1 ms after power-on and wake-up and to filter it over a few mains periods. With no mains pickup and no leakage an open lead does not move SUM at all, because the loop has already nulled its error and the lead carries no DC current, so detection then waits for the body's own drift (tens of ms at 10 pA into 200 pF). The flag is therefore specified with the mains on only.
+LOFF is the raw comparator output. With the lead open it toggles with the mains (high for 97% of each 20 ms period, loff_open), and it can pulse while the loop settles after power-on or after PD falls. With the body model it last fell 19 to 23 us after the 20 us supply ramp began, and with dry 1 MOhm electrodes and 400 pF 0.19 to 0.22 ms after. These two figures come from scratch reruns, recorded at commit 7ce69b2 before rld_freeze was added, of the loff_steady and loff_dry decks of the sign-off run of that time (extracted core, other cells as schematics), each with a meas of LOFF's last fall through 0.8 V added. They were not repeated on the drawn driver. With the body model at ss_1v60_85c the meas found no such fall, and that run was not examined further. The chip's digital is expected to blank LOFF for about 1 ms after power-on and wake-up and to filter it over a few mains periods. With no mains pickup and no leakage an open lead does not move SUM at all, because the loop has already nulled its error and the lead carries no DC current, so detection then waits for the body's own drift (tens of ms at 10 pA into 200 pF). The flag is therefore specified with the mains on only.
 
-The trip points, from the slow sweep of SUM about VMID through 2.25 MOhm (loff_thresholds, schematic flag and bias, same sign-off run), are:
+The trip points, from the slow sweep of SUM about VMID through 2.25 MOhm (loff_thresholds, same sign-off run, with the extracted flag, bias and divider), are:
 
 .. list-table::
    :header-rows: 1
@@ -304,42 +304,42 @@ The trip points, from the slow sweep of SUM about VMID through 2.25 MOhm (loff_t
      - Hysteresis, mV
      - Supply current, tripped, uA
    * - tt_1v80_27c
-     - 55.6
-     - 29.1
-     - -55.9
+     - 56.0
+     - 29.0
+     - -56.0
      - -29.4
      - 26.5
-     - 0.88
+     - 0.87
    * - ss_1v60_m20c
-     - 48.9
-     - 25.7
-     - -48.9
-     - -25.7
+     - 49.1
+     - 25.4
+     - -49.0
+     - -25.8
      - 23.2
-     - 0.72
+     - 0.71
    * - ss_1v60_85c
-     - 64.6
-     - 33.0
+     - 64.8
+     - 33.3
      - -64.9
      - -33.8
-     - 31.1
+     - 31.0
      - 0.78
    * - ff_1v95_m20c
-     - 49.3
-     - 26.2
-     - -49.5
-     - -26.1
-     - 23.2
+     - 49.5
+     - 25.8
+     - -49.6
+     - -26.5
+     - 23.1
      - 1.03
    * - ff_1v95_85c
-     - 64.9
-     - 33.9
-     - -65.3
-     - -34.2
-     - 31.0
-     - 1.10
+     - 65.1
+     - 33.5
+     - -65.0
+     - -34.3
+     - 30.7
+     - 1.09
 
-The thresholds are PTAT, like the bias, because each comparator's pair is four units against one in weak inversion. The 1 uA budget of the comparator is stated at tt, where it draws 0.88 uA tripped and 0.57 uA with SUM inside the window (block_current). Over 40 seeds at ss_1v60_m20c the trip points spread as follows (``signoff sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40``, then measure/seeds.py on each figure, as ``make loff_seeds`` does; schematic flag and bias, run before the bias's power-down switch and not run again):
+The thresholds are PTAT, like the bias, because each comparator's pair is four units against one in weak inversion. The 1 uA budget of the comparator is stated at tt, where it draws 0.87 uA tripped (loff_current, on the extracted flag) and 0.57 uA with SUM inside the window (block_current, on the schematic). Over 40 seeds at ss_1v60_m20c the trip points spread as follows (``signoff sim signoff/rld_driver.toml loff_thresholds --corner ss_1v60_m20c --samples 40``, then measure/seeds.py on each figure, as ``make loff_seeds`` does; schematic flag and bias, run before the bias's power-down switch and not run again):
 
 .. list-table::
    :header-rows: 1
@@ -373,12 +373,12 @@ The thresholds are PTAT, like the bias, because each comparator's pair is four u
      - 1.6
      - 43.5 to 50.7
 
-The smallest window over the 40 seeds, 43.5 mV, sits well outside the amplifier's untrimmed offset (9.7 mV at 3 sigma) plus the 0.68 mV of mains residue at SUM with a dry electrode.
+The smallest window over the 40 seeds, 43.5 mV, sits well outside the amplifier's untrimmed offset (7.3 mV at the mean plus or minus 3 sigma, offset row) plus the 0.68 mV of mains residue at SUM with a dry electrode.
 
 Real-number model
 -----------------
 
-model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf with Rz and Cs across both as two states, VMID, power-down and the lead-off window. It has no anti-windup (doc/model.rst). Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted core, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
+model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model of the amplifier and the driver for the chip's top-level simulations (Icarus Verilog, ``iverilog -g2012``). The amplifier model has the DC gain, the dominant pole p1, the output pole p2, the IFPC zero z1, separate rising and falling slew limits, the output swing and the input offset, and the driver model adds the averaging resistors, Cf with Rz and Cs across both as two states, VMID, power-down and the lead-off window. It has no anti-windup (doc/model.rst). Its parameters are written at each corner by the model bench of the same sign-off run, which fits them to the extracted cells, and doc/model.rst describes the model and the fit. The parameters fitted in that run are:
 
 .. list-table::
    :header-rows: 1
@@ -393,32 +393,32 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 102.3
      - 97.9
      - 101.8
-     - 101.9
+     - 101.8
      - 95.9
    * - p1, Hz
      - 10.6
-     - 12.6
+     - 12.5
      - 8.5
      - 15.4
-     - 30.7
+     - 30.6
    * - p2, MHz
-     - 1.97
-     - 1.91
-     - 1.82
-     - 2.31
-     - 2.04
+     - 1.96
+     - 1.89
+     - 1.80
+     - 2.28
+     - 2.03
    * - z1, MHz
-     - 7.11
-     - 5.93
-     - 5.74
-     - 10.44
-     - 9.06
+     - 7.05
+     - 5.86
+     - 5.59
+     - 10.18
+     - 8.99
    * - Slew limit, rising and falling, V/us
-     - 1.01, 1.19
-     - 0.67, 0.74
+     - 1.00, 1.18
+     - 0.66, 0.73
      - 0.81, 0.74
-     - 1.38, 1.63
-     - 1.59, 1.72
+     - 1.37, 1.61
+     - 1.58, 1.71
    * - Swing, V
      - 0 to 1.797
      - 0 to 1.598
@@ -432,51 +432,51 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 0.35
      - 0.39
    * - Averaging resistance R_avg/2 and Rz, MOhm
-     - 2.24, 9.80
-     - 2.42, 10.56
-     - 2.55, 11.15
-     - 1.94, 8.47
-     - 2.04, 8.95
+     - 2.28, 9.98
+     - 2.46, 10.75
+     - 2.60, 11.34
+     - 1.97, 8.63
+     - 2.08, 9.10
    * - Cf and Cs, pF
-     - 22.1, 3.75
-     - 24.8, 4.22
-     - 24.8, 4.22
-     - 19.5, 3.31
-     - 19.5, 3.31
+     - 22.4, 3.83
+     - 25.1, 4.30
+     - 25.1, 4.30
+     - 19.8, 3.39
+     - 19.8, 3.39
    * - Lead-off trip and release, mV
-     - 55.7, 29.2
-     - 48.9, 25.7
-     - 64.8, 33.4
-     - 49.4, 26.1
-     - 65.1, 34.0
-   * - 1% settling, extracted core and model, ns
-     - 676, 613
-     - 825, 702
-     - 817, 723
-     - 518, 473
-     - 551, 494
+     - 56.0, 29.2
+     - 49.0, 25.6
+     - 64.8, 33.6
+     - 49.5, 26.1
+     - 65.1, 33.9
+   * - 1% settling, extracted cells and model, ns
+     - 681, 617
+     - 831, 706
+     - 823, 731
+     - 521, 478
+     - 555, 497
    * - Settling error (model_agreement), %
-     - 9.3
-     - 14.9
-     - 11.5
-     - 8.5
+     - 9.4
+     - 15.1
+     - 11.2
+     - 8.3
      - 10.3
-   * - 50 Hz rejection, extracted core and model, dB
-     - 34.91, 34.80
-     - 33.27, 33.14
-     - 32.81, 32.68
-     - 37.24, 37.14
-     - 36.77, 36.67
+   * - 50 Hz rejection, extracted driver and model, dB
+     - 34.70, 34.50
+     - 33.07, 32.86
+     - 32.61, 32.40
+     - 37.02, 36.82
+     - 36.56, 36.36
    * - Rejection difference (model_cm_rejection), dB
-     - 0.11
-     - 0.13
-     - 0.13
-     - 0.10
-     - 0.10
+     - 0.20
+     - 0.21
+     - 0.21
+     - 0.20
+     - 0.20
 
-The fit misses the loop gain by at most 0.27 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). With the body model the driver model's 50 Hz rejection is 0.10 to 0.13 dB under the transistors' (model_cm_rejection, within 1 dB), because the fitted Cf, Rz and Cs also take in what the poly strings' capacitance to the substrate draws (doc/model.rst). The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
+The fit misses the loop gain by at most 0.28 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). With the body model the driver model's 50 Hz rejection is 0.20 to 0.21 dB under the transistors' (model_cm_rejection, within 1 dB). doc/model.rst traces the 0.10 to 0.13 dB of the run of bf7e4d0, with rld_cmnet as a schematic, to the fitted Cf, Rz and Cs, which also take in what the poly strings' capacitance to the substrate draws. It does not cover the larger gap with the extracted rld_cmnet. The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
 
-The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.20 MHz) and at both slow corners (0.91 MHz at ss_1v60_m20c). The locked limits record it as out of reach for this output stage within 120 uA, with four attempts (the design notes, section "Unity-gain frequency at the slow corners", and doc/attempts/). The DC gain misses only its stretch limit of 110 dB.
+The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.19 MHz) and at both slow corners (0.90 MHz at ss_1v60_m20c). The locked limits record it as out of reach for this output stage within 120 uA, with four attempts (the design notes, section "Unity-gain frequency at the slow corners", and doc/attempts/). The DC gain misses only its stretch limit of 110 dB.
 
 Mismatch in the common-mode loop
 --------------------------------
@@ -531,18 +531,18 @@ These figures come from ``make characterise`` (doc/characterisation.rst), on the
 Supply current by block
 -----------------------
 
-The current of each block at tt_1v80_27c comes from the diagnostic bench block_current, which places the driver's cells as rld_driver does, with rld_core split into its two stages and each block on its own supply ammeter, in the cm_loop setting (body model, 20 us supply ramp, average from 1.3 to 1.5 ms). It runs on the schematic, because the extracted core has no stage boundary:
+The current of each block at tt_1v80_27c comes from the diagnostic bench block_current, which places the driver's cells as rld_driver does, with rld_core split into its two stages and each block on its own supply ammeter, in the cm_loop setting (body model, 20 us supply ramp, average from 1.3 to 1.5 ms). It runs every cell as a schematic, because it reads device currents and the extracted core has no stage boundary. The figures below are from one run on the schematics of commit 3352451:
 
 .. code-block:: text
 
-   signoff sim signoff/diagnostics/rld_core_diagnostics.toml block_current --corner tt_1v80_27c --schematic --samples 0 -j 2
+   signoff sim signoff/diagnostics/rld_core_diagnostics.toml block_current --schematic --corner tt_1v80_27c --samples 0 -j 2 --out build/sim/block_current
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Cell
-     - Current at tt_1v80_27c, uA
+     - Current at tt_1v80_27c, schematic, uA
    * - First stage: tail, mirrors, load and cascode bias branches
      - rld_rfc (in rld_core)
      - 17.77
@@ -571,7 +571,7 @@ The current of each block at tt_1v80_27c comes from the diagnostic bench block_c
      -
      - 113.76
 
-The blocks add up to the driver's supply current within 0.1 nA, and the schematic's total equals the 113.76 uA of the supply_current row on the extracted core. At the other corners the driver draws 83.4 uA (ss_1v60_m20c), 101.8 uA (ss_1v60_85c), 136.7 uA (ff_1v95_m20c) and 155.8 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the sign-off run.
+The blocks add up to the driver's supply current within 0.1 nA. The schematic's total of 113.76 uA is 0.89 uA (0.8%) above the 112.87 uA of the supply_current row, where every cell is extracted, so this table gives each block's share but not the drawn driver's exact current. At the other corners the drawn driver draws 82.7 uA (ss_1v60_m20c), 101.1 uA (ss_1v60_85c), 135.6 uA (ff_1v95_m20c) and 154.7 uA (ff_1v95_85c), from the idd_ua that cm_loop prints in the sign-off run, with every cell extracted.
 
 Area
 ----
@@ -611,27 +611,31 @@ The driver takes 0.119 mm2, inside the 0.12 mm2 aimed for. The cells fill 72% of
 Curves
 ------
 
-Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up and model curves come from the records of the same ``signoff run signoff/rld_driver.toml`` (commit bf7e4d0), read from the run's folder build/signoff/rld_driver/spec/, and the rejection and mains curves from the records of the characterisation runs in build/characterise/ (the characterisation, section "Running it").
+Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up and model curves come from the records of the same ``signoff run signoff/rld_driver.toml`` (commit 3352451, every cell extracted), read from the run's folder build/signoff/rld_driver/spec/, and the rejection and mains curves from the records of the characterisation runs in build/characterise/ (the characterisation, section "Running it").
 
 .. figure:: plots/open_loop_120p.png
 
-   Loop gain and phase of the amplifier with the loop broken at the output, with 120 pF, at tt_1v80_27c and the two extreme corners. The dots mark each crossover, whose frequency and phase margin the legend gives. Extracted core. Records: open_loop/tt_1v80_27c_cload_120p, open_loop/ss_1v60_m20c_cload_120p and open_loop/ff_1v95_85c_cload_120p (loop.txt).
+   Loop gain and phase of the amplifier with the loop broken at the output, with 120 pF, at tt_1v80_27c and the two extreme corners. The dots mark each crossover, whose frequency and phase margin the legend gives. Extracted core and bias, run of 3352451. Records: open_loop/tt_1v80_27c_cload_120p, open_loop/ss_1v60_m20c_cload_120p and open_loop/ff_1v95_85c_cload_120p (loop.txt).
 
 .. figure:: plots/step_tt_1v80_27c.png
 
-   The 100 mV follower step at tt_1v80_27c, rising and falling edges, with the output's distance from its final value and the 1% band below, from the follower_step bench (extracted core). On the same axes, the same step through the model fitted at this corner, and the transistor step that the model bench ran beside it. Records: follower_step/tt_1v80_27c (step.txt) and model/tt_1v80_27c (step_model.txt and step_spice.txt).
+   The 100 mV follower step at tt_1v80_27c, rising and falling edges, with the output's distance from its final value and the 1% band below, from the follower_step bench (extracted core and bias, run of 3352451). On the same axes, the same step through the model fitted at this corner, and the transistor step that the model bench ran beside it. Records: follower_step/tt_1v80_27c (step.txt) and model/tt_1v80_27c (step_model.txt and step_spice.txt).
 
 .. figure:: plots/step_ss_1v60_m20c.png
 
-   The same step at ss_1v60_m20c, the corner with the slowest settling (825 ns, rising edge) and the largest model error (14.9%), with the model's step. Records: follower_step/ss_1v60_m20c (step.txt) and model/ss_1v60_m20c (step_model.txt and step_spice.txt).
+   The same step at ss_1v60_m20c, the corner with the slowest settling (831 ns, rising edge) and the largest model error (15.1%), with the model's step, from the run of 3352451. Records: follower_step/ss_1v60_m20c (step.txt) and model/ss_1v60_m20c (step_model.txt and step_spice.txt).
 
 .. figure:: plots/startup_slow.png
 
-   Start-up of the whole driver with the body model from a 1 ms supply ramp. The dotted lines mark where the body stays within 1% of mid-rail. Extracted core with the other cells as schematics. Records: startup/tt_1v80_27c and startup/ss_1v60_m20c (startup_slow.txt). The startup row's figure is the worse of the 1 us and 1 ms ramps, which is the 1 us ramp at every corner. At tt_1v80_27c the body runs ahead of VDD/2 during the ramp, by up to about 0.27 V near 780 us, and drops back before the ramp ends.
+   Start-up of the whole driver with the body model from a 1 ms supply ramp. The dotted lines mark where the body stays within 1% of mid-rail. Every cell extracted, run of 3352451. Records: startup/tt_1v80_27c and startup/ss_1v60_m20c (startup_slow.txt). The startup row's figure is the worse of the 1 us and 1 ms ramps, which is the 1 us ramp at every corner. At tt_1v80_27c the body runs ahead of VDD/2 during the ramp, by up to about 0.19 V near 640 us, and drops back before the ramp ends.
 
 .. figure:: plots/rld_core_layout.png
 
-   The drawn core, from build/gds/rld_core.gds (``make gds``), with its main layers. The NMOS rows are at the bottom of the left part, the input cross-quad above them, the PMOS rows in the n-well at the top, and Cc, eight 32 um MIM units, on the right. Layout.
+   The drawn core of 3352451, from build/gds/rld_core.gds (``make gds``), with its main layers. The NMOS rows are at the bottom of the left part, the input cross-quad above them, the PMOS rows in the n-well at the top, and Cc, eight 32 um MIM units, on the right. Layout.
+
+.. figure:: plots/rld_driver_layout.png
+
+   The drawn driver, from build/gds/rld_driver.gds (``make gds``), with its main layers. The core is at the upper left, rld_vref and rld_freeze to its right, and rld_cmnet, rld_bias and rld_loff below the routing channel. Layout.
 
 .. figure:: plots/rejection_frequency.png
 
