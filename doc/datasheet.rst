@@ -109,8 +109,7 @@ Electrical characteristics
 
 Every figure below comes from one whole run of ``signoff run signoff/rld_driver.toml`` on commit 3352451, made by ``.ci/run`` in a clean clone, and the table is generated from that run's spec/values.csv by doc/datasheet_table.py (``make datasheet``). Min and Max are taken over the corners that a row is judged at, and Typ is tt_1v80_27c. Every cell is drawn, and every deck of this run simulates the extracted netlist (Magic, capacitance only) of each cell that its bench places. The Source column says:
 
-- extracted: the bench places rld_core, with rld_bias alone or with the whole driver around it.
-- schematic: bias_start, which runs rld_bias alone, and loff_thresholds, which runs rld_loff with rld_bias and rld_vref. doc/datasheet_table.py gives these two benches this label from a fixed list that predates the drawn cells. In this run they too simulate the extracted cells, so the label is out of date.
+- extracted: the transistors of the drawn cells, from rld_bias alone (bias_start), rld_loff with rld_bias and rld_vref (loff_thresholds), rld_core with rld_bias, up to the whole driver with the body model.
 - model: the real-number model, fitted at each corner to the extracted cells.
 
 The offset and mismatch_yield rows are over 40 seeds at ss_1v60_m20c. The offset's Min and Max are the mean minus and plus 3 sigma, and mismatch_yield is the share of seeds that meet both phase margin (60 to 150 pF) and settling (40 of 40). A row that misses the specification's limit at any corner is marked missed, with its limit beside it. Stretch rows gate nothing.

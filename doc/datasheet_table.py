@@ -12,9 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TYPICAL = "tt_1v80_27c"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# Every bench but bias_start places rld_core, which the configuration simulates as its
-# extracted layout, while bias_start runs rld_bias alone on its schematic. The model bench
-# judges the real-number model.
+# Every cell is drawn, so each transistor bench simulates the extracted netlists of the cells
+# it places. The model bench judges the real-number model.
 SOURCES = {
     "open_loop": "extracted",
     "follower_step": "extracted",
@@ -24,9 +23,9 @@ SOURCES = {
     "saturation": "extracted",
     "cm_loop": "extracted",
     "startup": "extracted",
-    "bias_start": "schematic",
+    "bias_start": "extracted",
     "model": "model",
-    "loff_thresholds": "schematic",
+    "loff_thresholds": "extracted",
     "loff_steady": "extracted",
     "loff_dry": "extracted",
     "loff_open": "extracted",

@@ -87,7 +87,7 @@ def test_normal_run(tmp_path):
     assert supply["typ"] == "112"
 
     assert find(text, "model_agreement")["source"] == "model"
-    assert find(text, "bias_start")["source"] == "schematic"
+    assert find(text, "bias_start")["source"] == "extracted"
     assert find(text, "settling")["source"] == "extracted"
 
 
