@@ -473,7 +473,7 @@ model/rld_amp.sv and model/rld_driver.sv are the real-number SystemVerilog model
      - 0.20
      - 0.20
 
-The fit misses the loop gain by at most 0.28 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). With the body model the driver model's 50 Hz rejection is 0.20 to 0.21 dB under the transistors' (model_cm_rejection, within 1 dB). doc/model.rst traces the 0.10 to 0.13 dB of the run of bf7e4d0, with rld_cmnet as a schematic, to the fitted Cf, Rz and Cs, which also take in what the poly strings' capacitance to the substrate draws. It does not cover the larger gap with the extracted rld_cmnet. The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
+The fit misses the loop gain by at most 0.28 dB and 0.51 deg up to 1.5 times the crossover. Its p2 and z1 are those of the best match of two poles and one zero to the whole loop gain, which also takes in the higher poles, so they differ from the nodal output pole and zero of the poles diagnostic on the schematic (1.48 and 2.37 MHz at tt). The model settles 8 to 15% faster than the transistors, because the rising 100 mV edge of the transistors is slowed by the IFPC path's large-signal behaviour, which the linear model leaves out (doc/model.rst, section "Where the model falls short"). With the body model the driver model's 50 Hz rejection is 0.20 to 0.21 dB under the transistors' (model_cm_rejection, within 1 dB). doc/model.rst traces the gap to the fitted Cf, Rz and Cs, which are fitted to the current that RLD drives and so also take in what the strings' capacitance draws, the poly's own and, with the extracted rld_cmnet, its wiring. At 50 Hz and tt the current into SUM is 2.3% under the current at RLD, which is the 0.21 dB. The slew limits are the model's own clamps, set so that its 20% to 80% slews match those of the transistors' 0.4 V steps. The offset is the nominal systematic offset, and the untrimmed offset over mismatch is in the table above.
 
 The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.19 MHz) and at both slow corners (0.90 MHz at ss_1v60_m20c). The locked limits record it as out of reach for this output stage within 120 uA, with four attempts (the design notes, section "Unity-gain frequency at the slow corners", and doc/attempts/). The DC gain misses only its stretch limit of 110 dB.
 
@@ -525,7 +525,7 @@ These figures come from ``make characterise`` (doc/characterisation.rst), on the
 - With the body model's mains (5 V peak through 200 pF) RLD swings 74 mV peak about mid-rail, and its largest slope is under 4e-5 of the slew rate, so the loop neither clips nor slews. The transient's rejection agrees with the .ac figure within 0.01 dB.
 - RLD clips at a mains level of 55.8 V peak at 1.6 V and 66.4 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
 - The loop's phase margin is 55.8 to 64.8 deg over electrodes from wet 10 kOhm to resistive 1 MOhm and 100 to 400 pF of body, at every corner. With a resistive 1 MOhm electrode and 400 pF it is 57.4 deg at ff_1v95_m20c, where it was 17.4 deg before Rz and Cs were added. After a 20 mV step on the body the loop overshoots once, by 22 to 28%, and settles without ringing, within 0.72 ms with the dry electrode.
-- The amplifier's own loop inside the driver keeps 67 to 93 deg with 60 to 150 pF of cable (inner_loop, broken at the core's output, in the sign-off configuration).
+- The amplifier's own loop inside the driver keeps 68 to 93 deg with 60 to 150 pF of cable (inner_loop, broken at the core's output, sign-off run of 3352451, every cell extracted).
 
 Supply current by block
 -----------------------
