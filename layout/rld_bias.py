@@ -95,30 +95,6 @@ def pmos_row():
 
 # Floorplan
 
-def stack(canvas, rows, buses):
-    """Rows bottom to top, one n-well over each run of rows on the same well net.
-    Returns the buses of each row and the n-well boxes."""
-    wells = []
-    row_buses = {}
-    y = 0
-    previous = None
-    for row in rows:
-        if previous is not None and row.well != previous:
-            y += 1500
-        first = len(buses)
-        top, well = core.draw_row(canvas, row, y, buses)
-        row_buses[row.name] = buses[first:]
-        if well and row.well == previous:
-            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
-                         max(wells[-1][2], well[2]), well[3])
-        elif well:
-            wells.append(well)
-        previous = row.well
-        y = top + core.ROW_GAP
-    for well in wells:
-        canvas.box("nwell", *well)
-    return row_buses, wells
-
 
 def lane(row_buses, row, net):
     """Centre y of a net's met2 bus in a row."""
@@ -197,16 +173,7 @@ def wire(canvas, buses, track):
         if net not in track:
             canvas.box("m2", left, b, right, t)
 
-    for net, (x1, x2) in track.items():
-        spans = [bus[1:] for bus in buses if bus[0] == net]
-        bottom = min(span[0] for span in spans) - core.TRACK_END
-        top = max(span[1] for span in spans) + core.TRACK_END
-        if net in PORTS:
-            bottom = PORT_Y
-        canvas.box("m3", x1, bottom, x2, top)
-        for b, t, left, right in spans:
-            canvas.box("m2", min(left, x1), b, max(right, x2), t)
-            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+    core.join_tracks(canvas, buses, track, PORTS, PORT_Y)
 
     # on the met1 strip under the bus's first via
     for net, b, t, left, _ in buses:
@@ -215,18 +182,13 @@ def wire(canvas, buses, track):
 
     for net in PORTS:
         x1, x2 = track[net]
-        b, t = PORT_Y, PORT_Y + PAD_HEIGHT
-        canvas.box("m2", x1, b, x2, t)
-        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
-        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
-        canvas.box("m1", x1, b, x2, t)
-        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+        core.port_pad(canvas, net, x1, x2, PORT_Y, PORT_Y + PAD_HEIGHT)
 
 
 def build(canvas):
     rows = [mirror_row(), pmos_row()] + pair_rows()
     buses = []
-    row_buses, wells = stack(canvas, rows, buses)
+    row_buses, wells, _ = core.stack_rows(canvas, rows, buses)
     resistor(canvas, row_buses, buses, wells[0][0])
     right = max(bus[4] for bus in buses)
 
@@ -242,14 +204,7 @@ def build(canvas):
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    output = os.path.join(root, "build", "gds", "rld_bias.gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    canvas = core.Canvas("rld_bias")
-    build(canvas)
-    canvas.layout.write(output)
-    box = canvas.cell.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    core.write_cell("rld_bias", build)
     return 0
 
 

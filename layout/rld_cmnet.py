@@ -36,16 +36,6 @@ def segment_x(index):
     return index * PITCH
 
 
-def stack(canvas, x, y, top="m3", bottom="m1"):
-    """Vias from met1 (or met2) up to met2 or met3 centred at (x, y), with a landing on each."""
-    if bottom == "m1":
-        canvas.box("m1", x - 160, y - 160, x + 160, y + 160)
-        canvas.box("via1", x - 75, y - 75, x + 75, y + 75)
-    canvas.box("m2", x - 200, y - 200, x + 200, y + 200)
-    if top == "m2":
-        return
-    canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
-    canvas.box("m3", x - 200, y - 200, x + 200, y + 200)
 
 
 def via3(canvas, x, y):
@@ -54,17 +44,6 @@ def via3(canvas, x, y):
     canvas.box("m4", x - 300, y - 300, x + 300, y + 300)
 
 
-def chain(canvas, heads, first, count, first_bridge):
-    """Join count segments from index first in series, bridging their heads on met1 in turn at
-    the bottom (0) and the top (1), starting with first_bridge. Returns the free head at each
-    end as (index, side)."""
-    for k in range(count - 1):
-        side = (first_bridge + k) % 2
-        left, right = heads[first + k][side], heads[first + k + 1][side]
-        canvas.box("m1", left[0], left[1], right[2], left[3])
-    start_side = 1 - first_bridge
-    end_side = 1 - (first_bridge + count - 2) % 2
-    return (first, start_side), (first + count - 1, end_side)
 
 
 def head_via(body_top, index, side):
@@ -74,15 +53,6 @@ def head_via(body_top, index, side):
     return x, y
 
 
-def pad(canvas, net, x, width=PAD):
-    """Port pad on met1, met2 and met3 at the cell's bottom edge, labelled on met1."""
-    x1, x2 = x - width // 2, x + width // 2
-    b, t = PAD_BOTTOM, PAD_BOTTOM + PAD
-    for layer in ("m1", "m2", "m3"):
-        canvas.box(layer, x1, b, x2, t)
-    canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
-    canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
-    canvas.label(net, x, (b + t) // 2)
 
 
 def build(canvas):
@@ -111,8 +81,8 @@ def build(canvas):
     for k in range(AVERAGING_UNITS):
         for string, bridge in (("A", 1), ("B", 0)):
             first = order.index(f"{string}{k + 1}")
-            ends[f"{string}{k + 1}"] = chain(canvas, heads, first, SEGMENTS, bridge)
-    rz_start, rz_end = chain(canvas, heads, rz_first, RZ_UNITS * SEGMENTS, 0)
+            ends[f"{string}{k + 1}"] = core.res_chain(canvas, heads, first, SEGMENTS, bridge)
+    rz_start, rz_end = core.res_chain(canvas, heads, rz_first, RZ_UNITS * SEGMENTS, 0)
 
     for string in ("A", "B"):
         for k in range(1, AVERAGING_UNITS):
@@ -120,8 +90,8 @@ def build(canvas):
             (index_b, side_b) = ends[f"{string}{k + 1}"][0]
             xa, y = head_via(body_top, index_a, side_a)
             xb, _ = head_via(body_top, index_b, side_b)
-            stack(canvas, xa, y, "m2")
-            stack(canvas, xb, y, "m2")
+            core.via_stack(canvas, xa, y, "m2")
+            core.via_stack(canvas, xb, y, "m2")
             canvas.box("m2", xa, y - 200, xb, y + 200)
 
     # dummies: met1 over the body joins both heads, and each drops to the VSS tap
@@ -144,8 +114,8 @@ def build(canvas):
     for unit in ("A5", "B5"):
         index, side = ends[unit][1]
         x, y = head_via(body_top, index, side)
-        stack(canvas, x, y, "m2")
-        stack(canvas, sum_x, y, bottom="m2")
+        core.via_stack(canvas, x, y, "m2")
+        core.via_stack(canvas, sum_x, y, bottom="m2")
         canvas.box("m2", x, y - 200, sum_x, y + 200)
 
     # MIM array over the channel above the row
@@ -214,7 +184,7 @@ def build(canvas):
 
     # RLD: Rz's end rises into Cs's plate and jogs right to its drop
     x, y = head_via(body_top, *rz_start)
-    stack(canvas, x, y)
+    core.via_stack(canvas, x, y)
     canvas.box("m3", x - 250, y - 200, x + 250, zero_bottom + 500)
     rld_x = x + 3200
     canvas.box("m3", x - 250, y - 250, rld_x + 250, y + 250)
@@ -222,15 +192,15 @@ def build(canvas):
 
     # ZERO: Rz's other end rises into Cf's plate
     x, y = head_via(body_top, *rz_end)
-    stack(canvas, x, y)
+    core.via_stack(canvas, x, y)
     canvas.box("m3", x - 250, y - 200, x + 250, zero_bottom + 500)
 
     # ELA and ERA drop from the first unit of each string
     ela_x, y = head_via(body_top, *ends["A1"][0])
-    stack(canvas, ela_x, y)
+    core.via_stack(canvas, ela_x, y)
     canvas.box("m3", ela_x - 250, PAD_BOTTOM, ela_x + 250, y + 200)
     era_x, y = head_via(body_top, *ends["B1"][0])
-    stack(canvas, era_x, y)
+    core.via_stack(canvas, era_x, y)
     canvas.box("m3", era_x - 250, PAD_BOTTOM, era_x + 250, y + 200)
 
     # port pads along the bottom edge
@@ -238,18 +208,11 @@ def build(canvas):
     canvas.box("m1", vss_x - 1000, PAD_BOTTOM, vss_x + 1000, TAP_TOP)
     for net, x, width in (("ELA", ela_x, PAD), ("ERA", era_x, PAD), ("SUM", sum_x, PAD),
                           ("RLD", rld_x, PAD), ("VSS", vss_x, 2000), ("CF", cf_x, PAD)):
-        pad(canvas, net, x, width)
+        core.port_pad(canvas, net, x - width // 2, x + width // 2, PAD_BOTTOM, PAD_BOTTOM + PAD)
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    output = os.path.join(root, "build", "gds", "rld_cmnet.gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    canvas = core.Canvas("rld_cmnet")
-    build(canvas)
-    canvas.layout.write(output)
-    box = canvas.cell.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    core.write_cell("rld_cmnet", build)
     return 0
 
 

@@ -348,6 +348,39 @@ def cap_mim_m3_1(canvas, x, y, width=CC_W, length=CC_L):
                 y + side_y - CAPM_TOP_INSET - 200, VIA3, MIM_VIA_PITCH)
 
 
+def res_chain(canvas, heads, first, count, first_bridge):
+    """Join count resistor segments from index first in series, bridging their heads on met1 in
+    turn at the bottom (0) and the top (1), starting with first_bridge. Returns the free head at
+    each end as (index, side)."""
+    for k in range(count - 1):
+        side = (first_bridge + k) % 2
+        left, right = heads[first + k][side], heads[first + k + 1][side]
+        canvas.box("m1", left[0], left[1], right[2], left[3])
+    start_side = 1 - first_bridge
+    end_side = 1 - (first_bridge + count - 2) % 2
+    return (first, start_side), (first + count - 1, end_side)
+
+
+def via_stack(canvas, x, y, top="m3", bottom="m1"):
+    """Vias from met1 (or met2) up to met2 or met3 centred at (x, y), with a landing on each."""
+    if bottom == "m1":
+        canvas.box("m1", x - 160, y - 160, x + 160, y + 160)
+        canvas.box("via1", x - 75, y - 75, x + 75, y + 75)
+    canvas.box("m2", x - 200, y - 200, x + 200, y + 200)
+    if top == "m3":
+        canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
+        canvas.box("m3", x - 200, y - 200, x + 200, y + 200)
+
+
+def port_pad(canvas, net, x1, x2, bottom, top):
+    """Port pad on met1, met2 and met3 with their vias, labelled on met1."""
+    for layer in ("m1", "m2", "m3"):
+        canvas.box(layer, x1, bottom, x2, top)
+    canvas.cuts("via1", x1 + 85, bottom + 85, x2 - 85, top - 85, VIA1, 2 * VIA1 + 20)
+    canvas.cuts("via2", x1 + 65, bottom + 85, x2 - 65, top - 85, VIA2, 2 * VIA2)
+    canvas.label(net, (x1 + x2) // 2, (bottom + top) // 2)
+
+
 DEVICE_KINDS = {"nfet": nfet_01v8, "plvt": pfet_01v8_lvt, "pfet": pfet_01v8}
 PMOS = ("plvt", "pfet")
 
@@ -437,16 +470,21 @@ def place_buses(bus_y, kind, nets, y, lines=None):
     return y
 
 
+def bus_nets(row):
+    """Gate and source/drain nets of a row, in the order draw_row gives them buses."""
+    gates, strips = [], []
+    for unit in row.units:
+        if unit.gate not in gates:
+            gates.append(unit.gate)
+        for net in (unit.source, unit.drain):
+            if net not in strips:
+                strips.append(net)
+    return gates, strips
+
+
 def draw_row(canvas, row, y0, buses, lines=None):
     """Draw one row from y0 upward, centred on x = 0; record its buses, return its top and well."""
-    gate_nets = []
-    sd_nets = []
-    for unit in row.units:
-        if unit.gate not in gate_nets:
-            gate_nets.append(unit.gate)
-        for net in (unit.source, unit.drain):
-            if net not in sd_nets:
-                sd_nets.append(net)
+    gate_nets, sd_nets = bus_nets(row)
 
     # gate buses, over a tap stripe of their own
     y = y0 + IMPLANT_ENCLOSURE
@@ -541,6 +579,59 @@ def draw_gate_contact(canvas, left, right, bar_bottom, bus):
                centre + STRIP_M1 // 2, cut_y + half + 60)
     canvas.box("via1", centre - VIA1 // 2, bus_centre - VIA1 // 2,
                centre + VIA1 // 2, bus_centre + VIA1 // 2)
+
+
+def stack_rows(canvas, rows, buses, lines=None):
+    """Rows bottom to top from y = 0, one n-well over each run of rows on the same well net.
+    Returns the buses of each row, the n-well boxes and the y above the last row."""
+    row_buses = {}
+    wells = []
+    y = 0
+    previous_well = None
+    for row in rows:
+        if previous_well is not None and row.well != previous_well:
+            y += 1500
+        first = len(buses)
+        top, well = draw_row(canvas, row, y, buses, lines[row.name] if lines else None)
+        row_buses[row.name] = buses[first:]
+        if well and row.well == previous_well:
+            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
+                         max(wells[-1][2], well[2]), well[3])
+        elif well:
+            wells.append(well)
+        previous_well = row.well
+        y = top + ROW_GAP
+    for well in wells:
+        canvas.box("nwell", *well)
+    return row_buses, wells, y
+
+
+def join_tracks(canvas, buses, tracks, ports=(), port_bottom=None):
+    """Each net's met3 track over the buses of its net, with each bus stretched on met2 to the
+    track and via2 where they meet. The track of a port runs down to port_bottom."""
+    for net, (x1, x2) in tracks.items():
+        spans = [bus[1:] for bus in buses if bus[0] == net]
+        bottom = min(span[0] for span in spans) - TRACK_END
+        top = max(span[1] for span in spans) + TRACK_END
+        if net in ports:
+            bottom = port_bottom
+        canvas.box("m3", x1, bottom, x2, top)
+        for b, t, left, right in spans:
+            canvas.box("m2", min(left, x1), b, max(right, x2), t)
+            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, VIA2, 2 * VIA2)
+
+
+def write_cell(name, build):
+    """Draw one cell with build(canvas) into build/gds/NAME.gds; returns the canvas."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    output = os.path.join(root, "build", "gds", f"{name}.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas = Canvas(name)
+    build(canvas)
+    canvas.layout.write(output)
+    box = canvas.cell.bbox()
+    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    return canvas
 
 
 # Floorplan
@@ -640,26 +731,9 @@ def build(canvas):
         rows += [Row("tail", tail, "VDD", "VDD"), Row("load", load, "VDD", "VDD")]
     rows.append(Row("output", output, "VDD", "VDD"))
 
-    # rows bottom to top, one well for each run of rows on the same net
     buses = []
-    wells = []
-    y = 0
-    previous_well = None
-    for row in rows:
-        if previous_well is not None and row.well != previous_well:
-            y += 1500
-        top, well = draw_row(canvas, row, y, buses)
-        if well and row.well == previous_well:
-            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
-                         max(wells[-1][2], well[2]), well[3])
-        elif well:
-            wells.append(well)
-        previous_well = row.well
-        y = top + ROW_GAP
-    stack_top = y
+    _, _, stack_top = stack_rows(canvas, rows, buses)
     right = max(b[4] for b in buses)
-    for well in wells:
-        canvas.box("nwell", *well)
 
     # first-stage straps, spread over the quad's width
     half = row_length(quad[0].units) // 2
@@ -702,12 +776,7 @@ def build(canvas):
     # port pads, met1 under the bottom of each port track
     for net in PORTS:
         x1, x2 = track[net]
-        b, t = port_y, port_y + 1000
-        canvas.box("m2", x1, b, x2, t)
-        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, VIA2, 2 * VIA2)
-        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, VIA1, 2 * VIA1 + 20)
-        canvas.box("m1", x1, b, x2, t)
-        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+        port_pad(canvas, net, x1, x2, port_y, port_y + 1000)
 
     draw_mim_array(canvas, track, tracks_right, stack_top)
 
@@ -751,14 +820,7 @@ def draw_mim_array(canvas, track, x_start, stack_top):
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    output = os.path.join(root, "build", "gds", "rld_core.gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    canvas = Canvas("rld_core")
-    build(canvas)
-    canvas.layout.write(output)
-    box = canvas.cell.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    write_cell("rld_core", build)
     return 0
 
 

@@ -15,7 +15,6 @@ POWER_TRACK = 2000
 PAD = 1000
 PAD_GAP = 3000          # the top level reaches each pad from below on met3
 PAD_TOP = -1000
-WELL_STEP = 1500        # between substrate rows and an n-well row
 LINE_GAP = 500          # between two buses on one line
 
 
@@ -102,28 +101,6 @@ def logic_row():
 
 # Wiring
 
-def stack(canvas, rows, lines):
-    """Rows bottom to top from y = 0, one n-well over each run of rows on the same well net."""
-    buses = []
-    wells = []
-    y = 0
-    previous = None
-    for row in rows:
-        if previous is not None and row.well != previous:
-            y += WELL_STEP
-        top, well = core.draw_row(canvas, row, y, buses, lines[row.name])
-        if well and row.well == previous:
-            wells[-1] = (min(wells[-1][0], well[0]), wells[-1][1],
-                         max(wells[-1][2], well[2]), well[3])
-        elif well:
-            wells.append(well)
-        previous = row.well
-        y = top + core.ROW_GAP
-    for well in wells:
-        canvas.box("nwell", *well)
-    return buses
-
-
 def track_slots(buses, ports):
     """x of each net's met3 track over the rows, ports first and spread over the width."""
     left = min(bus[3] for bus in buses)
@@ -171,17 +148,6 @@ def track_slots(buses, ports):
     return placed
 
 
-def bus_nets(row):
-    """Gate and source/drain nets of a row, in the order draw_row gives them buses."""
-    gates, strips = [], []
-    for unit in row.units:
-        if unit.gate not in gates:
-            gates.append(unit.gate)
-        for net in (unit.source, unit.drain):
-            if net not in strips:
-                strips.append(net)
-    return gates, strips
-
 
 def pack(rows, ports):
     """Tracks, and each row's bus lines: buses that do not overlap, once stretched to their
@@ -196,7 +162,7 @@ def pack(rows, ports):
 
     lines = {}
     for row, buses in zip(rows, found):
-        gates, strips = bus_nets(row)
+        gates, strips = core.bus_nets(row)
         keys = [("gate", net) for net in gates] + [("sd", net) for net in strips]
         lines[row.name] = {}
         for kind in ("gate", "sd"):
@@ -226,16 +192,7 @@ def wire(canvas, buses, ports, tracks):
     pad_bottom = PAD_TOP - PAD
     for _, b, t, left, right in buses:
         canvas.box("m2", left, b, right, t)
-    for net, (x1, x2) in tracks.items():
-        spans = [bus[1:] for bus in buses if bus[0] == net]
-        bottom = min(span[0] for span in spans) - core.TRACK_END
-        top = max(span[1] for span in spans) + core.TRACK_END
-        if net in ports:
-            bottom = pad_bottom
-        canvas.box("m3", x1, bottom, x2, top)
-        for b, t, left, right in spans:
-            canvas.box("m2", min(left, x1), b, max(right, x2), t)
-            canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
+    core.join_tracks(canvas, buses, tracks, ports, pad_bottom)
 
     # pads, met1 to met3, labelled on met1
     for net in ports:
@@ -243,26 +200,18 @@ def wire(canvas, buses, ports, tracks):
         if x2 - x1 < PAD:
             middle = (x1 + x2) // 2
             x1, x2 = middle - PAD // 2, middle + PAD // 2
-        b, t = pad_bottom, PAD_TOP
-        canvas.box("m3", x1, b, x2, t)
-        canvas.box("m2", x1, b, x2, t)
-        canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
-        canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
-        canvas.box("m1", x1, b, x2, t)
-        canvas.label(net, (x1 + x2) // 2, (b + t) // 2)
+        core.port_pad(canvas, net, x1, x2, pad_bottom, PAD_TOP)
 
 
 def draw(name, rows, ports):
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    output = os.path.join(root, "build", "gds", f"{name}.gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    canvas = core.Canvas(name)
     tracks, lines = pack(rows, ports)
-    buses = stack(canvas, rows, lines)
-    wire(canvas, buses, ports, tracks)
-    canvas.layout.write(output)
-    box = canvas.cell.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+    def build(canvas):
+        buses = []
+        core.stack_rows(canvas, rows, buses, lines)
+        wire(canvas, buses, ports, tracks)
+
+    core.write_cell(name, build)
     for net in ports:
         x1, x2 = tracks[net]
         print(f"  pad {net}: ({(x1 + x2) / 2000:.3f}, {(2 * PAD_TOP - PAD) / 2000:.3f}) um")

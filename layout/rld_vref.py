@@ -33,38 +33,10 @@ PLATE_SPACE = 500
 CHANNEL = {"VDD": 2200, "BOT": 1400, "DIV": 600, "VMID": -200}
 
 
-def stack(canvas, x, y, top="m3"):
-    """Vias from met1 up to met2 or met3 centred at (x, y), with a landing on each."""
-    canvas.box("m1", x - 160, y - 160, x + 160, y + 160)
-    canvas.box("via1", x - 75, y - 75, x + 75, y + 75)
-    canvas.box("m2", x - 200, y - 200, x + 200, y + 200)
-    if top == "m3":
-        canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
-        canvas.box("m3", x - 200, y - 200, x + 200, y + 200)
 
 
-def chain(canvas, heads, first, count, first_bridge):
-    """Join count segments from index first in series, bridging their heads on met1 in turn at
-    the bottom (0) and the top (1), starting with first_bridge. Returns the free head at each
-    end as (index, side)."""
-    for k in range(count - 1):
-        side = (first_bridge + k) % 2
-        left, right = heads[first + k][side], heads[first + k + 1][side]
-        canvas.box("m1", left[0], left[1], right[2], left[3])
-    start_side = 1 - first_bridge
-    end_side = 1 - (first_bridge + count - 2) % 2
-    return (first, start_side), (first + count - 1, end_side)
 
 
-def pad(canvas, net, x, width=PAD):
-    """Port pad on met1, met2 and met3 at the cell's bottom edge, labelled on met1."""
-    x1, x2 = x - width // 2, x + width // 2
-    b, t = PAD_BOTTOM, PAD_BOTTOM + PAD
-    for layer in ("m1", "m2", "m3"):
-        canvas.box(layer, x1, b, x2, t)
-    canvas.cuts("via1", x1 + 85, b + 85, x2 - 85, t - 85, core.VIA1, 2 * core.VIA1 + 20)
-    canvas.cuts("via2", x1 + 65, b + 85, x2 - 65, t - 85, core.VIA2, 2 * core.VIA2)
-    canvas.label(net, x, (b + t) // 2)
 
 
 def transistor_rows(canvas):
@@ -130,10 +102,10 @@ def build(canvas):
              for i in range(len(order))]
     core.res_high_po_implants(canvas, row_left, BODY_BOTTOM, row_left + row_width, body_top)
 
-    filter_ends = chain(canvas, heads, order.index("F"), 2 * SEGMENTS, 1)
-    t1 = chain(canvas, heads, order.index("T1"), HALF, 1)
-    bottom = chain(canvas, heads, order.index("B"), SEGMENTS, 1)
-    t2 = chain(canvas, heads, order.index("T2"), HALF, 0)
+    filter_ends = core.res_chain(canvas, heads, order.index("F"), 2 * SEGMENTS, 1)
+    t1 = core.res_chain(canvas, heads, order.index("T1"), HALF, 1)
+    bottom = core.res_chain(canvas, heads, order.index("B"), SEGMENTS, 1)
+    t2 = core.res_chain(canvas, heads, order.index("T2"), HALF, 0)
 
     def head_point(index, side):
         x = seg_x(index) + core.RES_W // 2
@@ -143,8 +115,8 @@ def build(canvas):
     # T1 to T2 over the bottom unit
     xa, y = head_point(*t1[1])
     xb, _ = head_point(*t2[0])
-    stack(canvas, xa, y, "m2")
-    stack(canvas, xb, y, "m2")
+    core.via_stack(canvas, xa, y, "m2")
+    core.via_stack(canvas, xb, y, "m2")
     canvas.box("m2", xa, y - 200, xb, y + 200)
 
     # terminals drop on met1 to their line under the row
@@ -157,7 +129,7 @@ def build(canvas):
             head = heads[index][side]
             x = (head[0] + head[2]) // 2
             canvas.box("m1", head[0], y, head[2], head[1] + 100)
-            stack(canvas, x, y, "m2")
+            core.via_stack(canvas, x, y, "m2")
             left, right = reach.get(net, (x, x))
             reach[net] = (min(left, x), max(right, x))
 
@@ -221,18 +193,12 @@ def build(canvas):
     # port pads along the bottom edge
     for net in ("VMID", "VSS", "VDD", "PD"):
         x1, x2 = track[net]
-        pad(canvas, net, (x1 + x2) // 2, x2 - x1)
+        middle, half = (x1 + x2) // 2, (x2 - x1) // 2
+        core.port_pad(canvas, net, middle - half, middle + half, PAD_BOTTOM, PAD_BOTTOM + PAD)
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    output = os.path.join(root, "build", "gds", "rld_vref.gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    canvas = core.Canvas("rld_vref")
-    build(canvas)
-    canvas.layout.write(output)
-    box = canvas.cell.bbox()
-    print(f"{output}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    core.write_cell("rld_vref", build)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wrdata import MeasureError, read_table, run
+from wrdata import MeasureError, measure_table, run
 
 # The switch counts as open below this share of its conductance with SUM at VMID.
 OPEN_SHARE = 0.01
@@ -60,11 +60,7 @@ def figures_of(closed, upper, lower):
 
 
 def measure_file(path):
-    table = read_table(path, 4)
-    try:
-        return measure_sweep(*table.T)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}")
+    return measure_table(path, 4, measure_sweep)
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wrdata import MeasureError, read_table, run
+from wrdata import MeasureError, measure_table, run
 
 # LOFF's edges in the order the sweep meets them: up through the upper threshold and back,
 # then down through the lower threshold and back
@@ -64,11 +64,7 @@ def figures_of(trips):
 
 
 def measure_file(path):
-    table = read_table(path, 5)
-    try:
-        return measure_sweep(*table.T)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}")
+    return measure_table(path, 5, measure_sweep)
 
 
 def main(argv=None):

@@ -10,6 +10,15 @@ class MeasureError(Exception):
     pass
 
 
+def measure_table(path, columns, measure):
+    """measure(*columns) of the table in path, with the path on any MeasureError."""
+    table = read_table(path, columns)
+    try:
+        return measure(*table.T)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+
+
 def read_table(path, columns, min_rows=10):
     """Return the table in path as a (rows, columns) array, or raise MeasureError."""
     try:
