@@ -1,7 +1,7 @@
 Layout of the driver
 ====================
 
-The whole driver is drawn by ``layout/rld_driver.py`` into ``build/gds/rld_driver.gds``. ``make gds`` runs it last, because it reads the six cells' GDS files and places them as instances, so the top cell holds only the straps between them and the driver's port pads. Each cell's own notes follow this section.
+The whole driver is drawn by ``layout/rld_driver.py`` into ``build/gds/rld_driver.gds``. ``make gds`` runs it last, because it reads the six cells' GDS files and places them as instances, so the top cell holds only the straps between them and the driver's port pads. Each cell has a short script of its own placement, which imports from layout/rld_core.py the functions that draw the units and their wiring: MOSFET units in rows with their buses (draw_row, stack_rows), the res_high_po segment and its series chain, the MIM unit, the met3 tracks over the buses (join_tracks), the port pad and the cell writer. Each cell's own notes follow this section.
 
 Floorplan
 ---------
