@@ -265,7 +265,7 @@ def draw_loop(curves, path):
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Open-loop gain, 120 pF, extracted core", fontsize=10)
+    gain.set_title("Open-loop gain, 120 pF, extracted cells", fontsize=10)
     gain.legend(fontsize=7, loc="lower left")
     for axis in (gain, phase):
         axis.grid(True, which="major", lw=0.3)
@@ -310,7 +310,7 @@ def draw_startup(curves, path):
         axis.axvline(curve["settled_s"] * 1e6, color=colour, lw=0.5, ls=":")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V(VDD) dashed, V(body) solid (V)")
-    axis.set_title("Start-up, 1 ms supply ramp, extracted core", fontsize=10)
+    axis.set_title("Start-up, 1 ms supply ramp, extracted cells", fontsize=10)
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(True, lw=0.3)
     save(fig, path)
@@ -333,7 +333,7 @@ def draw_rejection(curves, path):
                   xytext=(3, 4), textcoords="offset points", fontsize=7, color="dimgrey")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("rejection (dB)")
-    axis.set_title("Common-mode rejection, driven against passive right leg, extracted core",
+    axis.set_title("Common-mode rejection, driven against passive right leg, extracted cells",
                    fontsize=10)
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(True, which="major", lw=0.3)
@@ -351,7 +351,7 @@ def draw_mains(corner, curve, path):
     residue.plot(time, curve["body"] * 1e3, color="black", lw=1,
                  label=f"driven body, {curve['body_residue_mv']:.2f} mV at 50 Hz "
                        f"({curve['rejection_db']:.1f} dB below the passive body)")
-    swing.set_title(f"Mains as a 5 V peak 50 Hz sine through 200 pF, {corner}, extracted core",
+    swing.set_title(f"Mains as a 5 V peak 50 Hz sine through 200 pF, {corner}, extracted cells",
                     fontsize=10)
     swing.set_ylabel("about VDD/2 (mV)")
     residue.set_ylabel("driven body about VDD/2 (mV)")
