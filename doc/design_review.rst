@@ -149,8 +149,8 @@ The drawn core and the model were read with a nodal model built from each device
      - Project row pd_rld_current (at most 1 uA with RLD at VSS and at VDD, every corner).
    * - The whole driver comes to about 0.09 mm2 before straps, and the 900 um resistor units must be split for LVS.
      - moderate
-     - The area aim is 0.12 mm2, reported and not a row. Only rld_core is drawn so far; the other cells and the top level stand in signoff/pending until they are drawn.
-     - rld_core.area_um2 in signoff/rld_core.toml; the row drawn_cells in signoff/pending.
+     - The area aim is 0.12 mm2, reported and not a row. Every cell and the top level are drawn, and the driver comes to 0.119 mm2 (380.4 x 312.0 um). Every 900 um unit is drawn as 18 straight segments of 50 um, which LVS merges back into the schematic's units.
+     - rld_driver.area_um2 in signoff/rld_driver_drawn.toml and each cell's area_um2 in its own configuration; lvs of signoff/rld_vref.toml and signoff/rld_cmnet.toml, and the planted fault averaging_unit_strapped, which straps one node of ELA's averaging string to ERA's and which lvs catches.
 
 Review of the modes
 -------------------
