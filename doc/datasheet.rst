@@ -271,15 +271,15 @@ A DC half-cell offset between the right-leg electrode and the arms' electrodes m
      - 297
      - 297
 
-With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz (755 mV in loff_dry of this run) and 0.9 V at 60 Hz (the characterisation) at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
+With dry 1 MOhm electrodes and 400 pF of body the 5 V of mains alone swing RLD by about 0.75 V peak at 50 Hz (755 mV in loff_dry of this run) and 0.9 V at 60 Hz (the characterisation's envelope run on the circuits of bf7e4d0) at every corner, so the supply leaves far less room. The largest offset held there, on each side, with the 50 or 60 Hz rejection at least 30 dB and LOFF low, is:
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin offset_envelope
    :end-before: .. end offset_envelope
 
-Each cell gives the largest offset held on the positive and on the negative side, on a ladder of 25 mV steps up to 100 mV and 50 mV beyond, from ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8`` (the characterisation, section "Electrode offset at the dry point"). That run is part of ``make characterise`` on the circuits of commit bf7e4d0, with the extracted core and the other cells as schematics, and not of the sign-off run. At both fast corners the 60 Hz, 1.8 V run gave no figure, because at +75 mV the body's residue had not settled by the end of the run.
+Each cell gives the largest offset held on the positive and on the negative side, on a ladder of 25 mV steps up to 100 mV and 50 mV beyond, from ``signoff sim signoff/characterise/rld_characterise.toml cm_offset_envelope --at frequency=50,60 --at vdd=1.6,1.8`` (the characterisation, section "Electrode offset at the dry point"). That run is part of ``make characterise`` and not of the sign-off run. Unlike the rest of the characterisation, it comes from an earlier tree, the characterisation on the circuits of commit bf7e4d0, with the extracted core and the other cells as schematics. On this tree the run was stopped after 45 minutes with no combination finished. With every cell extracted each of the 20 combinations needs about 30 minutes, the time that signoff allows one deck, so the envelope was not run again (the characterisation gives the details). At both fast corners the 60 Hz, 1.8 V run gave no figure, because at +75 mV the body's residue had not settled by the end of the run.
 
-In the same characterisation, at 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only 25.6 to 26.5 dB with LOFF toggling. A patch that must work with dry electrodes and 400 pF of body near 60 Hz mains needs 1.8 V, and even then holds about 50 mV of offset.
+In the same run, at 1.6 V and 60 Hz that point clips with no offset at all, and the driver then rejects only 25.6 to 26.5 dB with LOFF toggling. A patch that must work with dry electrodes and 400 pF of body near 60 Hz mains needs 1.8 V, and even then holds about 50 mV of offset.
 
 Wake-up and power-on with dry electrodes start with the body far from mid-rail, RLD at a rail for a few hundred microseconds, and SUM far outside LOFF's window. rld_freeze then opens Cf's path, so that the integrator keeps its state instead of winding up, and closes it again as SUM returns within about 100 mV of VMID. With resistive 1 MOhm electrodes and 400 pF the body is within 1% of mid-rail 618 to 849 us after PD falls and 764 to 928 us after a 1 us or 1 ms supply ramp (wake_up_dry and startup_dry, same sign-off run, worst at ss_1v60_85c). Before rld_freeze the same wake-up took 1115 us at ss_1v60_m20c and 1158 us at ss_1v60_85c, with the body overshooting mid-rail by 110 to 121 mV (the design review, section "Review of the modes"). rld_freeze draws 0.29 uA at tt (block_current, on the schematic) and nothing in power-down, and its thresholds (98 to 118 mV from VMID over the corners, from a scratch sweep of SUM on the schematic) sit outside LOFF's, so an open lead still trips LOFF first.
 
@@ -480,14 +480,14 @@ The unity-gain frequency with 120 pF misses 1.5 MHz at tt_1v80_27c (1.19 MHz) an
 Mismatch in the common-mode loop
 --------------------------------
 
-The body error (cm_regulation) and the supply current are judged without mismatch. We ran cm_loop over 40 seeds at two corners, on the extracted core, to see their spread:
+The body error (cm_regulation) and the supply current are judged without mismatch. We ran cm_loop over 40 seeds at two corners to see their spread:
 
 .. code-block:: text
 
    signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40
    signoff sim signoff/characterise/rld_characterise.toml cm_loop --corner ss_1v60_m20c --samples 40 -j 2
 
-The second is part of ``make characterise`` (the characterisation, section "Mismatch at ss_1v60_m20c") and comes from this tree's run. The tt column comes from commit 11fcbed, before the anti-windup, the bias's power-down switch and OUT1's LVT pull-up, and was not run again. With those devices the same 40 seeds at ss_1v60_m20c give a wider spread than before (2.45 mV of sigma and 2 of 40 over 5 mV then), which the design notes take for the seeds' draws falling differently.
+The second is part of ``make characterise`` (the characterisation, section "Mismatch at ss_1v60_m20c") and comes from this tree's run on the drawn driver, with every cell extracted. The tt column comes from commit 11fcbed, on the extracted core with the other cells as schematics, before the anti-windup, the bias's power-down switch and OUT1's LVT pull-up, and was not run again. At ss_1v60_m20c the same 40 seeds gave 2.45 mV of sigma and 2 of 40 over 5 mV before those devices, and 3.37 mV and 7 of 40 with them while only the core was extracted. With every cell extracted a seed no longer hands the core's devices the same draws, and the design notes read such moves as the spread of a 40-seed estimate. The sigma of 3.08 mV is close to the 2.87 mV of the untrimmed offset over 200 seeds on this tree (the design notes, section "The drawn driver").
 
 .. list-table::
    :header-rows: 1
@@ -497,13 +497,13 @@ The second is part of ``make characterise`` (the characterisation, section "Mism
      - ss_1v60_m20c
    * - Body error, largest deviation from VDD/2, worst seed
      - 6.85 mV
-     - 6.79 mV
+     - 6.77 mV
    * - Body error, mean and sigma (signed)
      - 0.46 and 2.27 mV
-     - 0.61 and 3.37 mV
+     - 1.26 and 3.08 mV
    * - Seeds with a body error over 5 mV
      - 2 of 40
-     - 7 of 40
+     - 6 of 40
    * - Supply current, mean and sigma
      - 113.6 and 5.1 uA
      - not read
@@ -519,12 +519,12 @@ The body error follows the amplifier's untrimmed offset, so the nominal 0.5 to 1
 Common-mode loop in use
 -----------------------
 
-These figures come from ``make characterise`` (doc/characterisation.rst), on the extracted core with the other cells as schematics, at the five corners.
+These figures come from ``make characterise`` (doc/characterisation.rst) on the drawn driver with the layouts of 3352451, every cell extracted, at the five corners.
 
-- The 50 Hz rejection is 32.8 to 37.2 dB and falls at 20 dB a decade above it, to 26.9 to 31.3 dB at 100 Hz. Near the loop's crossover the driven leg rejects worse than a passive one, by 2.2 to 3.4 dB at 10 kHz.
+- The 50 Hz rejection is 32.6 to 37.0 dB and falls at 20 dB a decade above it, to 26.7 to 31.0 dB at 100 Hz. Near the loop's crossover the driven leg rejects worse than a passive one, by 2.4 to 3.4 dB at 10 kHz.
 - With the body model's mains (5 V peak through 200 pF) RLD swings 74 mV peak about mid-rail, and its largest slope is under 4e-5 of the slew rate, so the loop neither clips nor slews. The transient's rejection agrees with the .ac figure within 0.01 dB.
-- RLD clips at a mains level of 55.8 V peak at 1.6 V and 66.4 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
-- The loop's phase margin is 55.8 to 64.8 deg over electrodes from wet 10 kOhm to resistive 1 MOhm and 100 to 400 pF of body, at every corner. With a resistive 1 MOhm electrode and 400 pF it is 57.4 deg at ff_1v95_m20c, where it was 17.4 deg before Rz and Cs were added. After a 20 mV step on the body the loop overshoots once, by 22 to 28%, and settles without ringing, within 0.72 ms with the dry electrode.
+- RLD clips at a mains level of 55.8 to 55.9 V peak at 1.6 V and 66.5 V peak at 1.95 V, which drives 3.5 and 4.2 uA peak through 200 pF into the body. That is 21 dB or more above the body model's level.
+- The loop's phase margin is 55.4 to 64.6 deg over electrodes from wet 10 kOhm to resistive 1 MOhm and 100 to 400 pF of body, at every corner. With a resistive 1 MOhm electrode and 400 pF it is 58.0 deg at ff_1v95_m20c, where it was 17.4 deg before Rz and Cs were added. After a 20 mV step on the body the loop overshoots once, by 22 to 28%, and settles without ringing, within 0.73 ms with the dry electrode.
 - The amplifier's own loop inside the driver keeps 68 to 93 deg with 60 to 150 pF of cable (inner_loop, broken at the core's output, sign-off run of 3352451, every cell extracted).
 
 Supply current by block
@@ -638,8 +638,8 @@ Each plot is drawn by doc/plots.py (``make datasheet``). The amplifier, start-up
 
 .. figure:: plots/rejection_frequency.png
 
-   Common-mode rejection of the driven body against a passive right leg tied to VDD/2, from 1 Hz to 10 kHz at the five corners, with the mains as 5 V through 200 pF. Extracted core with the other cells as schematics. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_frequency``, records build/characterise/cm_frequency/spec/cm_frequency/CORNER/rejection.txt.
+   Common-mode rejection of the driven body against a passive right leg tied to VDD/2, from 1 Hz to 10 kHz at the five corners, with the mains as 5 V through 200 pF. Every cell extracted, on the drawn driver with the layouts of 3352451. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_frequency``, records build/characterise/cm_frequency/spec/cm_frequency/CORNER/rejection.txt.
 
 .. figure:: plots/mains_50hz.png
 
-   The last three periods of a 100 ms run at tt_1v80_27c with the mains as a 5 V peak 50 Hz sine through 200 pF. The upper panel shows the passive body and RLD about VDD/2, and the lower the driven body's residue, 34.9 dB below the passive body. Extracted core with the other cells as schematics. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_mains``, record build/characterise/cm_mains/spec/cm_mains/tt_1v80_27c/mains_5v.txt.
+   The last three periods of a 100 ms run at tt_1v80_27c with the mains as a 5 V peak 50 Hz sine through 200 pF. The upper panel shows the passive body and RLD about VDD/2, and the lower the driven body's residue, 34.7 dB below the passive body. Every cell extracted, on the drawn driver with the layouts of 3352451. From ``make characterise``: ``signoff sim signoff/characterise/rld_characterise.toml cm_mains``, record build/characterise/cm_mains/spec/cm_mains/tt_1v80_27c/mains_5v.txt.

@@ -430,7 +430,7 @@ Supply current with mismatch
    supply_current is judged at tt without mismatch (113.5 uA). Over 40 seeds at tt the supply current has a sigma of 5.1 uA, and 5 of 40 seeds draw more than 120 uA (section "Supply current with mismatch" above, given in the datasheet).
 
 Body error with mismatch
-   The body follows the amplifier's untrimmed offset (sigma 3.3 mV), so 5 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 7.98 mV (``make characterise``, cm_loop over 40 seeds, extracted core, given in the characterisation, section "Mismatch at ss_1v60_m20c").
+   The body follows the amplifier's untrimmed offset (sigma 3.1 mV), so 6 of 40 seeds at ss_1v60_m20c leave the body more than 5 mV from mid-rail, the worst at 6.77 mV (``make characterise`` on the drawn driver with the layouts of 3352451, cm_loop over 40 seeds with every cell extracted, given in the characterisation, section "Mismatch at ss_1v60_m20c").
 
 Model agreement
    The model is within the specification's 20% at every corner (8.3 to 15.4%), but above the 10% aimed for at ss_1v60_m20c, ss_1v60_85c and ff_1v95_85c (model bench of the whole sign-off run, model against the extracted core). Its linear path leaves out the IFPC feedforward's large-signal behaviour, which slows the transistors' rising 100 mV edge (the model notes, section "Where the model falls short").

@@ -98,7 +98,7 @@ The model's settling agrees with the transistors within 8.5 to 14.9% over the co
 
 Eight faults are planted as patches on a copy, in ten fault entries over four configurations, and signoff's faults check passes when each entry fails its row. Every patch that breaks a drawn cell makes the same slip in its layout script as in its schematic, and its entry draws the copy again (`make gds`), because the benches simulate the extracted cells. The faults are: a start-up kick that never fires (bias_start, and bias_current in signoff/rld_bias.toml), one crossed finger in the input cross-quad (lvs, in signoff/rld_core.toml), M14's gates on the INN side's diode N4, which reverses the feedforward and is caught twice, by phase_margin on the transistors and by the model's fitted zero (model_zero), the divider's power-down switch left on (pd_supply_current_tt), the lead-off flag's upper comparator with its inputs swapped (loff_open_high), the bias's power-down switch bypassed (pd_ramp_bias_current), the anti-windup switch that never opens (wake_up_dry), and one node of ELA's averaging string strapped to a node of ERA's in the drawn rld_cmnet (lvs, in signoff/rld_cmnet.toml).
 
-The cm_regulation and supply_current rows are nominal, with no mismatch. The body's error from mid-rail follows the untrimmed offset, so over 40 seeds at ss_1v60_m20c some seeds leave it more than 5 mV from mid-rail (`make characterise`, extracted core, doc/characterisation.rst). Over 40 seeds at tt the supply current had a sigma of 5.1 uA and spread from 103.3 to 124.3 uA, so 5 of 40 seeds drew more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, on commit 11fcbed, before the anti-windup added 0.3 uA; the design notes, section "Supply current with mismatch"). Neither gates sign-off, and both are stated in the datasheet. With dry 1 MOhm electrodes and 400 pF of body the mains swing leaves little room for an electrode offset: 75 to 100 mV is held at 1.6 V and 50 Hz, 150 to 200 mV at 1.8 V, and none at 1.6 V and 60 Hz, where the loop clips with no offset at all (extracted core, the characterisation, section "Electrode offset at the dry point"). The driver model has no anti-windup, so its wake-up with dry electrodes winds up as the circuit did before rld_freeze (doc/model.rst). The lead-off flag is held with the mains pickup on: with no mains and no leakage an open lead leaves SUM where it was, so detection relies on the body's drift (doc/datasheet.rst).
+The cm_regulation and supply_current rows are nominal, with no mismatch. The body's error from mid-rail follows the untrimmed offset, so over 40 seeds at ss_1v60_m20c it has a sigma of 3.1 mV and 6 of 40 seeds leave it more than 5 mV from mid-rail, the worst at 6.77 mV (`make characterise` on the drawn driver with the layouts of 3352451, every cell extracted, doc/characterisation.rst). Over 40 seeds at tt the supply current had a sigma of 5.1 uA and spread from 103.3 to 124.3 uA, so 5 of 40 seeds drew more than 120 uA (`signoff sim signoff/rld_driver.toml cm_loop --corner tt_1v80_27c --samples 40`, extracted core, on commit 11fcbed, before the anti-windup added 0.3 uA; the design notes, section "Supply current with mismatch"). Neither gates sign-off, and both are stated in the datasheet. With dry 1 MOhm electrodes and 400 pF of body the mains swing leaves little room for an electrode offset: 75 to 100 mV is held at 1.6 V and 50 Hz, 150 to 200 mV at 1.8 V, and none at 1.6 V and 60 Hz, where the loop clips with no offset at all (the characterisation, section "Electrode offset at the dry point", from its earlier run on the circuits of commit bf7e4d0 with the extracted core and the other cells as schematics, because the envelope has not been run with every cell extracted). The driver model has no anti-windup, so its wake-up with dry electrodes winds up as the circuit did before rld_freeze (doc/model.rst). The lead-off flag is held with the mains pickup on: with no mains and no leakage an open lead leaves SUM where it was, so detection relies on the body's drift (doc/datasheet.rst).
 
 doc/datasheet.rst is the datasheet, with the electrical characteristics over the five corners, the modes and its curves. doc/design_notes.rst has the design changes, the offset and supply-current budgets and the design failures, doc/design_review.rst the findings of every review, doc/attempts/ the records of the unity-gain attempts, doc/layout.rst the floorplan, doc/crossings.rst the runs at the crossings of the specification's ranges, doc/model.rst the real-number model and doc/characterisation.rst the longer runs of the whole driver (rejection against frequency, the 50 Hz transient up to clipping, the common-mode loop's stability over electrode and body values, the body's recovery from a step with a dry electrode, and the spread over 40 seeds).
 
