@@ -88,7 +88,7 @@ Electrode offset at the dry point
 
 cm_offset_envelope runs benches/cm_offset_envelope.sp, the whole driver with resistive 1 MOhm electrodes, 400 pF of body and 5 V of mains, with a ladder of right-leg electrode offsets from 0 to +300 mV and to -300 mV, in 25 mV steps up to 100 mV and 50 mV steps beyond. measure/cm_offset_envelope.py judges each rung as the cm_offset rows do (50 Hz or 60 Hz rejection of at least 30 dB against the passive leg, LOFF's peak under 10% of VDD) and prints the largest offset held on each side, counting outward from zero until the first rung that fails. The ladder must reach a failing rung on each side, or the run fails. If the point already fails with no offset, it prints zero_held = 0 and no offset is held. ``make characterise`` runs it at the five corners with VDD at 1.6 and 1.8 V and the mains at 50 and 60 Hz.
 
-The envelope is the one run here whose figures come from an earlier tree. They come from the earlier characterisation on the circuits of commit bf7e4d0, with the extracted core and the other cells as schematics, where the 20 combinations took 72 minutes at ``-j 6``, about 20 minutes each. On this tree, with every cell extracted, it was started at ``-j 5`` and stopped after 45 minutes, and no combination had been through all 17 offsets. One offset took about 2 minutes, so one combination needs about 30 minutes, which is the time that signoff allows a single deck. The first five combinations were stopped at that limit with 14 offsets each. A rerun needs a longer limit on the bench (its minutes setting) and would take about two hours at ``-j 5``, so the envelope was not rerun. The partial records are kept in build/characterise_envelope_partial/ and are not used here.
+The envelope is the one run here whose figures come from an earlier tree. They come from the earlier characterisation on the circuits of commit bf7e4d0, with the extracted core and the other cells as schematics, where the 20 combinations took 72 minutes at ``-j 6``, about 20 minutes each. On this tree, with every cell extracted, it was started at ``-j 5`` and stopped after 45 minutes, and no combination had been through all 17 offsets. One offset took about 2 minutes, so one combination needs about 30 minutes, which is the time that signoff allows a single deck. The first five combinations were stopped at that limit with 14 offsets each. The bench now allows 60 minutes a deck (minutes in signoff/characterise/rld_characterise.toml), and a rerun would take about two hours at ``-j 5``, so the envelope was not rerun here. The partial records are kept in build/characterise_envelope_partial/ and are not used here.
 
 The mains swing at this point is about 0.75 V peak at 50 Hz and 0.9 V at 60 Hz, whatever the corner, because it is the mains current through the right-leg path. Each cell below gives the largest offset held on the positive and on the negative side, or, where no offset is held, the rejection and LOFF's peak with none. VDD is set by ``--at`` at every corner, so the fast corners run at 1.6 V and the slow ones at 1.8 V as well. Extracted core with the other cells as schematics, circuits of bf7e4d0.
 
@@ -101,7 +101,7 @@ In that run, at 1.6 V and 60 Hz the point clips with no offset at every corner, 
 Mismatch at ss_1v60_m20c
 ------------------------
 
-Two runs use the 40 fixed seeds of signoff at ss_1v60_m20c. mirror_ratio runs in the diagnostics configuration on the schematic, because it reads M3N and M14 by name and the extracted netlist renumbers them. It prints I(M14)/I(M3N), with M14's current taken by KCL at OUT. cm_loop runs through the characterisation configuration with every cell extracted and prints the body's largest deviation from VDD/2 over the last 200 us of its 1.5 ms run. For each seed the body error in the table is the middle of that deviation (the mean of its highest and lowest value), while the largest magnitude and the count within 5 mV come from the deviation itself. measure/seeds.py reads the 40 sample logs and fails when one is missing, extra or unreadable. Sigma is the sample sigma. The table's Core column gives the view of the core alone, and the cm_loop run has every other cell extracted as well.
+Two runs use the 40 fixed seeds of signoff at ss_1v60_m20c. mirror_ratio runs in the diagnostics configuration on the schematic, because it reads M3N and M14 by name and the extracted netlist renumbers them. It prints I(M14)/I(M3N), with M14's current taken by KCL at OUT. cm_loop runs through the characterisation configuration with every cell extracted and prints the body's largest deviation from VDD/2 over the last 200 us of its 1.5 ms run. For each seed the body error in the table is the middle of that deviation (the mean of its highest and lowest value), while the largest magnitude and the count within 5 mV come from the deviation itself. measure/seeds.py reads the 40 sample logs and fails when one is missing, extra or unreadable. Sigma is the sample sigma. The table's Netlist column says what each run simulated.
 
 .. include:: characterisation_tables.rst
    :start-after: .. begin seeds

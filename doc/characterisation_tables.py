@@ -243,14 +243,14 @@ def seed_table(runs):
         low = collect(paths, "error_low", 1e3)
         centre = summary((high + low) / 2)
         magnitude = summary(collect(paths, "error_mv"), BODY_LIMIT_MV)
-        rows.append(["Body error from VDD/2, mV", "extracted core",
+        rows.append(["Body error from VDD/2, mV", "extracted cells",
                      f"{centre['mean']:.2f}", f"{centre['sigma']:.2f}", f"{centre['least']:.2f}",
                      f"{centre['largest']:.2f}", f"{magnitude['worst']:.2f}",
                      f"{magnitude['within']} of {magnitude['count']}"])
     except MeasureError as error:
         runs.failures.append(f"cm_loop_seeds: {error}")
-        rows.append(["Body error from VDD/2, mV", "extracted core"] + ["failed"] * 6)
-    return table(["Figure over 40 seeds at ss_1v60_m20c", "Core", "Mean", "Sigma", "Least",
+        rows.append(["Body error from VDD/2, mV", "extracted cells"] + ["failed"] * 6)
+    return table(["Figure over 40 seeds at ss_1v60_m20c", "Netlist", "Mean", "Sigma", "Least",
                   "Largest", "Largest magnitude", "Within 5 mV"], rows)
 
 

@@ -571,7 +571,7 @@ Wire estimates in the drawn bias
    LVS refused ip/rld_bias.sp while it held its estimated wire capacitors, since an ideal element can't be drawn. They are removed now that the extracted cell carries its own wiring.
 
 Series nodes without their names
-   LVS matched the drawn bias, but the extracted netlist named NA1 to NC2, SP1 and SP2 net_..., because each pair of parallel strings can be swapped without changing the circuit. bias_start's initial conditions name these nodes, and ngspice stopped on them. Each node now carries a met1 label with its schematic name.
+   LVS matched the drawn bias, but the extracted netlist named NA1 to NC2, SP1 and SP2 ``net_...``, because each pair of parallel strings can be swapped without changing the circuit. bias_start's initial conditions name these nodes, and ngspice stopped on them. Each node now carries a met1 label with its schematic name.
 
 Resistor joints that started the bias
    bias_start's uic start put the joints between xr1's drawn segments at 0 V, because the schematic has no such node to name. Current flowed into them from VDDB and S at the first step, the record began at 20.9 uA and measure/bias_start.py refused it. bias_start and bias_current now start from the transient's initial operating point with the named nodes held by .ic, which gives every other node a consistent voltage.

@@ -84,7 +84,7 @@ The first cut was then read as a designer would, with its benches run at each co
    * - The body error exceeded 5 mV in 2 of 4 seeds, because it follows the untrimmed offset.
      - moderate
      - cm_regulation is a nominal figure and excludes offset, which the README and the datasheet say. The offset row is now met (3 sigma bound of 10.2 mV on the extracted core), but a sigma of 3.3 mV still carries some seeds past 5 mV, so only a trim of the offset would hold the body within 5 mV on every die. No trim is built.
-     - offset at ss_1v60_m20c over 40 seeds. The body error over the same 40 seeds is recorded by ``make characterise``, and 5 of them still exceed 5 mV, the worst reaching 7.98 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
+     - offset at ss_1v60_m20c over 40 seeds. The body error over the same 40 seeds is recorded by ``make characterise``, and on the drawn driver 6 of them still exceed 5 mV, the worst reaching 6.77 mV (the characterisation, section "Mismatch at ss_1v60_m20c").
    * - Settling at ss_1v60_m20c was held by the doublet tail (820 ns). The poles bench assumed K = 2 and eight Cc units.
      - moderate
      - The resized core settles in 840 ns there on the extracted core, and every one of 40 seeds within 955 ns. The poles bench reads K by KCL and sums Cc from ngspice's capacitor table.
