@@ -104,9 +104,9 @@ doc/datasheet.rst is the datasheet, with the electrical characteristics over the
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, xschem for the symbol's test, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt, which include the klayout module that draws the core. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, xschem for the symbol's test, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in requirements.txt, which include the klayout module that draws the cells. signoff runs the benches at every corner and holds each figure to the specification. The last line of its output decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
 
-The driver is not signed off: in `make signoff` the run of signoff/rld_driver.toml ends SIGNOFF OPEN, with the unity-gain frequency as the only open item, and the run of signoff/rld_core.toml ends SIGNOFF PASS. `make release` was not run on this tree.
+The driver is not signed off: in `make signoff` the run of signoff/rld_driver.toml ends SIGNOFF OPEN, with the unity-gain frequency as the only open item, and the runs of the drawn driver (signoff/rld_driver_drawn.toml) and of each drawn cell end SIGNOFF PASS. `make release` was not run on this tree.
 
 ```
 make signoff    # prints signoff/pending, draws every cell and the driver, writes its LEF, then signoff run, whole, on every configuration in signoff/
