@@ -583,7 +583,7 @@ A MIM unit left off VMID
    When rld_vref's MIM block moved above the resistor row, its VMID track moved to the block's left, and the met4 strap from the track was drawn only as far as the first column's spine. The second column's two units were left on a net of their own, which lvs reported as an unmatched top plate, and vref_mid read 226 to 302 mV from an operating point that converged only by ngspice's transient fallback. The strap now runs across both spines.
 
 Offset envelope past signoff's time limit
-   On the drawn driver each 100 ms record of cm_offset_envelope takes about 1.8 minutes instead of about 1.2, because the extracted cells carry 18 resistor segments for every unit and their wiring. A combination of 17 offsets then ran past the 30 minutes that signoff allows one deck, and the first five combinations stopped after 14 offsets each. The bench now allows 60 minutes (minutes in signoff/characterise/rld_characterise.toml). The envelope was not run again, and its figures stay from the circuits of bf7e4d0 (the characterisation, section "Electrode offset at the dry point").
+   On the drawn driver each 100 ms record of cm_offset_envelope takes about 1.8 minutes instead of about 1.3, because the extracted cells carry 18 resistor segments for every unit and their wiring. A combination of 17 offsets then ran past the 30 minutes that signoff allows one deck, and the first five combinations stopped after 14 offsets each. The bench now allows 60 minutes (minutes in signoff/characterise/rld_characterise.toml). The envelope was not run again, and its figures stay from the circuits of bf7e4d0 (the characterisation, section "Electrode offset at the dry point").
 
 Crossings that stopped after the first command
    ``make crossings`` stopped after its first command, because that command exits non-zero while rows are missed at the crossings, and make stops at the first failing line of a recipe. The dry wake-up command was then run by hand. The target now runs both commands and fails at the end if either failed.
