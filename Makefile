@@ -84,12 +84,9 @@ sim: $(VENV_READY) gds
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high
 CROSSING_BENCHES := open_loop follower_step bias_start cm_loop pd_current pd_wake pd_ramp loff_thresholds cm_margin inner_loop
-# Both runs go on after a missed row, and the target fails if either did.
+# wake_up_dry carries its own electrode values, so pd_wake runs at the dry point here as well.
 crossings: $(VENV_READY) gds
-	@status=0; \
-	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings || status=1; \
-	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml pd_wake --at relec=1meg --at celec=1p --at cbody=400p --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings_wake_dry || status=1; \
-	exit $$status
+	$(SIGNOFF) sim signoff/crossings/rld_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/rld_crossings
 
 # Datasheet table and curves from a whole run of rld_driver.toml, the records of make characterise
 # and the drawn core, outside CI.

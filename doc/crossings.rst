@@ -47,19 +47,18 @@ Crossings
 
 Each block is covered by its shortest bench: rld_core by open_loop and follower_step, rld_bias by bias_start, rld_loff by loff_thresholds, and rld_vref and rld_cmnet by cm_loop, cm_margin and inner_loop, which run the whole driver with the body model. The power-down of every cell is covered by pd_current and pd_wake, and the bias's power-down switch by pd_ramp. rld_freeze, the anti-windup, is covered by wake_up_dry, which is pd_wake at the dry point (resistive 1 MOhm electrodes, 400 pF of body). Mismatch rows are left out.
 
-``make crossings`` draws every cell and then runs two commands::
+``make crossings`` draws every cell and then runs::
 
    signoff sim signoff/crossings/rld_crossings.toml open_loop follower_step bias_start cm_loop pd_current pd_wake pd_ramp loff_thresholds cm_margin inner_loop --corner ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high --samples 0 -j 2 --out build/signoff/rld_crossings
-   signoff sim signoff/crossings/rld_crossings.toml pd_wake --at relec=1meg --at celec=1p --at cbody=400p --corner ff_1v60_85c,ss_1v95_m20c,sf_1v80_27c,fs_1v80_27c,ss_1v60_m20c_rc_low,ff_1v95_85c_rc_high --samples 0 -j 2 --out build/signoff/rld_crossings_wake_dry
 
-Each run folder holds spec/table.md and spec/values.csv, with each bench's records in spec/BENCH/CORNER (run.log, and post.log where the bench has a script). ``--corner`` takes the place of each row's own corners, so supply_current, cm_rejection, pd_supply_current_tt and loff_current, which are stated at the typical corner only, are held to their limits at every crossing too. Each command exits non-zero when any row is missed. The target runs the second command even when the first one fails, and fails at the end if either did.
+The run folder holds spec/table.md and spec/values.csv, with each bench's records in spec/BENCH/CORNER (run.log, and post.log where the bench has a script). ``--corner`` takes the place of each row's own corners, so supply_current, cm_rejection, pd_supply_current_tt and loff_current, which are stated at the typical corner only, are held to their limits at every crossing too. The command exits non-zero when any row is missed. wake_up_dry carries its own electrode values, so pd_wake runs at the dry point in the same command and judges that row.
 
-Note that wake_up_dry carries its own electrode values, so the first command already runs pd_wake at the dry point and judges that row. The second command gives the same figures. Its ``--at`` options apply to every row it runs, so its table also shows wake_up at the dry point, which is not that row's condition.
+The run of this tree also had a second command, ``signoff sim signoff/crossings/rld_crossings.toml pd_wake --at relec=1meg --at celec=1p --at cbody=400p`` at the same crossings (``-j 4``, into build/signoff/rld_crossings_wake_dry, by hand, because make stopped after the first command failed). It gave the same six wake_up_dry figures, so the target no longer runs it. Its ``--at`` options applied to every row it ran, so its table also showed wake_up at the dry point, which is not that row's condition.
 
 Results
 -------
 
-The figures below come from one run on this tree, with every cell drawn and every bench simulating the six extracted cells (rld_core, rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff, extracted by Magic with capacitance only), and no mismatch. ``make crossings`` ran the first command above with -j 2, and its output is in build/crossings.log. That command exited non-zero, because rows are missed, and make stopped there, since the target then ran its two commands as separate recipe lines. We ran the second command by hand with -j 4 instead of -j 2, otherwise as listed above, into build/signoff/rld_crossings_wake_dry. It exited 0, and its output is in build/crossings_dry.log.
+The figures below come from one run on this tree, with every cell drawn and every bench simulating the six extracted cells (rld_core, rld_bias, rld_vref, rld_cmnet, rld_freeze and rld_loff, extracted by Magic with capacitance only), and no mismatch. ``make crossings`` ran the command above with -j 2, and it exited non-zero, because rows are missed. The second command described above was run by hand and exited 0.
 
 Missed figures are marked "(missed)". The table has every row of the run's table, so the stretch gain (dc_gain_high), cm_rejection_corners and pd_supply_current_tt now have rows of their own. No row changed status against the previous notes, whose runs had only the core extracted and came partly from an earlier tree.
 

@@ -586,4 +586,4 @@ Offset envelope past signoff's time limit
    On the drawn driver each 100 ms record of cm_offset_envelope takes about 1.8 minutes instead of about 1.3, because the extracted cells carry 18 resistor segments for every unit and their wiring. A combination of 17 offsets then ran past the 30 minutes that signoff allows one deck, and the first five combinations stopped after 14 offsets each. The bench now allows 60 minutes (minutes in signoff/characterise/rld_characterise.toml). The envelope was not run again, and its figures stay from the circuits of bf7e4d0 (the characterisation, section "Electrode offset at the dry point").
 
 Crossings that stopped after the first command
-   ``make crossings`` stopped after its first command, because that command exits non-zero while rows are missed at the crossings, and make stops at the first failing line of a recipe. The dry wake-up command was then run by hand. The target now runs both commands and fails at the end if either failed.
+   ``make crossings`` stopped after its first command, because that command exits non-zero while rows are missed at the crossings, and make stops at the first failing line of a recipe. Its second command, pd_wake at the dry point, was then run by hand and gave the same wake_up_dry figures as the first, because that row carries its own electrode values. The target now runs the first command alone.

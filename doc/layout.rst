@@ -45,7 +45,7 @@ Every cell has its port pads along its bottom edge, so the driver is two rows of
      - 380.4 x 312.0
      - 118660
 
-The areas are the CELL.area_um2 figures of each configuration's lvs check. The cells take 85351 um2, 72% of the driver. The rest is the channel and the ends of the rows, which differ in length by 38 um, because the lower row sets the width and the upper row the height. The driver comes to 0.119 mm2 against the 0.12 mm2 aimed for.
+The areas are the CELL.area_um2 figures of each configuration's lvs check in the ``.ci/run`` sign-off run of commit 3352451. The cells take 85351 um2, 72% of the driver. The rest is the channel and the ends of the rows, which differ in length by 38 um, because the lower row sets the width and the upper row the height. The driver comes to 0.119 mm2 against the 0.12 mm2 aimed for.
 
 .. figure:: plots/rld_driver_layout.png
 
@@ -66,7 +66,7 @@ The eight ports of rld_driver leave at the left edge. Each is a 2 um pad of met1
 Sign-off
 --------
 
-signoff/rld_driver_drawn.toml lists the level above alone, so its DRC, LVS and extraction take in every strap of the channel, and its schematic is ip/rld_driver.sp with the six cells' netlists. Its one row, drawn_cm_rejection, runs cm_loop on that flat extraction at tt_1v80_27c and the two extreme corners and holds the 50 Hz rejection at 30 dB. Every leaf keeps its own configuration with its own row, and signoff/rld_driver.toml simulates the six extracted leaves in every bench. It does not see the channel's wiring, which only the drawn driver's row does.
+signoff/rld_driver_drawn.toml lists the level above alone, so its DRC, LVS and extraction take in every strap of the channel, and its schematic is ip/rld_driver.sp with the six cells' netlists. Its one row, drawn_cm_rejection, runs cm_loop on that flat extraction at tt_1v80_27c and the two extreme corners and holds the 50 Hz rejection at 30 dB. In the sign-off run of 3352451 it reads 34.71, 33.07 and 36.56 dB (extracted). In a scratch copy whose straps took the core's INP to SUM and INN to VMID, lvs failed and the row read -0.01 dB at every corner (``signoff run signoff/rld_driver_drawn.toml --only lvs,spec``). Every leaf keeps its own configuration with its own row, and signoff/rld_driver.toml simulates the six extracted leaves in every bench. It does not see the channel's wiring, which only the drawn driver's row does.
 
 Layout of the amplifier core
 ============================

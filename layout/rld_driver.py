@@ -69,10 +69,10 @@ def read_cells(canvas, folder):
                 continue
             point = db.Point(text.x, text.y)
             # the lowest met3 under the label is the pad; a track may rise from it
-            hits = sorted((shape.bbox() for shape in metal.each() if shape.bbox().contains(point)),
+            hits = sorted((piece.bbox() for piece in metal.each() if piece.bbox().contains(point)),
                           key=lambda box: box.bottom)
             if not hits or text.string in pads:
-                raise SystemExit(f"{name}: port {text.string} has no single met3 pad under its label")
+                raise SystemExit(f"{name}: port {text.string} has no met3 pad or two labels")
             pad = hits[0]
             pads[text.string] = db.Box(pad.left, pad.bottom, pad.right,
                                        min(pad.top, pad.bottom + PAD_REACH))
@@ -86,9 +86,8 @@ def read_cells(canvas, folder):
 
 def place(canvas, cells, channel):
     """Both rows, left-aligned on x = 0, the lower row's pads on y = 0 and the upper row's on
-    y = channel; return each instance's pads on the driver's nets and each row's right end."""
+    y = channel; return each instance's pads on the driver's nets."""
     pads = []
-    rows = []
     for row, upper in ((UPPER, True), (LOWER, False)):
         x = 0
         for instance in row:
@@ -104,8 +103,7 @@ def place(canvas, cells, channel):
             for pin, net in pins.items():
                 pads.append((net, upper, cell_pads[pin].transformed(trans)))
             x += box.width() + CELL_GAP
-        rows.append(x - CELL_GAP)
-    return pads, max(rows)
+    return pads
 
 
 def track_order(pads, nets):
@@ -142,7 +140,7 @@ def build(canvas, folder):
                 nets.append(net)
     channel = sum((POWER_TRACK if net in core.POWER else TRACK) + TRACK_SPACE for net in nets)
     channel += 2 * EDGE_GAP - TRACK_SPACE
-    pads, _ = place(canvas, cells, channel)
+    pads = place(canvas, cells, channel)
 
     # tracks, one for each net, top to bottom
     order = track_order(pads, nets)

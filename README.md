@@ -118,7 +118,7 @@ Both build the project's venv in build/venv from requirements.txt when it is mis
 
 `make gds` draws every cell of layout/ into build/gds/, the six cells first and then the whole driver (rld_driver.gds), with the klayout module of `$PYTHON_EXE` where it has one, and of the project's venv everywhere else. `make lef` writes the driver's LEF to build/lef/rld_driver.lef with Magic. `make diagnostics` runs the benches that read devices by name (the input pair's operating point, the nodal zero and output pole, the IFPC mirror ratio over 40 seeds and the output devices' leakage in power-down) on the schematic, outside sign-off. `make loff_seeds` runs the lead-off thresholds over 40 seeds at ss_1v60_m20c. `make crossings` runs the shortest bench of each block at six crossings of the specification's ranges, outside CI. doc/crossings.rst lists them with the results of the last run. `make characterise` runs the longer sweeps of the whole driver, also outside CI, and writes its results, failures included, into doc/characterisation_tables.rst, which doc/characterisation.rst includes. `make datasheet` writes the datasheet's table (doc/datasheet_table.rst) and curves (doc/plots/) from the records of a whole sign-off run in build/signoff/rld_driver and of `make characterise` in build/characterise.
 
-The specification has no logic, so the project has no RTL, no logic bench and no OpenROAD flow. The SystemVerilog in model/ is the real-number model, which runs in simulation only.
+The controller of the plan, rld_ctrl, is not built yet and stands in signoff/pending, so the project has no RTL, no logic bench and no OpenROAD flow yet. The SystemVerilog in model/ is the real-number model, which runs in simulation only.
 
 ## Placing the driver in a schematic
 
