@@ -41,7 +41,7 @@ Every cell is drawn by its own klayout.db script in layout/ and signed off alone
 
 The verdict of signoff/rld_driver.toml is SIGNOFF OPEN, not SIGNOFF PASS, and only SIGNOFF PASS is signed off. One binding row, the unity-gain frequency, is missed at tt_1v80_27c and at both slow corners. The locked limits record it as out of reach for this output stage within the specification's 120 uA, with four attempts whose records are in doc/attempts/, so it stays printed as unmet with its best figure and stands in signoff/pending. In the clean clone of `.ci/run` the run of signoff/rld_driver.toml ended SIGNOFF OPEN (exit 0) with that row as its only open item, every planted fault was caught, and the seven other configurations ended SIGNOFF PASS. `make release` runs the same with the release bars, and it was not run on this tree. Every other binding row and every project row is met wherever it is judged, and of the two stretch rows the DC gain of 110 dB is missed. signoff/pending also lists one miss outside the sign-off corners (at the crossings ff_1v60_85c and fs_1v80_27c the follower cannot reach the slew step's bottom, so settling has no figure there, doc/crossings.rst).
 
-The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit 3352451, with every cell extracted. `.ci/run` passed again on commit eec9339, after the layout scripts came to share the core script's functions with every GDS unchanged, and its spec/values.csv is identical to that of 3352451. The design notes, section "The drawn driver", explain the rows that moved when the cells were drawn.
+The figures below come from one whole run of `signoff run signoff/rld_driver.toml` (five corners, 40 seeds for offset and mismatch_yield), made by `.ci/run` in a clean clone of commit 3352451, with every cell extracted. `.ci/run` passed again on commits eec9339 and 899cdf5, after the layout scripts came to share the core script's functions with every GDS unchanged, and both runs' spec/values.csv are identical to that of 3352451. The design notes, section "The drawn driver", explain the rows that moved when the cells were drawn.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
